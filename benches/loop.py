@@ -1,0 +1,362 @@
+#!/usr/bin/env python3
+"""Closed-loop bench at one corner: block runs, the settling run and the ten-cycle run."""
+import re
+import sys
+from pathlib import Path
+
+import numpy as np
+
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+import measure  # noqa: E402
+import spicerun  # noqa: E402
+from spicerun import BenchError  # noqa: E402
+
+ROOT = Path(__file__).resolve().parent.parent
+OSDI = ROOT / "build" / "model" / "tavlok_vco.osdi"
+REFERENCE = 250e6
+DIVIDE = 16
+TARGET = REFERENCE * DIVIDE
+CODE = 4                      # p = P - 4, so 100 selects P = 8
+BLOCKS = ["tavlok_pfd", "tavlok_pump", "tavlok_filter", "tavlok_bias", "tavlok_ring", "tavlok_buffer",
+          "tavlok_div2", "tavlok_divp"]
+SETTLE_TIME = 500e-9
+STEP = 100e-12
+LAG = 10e-12
+
+
+def bits(value, count):
+    return [(value >> index) & 1 for index in range(count)]
+
+
+def logic_sources(vdd, **levels):
+    lines = []
+    for name, level in levels.items():
+        lines.append(f"V{name} {name} 0 {vdd if level else 0}")
+    return "\n".join(lines)
+
+
+def reference(corner, delay, name="ref"):
+    """250 MHz reference through a kit inverter on the bench supply."""
+    vdd = corner.vdd
+    period = 1 / REFERENCE
+    return (f"Vdrive vdrive 0 {vdd}\n"
+            f"V{name}in {name}in 0 pulse({vdd} 0 {delay} 20p 20p {period / 2 - 20e-12} {period})\n"
+            f"X{name} 0 vdrive {name}in {name} INVx2_ASAP7_75t_R\n")
+
+
+# block runs
+
+def ring_deck(corner, band, vctrl_points):
+    vdd = corner.vdd
+    band_lines = "\n".join(f"Vb{index} b{index} 0 {vdd * bit}" for index, bit in enumerate(bits(band, 4)))
+    points = " ".join(f"{value:.4f}" for value in vctrl_points)
+    return f"""* ring at the loop's band
+{corner.preamble()}
+Vdd vdd 0 {vdd}
+Vctl ctl 0 0.35
+Rctl ctl vctrl 4k
+{band_lines}
+Vrst rst_n 0 0
+Xring vctrl b0 b1 b2 b3 outp outn vdd 0 tavlok_ring
+Xbuffer outp outn clk ckdiv vdd 0 tavlok_buffer
+Xdiv2 ckdiv clk rst_n half halfb vdd 0 tavlok_div2
+Cclk clk 0 20f
+.ic v(outp)=0 v(outn)={vdd}
+.control
+let index = 0
+foreach point {points}
+  alter Vctl $point
+  tran 1p 4n
+  meas tran t1 when v(outp)={vdd / 2} rise=6
+  meas tran t2 when v(outp)={vdd / 2} rise=14
+  let freq = 8 / (t2 - t1)
+  echo "freq_$&index = $&freq"
+  let index = index + 1
+end
+.endc
+.end
+"""
+
+
+def band_deck(corner):
+    vdd = corner.vdd
+    lines = []
+    for band in range(16):
+        levels = " ".join(f"{vdd * bit}" for bit in bits(band, 4))
+        lines.append(f"  alter Vb0 {bits(band, 4)[0] * vdd}\n  alter Vb1 {bits(band, 4)[1] * vdd}\n"
+                     f"  alter Vb2 {bits(band, 4)[2] * vdd}\n  alter Vb3 {bits(band, 4)[3] * vdd}\n"
+                     f"  tran 1p 4n\n"
+                     f"  meas tran t1 when v(outp)={vdd / 2} rise=6\n"
+                     f"  meas tran t2 when v(outp)={vdd / 2} rise=14\n"
+                     f"  let freq = 8 / (t2 - t1)\n"
+                     f"  echo \"band_{band} = $&freq\"  $ {levels}")
+    body = "\n".join(lines)
+    return f"""* ring bands at 0.35 V
+{corner.preamble()}
+Vdd vdd 0 {vdd}
+Vctl vctrl 0 0.35
+Vb0 b0 0 0
+Vb1 b1 0 0
+Vb2 b2 0 0
+Vb3 b3 0 0
+Vrst rst_n 0 0
+Xring vctrl b0 b1 b2 b3 outp outn vdd 0 tavlok_ring
+Xbuffer outp outn clk ckdiv vdd 0 tavlok_buffer
+Xdiv2 ckdiv clk rst_n half halfb vdd 0 tavlok_div2
+Cclk clk 0 20f
+.ic v(outp)=0 v(outn)={vdd}
+.control
+{body}
+.endc
+.end
+"""
+
+
+def pick_band(frequencies):
+    """The band whose 0.35 V frequency lies nearest the target, in log terms."""
+    if not frequencies:
+        raise BenchError("no band frequencies")
+    return min(frequencies, key=lambda band: abs(np.log(frequencies[band] / TARGET)))
+
+
+def fit_gain(points, frequencies):
+    """ln f = ln f0 + kv (v - 0.35) + kv2 (v - 0.35)^2, fitted through the measured points."""
+    points = np.asarray(points, dtype=float)
+    frequencies = np.asarray(frequencies, dtype=float)
+    if points.size < 3 or np.any(frequencies <= 0) or points.size != frequencies.size:
+        raise BenchError("ring gain needs three positive frequencies")
+    kv2, kv, ln_f0 = np.polyfit(points - 0.35, np.log(frequencies), 2)
+    return float(np.exp(ln_f0)), float(kv), float(kv2)
+
+
+def lock_voltage(f0, kv, kv2):
+    """Vctrl at which the fitted ring runs at the target."""
+    grid = np.linspace(0.15, 0.6, 4501)
+    error = np.abs(np.log(f0) + kv * (grid - 0.35) + kv2 * (grid - 0.35) ** 2 - np.log(TARGET))
+    best = grid[np.argmin(error)]
+    if error.min() > 1e-3:
+        raise BenchError(f"the ring does not reach {TARGET / 1e9:.1f} GHz between 0.15 and 0.6 V")
+    return float(best)
+
+
+# settling run
+
+def settle_deck(corner, f0, kv, kv2, vlock, delay):
+    vdd = corner.vdd
+    period = 1 / REFERENCE
+    phase = 1 - (STEP + 0.0) / period
+    return f"""* settling run: transistor pfd, pump, filter and bias, fitted oscillator
+{corner.preamble()}
+Vdd vdd 0 {vdd}
+{reference(corner, delay)}
+{logic_sources(vdd, en=1, vsel0=1, vsel1=0, hold=0, park=0)}
+Xpfd ref fb park up upb dn dnb up_wide dn_wide vdd 0 tavlok_pfd
+Xpump up upb dn dnb vctrl c1 ibias vdd 0 tavlok_pump
+Xfilter vctrl c1 hold vpre vdd 0 tavlok_filter
+Xbias en vsel0 vsel1 ibias vpre vdd 0 tavlok_bias
+Nvco vctrl fb tavlok_vco_fit
+.model tavlok_vco_fit tavlok_vco f0={f0:.6e} v0=0.35 kv={kv:.6f} kv2={kv2:.6f} ndiv={DIVIDE} vhigh={vdd} phase0={phase:.6f}
+.ic v(vctrl)={vlock} v(c1)={vlock}
+.tran 2p {SETTLE_TIME}
+.control
+run
+wrdata settle.txt v(ref) v(fb) v(vctrl)
+echo "settle_done = 1"
+.endc
+.end
+"""
+
+
+def settle_figures(time, ref, fb, vdd):
+    """Per-cycle phase error, the settling time and the static phase error."""
+    ref_edges = measure.crossings(time, ref, vdd / 2)
+    fb_edges = measure.crossings(time, fb, vdd / 2)
+    if ref_edges.size < 20 or fb_edges.size < 20:
+        raise BenchError("settling run: too few edges")
+    errors = measure.edge_offsets(ref_edges, fb_edges)
+    periods = np.diff(fb_edges)
+    period = 1 / REFERENCE
+    bad_phase = np.abs(errors) > 20e-12
+    bad_frequency = np.concatenate([np.abs(periods / period - 1) > 1e-3, [False]])
+    bad_frequency = bad_frequency[:fb_edges.size]
+    bad_times = list(ref_edges[bad_phase]) + list(fb_edges[bad_frequency])
+    last_bad = max(bad_times) if bad_times else ref_edges[0]
+    settle = last_bad - ref_edges[0]
+    tail = ref_edges > ref_edges[-1] - 100e-9
+    static = float(np.mean(errors[tail]))
+    settled = bool(settle < (ref_edges[-1] - ref_edges[0]) - 100e-9)
+    return errors, ref_edges, settle, static, settled
+
+
+# ten-cycle run
+
+def ten_deck(corner, band, vlock, delay, park_until, stop):
+    vdd = corner.vdd
+    band_levels = bits(band, 4)
+    code = bits(CODE, 3)
+    sources = logic_sources(vdd, en=1, vsel0=1, vsel1=0, hold=0, band0=band_levels[0], band1=band_levels[1],
+                            band2=band_levels[2], band3=band_levels[3], p0=code[0], p1=code[1], p2=code[2])
+    return f"""* ten reference cycles on transistors
+{corner.preamble()}
+.include {ROOT / "blocks" / "tavlok_pll.sp"}
+Vdd vdd 0 {vdd}
+{reference(corner, delay)}
+{sources}
+Vpark park 0 pwl(0 {vdd} {park_until} {vdd} {park_until + 20e-12} 0)
+Vrst rst_n 0 pwl(0 0 1.5n 0 1.52n {vdd})
+Xpll ref clk fb vctrl en vsel0 vsel1 hold park rst_n band0 band1 band2 band3 p0 p1 p2 up_wide dn_wide vdd 0
++ tavlok_pll
+Cclk clk 0 20f
+.ic v(vctrl)={vlock} v(xpll.c1)={vlock} v(xpll.outp)=0 v(xpll.outn)={vdd}
+.tran 1p {stop}
+.control
+run
+wrdata ten.txt v(ref) v(fb) v(vctrl) v(xpll.outp) i(Vdd) v(xpll.up) v(xpll.dn)
+echo "ten_done = 1"
+.endc
+.end
+"""
+
+
+def ring_counts(time, ring, fb, vdd):
+    """Ring rising edges between consecutive feedback rising edges."""
+    ring_edges = measure.crossings(time, ring, vdd / 2)
+    fb_edges = measure.crossings(time, fb, vdd / 2)
+    if fb_edges.size < 2:
+        raise BenchError("ten-cycle run: fewer than two feedback edges")
+    return [int(np.count_nonzero((ring_edges > start) & (ring_edges <= end)))
+            for start, end in zip(fb_edges[:-1], fb_edges[1:])]
+
+
+def pulse_widths(time, wave, vdd, start, stop):
+    rising = measure.crossings(time, wave, vdd / 2, rising=True)
+    falling = measure.crossings(time, wave, vdd / 2, rising=False)
+    widths = []
+    for edge in rising[(rising >= start) & (rising < stop)]:
+        after = falling[falling > edge]
+        if after.size:
+            widths.append(after[0] - edge)
+    return np.array(widths)
+
+
+def device_counts(netlist_path):
+    """Transistors in each block of the netlist, kit cells expanded."""
+    text = Path(netlist_path).read_text()
+    subckts = {}
+    current = None
+    for line in text.splitlines():
+        words = line.split()
+        if not words:
+            continue
+        head = words[0].lower()
+        if head == ".subckt":
+            current = words[1]
+            subckts[current] = []
+        elif head.startswith(".ends"):
+            current = None
+        elif current is not None:
+            subckts[current].append(words)
+
+    def count(name, seen=()):
+        total = 0
+        for words in subckts.get(name, []):
+            head = words[0][0].lower()
+            if head == "n":
+                total += 1
+            elif head == "x":
+                child = [word for word in words[1:] if "=" not in word][-1]
+                if child in subckts and child not in seen:
+                    total += count(child, seen + (name,))
+        return total
+
+    return {block: count(block) for block in BLOCKS if block in subckts}
+
+
+def main():
+    corner = spicerun.Corner()
+    folder = corner.folder
+    vdd = corner.vdd
+    cpu = {}
+
+    counts = device_counts(corner.netlist)
+    missing = [block for block in BLOCKS if block not in counts]
+    if missing:
+        raise BenchError("netlist lacks " + ", ".join(missing))
+    for block in BLOCKS:
+        print(f"devices {block}: {counts[block]} transistors")
+    print(f"devices tavlok_pll: {sum(counts.values())} transistors")
+    if not OSDI.is_file():
+        raise BenchError(f"missing {OSDI.relative_to(ROOT)} (run make model)")
+
+    # ring at the loop's band
+    found, _, seconds = spicerun.run(band_deck(corner), folder, "bands",
+                                     expect=tuple(f"band_{band}" for band in range(16)))
+    cpu["bands"] = seconds
+    frequencies = {band: found[f"band_{band}"] for band in range(16)}
+    band = pick_band(frequencies)
+    points = [0.30, 0.35, 0.40]
+    found, _, seconds = spicerun.run(ring_deck(corner, band, points), folder, "gain",
+                                     expect=("freq_0", "freq_1", "freq_2"))
+    cpu["gain"] = seconds
+    f0, kv, kv2 = fit_gain(points, [found[f"freq_{index}"] for index in range(3)])
+    vlock = lock_voltage(f0, kv, kv2)
+    print(f"band = {band}")
+    print(f"ring_f0_ghz = {f0 / 1e9:.4f}")
+    print(f"ring_kv = {kv:.4f}")
+    print(f"ring_kv2 = {kv2:.4f}")
+    print(f"vctrl_lock_v = {vlock:.4f}")
+
+    # settling run
+    delay = 2e-9
+    _, _, cpu["settle"] = spicerun.run(settle_deck(corner, f0, kv, kv2, vlock, delay), folder, "settle",
+                                       expect=("settle_done",), osdi=[OSDI])
+    time, (ref, fb, vctrl) = spicerun.read_table(folder / "settle.txt", 3)
+    errors, edges, settle, static, settled = settle_figures(time, ref, fb, vdd)
+    np.savetxt(folder / "settle_phase.csv", np.column_stack([edges, errors[:edges.size]]), delimiter=",",
+               header="ref_edge_s,phase_error_s", comments="")
+    print(f"settle_ns = {settle * 1e9:.2f}")
+    print(f"settle_first_error_ps = {errors[0] * 1e12:.2f}")
+
+    # ten-cycle run: a parked pass finds the first feedback edge, then the reference is placed
+    # LAG ahead of it so the first comparison asks for an UP correction
+    _, _, cpu["find"] = spicerun.run(ten_deck(corner, band, vlock, 100e-9, 100e-9, 8e-9), folder, "find",
+                                     expect=("ten_done",))
+    time, (_, fb_find, _, _, _, _, _) = spicerun.read_table(folder / "ten.txt", 7)
+    first = measure.crossings(time, fb_find, vdd / 2)
+    if first.size == 0:
+        raise BenchError("ten-cycle run: no feedback edge within 8 ns")
+    start = float(first[0]) - LAG
+    stop = start + 10.5 / REFERENCE
+    _, _, cpu["ten"] = spicerun.run(ten_deck(corner, band, vlock, start, start - 0.5e-9, stop), folder, "ten",
+                                    expect=("ten_done",))
+    time, (ref, fb, vctrl, ring, supply, up, down) = spicerun.read_table(folder / "ten.txt", 7)
+    counts_seen = ring_counts(time, ring, fb, vdd)
+    exact = len(counts_seen) >= 10 and all(count == DIVIDE for count in counts_seen)
+    up_widths = pulse_widths(time, up, vdd, start - 0.2e-9, stop)
+    down_widths = pulse_widths(time, down, vdd, start - 0.2e-9, stop)
+    first_up = up_widths[0] if up_widths.size else 0.0
+    first_down = down_widths[0] if down_widths.size else 0.0
+    correction = 1 if first_up > first_down else -1
+    window = time >= stop - 8 / REFERENCE
+    power = measure.mean_power(time[window], supply[window], vdd)
+
+    locked = int(settled and exact and correction == 1)
+    print(f"ring_counts_min = {min(counts_seen)}")
+    print(f"ring_counts_max = {max(counts_seen)}")
+    print(f"feedback_periods = {len(counts_seen)}")
+    print(f"first_up_ps = {first_up * 1e12:.2f}")
+    print(f"first_dn_ps = {first_down * 1e12:.2f}")
+    print(f"correction_sign = {correction}")
+    for name, seconds in cpu.items():
+        print(f"cpu_{name}_s = {seconds:.1f}")
+    print(f"cpu_s = {sum(cpu.values()):.1f}")
+    print(f"static_phase_error_ps = {abs(static) * 1e12:.3f}")
+    print(f"power_mw = {power * 1e3:.3f}")
+    print(f"locked = {locked}")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (BenchError, measure.MeasureError) as exc:
+        spicerun.fail(str(exc))

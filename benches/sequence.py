@@ -1,0 +1,142 @@
+#!/usr/bin/env python3
+"""Start-up, one calibration trial and one DVFS step on the transistor PFD, pump, filter and bias."""
+import sys
+from pathlib import Path
+
+import numpy as np
+
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+import measure  # noqa: E402
+import spicerun  # noqa: E402
+from spicerun import BenchError  # noqa: E402
+
+PERIOD = 4e-9
+EDGE = 2e-9                    # first rising reference edge
+WAIT = 64                      # power-up wait before the first trial, reference cycles
+PRESET = 16                    # hold, reference cycles
+TRIAL = 64                     # count window, reference cycles
+ERROR = 50e-12                 # feedback lag at the first comparison after release
+
+
+def timeline():
+    trial = EDGE + WAIT * PERIOD
+    step = trial + TRIAL * PERIOD
+    release = step + PRESET * PERIOD
+    return trial, step, release
+
+
+def pwl(points):
+    return "pwl(" + " ".join(f"{time:.6e} {level}" for time, level in points) + ")"
+
+
+def deck(corner):
+    vdd = corner.vdd
+    trial, step, release = timeline()
+    rise = 20e-12
+    hold = pwl([(0, vdd), (trial, vdd), (trial + rise, 0), (step, 0), (step + rise, vdd), (release, vdd),
+                (release + rise, 0)])
+    park = pwl([(0, vdd), (release + PERIOD / 2, vdd), (release + PERIOD / 2 + rise, 0)])
+    # tap 0.43 V until the DVFS step, then the 0.35 V lock tap
+    vsel0 = pwl([(0, 0), (step, 0), (step + rise, vdd)])
+    vsel1 = pwl([(0, vdd), (step, vdd), (step + rise, 0)])
+    stop = release + 4 * PERIOD
+    first_fb = release + PERIOD + ERROR
+    return f"""* start-up, trial and DVFS step
+{corner.preamble()}
+Vdd vdd 0 {vdd}
+Vdrive vdrive 0 {vdd}
+Vrefin refin 0 pulse({vdd} 0 {EDGE} {rise} {rise} {PERIOD / 2 - rise} {PERIOD})
+Xref 0 vdrive refin ref INVx2_ASAP7_75t_R
+Vfbin fbin 0 pulse({vdd} 0 {first_fb} {rise} {rise} {PERIOD / 2 - rise} {PERIOD})
+Xfb 0 vdrive fbin fb INVx2_ASAP7_75t_R
+Ven en 0 pwl(0 0 1n 0 {1e-9 + rise} {vdd})
+Vhold hold 0 {hold}
+Vpark park 0 {park}
+Vsel0 vsel0 0 {vsel0}
+Vsel1 vsel1 0 {vsel1}
+Xpfd ref fb park up upb dn dnb up_wide dn_wide vdd 0 tavlok_pfd
+Xpump up upb dn dnb vctrl c1 ibias vdd 0 tavlok_pump
+Xfilter vctrl c1 hold vpre vdd 0 tavlok_filter
+Xbias en vsel0 vsel1 ibias vpre vdd 0 tavlok_bias
+.ic v(vctrl)=0 v(c1)=0
+.tran 2p {stop}
+.control
+run
+wrdata sequence.txt v(vctrl) v(vpre) v(up) v(dn) v(ref) v(fb)
+echo "sequence_done = 1"
+.endc
+.end
+"""
+
+
+def settle_time(time, value, target, tolerance, start):
+    """Time after start from which |value - target| stays within tolerance."""
+    outside = (np.abs(value - target) > tolerance) & (time >= start)
+    if not np.any(time >= start):
+        raise BenchError("settling window lies past the run")
+    if outside[-1]:
+        return None
+    index = np.nonzero(outside)[0]
+    return (time[index[-1] + 1] if index.size else time[time >= start][0]) - start
+
+
+def first_pulse(time, wave, vdd, after):
+    rising = measure.crossings(time, wave, vdd / 2, rising=True)
+    falling = measure.crossings(time, wave, vdd / 2, rising=False)
+    rising = rising[rising > after]
+    if rising.size == 0:
+        raise BenchError(f"no pulse after {after * 1e9:.1f} ns")
+    ends = falling[falling > rising[0]]
+    if ends.size == 0:
+        raise BenchError("pulse without an end")
+    return rising[0], ends[0] - rising[0]
+
+
+def main():
+    corner = spicerun.Corner()
+    vdd = corner.vdd
+    _, _, cpu = spicerun.run(deck(corner), corner.folder, "sequence", expect=("sequence_done",))
+    time, (vctrl, vpre, up, down, ref, fb) = spicerun.read_table(corner.folder / "sequence.txt", 6)
+    trial, step, release = timeline()
+
+    # start-up: Vctrl from 0 V to the tap through the hold switch
+    startup = settle_time(time, vctrl, np.interp(trial, time, vpre), 2e-3, 1e-9)
+    if startup is None or startup > trial:
+        startup = float("nan")
+
+    # trial: pump parked, hold open
+    window = (time >= trial) & (time <= step)
+    start_level = np.interp(trial, time, vctrl)
+    drift = np.max(np.abs(vctrl[window] - start_level))
+
+    # DVFS step: preset, then the first comparison after release
+    preset_error = abs(np.interp(release, time, vctrl) - np.interp(release, time, vpre))
+    up_start, up_width = first_pulse(time, up, vdd, release)
+    _, down_width = first_pulse(time, down, vdd, release)
+    ref_edge = measure.crossings(time, ref, vdd / 2)
+    fb_edge = measure.crossings(time, fb, vdd / 2)
+    ref_edge = ref_edge[ref_edge > release + PERIOD / 2][0]
+    fb_edge = fb_edge[fb_edge > release][0]
+    error = fb_edge - ref_edge
+    parked = (time > 5e-9) & (time < release + PERIOD / 2 - 50e-12)
+    parked_peak = max(np.max(up[parked]), np.max(down[parked]))
+
+    if np.isnan(startup):
+        print("startup_ns = 1e9")
+    else:
+        print(f"startup_ns = {startup * 1e9:.2f}")
+    print(f"trial_drift_mv = {drift * 1e3:.3f}")
+    print(f"preset_error_mv = {preset_error * 1e3:.3f}")
+    print(f"parked_peak_v = {parked_peak:.4f}")
+    print(f"first_error_ps = {error * 1e12:.2f}")
+    print(f"first_up_ps = {up_width * 1e12:.2f}")
+    print(f"first_dn_ps = {down_width * 1e12:.2f}")
+    print(f"first_pulse_ratio = {up_width / (error + down_width):.4f}")
+    print(f"cpu_s = {cpu:.1f}")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (BenchError, measure.MeasureError, IndexError) as exc:
+        spicerun.fail(f"sequence: {exc}")

@@ -1,0 +1,134 @@
+"""Runs ngspice decks for the benches and reads back what they print."""
+import os
+import re
+import subprocess
+import sys
+import time
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+FIGURE = re.compile(r"^\s*([A-Za-z_][\w.]*)\s*=\s*([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)(?:\s|$)")
+FATAL = (
+    "error",
+    "timestep too small",
+    "simulation interrupted",
+    "aborted",
+    "no such vector",
+    "singular matrix",
+    "run simulation(s) aborted",
+    "cannot find",
+)
+
+
+class BenchError(RuntimeError):
+    """A run that could not give its figures."""
+
+
+def fail(message):
+    print(f"error: {message}", file=sys.stderr)
+    sys.exit(1)
+
+
+class Corner:
+    """The corner that signoff hands to a command bench."""
+
+    def __init__(self, environ=None):
+        environ = os.environ if environ is None else environ
+        missing = [key for key in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_CORNER")
+                   if not environ.get(key)]
+        if missing:
+            raise BenchError("not started by signoff: " + ", ".join(missing) + " unset")
+        self.header = Path(environ["SIGNOFF_HEADER"])
+        self.netlist = Path(environ["SIGNOFF_NETLIST"])
+        self.folder = Path(environ["SIGNOFF_DIR"])
+        self.name = environ["SIGNOFF_CORNER"]
+        for path in (self.header, self.netlist):
+            if not path.is_file():
+                raise BenchError(f"missing file {path}")
+        try:
+            self.vdd = float(environ["SIGNOFF_VDD"])
+            self.temp = float(environ["SIGNOFF_TEMP"])
+            self.res_scale = float(environ.get("SIGNOFF_RES_SCALE", "1"))
+            self.cap_scale = float(environ.get("SIGNOFF_CAP_SCALE", "1"))
+            self.wire_cap = float(environ.get("SIGNOFF_WIRE_CAP", "0.15e-15"))
+        except (KeyError, ValueError) as exc:
+            raise BenchError(f"unreadable corner setting: {exc}") from exc
+        self.seed = environ.get("SIGNOFF_SEED") or ""
+
+    def preamble(self):
+        return f".include {self.header}\n.include {self.netlist}\n"
+
+
+def figures(text):
+    """Every 'name = number' line, the last value of each name kept."""
+    found = {}
+    for line in text.splitlines():
+        match = FIGURE.match(line)
+        if match:
+            found[match.group(1).lower()] = float(match.group(2))
+    return found
+
+
+def fatal_lines(text):
+    bad = []
+    for line in text.splitlines():
+        low = line.lower()
+        if low.startswith("warning"):
+            continue
+        if any(word in low for word in FATAL):
+            bad.append(line.strip())
+    return bad
+
+
+def run(deck, folder, name, expect=(), osdi=(), timeout=1800):
+    """Run one deck in batch mode and return (figures, output, cpu seconds).
+
+    Fails on a non-zero exit, an error line, or an expected figure that is missing."""
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    path = folder / f"{name}.sp"
+    lines = deck.splitlines()
+    if osdi:
+        loads = "".join(f"pre_osdi {Path(item).resolve()}\n" for item in osdi)
+        lines.insert(1, ".control\n" + loads + ".endc")
+    path.write_text("\n".join(lines) + "\n")
+    started = time.process_time()
+    before = os.times()
+    try:
+        done = subprocess.run(["ngspice", "-b", path.name], cwd=folder, capture_output=True,
+                              text=True, timeout=timeout)
+    except FileNotFoundError as exc:
+        raise BenchError("ngspice not found") from exc
+    except subprocess.TimeoutExpired as exc:
+        raise BenchError(f"{name}: ngspice ran past {timeout} s") from exc
+    after = os.times()
+    cpu = (after.children_user - before.children_user) + (after.children_system - before.children_system)
+    del started
+    output = done.stdout + "\n" + done.stderr
+    (folder / f"{name}.log").write_text(output)
+    if done.returncode != 0:
+        raise BenchError(f"{name}: ngspice exited {done.returncode} (see {folder / name}.log)")
+    bad = fatal_lines(output)
+    if bad:
+        raise BenchError(f"{name}: {bad[0]}")
+    found = figures(done.stdout)
+    missing = [key for key in expect if key.lower() not in found]
+    if missing:
+        raise BenchError(f"{name}: no figure {', '.join(missing)} (run aborted?)")
+    return found, output, cpu
+
+
+def read_table(path, columns):
+    """Read a wrdata file: pairs of (x, y) columns, one per vector; returns x and the ys."""
+    import numpy as np
+
+    path = Path(path)
+    if not path.is_file():
+        raise BenchError(f"missing waveform {path}")
+    try:
+        data = np.loadtxt(path, ndmin=2)
+    except ValueError as exc:
+        raise BenchError(f"garbled waveform {path}: {exc}") from exc
+    if data.shape[1] != 2 * columns or data.shape[0] < 2:
+        raise BenchError(f"garbled waveform {path}: {data.shape[1]} columns, {columns} vectors expected")
+    return data[:, 0], [data[:, 2 * index + 1] for index in range(columns)]

@@ -1,0 +1,60 @@
+import pytest
+
+import spicerun
+
+
+def test_figures_reads_meas_and_echo_lines():
+    text = "tphl                =  8.05e-12 targ=  4.7e-11 trig=  3.9e-11\nfreq_ghz = 4.01\nnoise line\n"
+    assert spicerun.figures(text) == {"tphl": 8.05e-12, "freq_ghz": 4.01}
+
+
+def test_figures_skips_garbled_numbers():
+    assert spicerun.figures("freq_ghz = 4.0.1x\nkv = nan\n") == {}
+
+
+def test_fatal_lines_found():
+    text = "Warning: Dynamic gmin stepping failed\nError: Transient op failed, timestep too small\n"
+    assert spicerun.fatal_lines(text) == ["Error: Transient op failed, timestep too small"]
+
+
+def test_corner_needs_signoff(tmp_path):
+    with pytest.raises(spicerun.BenchError):
+        spicerun.Corner({})
+    header = tmp_path / "header.spice"
+    environ = {"SIGNOFF_HEADER": str(header), "SIGNOFF_NETLIST": str(tmp_path / "cells.spice"),
+               "SIGNOFF_DIR": str(tmp_path), "SIGNOFF_CORNER": "tt", "SIGNOFF_VDD": "0.7", "SIGNOFF_TEMP": "25"}
+    with pytest.raises(spicerun.BenchError):
+        spicerun.Corner(environ)
+    header.write_text("* tt\n")
+    (tmp_path / "cells.spice").write_text("* cells\n")
+    corner = spicerun.Corner(environ)
+    assert corner.vdd == 0.7 and corner.name == "tt"
+    environ["SIGNOFF_VDD"] = "seven"
+    with pytest.raises(spicerun.BenchError):
+        spicerun.Corner(environ)
+
+
+def test_read_table_rejects_garbled(tmp_path):
+    path = tmp_path / "wave.txt"
+    with pytest.raises(spicerun.BenchError):
+        spicerun.read_table(path, 1)
+    path.write_text("0 1\n1e-12 2\n")
+    time, (value,) = spicerun.read_table(path, 1)
+    assert value[1] == 2
+    with pytest.raises(spicerun.BenchError):
+        spicerun.read_table(path, 2)
+    path.write_text("0 1\n1e-12 x\n")
+    with pytest.raises(spicerun.BenchError):
+        spicerun.read_table(path, 1)
+
+
+def test_run_fails_on_missing_figure(tmp_path):
+    deck = "* empty\nV1 a 0 1\nR1 a 0 1k\n.op\n.end\n"
+    with pytest.raises(spicerun.BenchError):
+        spicerun.run(deck, tmp_path, "empty", expect=("freq_ghz",))
+
+
+def test_run_reads_a_figure(tmp_path):
+    deck = "* divider\nV1 a 0 1\nR1 a b 1k\nR2 b 0 3k\n.control\nop\necho \"vb = $&v(b)\"\n.endc\n.end\n"
+    found, _, _ = spicerun.run(deck, tmp_path, "divider", expect=("vb",))
+    assert found["vb"] == pytest.approx(0.75)
