@@ -18,7 +18,7 @@ Xlow outl c1l hold vpre vdd 0 tavlok_filter
 .meas tran high_v find v(c1h) at=66n
 .meas tran low_v find v(c1l) at=66n
 .meas tran tap_v find v(vpre) at=66n
-.meas tran preset_high_mv param='(high_v-tap_v)*1000'
-.meas tran preset_low_mv param='(low_v-tap_v)*1000'
+.meas tran preset_high_mv param='abs(high_v-tap_v)*1000'
+.meas tran preset_low_mv param='abs(low_v-tap_v)*1000'
 
 .end

@@ -21,7 +21,9 @@ BLOCKS = ["tavlok_pfd", "tavlok_pump", "tavlok_filter", "tavlok_bias", "tavlok_r
           "tavlok_div2", "tavlok_divp"]
 SETTLE_TIME = 500e-9
 STEP = 100e-12
+DRIVER = 16e-12               # the bench's reference inverter at tt
 LAG = 10e-12
+RELEASE = 1.5e-9              # divider reset released, once the ring runs
 
 
 def bits(value, count):
@@ -35,18 +37,28 @@ def logic_sources(vdd, **levels):
     return "\n".join(lines)
 
 
-def reference(corner, delay, name="ref"):
-    """250 MHz reference through a kit inverter on the bench supply."""
+def driver(name, source):
+    """A four-fin inverter on the bench supply: the source impedance and edges of a clock buffer."""
+    return (f"N{name}n {name} {source} 0 0 nmos_lvt nfin=4\n"
+            f"N{name}p {name} {source} vdrive vdrive pmos_lvt nfin=4\n"
+            f"C{name} {name} 0 0.3f\n")
+
+
+def reference(corner, first_rise, name="ref"):
+    """250 MHz reference through an inverter on the bench supply, idling high."""
     vdd = corner.vdd
     period = 1 / REFERENCE
+    delay = first_rise - period / 2
+    if delay < 0:
+        raise BenchError("the first reference edge must come half a period after the start")
     return (f"Vdrive vdrive 0 {vdd}\n"
-            f"V{name}in {name}in 0 pulse({vdd} 0 {delay} 20p 20p {period / 2 - 20e-12} {period})\n"
-            f"X{name} 0 vdrive {name}in {name} INVx2_ASAP7_75t_R\n")
+            f"V{name}in {name}in 0 pulse(0 {vdd} {delay} 20p 20p {period / 2 - 20e-12} {period})\n"
+            + driver(name, f"{name}in"))
 
 
 # block runs
 
-def ring_deck(corner, band, vctrl_points):
+def ring_deck(corner, band, vctrl_points, stop=5e-9):
     vdd = corner.vdd
     band_lines = "\n".join(f"Vb{index} b{index} 0 {vdd * bit}" for index, bit in enumerate(bits(band, 4)))
     points = " ".join(f"{value:.4f}" for value in vctrl_points)
@@ -66,47 +78,13 @@ Cclk clk 0 20f
 let index = 0
 foreach point {points}
   alter Vctl $point
-  tran 1p 4n
-  meas tran t1 when v(outp)={vdd / 2} rise=6
-  meas tran t2 when v(outp)={vdd / 2} rise=14
-  let freq = 8 / (t2 - t1)
+  tran 2p {stop} 0 4p
+  meas tran t1 when v(outp)={vdd / 2} rise=3
+  meas tran t2 when v(outp)={vdd / 2} rise=7
+  let freq = 4 / (t2 - t1)
   echo "freq_$&index = $&freq"
   let index = index + 1
 end
-.endc
-.end
-"""
-
-
-def band_deck(corner):
-    vdd = corner.vdd
-    lines = []
-    for band in range(16):
-        levels = " ".join(f"{vdd * bit}" for bit in bits(band, 4))
-        lines.append(f"  alter Vb0 {bits(band, 4)[0] * vdd}\n  alter Vb1 {bits(band, 4)[1] * vdd}\n"
-                     f"  alter Vb2 {bits(band, 4)[2] * vdd}\n  alter Vb3 {bits(band, 4)[3] * vdd}\n"
-                     f"  tran 1p 4n\n"
-                     f"  meas tran t1 when v(outp)={vdd / 2} rise=6\n"
-                     f"  meas tran t2 when v(outp)={vdd / 2} rise=14\n"
-                     f"  let freq = 8 / (t2 - t1)\n"
-                     f"  echo \"band_{band} = $&freq\"  $ {levels}")
-    body = "\n".join(lines)
-    return f"""* ring bands at 0.35 V
-{corner.preamble()}
-Vdd vdd 0 {vdd}
-Vctl vctrl 0 0.35
-Vb0 b0 0 0
-Vb1 b1 0 0
-Vb2 b2 0 0
-Vb3 b3 0 0
-Vrst rst_n 0 0
-Xring vctrl b0 b1 b2 b3 outp outn vdd 0 tavlok_ring
-Xbuffer outp outn clk ckdiv vdd 0 tavlok_buffer
-Xdiv2 ckdiv clk rst_n half halfb vdd 0 tavlok_div2
-Cclk clk 0 20f
-.ic v(outp)=0 v(outn)={vdd}
-.control
-{body}
 .endc
 .end
 """
@@ -117,6 +95,23 @@ def pick_band(frequencies):
     if not frequencies:
         raise BenchError("no band frequencies")
     return min(frequencies, key=lambda band: abs(np.log(frequencies[band] / TARGET)))
+
+
+def search_band(frequency_of):
+    """Binary search at 0.35 V for the bands that bracket the target, then the nearer one."""
+    low, high = 0, 15
+    seen = {}
+    while high - low > 1:
+        middle = (low + high) // 2
+        seen[middle] = frequency_of(middle)
+        if seen[middle] < TARGET:
+            low = middle
+        else:
+            high = middle
+    for band in (low, high):
+        if band not in seen:
+            seen[band] = frequency_of(band)
+    return pick_band({band: seen[band] for band in (low, high)}), seen
 
 
 def fit_gain(points, frequencies):
@@ -141,14 +136,15 @@ def lock_voltage(f0, kv, kv2):
 
 # settling run
 
-def settle_deck(corner, f0, kv, kv2, vlock, delay):
+def settle_deck(corner, f0, kv, kv2, vlock, first_rise):
     vdd = corner.vdd
-    period = 1 / REFERENCE
-    phase = 1 - (STEP + 0.0) / period
+    # feedback edges STEP after the reference edges, as the PFD sees them, so the reference
+    # driver's own delay is added
+    phase = (-(first_rise + DRIVER + STEP) * REFERENCE) % 1
     return f"""* settling run: transistor pfd, pump, filter and bias, fitted oscillator
 {corner.preamble()}
 Vdd vdd 0 {vdd}
-{reference(corner, delay)}
+{reference(corner, first_rise)}
 {logic_sources(vdd, en=1, vsel0=1, vsel1=0, hold=0, park=0)}
 Xpfd ref fb park up upb dn dnb up_wide dn_wide vdd 0 tavlok_pfd
 Xpump up upb dn dnb vctrl c1 ibias vdd 0 tavlok_pump
@@ -157,7 +153,7 @@ Xbias en vsel0 vsel1 ibias vpre vdd 0 tavlok_bias
 Nvco vctrl fb tavlok_vco_fit
 .model tavlok_vco_fit tavlok_vco f0={f0:.6e} v0=0.35 kv={kv:.6f} kv2={kv2:.6f} ndiv={DIVIDE} vhigh={vdd} phase0={phase:.6f}
 .ic v(vctrl)={vlock} v(c1)={vlock}
-.tran 2p {SETTLE_TIME}
+.tran 20p {SETTLE_TIME} 0 200p
 .control
 run
 wrdata settle.txt v(ref) v(fb) v(vctrl)
@@ -171,11 +167,13 @@ def settle_figures(time, ref, fb, vdd):
     """Per-cycle phase error, the settling time and the static phase error."""
     ref_edges = measure.crossings(time, ref, vdd / 2)
     fb_edges = measure.crossings(time, fb, vdd / 2)
+    period = 1 / REFERENCE
+    ref_edges = ref_edges[(ref_edges > fb_edges[0] - period / 2) & (ref_edges < fb_edges[-1] + period / 2)] \
+        if fb_edges.size else ref_edges
     if ref_edges.size < 20 or fb_edges.size < 20:
         raise BenchError("settling run: too few edges")
     errors = measure.edge_offsets(ref_edges, fb_edges)
     periods = np.diff(fb_edges)
-    period = 1 / REFERENCE
     bad_phase = np.abs(errors) > 20e-12
     bad_frequency = np.concatenate([np.abs(periods / period - 1) > 1e-3, [False]])
     bad_frequency = bad_frequency[:fb_edges.size]
@@ -203,12 +201,12 @@ Vdd vdd 0 {vdd}
 {reference(corner, delay)}
 {sources}
 Vpark park 0 pwl(0 {vdd} {park_until} {vdd} {park_until + 20e-12} 0)
-Vrst rst_n 0 pwl(0 0 1.5n 0 1.52n {vdd})
+Vrst rst_n 0 pwl(0 0 {RELEASE} 0 {RELEASE + 20e-12} {vdd})
 Xpll ref clk fb vctrl en vsel0 vsel1 hold park rst_n band0 band1 band2 band3 p0 p1 p2 up_wide dn_wide vdd 0
 + tavlok_pll
 Cclk clk 0 20f
 .ic v(vctrl)={vlock} v(xpll.c1)={vlock} v(xpll.outp)=0 v(xpll.outn)={vdd}
-.tran 1p {stop}
+.tran 5p {stop} 0 5p
 .control
 run
 wrdata ten.txt v(ref) v(fb) v(vctrl) v(xpll.outp) i(Vdd) v(xpll.up) v(xpll.dn)
@@ -237,6 +235,21 @@ def pulse_widths(time, wave, vdd, start, stop):
         if after.size:
             widths.append(after[0] - edge)
     return np.array(widths)
+
+
+def correction_errors(errors, up_widths, down_widths, floor=2e-12):
+    """Comparisons whose UP-minus-DN width has the wrong sign for the phase error seen.
+
+    A feedback edge that lags (positive error) must get the longer UP pulse. Errors under
+    floor are too small to judge."""
+    count = min(len(errors), len(up_widths), len(down_widths))
+    if count == 0:
+        raise BenchError("ten-cycle run: no comparison to judge")
+    wrong = 0
+    for error, up, down in zip(errors[:count], up_widths[:count], down_widths[:count]):
+        if abs(error) >= floor and np.sign(up - down) != np.sign(error):
+            wrong += 1
+    return wrong
 
 
 def device_counts(netlist_path):
@@ -289,11 +302,17 @@ def main():
         raise BenchError(f"missing {OSDI.relative_to(ROOT)} (run make model)")
 
     # ring at the loop's band
-    found, _, seconds = spicerun.run(band_deck(corner), folder, "bands",
-                                     expect=tuple(f"band_{band}" for band in range(16)))
-    cpu["bands"] = seconds
-    frequencies = {band: found[f"band_{band}"] for band in range(16)}
-    band = pick_band(frequencies)
+    cpu["bands"] = 0.0
+
+    def frequency_of(band):
+        found, _, seconds = spicerun.run(ring_deck(corner, band, [0.35]), folder, f"band{band}",
+                                         expect=("freq_0",))
+        cpu["bands"] += seconds
+        return found["freq_0"]
+
+    band, seen = search_band(frequency_of)
+    for tried in sorted(seen):
+        print(f"band_{tried}_ghz = {seen[tried] / 1e9:.4f}")
     points = [0.30, 0.35, 0.40]
     found, _, seconds = spicerun.run(ring_deck(corner, band, points), folder, "gain",
                                      expect=("freq_0", "freq_1", "freq_2"))
@@ -318,25 +337,31 @@ def main():
     print(f"settle_first_error_ps = {errors[0] * 1e12:.2f}")
 
     # ten-cycle run: a parked pass finds the first feedback edge, then the reference is placed
-    # LAG ahead of it so the first comparison asks for an UP correction
-    _, _, cpu["find"] = spicerun.run(ten_deck(corner, band, vlock, 100e-9, 100e-9, 8e-9), folder, "find",
-                                     expect=("ten_done",))
+    # so that the PFD sees the feedback LAG late and the first comparison asks for UP
+    find = ten_deck(corner, band, vlock, 100e-9, 100e-9, RELEASE + 20 / TARGET)
+    _, _, cpu["find"] = spicerun.run(find, folder, "find", expect=("ten_done",))
     time, (_, fb_find, _, _, _, _, _) = spicerun.read_table(folder / "ten.txt", 7)
+    # the divider's first edge comes right after its reset, too early for a reference edge
     first = measure.crossings(time, fb_find, vdd / 2)
+    first = first[first > 0.5 / REFERENCE + LAG]
     if first.size == 0:
-        raise BenchError("ten-cycle run: no feedback edge within 8 ns")
-    start = float(first[0]) - LAG
+        raise BenchError("ten-cycle run: no feedback edge after the divider's reset")
+    start = float(first[0]) - LAG - DRIVER
     stop = start + 10.5 / REFERENCE
     _, _, cpu["ten"] = spicerun.run(ten_deck(corner, band, vlock, start, start - 0.5e-9, stop), folder, "ten",
                                     expect=("ten_done",))
     time, (ref, fb, vctrl, ring, supply, up, down) = spicerun.read_table(folder / "ten.txt", 7)
     counts_seen = ring_counts(time, ring, fb, vdd)
     exact = len(counts_seen) >= 10 and all(count == DIVIDE for count in counts_seen)
+    ref_edges = measure.crossings(time, ref, vdd / 2)
+    fb_edges = measure.crossings(time, fb, vdd / 2)
+    ref_edges = ref_edges[(ref_edges > start - 0.1e-9) & (ref_edges < stop - 0.5 / REFERENCE)]
+    errors = measure.edge_offsets(ref_edges, fb_edges)
     up_widths = pulse_widths(time, up, vdd, start - 0.2e-9, stop)
     down_widths = pulse_widths(time, down, vdd, start - 0.2e-9, stop)
-    first_up = up_widths[0] if up_widths.size else 0.0
-    first_down = down_widths[0] if down_widths.size else 0.0
-    correction = 1 if first_up > first_down else -1
+    wrong = correction_errors(errors, up_widths, down_widths)
+    drift = vctrl[-1] - vctrl[0]
+    correction = 1 if wrong == 0 and np.sign(drift) == np.sign(np.mean(errors)) else -1
     window = time >= stop - 8 / REFERENCE
     power = measure.mean_power(time[window], supply[window], vdd)
 
@@ -344,8 +369,11 @@ def main():
     print(f"ring_counts_min = {min(counts_seen)}")
     print(f"ring_counts_max = {max(counts_seen)}")
     print(f"feedback_periods = {len(counts_seen)}")
-    print(f"first_up_ps = {first_up * 1e12:.2f}")
-    print(f"first_dn_ps = {first_down * 1e12:.2f}")
+    print(f"first_error_ps = {errors[0] * 1e12:.2f}")
+    print(f"first_up_ps = {up_widths[0] * 1e12:.2f}")
+    print(f"first_dn_ps = {down_widths[0] * 1e12:.2f}")
+    print(f"correction_errors = {wrong}")
+    print(f"vctrl_drift_mv = {drift * 1e3:.3f}")
     print(f"correction_sign = {correction}")
     for name, seconds in cpu.items():
         print(f"cpu_{name}_s = {seconds:.1f}")

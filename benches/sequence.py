@@ -11,11 +11,13 @@ import spicerun  # noqa: E402
 from spicerun import BenchError  # noqa: E402
 
 PERIOD = 4e-9
-EDGE = 2e-9                    # first rising reference edge
+EDGE = 4e-9                    # first rising reference edge
 WAIT = 64                      # power-up wait before the first trial, reference cycles
 PRESET = 16                    # hold, reference cycles
 TRIAL = 64                     # count window, reference cycles
 ERROR = 50e-12                 # feedback lag at the first comparison after release
+RAMP = 2e-9
+ENABLE = 3e-9
 
 
 def timeline():
@@ -41,15 +43,22 @@ def deck(corner):
     vsel1 = pwl([(0, vdd), (step, vdd), (step + rise, 0)])
     stop = release + 4 * PERIOD
     first_fb = release + PERIOD + ERROR
+    # the bias finds no operating point with en low, so the run ramps the supplies from zero.
+    # ref idles high until the DVFS step: the PFD is parked before it, and each edge into the
+    # kit flip-flops costs about a hundred time points
     return f"""* start-up, trial and DVFS step
 {corner.preamble()}
-Vdd vdd 0 {vdd}
-Vdrive vdrive 0 {vdd}
-Vrefin refin 0 pulse({vdd} 0 {EDGE} {rise} {rise} {PERIOD / 2 - rise} {PERIOD})
-Xref 0 vdrive refin ref INVx2_ASAP7_75t_R
-Vfbin fbin 0 pulse({vdd} 0 {first_fb} {rise} {rise} {PERIOD / 2 - rise} {PERIOD})
-Xfb 0 vdrive fbin fb INVx2_ASAP7_75t_R
-Ven en 0 pwl(0 0 1n 0 {1e-9 + rise} {vdd})
+Vdd vdd 0 pwl(0 0 {RAMP} {vdd})
+Vdrive vdrive 0 pwl(0 0 {RAMP} {vdd})
+Vrefin refin 0 pulse(0 {vdd} {step - PERIOD / 2} {rise} {rise} {PERIOD / 2 - rise} {PERIOD})
+Nrefn ref refin 0 0 nmos_lvt nfin=4
+Nrefp ref refin vdrive vdrive pmos_lvt nfin=4
+Cref ref 0 0.3f
+Vfbin fbin 0 pulse(0 {vdd} {first_fb - PERIOD / 2} {rise} {rise} {PERIOD / 2 - rise} {PERIOD})
+Nfbn fb fbin 0 0 nmos_lvt nfin=4
+Nfbp fb fbin vdrive vdrive pmos_lvt nfin=4
+Cfb fb 0 0.3f
+Ven en 0 pwl(0 0 {ENABLE} 0 {ENABLE + rise} {vdd})
 Vhold hold 0 {hold}
 Vpark park 0 {park}
 Vsel0 vsel0 0 {vsel0}
@@ -58,8 +67,7 @@ Xpfd ref fb park up upb dn dnb up_wide dn_wide vdd 0 tavlok_pfd
 Xpump up upb dn dnb vctrl c1 ibias vdd 0 tavlok_pump
 Xfilter vctrl c1 hold vpre vdd 0 tavlok_filter
 Xbias en vsel0 vsel1 ibias vpre vdd 0 tavlok_bias
-.ic v(vctrl)=0 v(c1)=0
-.tran 2p {stop}
+.tran 20p {stop} 0 50p uic
 .control
 run
 wrdata sequence.txt v(vctrl) v(vpre) v(up) v(dn) v(ref) v(fb)
@@ -69,15 +77,17 @@ echo "sequence_done = 1"
 """
 
 
-def settle_time(time, value, target, tolerance, start):
-    """Time after start from which |value - target| stays within tolerance."""
-    outside = (np.abs(value - target) > tolerance) & (time >= start)
-    if not np.any(time >= start):
+def settle_time(time, value, target, tolerance, start, stop=np.inf):
+    """Time after start from which |value - target| stays within tolerance until stop."""
+    window = (time >= start) & (time <= stop)
+    if not np.any(window):
         raise BenchError("settling window lies past the run")
+    time, value = time[window], value[window]
+    outside = np.abs(value - target) > tolerance
     if outside[-1]:
         return None
     index = np.nonzero(outside)[0]
-    return (time[index[-1] + 1] if index.size else time[time >= start][0]) - start
+    return (time[index[-1] + 1] if index.size else time[0]) - start
 
 
 def first_pulse(time, wave, vdd, after):
@@ -100,9 +110,9 @@ def main():
     trial, step, release = timeline()
 
     # start-up: Vctrl from 0 V to the tap through the hold switch
-    startup = settle_time(time, vctrl, np.interp(trial, time, vpre), 2e-3, 1e-9)
-    if startup is None or startup > trial:
-        startup = float("nan")
+    startup = settle_time(time, vctrl, np.interp(trial, time, vpre), 2e-3, ENABLE, trial)
+    if startup is None:
+        raise BenchError("Vctrl did not settle on vpre within the power-up wait")
 
     # trial: pump parked, hold open
     window = (time >= trial) & (time <= step)
@@ -118,16 +128,13 @@ def main():
     ref_edge = ref_edge[ref_edge > release + PERIOD / 2][0]
     fb_edge = fb_edge[fb_edge > release][0]
     error = fb_edge - ref_edge
-    parked = (time > 5e-9) & (time < release + PERIOD / 2 - 50e-12)
+    parked = (time > step) & (time < release + PERIOD / 2 - 50e-12)
     parked_peak = max(np.max(up[parked]), np.max(down[parked]))
 
-    if np.isnan(startup):
-        print("startup_ns = 1e9")
-    else:
-        print(f"startup_ns = {startup * 1e9:.2f}")
+    print(f"startup_ns = {startup * 1e9:.2f}")
     print(f"trial_drift_mv = {drift * 1e3:.3f}")
     print(f"preset_error_mv = {preset_error * 1e3:.3f}")
-    print(f"parked_peak_v = {parked_peak:.4f}")
+    print(f"parked_peak_v = {abs(parked_peak):.5f}")
     print(f"first_error_ps = {error * 1e12:.2f}")
     print(f"first_up_ps = {up_width * 1e12:.2f}")
     print(f"first_dn_ps = {down_width * 1e12:.2f}")

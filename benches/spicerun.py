@@ -8,16 +8,17 @@ from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
 FIGURE = re.compile(r"^\s*([A-Za-z_][\w.]*)\s*=\s*([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)(?:\s|$)")
-FATAL = (
-    "error",
-    "timestep too small",
-    "simulation interrupted",
-    "aborted",
-    "no such vector",
-    "singular matrix",
-    "run simulation(s) aborted",
-    "cannot find",
-)
+FATAL = [re.compile(pattern, re.IGNORECASE) for pattern in (
+    r"^\s*error\b",
+    r"\berror:",
+    r"\berror on line\b",
+    r"timestep too small",
+    r"simulation interrupted",
+    r"\baborted\b",
+    r"no such vector",
+    r"singular matrix",
+    r"could not be simulated",
+)]
 
 
 class BenchError(RuntimeError):
@@ -75,7 +76,7 @@ def fatal_lines(text):
         low = line.lower()
         if low.startswith("warning"):
             continue
-        if any(word in low for word in FATAL):
+        if any(pattern.search(line) for pattern in FATAL):
             bad.append(line.strip())
     return bad
 

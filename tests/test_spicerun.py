@@ -58,3 +58,8 @@ def test_run_reads_a_figure(tmp_path):
     deck = "* divider\nV1 a 0 1\nR1 a b 1k\nR2 b 0 3k\n.control\nop\necho \"vb = $&v(b)\"\n.endc\n.end\n"
     found, _, _ = spicerun.run(deck, tmp_path, "divider", expect=("vb",))
     assert found["vb"] == pytest.approx(0.75)
+
+
+def test_figure_names_with_error_are_not_fatal():
+    assert spicerun.fatal_lines("period_error_ps = 3.2\nstatic_phase_error_ps = 1\n") == []
+    assert spicerun.fatal_lines("ERROR: no convergence\n") == ["ERROR: no convergence"]

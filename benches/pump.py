@@ -1,0 +1,181 @@
+#!/usr/bin/env python3
+"""Pump bench: UP and DN currents over Vctrl with no servo, the bias ratio and the ripple at 250 MHz."""
+import sys
+from pathlib import Path
+
+import numpy as np
+
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+import measure  # noqa: E402
+import spicerun  # noqa: E402
+
+SWEEP = (0.25, 0.45, 0.01)
+LOCK_POINT = 0.35
+BRANCH = "@n.xbias.ngm1[ids]"
+REFERENCE_PERIOD = 4e-9
+RIPPLE_CYCLES = 8
+
+
+def states(vdd):
+    """Source levels of up, upb, dn, dnb for the UP-only and DN-only sweeps."""
+    return {"up": (vdd, 0, 0, vdd), "dn": (0, vdd, vdd, 0)}
+
+
+def dc_deck(corner, mismatch=0, seed=None, probes=None):
+    """The two sweeps; each probe (name, expression) is echoed from the operating point."""
+    vdd = corner.vdd
+    probes = [("branch_ua", f"{BRANCH}*1e6")] + list(probes or [])
+    echoes = "\n".join(f"let {name} = {expression}\necho \"{name} = $&{name}\"" for name, expression in probes)
+    start, stop, step = SWEEP
+    up, dn = states(vdd)["up"], states(vdd)["dn"]
+    # ngspice keeps the first seed it reads, so this line goes ahead of the header's own
+    seed_line = f".option seed={seed}\n" if seed is not None else ""
+    alters = "\n".join(f"alter v{name} {level}" for name, level in zip(("up", "upb", "dn", "dnb"), dn))
+    return f"""* pump currents over vctrl
+{seed_line}{corner.preamble()}
+Vdd vdd 0 {{vdd}}
+Ven en0 0 {{vdd}}
+Ren en0 en 1k
+Rsel0 vsel0 0 1k
+Rsel1 vsel1 0 1k
+Xbias en vsel0 vsel1 ibias vpre vdd 0 tavlok_bias mismatch={mismatch}
+Cpre vpre 0 {{21p*cap_scale}}
+
+* up and dn held through the source impedance of the pfd outputs
+Vup up0 0 {up[0]}
+Vupb upb0 0 {up[1]}
+Vdn dn0 0 {up[2]}
+Vdnb dnb0 0 {up[3]}
+Rup up0 up 1k
+Rupb upb0 upb 1k
+Rdn dn0 dn 1k
+Rdnb dnb0 dnb 1k
+Xpump up upb dn dnb out c1 ibias vdd 0 tavlok_pump mismatch={mismatch}
+
+* c1 follows out, as in lock
+Vout out 0 {LOCK_POINT}
+Ec1 c1 0 out 0 1
+
+.control
+op
+{echoes}
+dc vout {start} {stop} {step}
+wrdata up.txt i(vout)
+{alters}
+dc vout {start} {stop} {step}
+wrdata dn.txt i(vout)
+.endc
+.end
+"""
+
+
+def ripple_deck(corner):
+    vdd = corner.vdd
+    width = 80e-12
+    edge = 20e-12
+    stop = RIPPLE_CYCLES * REFERENCE_PERIOD
+    pulse = f"{edge} {edge} {width} {REFERENCE_PERIOD}"
+    return f"""* pump ripple with equal up and dn pulses
+{corner.preamble()}
+Vdd vdd 0 {{vdd}}
+Ven en0 0 {{vdd}}
+Ren en0 en 1k
+Rsel0 vsel0 0 1k
+Rsel1 vsel1 0 1k
+Xbias en vsel0 vsel1 ibias vpre vdd 0 tavlok_bias
+
+* pfd reset pulses, both sides together
+Vup up0 0 pulse(0 {vdd} 1n {pulse})
+Vupb upb0 0 pulse({vdd} 0 1n {pulse})
+Vdn dn0 0 pulse(0 {vdd} 1n {pulse})
+Vdnb dnb0 0 pulse({vdd} 0 1n {pulse})
+Rup up0 up 1k
+Rupb upb0 upb 1k
+Rdn dn0 dn 1k
+Rdnb dnb0 dnb 1k
+Xpump up upb dn dnb out c1 ibias vdd 0 tavlok_pump
+
+* loop filter
+C2 out 0 {{1p*cap_scale}}
+R1 out c1 {{4k*res_scale}}
+C1 c1 0 {{20p*cap_scale}}
+.ic v(out)={LOCK_POINT} v(c1)={LOCK_POINT}
+
+.control
+tran 4p {stop:.3e}
+wrdata ripple.txt v(out)
+.endc
+.end
+"""
+
+
+def sweep_currents(folder):
+    """Vctrl points, current into out with UP on, and current out of out with DN on."""
+    volts, (up_state,) = spicerun.read_table(Path(folder) / "up.txt", 1)
+    volts_dn, (dn_state,) = spicerun.read_table(Path(folder) / "dn.txt", 1)
+    if volts.shape != volts_dn.shape or not np.allclose(volts, volts_dn):
+        raise measure.MeasureError("UP and DN sweeps cover different points")
+    up, down = up_state, -dn_state
+    for name, values in (("UP", up), ("DN", down)):
+        if not np.all(np.isfinite(values)) or np.any(values <= 0):
+            bad = volts[~(values > 0)][0] if np.any(~(values > 0)) else volts[0]
+            raise measure.MeasureError(f"{name} current has the wrong sign at {bad:.3f} V")
+    return volts, up, down
+
+
+def sweep_figures(volts, up, down):
+    """mismatch_pct over the sweep and icp_ua at the lock point."""
+    volts = np.asarray(volts, dtype=float)
+    if volts.size < 2 or np.any(np.diff(volts) <= 0):
+        raise measure.MeasureError("the sweep must rise through two points or more")
+    if not volts[0] <= LOCK_POINT <= volts[-1]:
+        raise measure.MeasureError(f"the sweep does not reach {LOCK_POINT} V")
+    mean = (np.asarray(up, dtype=float) + np.asarray(down, dtype=float)) / 2
+    return {
+        "mismatch_pct": measure.mismatch_pct(up, down),
+        "icp_ua": float(np.interp(LOCK_POINT, volts, mean)) * 1e6,
+    }
+
+
+def bias_ratio(icp_ua, branch_ua):
+    if not np.isfinite(branch_ua) or branch_ua <= 0:
+        raise measure.MeasureError("no current in the constant-gm branch")
+    return icp_ua / branch_ua
+
+
+def ripple_mv(time, value, period=REFERENCE_PERIOD):
+    """Peak-to-peak of v(out) over the last reference cycle, in mV."""
+    time, value = np.asarray(time, dtype=float), np.asarray(value, dtype=float)
+    if time.size < 2 or time[-1] - time[0] < period:
+        raise measure.MeasureError("the waveform is shorter than one reference cycle")
+    if not np.all(np.isfinite(value)) or np.any(np.diff(time) <= 0):
+        raise measure.MeasureError("garbled waveform")
+    last = time >= time[-1] - period
+    if np.count_nonzero(last) < 10:
+        raise measure.MeasureError("too few points in the last cycle")
+    return float(np.ptp(value[last])) * 1e3
+
+
+def main():
+    try:
+        corner = spicerun.Corner()
+        found, _, cpu = spicerun.run(dc_deck(corner), corner.folder, "pump_dc", expect=("branch_ua",))
+        volts, up, down = sweep_currents(corner.folder)
+        result = sweep_figures(volts, up, down)
+        result["bias_ratio"] = bias_ratio(result["icp_ua"], found["branch_ua"])
+
+        _, _, cpu_ripple = spicerun.run(ripple_deck(corner), corner.folder, "pump_ripple")
+        time, (vout,) = spicerun.read_table(corner.folder / "ripple.txt", 1)
+        result["ripple_mv"] = ripple_mv(time, vout)
+        cpu += cpu_ripple
+    except (spicerun.BenchError, measure.MeasureError) as exc:
+        spicerun.fail(f"pump: {exc}")
+
+    print(f"branch_ua = {found['branch_ua']:.4g}")
+    for name in ("mismatch_pct", "icp_ua", "bias_ratio", "ripple_mv"):
+        print(f"{name} = {result[name]:.4g}")
+    print(f"cpu_s = {cpu:.1f}")
+
+
+if __name__ == "__main__":
+    main()

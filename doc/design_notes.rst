@@ -1,0 +1,84 @@
+Design notes
+============
+
+Each note records a failure met while the blocks and benches were built, with its cause and the
+fix that is in the design now. Notes are grouped by block.
+
+Loop filter
+-----------
+
+Hold switch without a supply
+   The planned ports (out, c1, hold, vpre, vss) leave the switch NMOS-only. At ss_hot with vpre
+   on the 0.43 V tap its gate overdrive is 0.235 V, and one rvt fin conducts about 380 kOhm, so
+   a 700 Ohm switch would need over 500 fins. The filter takes vdd as well, inverts hold and
+   uses an rvt transmission gate of 40 fin pairs (25 kOhm a pair at ss_hot, 625 Ohm).
+
+Charge pump
+-----------
+
+Single-stage dummy buffer
+   A single-stage OTA could not hold the dummy node against 50 uA. The dummy sat 80 to 100 mV
+   off c1, and the off switch leaked into out (5.4 % mismatch at 0.45 V). The dummy is held by
+   a two-stage buffer whose output stage is a 64-fin slvt PMOS against a 100 uA sink.
+
+Replica amplifier floor
+   The replica amplifier's output cannot go below its tail node, so Vbp stuck near 0.28 V at
+   ss_hot (4 % mismatch at 0.45 V). The UP source, replica and mirror are slvt, which raises Vbp
+   by about 60 mV.
+
+Switch leakage at 100 C
+   With gates swinging from 0 to 0.3 V, the UP pair's source node rose to 0.52 V at 100 C and
+   the off switch leaked 5 uA into out. Level-shifted rails keep the 0.3 V swing 0.15 V inside
+   each rail, and the switches are 32 fins. The replica uses the same gate levels.
+
+Bias
+----
+
+Operating point with en low
+   The operating point of bias, pump and filter did not converge with en low. Park devices were
+   added on ibias, vpre and the buffer's second-stage gate. Decks that start with en low ramp the
+   supply from zero.
+
+Time step too small at logic edges
+   Gate-only nets held less charge than ngspice's default charge tolerance, and runs stalled at
+   en and vsel edges. Input ports carry wire capacitance, the configuration sets
+   ``chgtol=1e-17``, and the start-up pull-up is two rvt devices in place of an eight-device
+   stack.
+
+vpre buffer at ss_hot
+   The vpre buffer lost gain at ss_hot (10 mV offset, 41 mV error while sourcing at the high
+   tap). Its output PMOS went from 16 to 32 fins and its tail from 3 to 10 uA.
+
+Mismatch seed ignored
+   The mismatch bench's check of the draws found that ``.option seed=N`` after the signoff header
+   was ignored, because ngspice keeps the first seed it reads. The seed line goes ahead of the
+   header.
+
+Behavioural model
+-----------------
+
+Oscillator time steps
+   Steps grew to 150 ps on a 4 GHz output and the output overshot, because ngspice did not refine
+   steps on the smooth output by itself. The model bounds its own step from its phase. A step that
+   landed on the edge of the window then limited the next one to zero, so the bound has a floor
+   of a quarter of the rise time.
+
+Excess phase at the operating point
+   The excess-phase node reached -1.5e12, because the switch that holds it at zero in the
+   operating point never fired. ngspice's operating point before a transient raises no dc flag
+   that the model can see. The switch tests ``$abstime <= 0``.
+
+Reference jitter in the behavioural loop
+   A PULSE reference sampled by the adc_bridge jittered by one time step. The reference is the
+   same Verilog-A model at 250 MHz, as an early and a late copy switched while both are low.
+
+Kit flip-flop with its clock low
+   The kit flip-flop finds no operating point with its clock low and set and reset released. Decks
+   start the clocks that reach a kit flip-flop high.
+
+Benches
+-------
+
+Stacked rvt inverter chains
+   The kit tables' stacked rvt chains found no dc operating point. Those runs start from zero and
+   measure in their second period.

@@ -1,0 +1,77 @@
+#!/usr/bin/env python3
+"""Draws the datasheet's plots from the run folders that signoff leaves.
+
+The ring plot reads ring.csv of the ring bench, the lock plot reads settle.txt and
+ten.txt of the loop bench, both at tt. Run the benches first (make ring loop)."""
+import argparse
+import sys
+from pathlib import Path
+
+import matplotlib
+
+matplotlib.use("Agg")
+import matplotlib.pyplot as plt  # noqa: E402
+import numpy as np  # noqa: E402
+
+ROOT = Path(__file__).resolve().parents[2]
+sys.path.insert(0, str(ROOT / "benches"))
+import spicerun  # noqa: E402
+
+
+def run_folder(build, bench, corner):
+    for name in (f"tavlok.sim.{bench}", "tavlok"):
+        folder = build / name / "spec" / bench / corner
+        if folder.is_dir():
+            return folder
+    spicerun.fail(f"no run folder of bench {bench} at {corner} under {build}")
+
+
+def tuning(folder, out):
+    path = folder / "ring.csv"
+    if not path.is_file():
+        spicerun.fail(f"missing {path}")
+    table = np.genfromtxt(path, delimiter=",", names=True)
+    figure, axes = plt.subplots(figsize=(5, 3.6), dpi=100)
+    for band in np.unique(table["band"]):
+        rows = table[table["band"] == band]
+        axes.plot(rows["vctrl_v"], rows["freq_ghz"], marker=".", linewidth=1, color=plt.cm.viridis(band / 15))
+    axes.axhspan(2.0, 4.0, color="0.9", zorder=0)
+    axes.set_xlabel("Vctrl (V)")
+    axes.set_ylabel("frequency (GHz)")
+    axes.set_title("Ring tuning, 16 bands, tt (ring bench)", fontsize=10)
+    axes.grid(alpha=0.3)
+    figure.tight_layout()
+    figure.savefig(out / "tuning_tt.png")
+
+
+def lock(folder, out):
+    time, (ref, fb, vctrl) = spicerun.read_table(folder / "settle.txt", 3)
+    phase = np.genfromtxt(folder / "settle_phase.csv", delimiter=",", names=True)
+    figure, (upper, lower) = plt.subplots(2, 1, figsize=(5, 4.2), dpi=100, sharex=True)
+    upper.plot(time * 1e9, vctrl * 1e3, linewidth=1)
+    upper.set_ylabel("Vctrl (mV)")
+    upper.set_title("Settling from a 100 ps phase step, tt (settling run)", fontsize=10)
+    lower.plot(phase["ref_edge_s"] * 1e9, phase["phase_error_s"] * 1e12, marker=".", linewidth=1)
+    lower.axhspan(-20, 20, color="0.9", zorder=0)
+    lower.set_ylabel("phase error (ps)")
+    lower.set_xlabel("time (ns)")
+    for axes in (upper, lower):
+        axes.grid(alpha=0.3)
+    figure.tight_layout()
+    figure.savefig(out / "lock_tt.png")
+
+
+def main():
+    parser = argparse.ArgumentParser()
+    parser.add_argument("--build", type=Path, default=ROOT / "build" / "signoff")
+    parser.add_argument("--out", type=Path, default=ROOT / "doc" / "plots")
+    options = parser.parse_args()
+    tuning(run_folder(options.build, "ring", "tt"), options.out)
+    lock(run_folder(options.build, "loop", "tt"), options.out)
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except spicerun.BenchError as exc:
+        spicerun.fail(str(exc))

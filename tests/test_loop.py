@@ -1,0 +1,100 @@
+import numpy as np
+import pytest
+
+import loop
+from spicerun import BenchError
+
+
+def clock(period, duration, delay=0.0, points=200000, vdd=0.7):
+    time = np.linspace(0, duration, points)
+    return time, vdd / 2 * (1 + np.tanh(30 * np.sin(2 * np.pi * (time - delay) / period)))
+
+
+def test_pick_band_nearest_in_log_terms():
+    assert loop.pick_band({0: 2.0e9, 1: 3.5e9, 2: 4.4e9}) == 2
+    assert loop.pick_band({2: 4.4e9, 1: 3.7e9, 0: 2.0e9}) == 1
+    with pytest.raises(BenchError):
+        loop.pick_band({})
+
+
+def test_fit_gain_recovers_kv():
+    points = [0.30, 0.35, 0.40]
+    frequencies = [4e9 * np.exp(1.4 * (point - 0.35)) for point in points]
+    f0, kv, kv2 = loop.fit_gain(points, frequencies)
+    assert f0 == pytest.approx(4e9, rel=1e-6)
+    assert kv == pytest.approx(1.4, rel=1e-6)
+    assert kv2 == pytest.approx(0, abs=1e-6)
+    falling = loop.fit_gain(points, frequencies[::-1])
+    assert falling[1] == pytest.approx(-1.4, rel=1e-6)
+    with pytest.raises(BenchError):
+        loop.fit_gain(points, [4e9, -1, 4e9])
+
+
+def test_lock_voltage_moves_the_right_way():
+    assert loop.lock_voltage(4e9, 1.4, 0) == pytest.approx(0.35, abs=1e-3)
+    above = loop.lock_voltage(3.8e9, 1.4, 0)
+    assert above == pytest.approx(0.35 + np.log(4 / 3.8) / 1.4, abs=1e-3)
+    with pytest.raises(BenchError):
+        loop.lock_voltage(1e9, 1.4, 0)
+
+
+def test_settle_figures_lag_and_lead():
+    period = 4e-9
+    time, ref = clock(period, 400e-9, points=400000)
+    for offset in (12e-12, -12e-12):
+        _, fb = clock(period, 400e-9, delay=offset, points=400000)
+        _, _, settle, static, settled = loop.settle_figures(time, ref, fb, 0.7)
+        assert settled
+        assert static == pytest.approx(offset, abs=1e-12)
+
+
+def test_settle_figures_sees_a_large_error():
+    period = 4e-9
+    time, ref = clock(period, 400e-9, points=400000)
+    _, fb = clock(period, 400e-9, delay=40e-12, points=400000)
+    _, _, _, static, settled = loop.settle_figures(time, ref, fb, 0.7)
+    assert not settled
+    assert static == pytest.approx(40e-12, abs=1e-12)
+
+
+def test_ring_counts_sixteen_and_eight():
+    time, ring = clock(0.25e-9, 12e-9, delay=0.01e-9, points=120000)
+    _, fb = clock(4e-9, 12e-9, delay=0.1e-9, points=120000)
+    assert loop.ring_counts(time, ring, fb, 0.7) == [16, 16]
+    _, slow = clock(0.5e-9, 12e-9, delay=0.01e-9, points=120000)
+    assert loop.ring_counts(time, slow, fb, 0.7) == [8, 8]
+
+
+def test_device_counts_expand_cells(tmp_path):
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text(""".subckt INVx1 VSS VDD A Y
+NM0 Y A VSS VSS nmos_rvt nfin=1
+NM1 Y A VDD VDD pmos_rvt nfin=1
+.ends
+.subckt tavlok_pfd a y vdd vss
+Xa vss vdd a y INVx1
+Xb vss vdd y z INVx1
+N1 z a vss vss nmos_lvt nfin=2
+.ends
+""")
+    assert loop.device_counts(netlist) == {"tavlok_pfd": 5}
+
+
+def test_search_band_brackets_the_target():
+    table = {band: 1.5e9 * 1.07 ** band for band in range(16)}
+    band, seen = loop.search_band(lambda band: table[band])
+    assert band == min(table, key=lambda key: abs(np.log(table[key] / 4e9)))
+    assert len(seen) <= 6
+    band, _ = loop.search_band(lambda band: 1e9 * (1 + 0.3 * band))
+    assert band == 10
+
+
+def test_correction_errors_both_signs():
+    errors = [10e-12, -10e-12, 1e-12]
+    up = [70e-12, 50e-12, 50e-12]
+    down = [60e-12, 60e-12, 52e-12]
+    assert loop.correction_errors(errors, up, down) == 0
+    assert loop.correction_errors(errors, down, up) == 2
+    assert loop.correction_errors([-e for e in errors], up, down) == 2
+    with pytest.raises(BenchError):
+        loop.correction_errors([], [], [])

@@ -1,0 +1,176 @@
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "model"))
+import check_vco  # noqa: E402
+import run_loop  # noqa: E402
+from run_loop import measure, spicerun  # noqa: E402
+
+TREF = 4e-9
+TJUMP = 20.6e-9
+STEP = 100e-12
+
+
+def step_edges(offsets_after, step=STEP, lead=5):
+    """Reference edges with a phase step after `lead` cycles, and feedback edges at the given offsets."""
+    count = lead + len(offsets_after)
+    grid = 1.6e-9 + TREF * np.arange(count)
+    ref = grid + np.where(grid > TJUMP, step, 0.0)
+    offsets = np.concatenate((np.zeros(lead), np.asarray(offsets_after) * 1e-12))
+    return ref, ref + offsets
+
+
+RESPONSE = [-100, -60, -30, -10, 15, 10, 7, 4, 2, 1] + [0] * 20
+
+
+def test_loop_settles_at_known_edge():
+    ref, fb = step_edges(RESPONSE)
+    figures = run_loop.loop_figures(ref, fb, TJUMP, TREF, STEP)
+    # +10 moves 5 ps from +15, past 0.1 % of 4 ns, so settling starts at +7, the seventh edge after the step
+    assert figures["settle_ns"] == pytest.approx((ref[5 + 6] - TJUMP) * 1e9)
+    assert figures["overshoot_pct"] == pytest.approx(15.0)
+    assert figures["phase_error_ps"] == pytest.approx(0.0, abs=1e-9)
+    assert figures["start_error_ps"] == pytest.approx(0.0, abs=1e-9)
+
+
+def test_loop_figures_follow_step_sign_and_size():
+    ref, fb = step_edges([-value for value in RESPONSE], step=-STEP)
+    assert run_loop.loop_figures(ref, fb, TJUMP, TREF, -STEP)["overshoot_pct"] == pytest.approx(15.0)
+    ref, fb = step_edges([2 * value for value in RESPONSE], step=2 * STEP)
+    figures = run_loop.loop_figures(ref, fb, TJUMP, TREF, 2 * STEP)
+    assert figures["overshoot_pct"] == pytest.approx(15.0)
+    ref, fb = step_edges(RESPONSE, step=2 * STEP)
+    assert run_loop.loop_figures(ref, fb, TJUMP, TREF, 2 * STEP)["overshoot_pct"] == pytest.approx(7.5)
+
+
+def test_overshoot_takes_the_larger_peak_in_either_order():
+    first = [-100, -40, 15, 0, -5, 8, 0] + [0] * 15
+    second = [-100, -40, 8, 0, -5, 15, 0] + [0] * 15
+    for response in (first, second):
+        ref, fb = step_edges(response)
+        assert run_loop.loop_figures(ref, fb, TJUMP, TREF, STEP)["overshoot_pct"] == pytest.approx(15.0)
+
+
+def test_final_phase_error_keeps_its_sign():
+    ref, fb = step_edges([-100, -50, -12] + [-12] * 15)
+    assert run_loop.loop_figures(ref, fb, TJUMP, TREF, STEP)["phase_error_ps"] == pytest.approx(-12.0)
+    ref, fb = step_edges([-100, -50, 12] + [12] * 15)
+    assert run_loop.loop_figures(ref, fb, TJUMP, TREF, STEP)["phase_error_ps"] == pytest.approx(12.0)
+
+
+def test_unsettled_loop_fails():
+    ref, fb = step_edges([-100, -60] + [30] * 20)
+    with pytest.raises(measure.MeasureError):
+        run_loop.loop_figures(ref, fb, TJUMP, TREF, STEP)
+    ref, fb = step_edges([-100, -60] + [0] * 20 + [40])
+    with pytest.raises(measure.MeasureError):
+        run_loop.loop_figures(ref, fb, TJUMP, TREF, STEP)
+
+
+def test_loop_settled_too_late_fails():
+    ref, fb = step_edges([-100] * 20 + [0] * 5)
+    with pytest.raises(measure.MeasureError):
+        run_loop.loop_figures(ref, fb, TJUMP, TREF, STEP)
+
+
+def test_missing_or_garbled_edges_fail():
+    ref, fb = step_edges(RESPONSE)
+    with pytest.raises(measure.MeasureError):
+        run_loop.loop_figures(ref, [], TJUMP, TREF, STEP)
+    with pytest.raises(measure.MeasureError):
+        run_loop.loop_figures(ref[:8], fb[:8], TJUMP, TREF, STEP)
+    fb[9] = np.nan
+    with pytest.raises(measure.MeasureError):
+        run_loop.loop_figures(ref, fb, TJUMP, TREF, STEP)
+
+
+def test_with_params_sets_plain_values_only():
+    deck = ".param vdd=0.7 f0=4g v0=0.35\n.param vlock={v0 + ln(n*fref/f0)/kv} n=16\nC1 c1 0 {c1}\n"
+    changed = run_loop.with_params(deck, {"f0": "3.9g", "n": "12"})
+    assert ".param vdd=0.7 f0=3.9g v0=0.35" in changed
+    assert "n=12" in changed and "ln(n*fref/f0)" in changed
+    with pytest.raises(ValueError):
+        run_loop.with_params(deck, {"vlock": "0.3"})
+    with pytest.raises(ValueError):
+        run_loop.with_params(deck, {"nokit": "1"})
+
+
+KIT = """* tiny kit
+.subckt PM_FLOP_R%CLK vss 1 2
+r1 1 2 10.0
+.ends PM_FLOP_R%CLK
+
+.subckt FLOP_R VSS VDD CLK QN
+M0 QN CLK VSS VSS nmos_rvt L=2e-08 W=5.4e-08 nfin=2 $X=0.071
++ $Y=0.027
+x_PM_FLOP_R%CLK VSS CLK N_1 PM_FLOP_R%CLK
+.ends
+
+.subckt OTHER_R VSS A
+M0 A A VSS VSS nmos_rvt L=2e-08 W=5.4e-08 nfin=2
+.ends
+"""
+
+
+def test_kit_cells_renames_devices_and_keeps_only_named_cells(tmp_path):
+    source = tmp_path / "kit.sp"
+    source.write_text(KIT)
+    text = check_vco.kit_cells(source, ("FLOP_R",))
+    assert "NM0 QN CLK VSS VSS nmos_rvt L=2e-08 nfin=2 $X=0.071" in text
+    assert "W=" not in text
+    assert "PM_FLOP_R%CLK vss 1 2" in text
+    assert "OTHER_R" not in text
+    assert "\nN\n" not in text
+
+
+def test_kit_cells_missing_cell_or_file_fails(tmp_path):
+    source = tmp_path / "kit.sp"
+    source.write_text(KIT)
+    with pytest.raises(spicerun.BenchError):
+        check_vco.kit_cells(source, ("FLOP_R", "nokit_R"))
+    with pytest.raises(OSError):
+        check_vco.kit_cells(tmp_path / "absent.sp", ("FLOP_R",))
+
+
+CONSTANT = dict(f0=4e9, v0=0.35, kv=1.4, kv2=0.0, center=0.35, swing=0.0, rate=1e6, phase0=0.25,
+                tdelay=0.0, stop=10e-9)
+
+
+def test_predicted_edges_of_a_constant_frequency():
+    edges = check_vco.predicted_edges(CONSTANT, points=10_001)
+    assert edges[0] == pytest.approx(0.75 / 4e9)
+    assert np.diff(edges) == pytest.approx(np.full(edges.size - 1, 250e-12))
+    lagged = check_vco.predicted_edges({**CONSTANT, "tdelay": 30e-12}, points=10_001)
+    assert lagged[0] - edges[0] == pytest.approx(30e-12)
+    faster = check_vco.predicted_edges({**CONSTANT, "center": 0.35 + np.log(2) / 1.4}, points=10_001)
+    assert np.diff(faster)[0] == pytest.approx(125e-12)
+
+
+def test_edge_errors_sign_and_worst_in_either_order():
+    predicted = 1e-9 + 250e-12 * np.arange(40)
+    shifted = predicted.copy()
+    shifted[10] += 1e-12
+    shifted[20] -= 3e-12
+    errors = check_vco.edge_errors(shifted, predicted, 250e-12)
+    assert errors.max() == pytest.approx(1e-12)
+    assert errors.min() == pytest.approx(-3e-12)
+    shifted = predicted.copy()
+    shifted[10] -= 3e-12
+    shifted[20] += 1e-12
+    errors = check_vco.edge_errors(shifted, predicted, 250e-12)
+    assert np.max(np.abs(errors)) == pytest.approx(3e-12)
+
+
+def test_edge_errors_missing_or_garbled_fail():
+    predicted = 1e-9 + 250e-12 * np.arange(40)
+    with pytest.raises(measure.MeasureError):
+        check_vco.edge_errors(np.delete(predicted, 15), predicted, 250e-12)
+    with pytest.raises(measure.MeasureError):
+        check_vco.edge_errors([], predicted, 250e-12)
+    garbled = predicted.copy()
+    garbled[5] = np.inf
+    with pytest.raises(measure.MeasureError):
+        check_vco.edge_errors(garbled, predicted, 250e-12)
