@@ -49,10 +49,10 @@ def reference(corner, first_rise, name="ref"):
     vdd = corner.vdd
     period = 1 / REFERENCE
     delay = first_rise - period / 2
-    if delay < 0:
+    if delay < -1e-15:
         raise BenchError("the first reference edge must come half a period after the start")
     return (f"Vdrive vdrive 0 {vdd}\n"
-            f"V{name}in {name}in 0 pulse(0 {vdd} {delay} 20p 20p {period / 2 - 20e-12} {period})\n"
+            f"V{name}in {name}in 0 pulse(0 {vdd} {max(delay, 0):.6e} 20p 20p {period / 2 - 20e-12} {period})\n"
             + driver(name, f"{name}in"))
 
 
@@ -326,8 +326,8 @@ def main():
     print(f"vctrl_lock_v = {vlock:.4f}")
 
     # settling run
-    delay = 2e-9
-    _, _, cpu["settle"] = spicerun.run(settle_deck(corner, f0, kv, kv2, vlock, delay), folder, "settle",
+    first_rise = 3e-9
+    _, _, cpu["settle"] = spicerun.run(settle_deck(corner, f0, kv, kv2, vlock, first_rise), folder, "settle",
                                        expect=("settle_done",), osdi=[OSDI])
     time, (ref, fb, vctrl) = spicerun.read_table(folder / "settle.txt", 3)
     errors, edges, settle, static, settled = settle_figures(time, ref, fb, vdd)

@@ -54,6 +54,70 @@ Mismatch seed ignored
    was ignored, because ngspice keeps the first seed it reads. The seed line goes ahead of the
    header.
 
+Ring oscillator
+---------------
+
+Time step collapse on the buffer edges
+   Runs stopped with "timestep too small" when one 12.5 ps step spanned a whole buffer edge at
+   50 steps a cycle. The ring bench takes 70 steps a cycle, and a failed run is repeated alone at a
+   third of the step.
+
+Top bands did not overlap
+   A bank ratio of about 5.5 (3.6 fF unit) made the top steps 23 to 28 %, and the overlap read
+   -7 % at tt. The unit is 2.4 fF (ratio about 3.8) and the source went from 80 to 100 fins.
+
+Slow start from the common-mode state
+   With the cross-coupling at half the main path, the ring took 3 to 6 ns to leave a forced
+   common-mode state. Coupling at three quarters of the main path starts both forced states within
+   about 0.3 ns.
+
+Overlap at ss_hot
+   kv fell to about 0.83 per V at ss_hot while cap_scale 1.15 enlarged the top step, and the
+   overlap read 9.9 %. The V-to-I devices went from 4 to 6 fins (28.6 % at ss_hot), which raised
+   kv_max at tt to 1.89 per V.
+
+Source headroom
+   A stacked PMOS source went into triode with its drain near 0.6 V in band 15. The source is a
+   single length.
+
+Phase detector and dividers
+---------------------------
+
+Kit flip-flops in the loop decks
+   The first PFD and divider used kit flip-flops, whose extracted netlists found no dc operating
+   point in ngspice and made up about 2,800 of the 3,800 equations of the settling run. With them
+   the start-up, trial and DVFS bench took 1,250 CPU seconds at tt. The PFD and the divide-by-P
+   are built from lvt transistors (master-slave transmission-gate flip-flops with reset) and find
+   an operating point. With them, a reference that idles until the DVFS step and a looser charge
+   tolerance, the same bench takes 74 s.
+
+Reset width over corners
+   Four delay stages after the reset NAND gave 106 ps at ss_hot against 58 ps at ff_cold. One
+   inverter between the NAND and the reset NOR gives 77 ps at ss_hot, 57 ps at tt and 45 ps at
+   ff_cold (PFD bench).
+
+Kit cell port order
+   AOI21x1 has its ports in the order B A1 A2, unlike AOI21xp5, so park landed on the wrong pin and
+   neither park nor reset worked. This was found in the kit-cell PFD, before it was replaced.
+
+Loop bench
+----------
+
+Time step too small at the reference edges
+   With ngspice's default charge tolerance the runs stalled on the first reference edge after a
+   long quiet interval, and with ``chgtol=1e-17`` the same bench took ten times as many points.
+   The configuration sets ``chgtol=1e-16``, and the runs limit their step to 50 ps (sequence),
+   200 ps (settling run) and 5 ps (ten-cycle run).
+
+Feedback edge after the divider reset
+   The divide-by-P raises fb on the first clock edge after rst_n rises, so the first feedback edge
+   of the ten-cycle run comes about 0.1 ns after release. The reference is placed against the next
+   one.
+
+Ring band frequencies in the loop bench
+   Sixteen 9 ns runs to find the loop's band took about five minutes. The bench searches the bands
+   at 0.35 V as calibration does, in four or five runs of 5 ns.
+
 Behavioural model
 -----------------
 

@@ -96,3 +96,48 @@ First review
      - The oscillator emits the divided phase at 250 MHz, the settling run lasts 0.5 us, and
        every run prints its CPU time.
      - Loop bench ``cpu_settle_s``, ``cpu_ten_s`` and ``cpu_s`` in the CI log.
+
+Second review
+-------------
+
+The second pass worked three cases through the plan. Each was then run on the shortest bench
+that shows it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 8 30 30 26
+
+   * - ID
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - R2-1
+     - serious
+     - A band code stored at 0.735 V is reused at 0.665 V. Reach from 0.35 V is 12 to 16 %, and
+       half the top step, one count and the temperature drift use about 14 % of it, while a ring
+       with a fixed current and full swing moves about 10 % with that supply change. No row
+       relocks at the other supply.
+     - Add the supply shift to the reach budget, meet it with a supply-compensated ring and even
+       band steps, and relock from codes stored at the opposite supply and temperature. The case
+       holds on transistors: the ring moves 6.7 to 7.4 % between 0.665 and 0.735 V, and its reach
+       is 10.6 to 12.7 %. Not fixed yet.
+     - Ring bench ``supply_shift_pct`` and ``reach_pct`` at every corner. The relock run needs the
+       model bench, which is not built.
+   * - R2-2
+     - serious
+     - Three bits cannot carry P = 8. If the logic sends P - 4 and the divider reads P, N = 16
+       locks at 2 GHz with lock asserted.
+     - One code for both ports: p = P - 4, 000 for P = 4 to 100 for P = 8. The unused codes divide
+       by 8. The divider takes a new code only at its terminal count.
+     - Divider bench at every corner, on the transistor ring, buffer and dividers, through the five
+       codes and the changes between them (``count_errors``). The run driven by the logic's own
+       codes waits for the logic.
+   * - R2-3
+     - serious
+     - At cold start the first calibration trial counts after 64 ns, before ibias, vpre and the
+       filter have settled, so the binary search can discard the right half and set cal_fail.
+     - The sequencer waits 64 reference cycles (256 ns) after en before its first trial, longer
+       than the settling that the sequence bench measures on transistors.
+     - Sequence bench ``startup_ns`` (row startup_settle, at most 256 ns) at every corner. The
+       wait itself belongs to the logic, which is not built.
