@@ -1,4 +1,5 @@
 """Behavioural loop of the Tavlok PLL: relock after a reference phase step."""
+import os
 import re
 import subprocess
 import sys
@@ -14,7 +15,7 @@ import spicerun  # noqa: E402
 BUILD = ROOT / "build" / "model"
 SOURCE = ROOT / "model" / "tavlok_vco.va"
 MODEL = BUILD / "tavlok_vco.osdi"
-BSIMCMG = Path("/opt/pdk/asap7/models/osdi/bsimcmg.osdi")
+BSIMCMG = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "asap7" / "models" / "osdi" / "bsimcmg.osdi"
 
 PHASE_WINDOW = 20e-12
 FREQUENCY_WINDOW = 1e-3
