@@ -134,7 +134,7 @@ def deck(corner, schedule, stop, step, name, dividers=True):
         lines += [
             "Xdiv2 ckdiv clk rst_n half halfb vdd 0 tavlok_div2",
             "Xdivp half p0 p1 p2 rst_n fb vdd 0 tavlok_divp",
-            "Xfbload 0 vdd fb 0 vdd vdd fbload DFFASRHQNx1_ASAP7_75t_R",
+            "Xfbload vdd fb vdd lup lupb ldn ldnb lupw ldnw vdd 0 tavlok_pfd",
         ]
     else:
         lines += ["Cdiv ckdiv 0 1f", "Cckb clk 0 0.2f"]
