@@ -118,6 +118,13 @@ Ring band frequencies in the loop bench
    Sixteen 9 ns runs to find the loop's band took about five minutes. The bench searches the bands
    at 0.35 V as calibration does, in four or five runs of 5 ns.
 
+Trial drift at ss_hot, attempt 1
+   The sequence bench reads 2.015 mV of drift over the 64-cycle trial at ss_hot, against the
+   project's 2 mV row. The waveform shows a step of about 0.8 mV within 50 ns of hold opening,
+   which is the channel charge of the 40-fin preset gates, and then a steady rise of 0.3 mV per
+   50 ns at 0.41 V, a leakage of about 0.1 uA into vctrl at 100 C. Neither part has been reduced
+   yet, and the row stands in the pending list.
+
 Behavioural model
 -----------------
 
