@@ -22,7 +22,7 @@ BLOCKS = ["tavlok_pfd", "tavlok_pump", "tavlok_filter", "tavlok_bias", "tavlok_r
 SETTLE_TIME = 500e-9
 STEP = 100e-12
 DRIVER = 16e-12               # the bench's reference inverter at tt
-LAG = 10e-12
+LAG = 25e-12                  # the ten-cycle run's first error, well above the static error
 RELEASE = 1.5e-9              # divider reset released, once the ring runs
 
 
@@ -209,7 +209,7 @@ Cclk clk 0 20f
 .tran 5p {stop} 0 5p
 .control
 run
-wrdata ten.txt v(ref) v(fb) v(vctrl) v(xpll.outp) i(Vdd) v(xpll.up) v(xpll.dn)
+wrdata ten.txt v(ref) v(fb) v(vctrl) v(xpll.outp) i(Vdd) v(xpll.up) v(xpll.dn) v(xpll.c1)
 echo "ten_done = 1"
 .endc
 .end
@@ -250,6 +250,17 @@ def correction_errors(errors, up_widths, down_widths, floor=2e-12):
         if abs(error) >= floor and np.sign(up - down) != np.sign(error):
             wrong += 1
     return wrong
+
+
+def correction_drift(time, c1, ref_edges, cycles=3):
+    """Change of the C1 node over the first cycles, from just before the first comparison.
+
+    The C1 node carries the pump's net charge without the per-cycle ripple of Vctrl."""
+    if len(ref_edges) <= cycles:
+        raise BenchError("ten-cycle run: too few reference edges")
+    before = np.interp(ref_edges[0] - 0.1e-9, time, c1)
+    after = np.interp(ref_edges[cycles] - 0.1e-9, time, c1)
+    return float(after - before)
 
 
 def device_counts(netlist_path):
@@ -340,7 +351,7 @@ def main():
     # so that the PFD sees the feedback LAG late and the first comparison asks for UP
     find = ten_deck(corner, band, vlock, 100e-9, 100e-9, RELEASE + 20 / TARGET)
     _, _, cpu["find"] = spicerun.run(find, folder, "find", expect=("ten_done",))
-    time, (_, fb_find, _, _, _, _, _) = spicerun.read_table(folder / "ten.txt", 7)
+    time, (_, fb_find, _, _, _, _, _, _) = spicerun.read_table(folder / "ten.txt", 8)
     # the divider's first edge comes right after its reset, too early for a reference edge
     first = measure.crossings(time, fb_find, vdd / 2)
     first = first[first > 0.5 / REFERENCE + LAG]
@@ -350,7 +361,7 @@ def main():
     stop = start + 10.5 / REFERENCE
     _, _, cpu["ten"] = spicerun.run(ten_deck(corner, band, vlock, start, start - 0.5e-9, stop), folder, "ten",
                                     expect=("ten_done",))
-    time, (ref, fb, vctrl, ring, supply, up, down) = spicerun.read_table(folder / "ten.txt", 7)
+    time, (ref, fb, vctrl, ring, supply, up, down, c1) = spicerun.read_table(folder / "ten.txt", 8)
     counts_seen = ring_counts(time, ring, fb, vdd)
     exact = len(counts_seen) >= 10 and all(count == DIVIDE for count in counts_seen)
     ref_edges = measure.crossings(time, ref, vdd / 2)
@@ -360,8 +371,8 @@ def main():
     up_widths = pulse_widths(time, up, vdd, start - 0.2e-9, stop)
     down_widths = pulse_widths(time, down, vdd, start - 0.2e-9, stop)
     wrong = correction_errors(errors, up_widths, down_widths)
-    drift = vctrl[-1] - vctrl[0]
-    correction = 1 if wrong == 0 and np.sign(drift) == np.sign(np.mean(errors)) else -1
+    drift = correction_drift(time, c1, ref_edges)
+    correction = 1 if wrong == 0 and np.sign(drift) == np.sign(errors[0]) else -1
     window = time >= stop - 8 / REFERENCE
     power = measure.mean_power(time[window], supply[window], vdd)
 
@@ -373,7 +384,7 @@ def main():
     print(f"first_up_ps = {up_widths[0] * 1e12:.2f}")
     print(f"first_dn_ps = {down_widths[0] * 1e12:.2f}")
     print(f"correction_errors = {wrong}")
-    print(f"vctrl_drift_mv = {drift * 1e3:.3f}")
+    print(f"c1_drift_mv = {drift * 1e3:.3f}")
     print(f"correction_sign = {correction}")
     for name, seconds in cpu.items():
         print(f"cpu_{name}_s = {seconds:.1f}")

@@ -98,3 +98,13 @@ def test_correction_errors_both_signs():
     assert loop.correction_errors([-e for e in errors], up, down) == 2
     with pytest.raises(BenchError):
         loop.correction_errors([], [], [])
+
+
+def test_correction_drift_sign_and_size():
+    time = np.linspace(0, 20e-9, 2001)
+    c1 = 0.35 + 1e-3 * time / 20e-9
+    edges = np.array([2e-9, 6e-9, 10e-9, 14e-9])
+    assert loop.correction_drift(time, c1, edges) == pytest.approx(0.6e-3, rel=1e-3)
+    assert loop.correction_drift(time, 0.7 - c1, edges) == pytest.approx(-0.6e-3, rel=1e-3)
+    with pytest.raises(BenchError):
+        loop.correction_drift(time, c1, edges[:2])
