@@ -143,8 +143,7 @@ def deck(corner, schedule, stop, step, name, dividers=True):
         "Cw1 half 0 {wire_cap}",
         "Cw2 halfb 0 {wire_cap}",
         "Cw3 fb 0 {wire_cap}",
-        # the kit's flip-flops find no operating point, so the run starts from the ring's
-        # initial state with every other node at zero
+        # the run starts from the ring's initial state with every other node at zero
         ".ic v(xring.p1)=0 v(xring.n1)={vdd} v(xring.p2)={vdd} v(xring.n2)=0",
         f".tran {step:.3g} {stop:.4g} 0 {step:.3g} uic",
         ".control",

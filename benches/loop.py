@@ -308,7 +308,10 @@ def main():
         raise BenchError("netlist lacks " + ", ".join(missing))
     for block in BLOCKS:
         print(f"devices {block}: {counts[block]} transistors")
-    print(f"devices tavlok_pll: {sum(counts.values())} transistors")
+    settling = ["tavlok_pfd", "tavlok_pump", "tavlok_filter", "tavlok_bias"]
+    print("settling run: " + ", ".join(f"{block} {counts[block]}" for block in settling)
+          + f" transistors ({sum(counts[block] for block in settling)}), and the fitted Verilog-A oscillator")
+    print(f"ten-cycle run: every block of tavlok_pll, {sum(counts.values())} transistors")
     if not OSDI.is_file():
         raise BenchError(f"missing {OSDI.relative_to(ROOT)} (run make model)")
 

@@ -39,8 +39,7 @@ Cdnb dnb 0 1f
 Cupw up_wide 0 1f
 Cdnw dn_wide 0 1f
 
-* the kit's flip-flops find no operating point in ngspice, so the run starts from zero
-* with the supply ramped. steps above 3 ps stall on the cells' edges
+* the run starts from zero with the supply ramped
 .tran 1p 48n 0 3p uic
 
 .meas tran parked_up max v(up) from=0.5n to=6.9n

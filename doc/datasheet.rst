@@ -78,12 +78,198 @@ falling edge, so the first comparison pairs matching edges. At power-up the sequ
 Blocks
 ------
 
-BLOCKS_TABLE
+.. list-table::
+   :header-rows: 1
+   :widths: 14 8 50
+
+   * - Cell
+     - Devices
+     - Implementation
+   * - tavlok_pfd
+     - 110
+     - Two master-slave transmission-gate flip-flops with D tied high and an asynchronous
+       clear. A NAND of UP and DN, one inverter and a NOR with park clear both, giving a
+       reset width of 45 to 77 ps over the corners. Each wide flag samples its pulse, delayed
+       by four inverters, as the pulse ends.
+   * - tavlok_pump
+     - 151
+     - Steering pump, UP source 130 slvt fins by 12 in series, DN source 100 lvt fins by 16,
+       32-fin steering pairs, a replica branch held at v(c1) for Vbp and a two-stage dummy
+       buffer. Every device carries a mismatch draw behind ``mismatch=0``.
+   * - tavlok_filter
+     - 6
+     - R 4 kOhm, C1 20 pF, C2 1 pF, and an rvt transmission gate of 40 fin pairs per line for the
+       preset (625 Ohm at ss_hot).
+   * - tavlok_bias
+     - 53
+     - Constant-gm core at 10 uA with start-up and enable, a 1:1 copy into ibias, and a 70 kOhm
+       ladder into a two-stage vpre buffer.
+   * - tavlok_ring
+     - 101
+     - Eight slvt inverters at twice the minimum length in a pseudo-differential loop, with
+       cross-coupling at three quarters of the main path, all fed from one PMOS source. The
+       starving current is a fixed share from a resistor and a V-to-I device on Vctrl. A binary
+       bank of 2.4 fF units on each of the eight stage nodes sets the band.
+   * - tavlok_buffer
+     - 12
+     - Two chains of three lvt inverters: 3, 6 and 16 fins to the tile clock, 3, 2 and 3 fins to
+       the divider.
+   * - tavlok_div2
+     - 20
+     - TSPC divide-by-2 with reset. ckb is not used.
+   * - tavlok_divp
+     - 156
+     - Three-bit down counter of transmission-gate flip-flops that reloads P - 1 at its
+       terminal count, and a retiming flip-flop for fb. The first ck edge after rst_n rises
+       raises fb.
 
 Results
 -------
 
-RESULTS_TABLE
+The figures are from one run of ``.ci/run`` on a clean clone of commit 26ff99b, which runs
+``signoff run signoff/tavlok.toml`` at tt (0.70 V, 25 °C), ss_hot (0.665 V, 100 °C, resistors
++20 %, capacitors +15 %) and ff_cold (0.735 V, 0 °C, resistors -20 %, capacitors -15 %). Every
+figure is from a schematic with estimated wire loads. The settling run uses the transistor PFD,
+pump, filter and bias with the Verilog-A oscillator fitted to the ring at that corner, and the
+ten-cycle run uses all 609 transistors of tavlok_pll, started in lock with a 25 ps lag.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Limit
+     - tt
+     - ss_hot
+     - ff_cold
+     - Run
+   * - Locked at N = 16
+     - 1
+     - 1
+     - 1
+     - 1
+     - settling run and ten-cycle run
+   * - Static phase error (ps)
+     - ≤ 20
+     - 9.95
+     - 18.84
+     - 8.80
+     - settling run
+   * - Settling from a 100 ps step (ns)
+     -  
+     - 60
+     - 280
+     - 68
+     - settling run
+   * - Ring cycles per reference cycle
+     - 16
+     - 16
+     - 16
+     - 16
+     - ten-cycle run
+   * - Correction sign from a 25 ps lag
+     - UP
+     - UP
+     - UP
+     - UP
+     - ten-cycle run
+   * - Power at 4 GHz (mW)
+     - ≤ 12 at tt
+     - 0.66
+     - 0.62
+     - 0.92
+     - ten-cycle run
+   * - Band 0, lowest frequency (GHz)
+     - ≤ 2.0
+     - 1.266
+     - 0.898
+     - 1.832
+     - ring bench
+   * - Band 15, highest frequency (GHz)
+     - ≥ 4.0
+     - 6.329
+     - 4.894
+     - 7.451
+     - ring bench
+   * - Band overlap (% of a step)
+     - ≥ 20
+     - 79.1
+     - 28.9
+     - 120.7
+     - ring bench
+   * - Ring gain kv (per V)
+     - 1.2 to 1.6 planned
+     - 0.99 to 1.89
+     - 0.83 to 1.51
+     - 0.94 to 1.86
+     - ring bench
+   * - Ring shift, 0.665 to 0.735 V (%)
+     -  
+     - 7.2
+     - 7.4
+     - 6.7
+     - ring bench
+   * - UP/DN mismatch, 0.25 to 0.45 V (%)
+     - ≤ 5
+     - 0.016
+     - 0.85
+     - 0.010
+     - pump bench
+   * - UP/DN mismatch, worst of 20 seeds (%)
+     - ≤ 5
+     - 4.36
+     -  
+     -  
+     - pump_mismatch bench
+   * - Pump current (uA)
+     -  
+     - 53.5
+     - 53.2
+     - 64.6
+     - pump bench
+   * - Pump over bias current
+     - ≤ 8
+     - 5.47
+     - 5.26
+     - 5.66
+     - pump bench
+   * - PFD reset width (ps)
+     - 40 to 80
+     - 56.8
+     - 76.9
+     - 45.0
+     - pfd bench
+   * - Vctrl to vpre at release (mV)
+     - ≤ 5
+     - 0.35
+     - 1.01
+     - 0.02
+     - sequence bench
+   * - Vctrl drift over a trial (mV)
+     - ≤ 2
+     - 0.19
+     - 2.02
+     - 0.23
+     - sequence bench
+   * - Start-up, en to Vctrl on vpre (ns)
+     - ≤ 256
+     - 60.9
+     - 133.9
+     - 36.4
+     - sequence bench
+   * - Divider miscounts, band 15, Vctrl at vdd
+     - 0
+     - 0
+     - 0
+     - 0
+     - divider bench
+
+The bias and buffer decks have no rows, so ``signoff run`` does not run them. Run alone with
+``signoff sim`` at tt, the bias deck gave ibias 10.7 uA, taps of 0.272, 0.352 and 0.432 V, and
+0.11 mW, and the buffer deck gave 23.9 ps from inp to clk, a 20 ps clk edge and 54 uW at 4 GHz.
+
+.. image:: plots/tuning_tt.png
+
+.. image:: plots/lock_tt.png
 
 What 0.7 V forced out
 ---------------------
@@ -94,9 +280,11 @@ stacks (130 fins by 12 in series for UP, 100 by 16 for DN) whose output resistan
 length and whose matching comes from area, with no servo and no trim. The switch gates swing
 0.3 V from rails 0.15 V inside the supply, so an on switch also acts as a cascode. The dummy
 buffer needs two stages to hold 50 uA, where the published form uses a single-stage OTA. The bias
-branch runs at 10 uA against 53 uA in the pump (a ratio of 5.3), because a larger ratio would need
-mirror references of a different length from the sources and would lose the tracking of the
-replica branch. The preset switch needs a supply for its gate drive, so the filter takes vdd.
+branch runs at 10 uA against 53 uA in the pump, a ratio of 5.3, inside the 1:6 to 1:8 that
+Lecture 56, Circuit-level Design of Charge Pump: Part VI (bias branch noise) allows, because a
+starved bias branch leaves Vbp and Vbn noisy. The mirror references have the area of the
+sources, and the ratio is set by length. The preset switch needs complementary gate drive at
+Vctrl near mid-rail, so the filter takes vdd as well as the planned ports.
 
 Open items
 ----------

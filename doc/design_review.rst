@@ -95,7 +95,11 @@ First review
      - A smooth 4 GHz oscillator output made the settling run 25 minutes a corner.
      - The oscillator emits the divided phase at 250 MHz, the settling run lasts 0.5 us, and
        every run prints its CPU time.
-     - Loop bench ``cpu_settle_s``, ``cpu_ten_s`` and ``cpu_s`` in the CI log.
+     - Loop bench ``cpu_settle_s``, ``cpu_ten_s`` and ``cpu_s`` in the CI log. The settling run
+       took 349 to 389 CPU seconds in the CI run of commit 26ff99b, but the ten-cycle run on all 609
+       transistors took 703 to 1,037 s, so the loop bench ran 21 to 28 minutes a corner, over the
+       15-minute aim. This
+       stands in the pending list.
 
 Second review
 -------------
@@ -121,7 +125,7 @@ that shows it.
      - Add the supply shift to the reach budget, meet it with a supply-compensated ring and even
        band steps, and relock from codes stored at the opposite supply and temperature. The case
        holds on transistors: the ring moves 6.7 to 7.4 % between 0.665 and 0.735 V, and its reach
-       is 10.6 to 12.7 %. Not fixed yet.
+       is 10.8 to 13.0 %. Not fixed yet.
      - Ring bench ``supply_shift_pct`` and ``reach_pct`` at every corner. The relock run needs the
        model bench, which is not built.
    * - R2-2
