@@ -37,13 +37,6 @@ def logic_sources(vdd, **levels):
     return "\n".join(lines)
 
 
-def driver(name, source):
-    """A four-fin inverter on the bench supply: the source impedance and edges of a clock buffer."""
-    return (f"N{name}n {name} {source} 0 0 nmos_lvt nfin=4\n"
-            f"N{name}p {name} {source} vdrive vdrive pmos_lvt nfin=4\n"
-            f"C{name} {name} 0 0.3f\n")
-
-
 def reference(corner, first_rise, name="ref"):
     """250 MHz reference through an inverter on the bench supply, idling high."""
     vdd = corner.vdd
@@ -53,7 +46,7 @@ def reference(corner, first_rise, name="ref"):
         raise BenchError("the first reference edge must come half a period after the start")
     return (f"Vdrive vdrive 0 {vdd}\n"
             f"V{name}in {name}in 0 pulse(0 {vdd} {max(delay, 0):.6e} 20p 20p {period / 2 - 20e-12} {period})\n"
-            + driver(name, f"{name}in"))
+            + spicerun.driver(name, f"{name}in"))
 
 
 # block runs

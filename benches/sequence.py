@@ -11,7 +11,7 @@ import spicerun  # noqa: E402
 from spicerun import BenchError  # noqa: E402
 
 PERIOD = 4e-9
-EDGE = 4e-9                    # first rising reference edge
+EDGE = 4e-9                    # start of the timeline, after the supply ramp and enable
 WAIT = 64                      # power-up wait before the first trial, reference cycles
 PRESET = 16                    # hold, reference cycles
 TRIAL = 64                     # count window, reference cycles
@@ -44,21 +44,15 @@ def deck(corner):
     stop = release + 4 * PERIOD
     first_fb = release + PERIOD + ERROR
     # the bias finds no operating point with en low, so the run ramps the supplies from zero.
-    # ref idles high until the DVFS step: the PFD is parked before it, and each edge into the
-    # kit flip-flops costs about a hundred time points
+    # ref idles high until the DVFS step, since the PFD is parked before it and its edges
+    # would only cost time points
     return f"""* start-up, trial and DVFS step
 {corner.preamble()}
 Vdd vdd 0 pwl(0 0 {RAMP} {vdd})
 Vdrive vdrive 0 pwl(0 0 {RAMP} {vdd})
 Vrefin refin 0 pulse(0 {vdd} {step - PERIOD / 2} {rise} {rise} {PERIOD / 2 - rise} {PERIOD})
-Nrefn ref refin 0 0 nmos_lvt nfin=4
-Nrefp ref refin vdrive vdrive pmos_lvt nfin=4
-Cref ref 0 0.3f
-Vfbin fbin 0 pulse(0 {vdd} {first_fb - PERIOD / 2} {rise} {rise} {PERIOD / 2 - rise} {PERIOD})
-Nfbn fb fbin 0 0 nmos_lvt nfin=4
-Nfbp fb fbin vdrive vdrive pmos_lvt nfin=4
-Cfb fb 0 0.3f
-Ven en 0 pwl(0 0 {ENABLE} 0 {ENABLE + rise} {vdd})
+{spicerun.driver("ref", "refin")}Vfbin fbin 0 pulse(0 {vdd} {first_fb - PERIOD / 2} {rise} {rise} {PERIOD / 2 - rise} {PERIOD})
+{spicerun.driver("fb", "fbin")}Ven en 0 pwl(0 0 {ENABLE} 0 {ENABLE + rise} {vdd})
 Vhold hold 0 {hold}
 Vpark park 0 {park}
 Vsel0 vsel0 0 {vsel0}
@@ -121,7 +115,7 @@ def main():
 
     # DVFS step: preset, then the first comparison after release
     preset_error = abs(np.interp(release, time, vctrl) - np.interp(release, time, vpre))
-    up_start, up_width = first_pulse(time, up, vdd, release)
+    _, up_width = first_pulse(time, up, vdd, release)
     _, down_width = first_pulse(time, down, vdd, release)
     ref_edge = measure.crossings(time, ref, vdd / 2)
     fb_edge = measure.crossings(time, fb, vdd / 2)

@@ -60,6 +60,13 @@ class Corner:
         return f".include {self.header}\n.include {self.netlist}\n"
 
 
+def driver(name, source):
+    """A four-fin inverter on the bench supply vdrive: the source impedance and edges of a clock buffer."""
+    return (f"N{name}n {name} {source} 0 0 nmos_lvt nfin=4\n"
+            f"N{name}p {name} {source} vdrive vdrive pmos_lvt nfin=4\n"
+            f"C{name} {name} 0 0.3f\n")
+
+
 def figures(text):
     """Every 'name = number' line, the last value of each name kept."""
     found = {}
