@@ -142,5 +142,15 @@ def load_data(path, width, rows=2):
 
 def read_table(path, columns):
     """Read a wrdata file: pairs of (x, y) columns, one per vector; returns x and the ys."""
+    import numpy as np
+
     data = load_data(path, 2 * columns)
+    # wrdata prints nine digits, so two steps less than a femtosecond apart at a digital edge
+    # read as one time; keep the later
+    step = np.diff(data[:, 0])
+    if np.any(step < 0):
+        raise BenchError(f"garbled waveform {path}: its first column goes back")
+    data = data[np.append(step > 0, True)]
+    if data.shape[0] < 2:
+        raise BenchError(f"garbled waveform {path}: fewer than two distinct points")
     return data[:, 0], [data[:, 2 * index + 1] for index in range(columns)]

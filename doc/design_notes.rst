@@ -368,3 +368,12 @@ Swapped steering gates stopped the pump bench
    With the PMOS steering gates swapped, the pump bench stopped on its sign check and printed no
    mismatch. It now takes UP and DN as steps from the idle current, so a reversed pump reads 200 %
    and fails pump_mismatch. Subtracting the idle current adds 0.2 % to the mismatch at ss_hot.
+
+Repeated time stamps in the phase-step run
+   With C2 drawn equal to C1 (fault_filter), the model's phase-step run at ff_cold took two
+   steps less than a femtosecond apart at a digital edge. wrdata prints nine digits, so both
+   rows read 205.704200 ns, and the crossing finder stopped with "time does not increase". The
+   fault was then reported as a crash and not caught by phase_margin. The waveform reader now
+   keeps the later of two rows with the same time and still fails on a time that goes back. The
+   patched copy then reads 15.2 to 15.5 degrees of phase margin and 68.2 % overshoot against the
+   predicted 67.9 % (model bench at ff_cold).

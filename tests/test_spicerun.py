@@ -48,6 +48,20 @@ def test_read_table_rejects_garbled(tmp_path):
         spicerun.read_table(path, 1)
 
 
+def test_read_table_merges_repeated_times(tmp_path):
+    path = tmp_path / "wave.txt"
+    path.write_text("0 0\n2.05704200e-07 0.3\n2.05704200e-07 0.7\n3e-07 0.7\n")
+    time, (value,) = spicerun.read_table(path, 1)
+    assert list(time) == [0, 2.057042e-07, 3e-07]
+    assert list(value) == [0, 0.7, 0.7]
+    path.write_text("0 0\n2e-07 0.3\n1e-07 0.7\n")
+    with pytest.raises(spicerun.BenchError):
+        spicerun.read_table(path, 1)
+    path.write_text("1e-07 0\n1e-07 0.3\n")
+    with pytest.raises(spicerun.BenchError):
+        spicerun.read_table(path, 1)
+
+
 def test_run_fails_on_missing_figure(tmp_path):
     deck = "* empty\nV1 a 0 1\nR1 a 0 1k\n.op\n.end\n"
     with pytest.raises(spicerun.BenchError):
