@@ -11,6 +11,7 @@ ROOT = Path(__file__).resolve().parent.parent
 for folder in ("benches", "model"):
     if str(ROOT / folder) not in sys.path:
         sys.path.insert(0, str(ROOT / folder))
+import agreement  # noqa: E402
 import fits  # noqa: E402
 import loop  # noqa: E402
 import loop_gain  # noqa: E402
@@ -501,6 +502,20 @@ def spur(blocks, rows):
     return max(values)
 
 
+def step_run(corner, name, overrides, cpu):
+    """One run of model/loop.sp with its .param values overridden; returns what it prints and its waveform."""
+    import run_loop
+
+    deck = run_loop.with_params((ROOT / "model" / "loop.sp").read_text(), overrides)
+    folder = corner.folder / name
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / ".spiceinit").write_text("set num_threads=1\nset ng_nomodcheck\n")
+    found, _, seconds = spicerun.run(deck, folder, "loop", expect=("tjump", "tref", "phase_step", "vdd"),
+                                     osdi=[OSDI[0]])
+    cpu.add(name, seconds)
+    return found, folder / "loop_wave.txt"
+
+
 def phase_step_overshoot(corner, blocks, row, cpu):
     """Overshoot of the behavioural loop of model/loop.sp after a 100 ps reference step at N = 16."""
     import run_loop
@@ -512,19 +527,62 @@ def phase_step_overshoot(corner, blocks, row, cpu):
                  "n": 16, "icp": f"{row['icp']:.5e}", "rz": f"{filter_fit['r']:.5e}",
                  "c1": f"{filter_fit['c1']:.5e}", "c2": f"{filter_fit['c2']:.5e}", "reset_delay": f"{reset:.4e}",
                  "settle_time": "3u"}
-    deck = run_loop.with_params((ROOT / "model" / "loop.sp").read_text(), overrides)
     # the deck's own vlock is the exponential law with this kv, which lands on the fitted lock point
-    folder = corner.folder / "phase_step"
-    folder.mkdir(parents=True, exist_ok=True)
-    (folder / ".spiceinit").write_text("set num_threads=1\nset ng_nomodcheck\n")
-    found, _, seconds = spicerun.run(deck, folder, "loop", expect=("tjump", "tref", "phase_step", "vdd"),
-                                     osdi=[OSDI[0]])
-    cpu.add("phase_step", seconds)
-    time, (ref_wave, fb_wave, _) = spicerun.read_table(folder / "loop_wave.txt", 3)
+    found, wave = step_run(corner, "phase_step", overrides, cpu)
+    time, (ref_wave, fb_wave, _) = spicerun.read_table(wave, 3)
     level = found["vdd"] / 2
     figures = run_loop.loop_figures(measure.crossings(time, ref_wave, level), measure.crossings(time, fb_wave, level),
                                     found["tjump"], found["tref"], found["phase_step"])
     return figures["overshoot_pct"]
+
+
+def step_agreement(corner, blocks, band, cpu):
+    """The behavioural loop and the budget's loop against the settling run, from its 100 ps step at N = 16."""
+    edges, transistor = agreement.read_settle_phase(corner.folder / "settle_phase.csv", TREF)
+    agreement.check_first_edge(transistor, loop.STEP, "settling run")
+    cycles = transistor.size
+
+    # block figures at the settling run's lock point
+    vctrl, kvco, icp = lock_point(blocks, band, 16)
+    ln_f0, kv, kv2 = blocks["ring"]["laws"][band]
+    pump_fit, filter_fit, ripple = blocks["pump"], blocks["filter"], blocks["ripple"]
+    up = float(np.interp(vctrl, pump_fit["volts"], pump_fit["up"]))
+    down = float(np.interp(vctrl, pump_fit["volts"], pump_fit["down"]))
+    reset = float(np.mean([point["reset"] for point in ripple]))
+    charge = float(np.interp(vctrl, [point["vctrl"] for point in ripple], [point["charge"] for point in ripple]))
+
+    # the model starts with the step on its first reference edge, fb late as in the settling run, so
+    # row k of each run is the k-th edge after the step
+    overrides = {"vdd": corner.vdd, "f0": f"{math.exp(ln_f0):.8e}", "kv": f"{kv:.8f}", "kv2": f"{kv2:.8f}",
+                 "n": 16, "icp": f"{icp:.6e}", "mismatch": f"{(up - down) / icp:.6e}",
+                 "offset_charge": f"{charge - (up - down) * reset:.6e}", "rz": f"{filter_fit['r']:.6e}",
+                 "c1": f"{filter_fit['c1']:.6e}", "c2": f"{filter_fit['c2']:.6e}",
+                 "reset_delay": f"{max(reset - GATE_DELAY, GATE_DELAY):.4e}", "phase_step": f"{-loop.STEP:.4e}",
+                 "jump_cycles": 0, "settle_time": f"{(cycles + 2) * TREF:.6e}"}
+    found, wave = step_run(corner, "agreement", overrides, cpu)
+    model = agreement.model_errors(wave, found["vdd"] / 2, found["tjump"])
+    agreement.check_first_edge(model, loop.STEP, "behavioural loop")
+
+    # the budget's loop from its first edge, with the same net charge each cycle
+    figures = dict(icp=icp, r=filter_fit["r"], c1=filter_fit["c1"], c2=filter_fit["c2"], kvco=kvco, n=16, tref=TREF)
+    budget = loop_gain.step_response(**figures, cycles=cycles, step=loop.STEP, charge=charge)
+    continuous = loop_gain.continuous_step_response(**figures, cycles=cycles, step=loop.STEP, charge=charge)
+
+    rows = ["cycle,ref_edge_s,transistor_ps,model_ps,budget_ps,continuous_ps"]
+    for index in range(cycles):
+        rows.append(f"{index},{edges[index]:.6e},{transistor[index] * 1e12:.4f},{model[index] * 1e12:.4f},"
+                    f"{budget[index] * 1e12:.4f},{continuous[index] * 1e12:.4f}")
+    (corner.folder / "agreement.csv").write_text("\n".join(rows) + "\n")
+
+    print(f"agreement: {cycles} reference cycles from the step's edge, lock point {vctrl:.4f} V,"
+          f" icp {icp * 1e6:.2f} uA, kvco {kvco / 1e9:.3f} GHz/V, net charge {charge * 1e15:.4f} fC a cycle")
+    gaps = {}
+    for name, errors in (("model", model), ("budget", budget), ("budget_continuous", continuous)):
+        gap, worst = agreement.phase_gap(transistor, errors, loop.STEP)
+        print(f"{name} gap largest at cycle {worst}: {errors[worst] * 1e12:.2f} ps against"
+              f" {transistor[worst] * 1e12:.2f} ps")
+        gaps[f"{name}_error_pct"] = gap * 100
+    return gaps
 
 
 def model_mode(corner, blocks, cpu):
@@ -632,6 +690,8 @@ def main(argv):
             for name, value in figures.items():
                 if name.startswith("cpu_") and name.endswith("_s"):
                     cpu.add(f"loop_{name[4:-2]}", value)
+            for name, value in step_agreement(corner, blocks, band, cpu).items():
+                print(f"{name} = {value:.3f}")
     except (BenchError, measure.MeasureError, OSError) as exc:
         spicerun.fail(str(exc))
     except (ValueError, KeyError, IndexError) as exc:

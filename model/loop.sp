@@ -1,9 +1,11 @@
 * tavlok behavioural loop, reference phase step at N = 16
-.param vdd=0.7 f0=4g v0=0.35 kv=1.4 n=16 fref=250meg
-.param icp=50u rz=4k c1=20p c2=1p res_scale=1 cap_scale=1
+.param vdd=0.7 f0=4g v0=0.35 kv=1.4 kv2=0 n=16 fref=250meg
+.param icp=50u mismatch=0 offset_charge=0 rz=4k c1=20p c2=1p res_scale=1 cap_scale=1
 .param phase_step=100p reset_delay=50p gate_delay=1p
 .param ref_phase=0.6 jump_cycles=5 settle_time=1u
-.param vlock={v0 + ln(n*fref/f0)/kv}
+.param lnf={ln(n*fref/f0)}
+.param vlock={v0 + 2*lnf/(kv + sqrt(kv*kv + 4*kv2*lnf))}
+.param overlap={reset_delay + gate_delay}
 .param tjump={(jump_cycles + 0.75 + phase_step*fref/2 - ref_phase)/fref}
 
 * read back by run_loop.py
@@ -25,7 +27,7 @@ Bref ref 0 v = time < {tjump} ? v(ref_early) : v(ref_late)
 
 * oscillator and divider
 N_vco out ring tavlok_vco_model
-.model tavlok_vco_model tavlok_vco f0={f0} v0={v0} kv={kv} ndiv=1 vhigh={vdd} rise=17p
+.model tavlok_vco_model tavlok_vco f0={f0} v0={v0} kv={kv} kv2={kv2} ndiv=1 vhigh={vdd} rise=17p
 + phase0={n*ref_phase - floor(n*ref_phase)}
 Asample [ref ring] [ref_d ring_d] sampler
 .model sampler adc_bridge(in_low={vdd/2} in_high={vdd/2} rise_delay={gate_delay} fall_delay={gate_delay})
@@ -48,10 +50,12 @@ Areset [up_d dn_d] reset reset_gate
 .model reset_gate d_and(rise_delay={reset_delay} fall_delay={gate_delay})
 
 * pump
+* mismatch is (UP - DN) / icp, and offset_charge is the rest of the net charge while both are on
 Aswitch [up_d dn_d] [up dn] pump_switch
 .model pump_switch dac_bridge(out_low=0 out_high=1 out_undef=0.5 t_rise=10p t_fall=10p)
-Gup 0 out up 0 {icp}
-Gdn out 0 dn 0 {icp}
+Gup 0 out up 0 {icp*(1 + mismatch/2)}
+Gdn out 0 dn 0 {icp*(1 - mismatch/2)}
+Boffset 0 out i = v(up)*v(dn)*{offset_charge/overlap}
 
 * filter
 Rz out c1 {rz*res_scale}

@@ -46,30 +46,70 @@ def margins(icp, r, c1, c2, kvco, n, tref):
     return crossover, margin
 
 
-def step_overshoot(icp, r, c1, c2, kvco, n, tref, cycles=400, substeps=200):
-    """Peak overshoot of the feedback after a reference phase step, from a cycle-by-cycle loop.
+def step_response(icp, r, c1, c2, kvco, n, tref, cycles, step=100e-12, charge=0.0):
+    """Feedback-minus-reference error at each reference edge after a phase step, positive when fb lags.
 
-    Each reference edge delivers the charge Icp times the edge error as an impulse into C2, and the
-    filter and the oscillator's phase are integrated between edges."""
+    The loop is taken cycle by cycle: each edge puts Icp times its error, plus the pump's net charge
+    with aligned edges, into C2 as an impulse, and the filter and the oscillator's excess phase are
+    then solved exactly over one reference period."""
     _positive(icp=icp, r=r, c1=c1, c2=c2, kvco=kvco, n=n, tref=tref)
-    step = 100e-12
-    dt = tref / substeps
+    if not (isinstance(cycles, (int, np.integer)) and cycles > 0):
+        raise MeasureError(f"cycles must be a positive count, not {cycles!r}")
+    if not (math.isfinite(step) and math.isfinite(charge)):
+        raise MeasureError("step and charge must be finite")
+    total = c1 + c2
+    tau = r * c1 * c2 / total
+    decay = math.exp(-tref / tau)
     v_out = v_c1 = 0.0
     excess = 0.0
-    errors = []
-    for _ in range(cycles):
-        error = -excess * tref - step
-        errors.append(error)
-        v_out += icp * error / c2
-        for _ in range(substeps):
-            current = (v_out - v_c1) / r
-            v_out -= current / c2 * dt
-            v_c1 += current / c1 * dt
-            excess += kvco * v_out / n * dt
-    errors = np.array(errors)
-    if not np.isfinite(errors).all() or np.max(np.abs(errors[-cycles // 10:])) > step:
+    errors = np.empty(cycles)
+    for index in range(cycles):
+        error = step - excess * tref
+        errors[index] = error
+        v_out += (icp * error + charge) / c2
+
+        # exact filter solution to the next edge
+        mean = (c1 * v_c1 + c2 * v_out) / total
+        difference = v_out - v_c1
+        area = mean * tref + difference * c1 / total * tau * (1 - decay)
+        v_out = mean + difference * c1 / total * decay
+        v_c1 = mean - difference * c2 / total * decay
+        excess += kvco / n * area
+    if not np.isfinite(errors).all():
+        raise MeasureError("the cycle-by-cycle loop diverges")
+    return errors
+
+
+def continuous_step_response(icp, r, c1, c2, kvco, n, tref, cycles, step=100e-12, charge=0.0, oversample=32,
+                             window=4096):
+    """The same errors from the continuous loop T(s) of open_loop, sampled at the reference edges.
+
+    The step response of T / (1 + T) comes from the impulse response on a grid of window reference
+    periods, which must be long enough for it to die out."""
+    _positive(icp=icp, r=r, c1=c1, c2=c2, kvco=kvco, n=n, tref=tref)
+    if not (isinstance(cycles, (int, np.integer)) and 0 < cycles < window // 2):
+        raise MeasureError(f"cycles must be a positive count under {window // 2}, not {cycles!r}")
+    dt = tref / oversample
+    points = window * oversample
+    freq = np.fft.rfftfreq(points, dt)
+    gain = open_loop(freq[1:], icp, r, c1, c2, kvco, n, tref)
+    closed = np.concatenate([[1.0], gain / (1 + gain)])
+    impulse = np.fft.irfft(closed, points) / dt
+    if np.max(np.abs(impulse[points // 4:points // 2])) * tref > 1e-6:
+        raise MeasureError("the closed loop has not died out within the window")
+    follow = np.concatenate([[0.0], np.cumsum((impulse[1:] + impulse[:-1]) / 2) * dt])
+    follow = follow[::oversample][:cycles]
+    # the net charge pulls the loop to -charge / Icp, through the same closed loop as the step
+    return step - (step + charge / icp) * follow
+
+
+def step_overshoot(icp, r, c1, c2, kvco, n, tref, cycles=400):
+    """Peak overshoot of the feedback after a reference phase step, from the cycle-by-cycle loop."""
+    step = 100e-12
+    errors = step_response(icp, r, c1, c2, kvco, n, tref, cycles, step=step)
+    if np.max(np.abs(errors[-cycles // 10:])) > step:
         raise MeasureError("the cycle-by-cycle loop does not settle")
-    return max(0.0, float(np.max(errors / step)))
+    return max(0.0, float(np.max(-errors / step)))
 
 
 def ripple_amplitude(time, value, period, cycles):

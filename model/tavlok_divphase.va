@@ -49,6 +49,8 @@ module tavlok_divphase(vctrl, lnf, kv, kv2, ndiv, rst_n, out);
             step = rise / 4;
         else
             step = max(until - rise, rise / 4);
-        $bound_step(min(step, until + rise / 100));
+        if (until < step + rise / 100)
+            step = until + rise / 100;
+        $bound_step(step);
     end
 endmodule

@@ -54,6 +54,10 @@ module tavlok_vco(vctrl, out);
             step = rise / 4;
         else
             step = max(until - rise, rise / 4);
-        $bound_step(min(step, until + rise / 100));
+        // a step that would end on the crossing or just short of it ends just past it instead,
+        // because an adc_bridge does not switch on a level of exactly vhigh / 2
+        if (until < step + rise / 100)
+            step = until + rise / 100;
+        $bound_step(step);
     end
 endmodule
