@@ -551,21 +551,24 @@ def step_agreement(corner, blocks, band, cpu):
     reset = float(np.mean([point["reset"] for point in ripple]))
     charge = float(np.interp(vctrl, [point["vctrl"] for point in ripple], [point["charge"] for point in ripple]))
 
-    # the model starts with the step on its first reference edge, fb late as in the settling run, so
-    # row k of each run is the k-th edge after the step
+    # the model starts with the step on its first reference edge, fb late and Vctrl where the settling
+    # run starts it, so row k of each run is the k-th edge after the step
     overrides = {"vdd": corner.vdd, "f0": f"{math.exp(ln_f0):.8e}", "kv": f"{kv:.8f}", "kv2": f"{kv2:.8f}",
                  "n": 16, "icp": f"{icp:.6e}", "mismatch": f"{(up - down) / icp:.6e}",
                  "offset_charge": f"{charge - (up - down) * reset:.6e}", "rz": f"{filter_fit['r']:.6e}",
                  "c1": f"{filter_fit['c1']:.6e}", "c2": f"{filter_fit['c2']:.6e}",
                  "reset_delay": f"{max(reset - GATE_DELAY, GATE_DELAY):.4e}", "phase_step": f"{-loop.STEP:.4e}",
-                 "jump_cycles": 0, "settle_time": f"{(cycles + 2) * TREF:.6e}"}
+                 "jump_cycles": 0, "settle_time": f"{(cycles + 2) * TREF:.6e}", "vstart": repr(vctrl)}
     found, wave = step_run(corner, "agreement", overrides, cpu)
     model = agreement.model_errors(wave, found["vdd"] / 2, found["tjump"])
     agreement.check_first_edge(model, loop.STEP, "behavioural loop")
 
-    # the budget's loop from its first edge, with the same net charge each cycle
+    # the budget's loop from its first edge, with the same net charge each cycle and the start's
+    # offset from the exact lock voltage, which lock_point gives on a 0.1 mV grid
+    offset = vctrl - fits.V_MID
+    start = (ln_f0 + kv * offset + kv2 * offset ** 2 - math.log(16 * REFERENCE)) / (kv + 2 * kv2 * offset)
     figures = dict(icp=icp, r=filter_fit["r"], c1=filter_fit["c1"], c2=filter_fit["c2"], kvco=kvco, n=16, tref=TREF)
-    budget = loop_gain.step_response(**figures, cycles=cycles, step=loop.STEP, charge=charge)
+    budget = loop_gain.step_response(**figures, cycles=cycles, step=loop.STEP, charge=charge, start=start)
     continuous = loop_gain.continuous_step_response(**figures, cycles=cycles, step=loop.STEP, charge=charge)
 
     rows = ["cycle,ref_edge_s,transistor_ps,model_ps,budget_ps,continuous_ps"]

@@ -87,14 +87,7 @@ def lock_voltage(ln_f0, kv, kv2, target, low=0.0, high=0.7):
     best = int(np.argmin(error))
     if not error[best] < 1e-3:
         raise MeasureError(f"the band does not reach {target / 1e9:.3f} GHz between {low} and {high} V")
-
-    # newton steps from the grid point, because a 0.1 mV grid leaves the loop decks started up to
-    # 1e-4 off in frequency
-    vctrl = float(grid[best])
-    for _ in range(4):
-        offset = vctrl - V_MID
-        vctrl -= (ln_f0 + kv * offset + kv2 * offset ** 2 - math.log(target)) / (kv + 2 * kv2 * offset)
-    return vctrl
+    return float(grid[best])
 
 
 def spread_over_bands(measured, bands=16):

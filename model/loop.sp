@@ -2,9 +2,11 @@
 .param vdd=0.7 f0=4g v0=0.35 kv=1.4 kv2=0 n=16 fref=250meg
 .param icp=50u mismatch=0 offset_charge=0 rz=4k c1=20p c2=1p res_scale=1 cap_scale=1
 .param phase_step=100p reset_delay=50p gate_delay=1p
-.param ref_phase=0.6 jump_cycles=5 settle_time=1u
+.param ref_phase=0.6 jump_cycles=5 settle_time=1u vstart=0
 .param lnf={ln(n*fref/f0)}
 .param vlock={v0 + 2*lnf/(kv + sqrt(kv*kv + 4*kv2*lnf))}
+* a vstart above zero starts Vctrl there in place of at the lock voltage
+.param vinit={vstart > 0 ? vstart : vlock}
 .param overlap={reset_delay + gate_delay}
 .param tjump={(jump_cycles + 0.75 + phase_step*fref/2 - ref_phase)/fref}
 
@@ -61,7 +63,7 @@ Boffset 0 out i = v(up)*v(dn)*{offset_charge/overlap}
 Rz out c1 {rz*res_scale}
 C1 c1 0 {c1*cap_scale}
 C2 out 0 {c2*cap_scale}
-.ic v(out)={vlock} v(c1)={vlock}
+.ic v(out)={vinit} v(c1)={vinit}
 
 * edges as the detector sees them
 Aprobe [ref_q fb_d] [ref_seen fb_seen] probe

@@ -46,21 +46,21 @@ def margins(icp, r, c1, c2, kvco, n, tref):
     return crossover, margin
 
 
-def step_response(icp, r, c1, c2, kvco, n, tref, cycles, step=100e-12, charge=0.0):
+def step_response(icp, r, c1, c2, kvco, n, tref, cycles, step=100e-12, charge=0.0, start=0.0):
     """Feedback-minus-reference error at each reference edge after a phase step, positive when fb lags.
 
     The loop is taken cycle by cycle: each edge puts Icp times its error, plus the pump's net charge
     with aligned edges, into C2 as an impulse, and the filter and the oscillator's excess phase are
-    then solved exactly over one reference period."""
+    then solved exactly over one reference period. Vctrl starts `start` volts above its lock value."""
     _positive(icp=icp, r=r, c1=c1, c2=c2, kvco=kvco, n=n, tref=tref)
     if not (isinstance(cycles, (int, np.integer)) and cycles > 0):
         raise MeasureError(f"cycles must be a positive count, not {cycles!r}")
-    if not (math.isfinite(step) and math.isfinite(charge)):
-        raise MeasureError("step and charge must be finite")
+    if not (math.isfinite(step) and math.isfinite(charge) and math.isfinite(start)):
+        raise MeasureError("step, charge and start must be finite")
     total = c1 + c2
     tau = r * c1 * c2 / total
     decay = math.exp(-tref / tau)
-    v_out = v_c1 = 0.0
+    v_out = v_c1 = start
     excess = 0.0
     errors = np.empty(cycles)
     for index in range(cycles):

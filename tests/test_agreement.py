@@ -191,6 +191,16 @@ def test_net_charge_sets_the_static_error():
     assert errors[-1] == pytest.approx(10e-12, rel=1e-3)
 
 
+def test_start_off_lock_by_hand():
+    # 1 mV above lock runs 7.5 MHz fast, 1.875e-3 of a 250 MHz feedback cycle, so with no step the
+    # first cycle ends 7.5 ps early
+    errors = loop_gain.step_response(**LOOP, cycles=2, step=0.0, start=1e-3)
+    assert errors[1] == pytest.approx(-7.5e-12, rel=1e-9)
+    lagged = loop_gain.step_response(**LOOP, cycles=2, step=STEP, start=1e-3)
+    alone = loop_gain.step_response(**LOOP, cycles=2, step=STEP)
+    assert lagged[1] - alone[1] == pytest.approx(-7.5e-12, rel=1e-6)
+
+
 def test_step_response_mirrors_with_the_step():
     lag = loop_gain.step_response(**LOOP, cycles=50, step=STEP)
     lead = loop_gain.step_response(**LOOP, cycles=50, step=-STEP)
@@ -229,9 +239,13 @@ class Corner:
         self.folder = folder
 
 
-def blocks_for(offset=0.1e-15, up=54e-6, down=52e-6):
+# a law that locks N = 16 at 0.32 V, a point of the bench's 0.1 mV grid
+ON_GRID = math.log(4e9) + 1.4 * 0.03 + 1.5 * 0.03 ** 2
+
+
+def blocks_for(offset=0.1e-15, up=54e-6, down=52e-6, ln_f0=math.log(4.2e9)):
     return {
-        "ring": {"laws": {14: (math.log(4.2e9), 1.4, -1.5)}},
+        "ring": {"laws": {14: (ln_f0, 1.4, -1.5)}},
         "pump": {"volts": np.array([0.25, 0.45]), "up": np.array([up, up]), "down": np.array([down, down])},
         "filter": {"r": 4e3, "c1": 20e-12, "c2": 1e-12},
         "ripple": [{"vctrl": vctrl, "reset": 50e-12, "charge": offset + (up - down) * 50e-12}
@@ -248,7 +262,10 @@ def test_behavioural_loop_with_offset_and_mismatch(tmp_path):
                  "reset_delay": 49e-12, "phase_step": -STEP, "jump_cycles": 0, "settle_time": "0.5u"}
     found, wave = pll.step_run(Corner(tmp_path), "offset", overrides, pll.Cpu())
     time, (ref, _, out) = spicerun.read_table(wave, 3)
-    assert out[0] == pytest.approx(vctrl, abs=1e-6)
+    # the deck solves the quadratic law for its lock voltage, and the bench's 0.1 mV grid is near it
+    offset = out[0] - 0.35
+    assert 1.4 * offset - 1.5 * offset ** 2 == pytest.approx(math.log(4e9 / 4.2e9), abs=1e-9)
+    assert out[0] == pytest.approx(vctrl, abs=0.05e-3)
     errors = agreement.model_errors(wave, found["vdd"] / 2, found["tjump"])
     assert errors[0] == pytest.approx(STEP, abs=1e-12)
     # the both-on overlap of the model's pump is about 2 ps short of its reset width
@@ -264,10 +281,17 @@ def test_behavioural_loop_with_offset_and_mismatch(tmp_path):
     assert agreement.phase_gap(errors, budget, STEP)[0] < 0.02
 
 
+def test_behavioural_loop_starts_where_asked(tmp_path):
+    found, wave = pll.step_run(Corner(tmp_path), "start", {"vstart": 0.33, "settle_time": "20n"}, pll.Cpu())
+    _, (_, _, out) = spicerun.read_table(wave, 3)
+    assert out[0] == pytest.approx(0.33, abs=1e-9)
+
+
 def test_step_agreement_against_a_known_settling_run(tmp_path):
     corner = Corner(tmp_path)
-    blocks = blocks_for()
+    blocks = blocks_for(ln_f0=ON_GRID)
     vctrl, kvco, icp = pll.lock_point(blocks, 14, 16)
+    assert vctrl == pytest.approx(0.32, abs=1e-12)
     charge = 0.1e-15 + 2e-6 * 50e-12
     budget = loop_gain.step_response(icp=icp, r=4e3, c1=20e-12, c2=1e-12, kvco=kvco, n=16, tref=TREF, cycles=40,
                                      step=STEP, charge=charge)
