@@ -377,3 +377,40 @@ Repeated time stamps in the phase-step run
    keeps the later of two rows with the same time and still fails on a time that goes back. The
    patched copy then reads 15.2 to 15.5 degrees of phase margin and 68.2 % overshoot against the
    predicted 67.9 % (model bench at ff_cold).
+
+Model against the transistors
+-----------------------------
+
+Reference edge a step late in the behavioural loop
+   In a 0.5 us phase-step run of model/loop.sp with the pump's mismatch and offset charge (f0
+   4.2 GHz, kv2 -1.5 per V squared, 0.5 fC and 4 % mismatch), the second reference edge reached
+   the detector 4.8 ps late. The run's gap to the cycle-by-cycle loop was 5.3 % of the step at
+   that edge and under 1 % elsewhere. The oscillator model steps by a quarter of its rise time
+   from one rise time before each crossing, so its fourth step can end exactly on the crossing,
+   and an adc_bridge does not switch on a level of exactly its threshold. The edge was then seen
+   one step later. A step that would end on the crossing or just short of it now ends a
+   hundredth of the rise time past it, in tavlok_vco and tavlok_divphase, and the same run holds
+   every reference period within 0.2 ps (test_behavioural_loop_with_offset_and_mismatch). The
+   model bench's relock and lock figures are unchanged at the three corners (relock 0.251, 0.359
+   and 0.195 us, lock 0.720, 0.780 and 0.684 us, model bench at commit bfef256).
+
+Operating point of the settling run
+   With the lock voltage solved exactly in place of on the 0.1 mV grid of fits.lock_voltage, the
+   settling run at tt (Vctrl 0.3848043 V in place of 0.3848 V) found no operating point. Dynamic
+   gmin, true gmin and source stepping and the transient start all failed (loop bench at tt,
+   commit 77295eb). The deck fails the same way with Vctrl and the C1 node forced by sources in
+   place of .ic, and passes when any one of the PFD, the pump, the filter or the oscillator is
+   taken out. With KLU it passes at 0.3848043 V and needs source stepping at 0.38 V. The cause
+   has not been found. The lock voltage stays on its grid, so the settling run starts up to
+   1e-4 off in frequency, and the model and the budget's loop are started with the same offset.
+
+Continuous loop against the sampled one
+   The noise budget's T(s) stands in for the sampling with a lag of half a reference period.
+   Sampled at the reference edges, its response to the 100 ps step misses the settling run by
+   20.9 % (tt), 21.2 % (ss_hot) and 21.8 % (ff_cold) of the step, largest two cycles after the
+   step. One cycle after the step it has corrected 3 to 6 % of the step, where the transistors
+   have corrected 18 to 27 %. The cycle-by-cycle form of the same loop, which puts each edge's
+   charge into the filter at the edge, meets the settling run within 2.2 %, so budget_agreement
+   is judged on it with the same figures (Icp, R, C1, C2 and Kvco at the lock point, N and the
+   reference period). The continuous gap is printed as budget_continuous_error_pct (loop bench at
+   the three corners, commit bfef256).
