@@ -176,10 +176,12 @@ Blocks
        reset width of 45 to 77 ps over the corners. Each wide flag samples its pulse, delayed
        by four inverters, as the pulse ends.
    * - tavlok_pump
-     - 151
+     - 155
      - Steering pump, UP source 130 slvt fins by 12 in series, DN source 100 lvt fins by 16,
-       32-fin steering pairs, a replica branch held at v(c1) for Vbp and a two-stage dummy
-       buffer. Every device carries a mismatch draw behind ``mismatch=0``.
+       32-fin steering pairs driven over about 0.4 V between stacked rvt rail diodes, a replica
+       branch held at v(c1) for Vbp and a two-stage dummy buffer. Each pair turns its dummy
+       switch off before its output switch on. Every device carries a mismatch draw behind
+       ``mismatch=0``.
    * - tavlok_filter
      - 6
      - R 3 kOhm, C1 20 pF, C2 1 pF, and an rvt transmission gate of 40 fin pairs per line for the
@@ -187,17 +189,21 @@ Blocks
    * - tavlok_bias
      - 53
      - Constant-gm core at 10 uA with start-up and enable, a 1:1 copy into ibias, and a 70 kOhm
-       ladder into a two-stage vpre buffer.
+       ladder into a two-stage vpre buffer with a 48-fin lvt output device.
    * - tavlok_ring
-     - 101
-     - Eight slvt inverters at twice the minimum length in a pseudo-differential loop, with
-       cross-coupling at three quarters of the main path, all fed from one PMOS source. The
-       starving current is a fixed share from a resistor and a V-to-I device on Vctrl. A binary
-       bank of 2.4 fF units on each of the eight stage nodes sets the band.
+     - 83
+     - Eight slvt inverters at the minimum length in a pseudo-differential loop, with
+       cross-coupling at three quarters of the main path, all fed from one cascoded PMOS source
+       through a 1:8 mirror. The starving current is a degenerated V-to-I device on Vctrl added
+       to a fixed share set by a threshold over a resistor, so it depends on Vctrl and that
+       reference and not on vdd. A binary bank of 2.6 fF units and 8 fF of fixed load on each
+       of the eight stage nodes set the band.
    * - tavlok_buffer
      - 12
      - Two chains of three lvt inverters: 3, 6 and 16 fins to the tile clock, 3, 2 and 3 fins to
-       the divider.
+       the divider. Each chain takes the ring through 6 fF, and 150 kOhm from the first
+       inverter's output holds its input at its own threshold, so the ring's swing of about
+       0.4 V gives a clock near 50 % duty cycle.
    * - tavlok_div2
      - 20
      - TSPC divide-by-2 with reset. ckb is not used.
@@ -210,12 +216,24 @@ Blocks
 Results
 -------
 
-The figures are from one run of ``.ci/run`` on a clean clone of commit 26ff99b, which runs
+The figures are from one run of ``.ci/run`` on a clean clone of commit 04ea073, which runs
 ``signoff run signoff/tavlok.toml`` at tt (0.70 V, 25 °C), ss_hot (0.665 V, 100 °C, resistors
 +20 %, capacitors +15 %) and ff_cold (0.735 V, 0 °C, resistors -20 %, capacitors -15 %). Every
-figure is from a schematic with estimated wire loads. The settling run uses the transistor PFD,
-pump, filter and bias with the Verilog-A oscillator fitted to the ring at that corner, and the
-ten-cycle run uses all 609 transistors of tavlok_pll, started in lock with a 25 ps lag.
+figure is from a schematic with estimated wire loads of 0.15 fF a net, and none is from an
+extracted layout.
+
+The loop bench closes the loop on transistors at N = 16. Its settling run uses the transistor
+PFD, pump, filter and bias with the Verilog-A oscillator fitted to the ring at that corner, and
+its ten-cycle run uses all 595 transistors of tavlok_pll, started in lock with a 25 ps lag. The
+model bench measures the blocks at the corner (the ring's 16 bands and gain, the shifts to the
+other temperature and supply ends, the pump's currents and in-lock ripple, R, C1 and C2 from an
+AC run of the filter, the PFD's reset width and the hold switch). It then runs the behavioural
+loop around tavlok_ctrl's RTL in d_cosim through a cold start that calibrates all five N, the 20
+ordered DVFS steps, and a cold start at the other temperature end and at the other supply end
+followed by five steps each. Bandwidth and phase margin come from the open-loop gain with the
+fitted block figures at each N's lock point, including the Tref/2 sampling lag, and the
+predicted overshoot of a 100 ps phase step at N = 16 agrees with the behavioural loop's own
+(16.6 % against 16.6 % at tt).
 
 .. list-table::
    :header-rows: 1
@@ -231,72 +249,144 @@ ten-cycle run uses all 609 transistors of tavlok_pll, started in lock with a 25 
      - 1
      - 1
      - 1
-     - settling run and ten-cycle run
+     - loop bench
    * - Static phase error (ps)
      - ≤ 20
-     - 9.95
-     - 18.84
-     - 8.80
-     - settling run
-   * - Settling from a 100 ps step (ns)
-     -  
-     - 60
-     - 280
-     - 68
-     - settling run
-   * - Ring cycles per reference cycle
-     - 16
-     - 16
-     - 16
-     - 16
-     - ten-cycle run
-   * - Correction sign from a 25 ps lag
-     - UP
-     - UP
-     - UP
-     - UP
-     - ten-cycle run
+     - 3.34
+     - 3.51
+     - 3.79
+     - loop bench, settling run
    * - Power at 4 GHz (mW)
      - ≤ 12 at tt
-     - 0.66
-     - 0.62
-     - 0.92
-     - ten-cycle run
-   * - Band 0, lowest frequency (GHz)
-     - ≤ 2.0
-     - 1.266
-     - 0.898
-     - 1.832
+     - 0.638
+     - 0.555
+     - 0.774
+     - loop bench, ten-cycle run
+   * - Loop bandwidth over the five N (MHz)
+     - 6 to 20
+     - 10.4 to 11.3
+     - 10.3 to 12.2
+     - 11.0 to 12.0
+     - model bench
+   * - Phase margin, worst N (deg)
+     - ≥ 50
+     - 57.2
+     - 55.5
+     - 54.9
+     - model bench
+   * - Reference spur at 4 GHz (dBc)
+     - ≤ -32
+     - -67.8
+     - -70.2
+     - -63.9
+     - model bench
+   * - Relock, worst of 20 DVFS steps (us)
+     - ≤ 1
+     - 0.251
+     - 0.359
+     - 0.195
+     - model bench
+   * - Relock after 0 to 100 C drift (us)
+     - ≤ 1
+     - 0.251
+     - 0.359
+     - 0.195
+     - model bench
+   * - Relock from codes stored at the other supply end (us)
+     - ≤ 1
+     - 0.251
+     - 0.359
+     - 0.195
+     - model bench
+   * - Lock asserted after n_req (us)
+     - ≤ 1
+     - 0.720
+     - 0.784
+     - 0.684
+     - model bench
+   * - Calibration misses
+     - 0
+     - 0
+     - 0
+     - 0
+     - model bench
+   * - Lowest frequency, band 0 (GHz)
+     - ≤ 2
+     - 1.18
+     - 0.865
+     - 1.68
      - ring bench
-   * - Band 15, highest frequency (GHz)
-     - ≥ 4.0
-     - 6.329
-     - 4.894
-     - 7.451
+   * - Highest frequency, band 15 (GHz)
+     - ≥ 4
+     - 5.74
+     - 4.29
+     - 7.62
      - ring bench
    * - Band overlap (% of a step)
      - ≥ 20
-     - 79.1
-     - 28.9
-     - 120.7
+     - 139.9
+     - 99.0
+     - 179.0
      - ring bench
    * - Ring gain kv (per V)
-     - 1.2 to 1.6 planned
-     - 0.99 to 1.89
-     - 0.83 to 1.51
-     - 0.94 to 1.86
+     - 0.8 to 2.2
+     - 1.44 to 1.99
+     - 1.24 to 1.80
+     - 1.48 to 2.06
      - ring bench
    * - Ring shift, 0.665 to 0.735 V (%)
-     -  
-     - 7.2
-     - 7.4
-     - 6.7
+     - ≤ 2
+     - 1.17
+     - 1.50
+     - 1.10
      - ring bench
+   * - Ring shift, 0 to 100 C (%)
+     - ≤ 3
+     - 1.21
+     - 1.62
+     - 1.33
+     - ring bench
+   * - Reach margin each side of 0.35 V (%)
+     - ≥ 0
+     - 5.49
+     - 2.09
+     - 6.78
+     - ring bench
+   * - Ring power at 4 GHz (mW)
+     - ≤ 2.5 at tt
+     - 0.246
+     -  
+     -  
+     - ring bench
+   * - clk duty cycle (%)
+     - 45 to 55
+     - 50.2 to 50.6
+     - 50.2 to 50.4
+     - 50.1 to 50.6
+     - ring bench
+   * - Buffer power at 4 GHz (uW)
+     - ≤ 1000
+     - 57.4
+     - 50.3
+     - 67.8
+     - buffer bench
+   * - Ring to ckdiv delay (ps)
+     - ≤ 100
+     - 11.0
+     - 15.1
+     - 7.90
+     - buffer bench
+   * - clk edge, 20 to 80 % (ps)
+     - ≤ 25
+     - 13.8
+     - 20.4
+     - 10.1
+     - buffer bench
    * - UP/DN mismatch, 0.25 to 0.45 V (%)
      - ≤ 5
      - 0.016
-     - 0.85
-     - 0.010
+     - 1.45
+     - 0.0088
      - pump bench
    * - UP/DN mismatch, worst of 20 seeds (%)
      - ≤ 5
@@ -304,41 +394,71 @@ ten-cycle run uses all 609 transistors of tavlok_pll, started in lock with a 25 
      -  
      -  
      - pump_mismatch bench
-   * - Pump current (uA)
-     -  
-     - 53.5
-     - 53.2
-     - 64.6
-     - pump bench
    * - Pump over bias current
      - ≤ 8
      - 5.47
-     - 5.26
+     - 5.27
      - 5.66
      - pump bench
+   * - Static phase offset, 0.25 to 0.45 V (ps)
+     - ≤ 10
+     - 3.31
+     - 3.85
+     - 3.26
+     - offset bench
    * - PFD reset width (ps)
      - 40 to 80
      - 56.8
      - 76.9
      - 45.0
      - pfd bench
+   * - vpre error sinking 50 uA (mV)
+     - ≤ 5
+     - 2.39
+     - 4.02
+     - 1.50
+     - bias bench
+   * - vpre error sourcing 50 uA (mV)
+     - ≤ 5
+     - 1.30
+     - 3.53
+     - 0.714
+     - bias bench
+   * - Bias settling after en (ns)
+     - ≤ 256
+     - 95.8
+     - 146.4
+     - 65.2
+     - bias bench
+   * - Bias power (mW)
+     - ≤ 0.2
+     - 0.111
+     - 0.102
+     - 0.143
+     - bias bench
+   * - Preset error after 16 cycles, from 0.45 V (mV)
+     - ≤ 5
+     - 0.054
+     - 0.622
+     - 0.0032
+     - filter bench
    * - Vctrl to vpre at release (mV)
      - ≤ 5
-     - 0.35
-     - 1.01
-     - 0.02
+     - 0.375
+     - 0.874
+     - 0.039
      - sequence bench
    * - Vctrl drift over a trial (mV)
      - ≤ 2
-     - 0.19
-     - 2.02
-     - 0.23
+     - 0.192
+     - 0.160
+     - 0.235
      - sequence bench
    * - Start-up, en to Vctrl on vpre (ns)
      - ≤ 256
-     - 60.9
-     - 133.9
-     - 36.4
+     - 61.4
+     - 96.7
+     - 37.3
      - sequence bench
    * - Divider miscounts, band 15, Vctrl at vdd
      - 0
@@ -346,14 +466,32 @@ ten-cycle run uses all 609 transistors of tavlok_pll, started in lock with a 25 
      - 0
      - 0
      - divider bench
+   * - Logic bench failures
+     - 0
+     - 0
+     -  
+     -  
+     - logic bench
+   * - Unknown outputs after reset
+     - 0
+     - 0
+     -  
+     -  
+     - logic bench
 
-The bias and buffer decks have no rows, so ``signoff run`` does not run them. Run alone with
-``signoff sim`` at tt, the bias deck gave ibias 10.7 uA, taps of 0.272, 0.352 and 0.432 V, and
-0.11 mW, and the buffer deck gave 23.9 ps from inp to clk, a 20 ps clk edge and 54 uW at 4 GHz.
+In the same run the loop bench took 521 to 682 CPU seconds a corner and the model bench 236 to
+310 s. Random jitter, the agreement of the model and the noise budget with the transistors, and
+the OpenROAD figures of the control logic are not built yet, and stand in ``signoff/pending``.
 
 .. image:: plots/tuning_tt.png
 
 .. image:: plots/lock_tt.png
+
+.. image:: plots/dvfs_tt.png
+
+The DVFS plot is the slowest of the 20 steps at tt in the model bench. Hold and park rise at
+n_req, hold is released after 16 cycles on a rising ref edge and park on the next falling edge,
+and lock asserts after two clean count windows.
 
 What 0.7 V forced out
 ---------------------
@@ -362,7 +500,7 @@ The published steering pump assumes 1.8 V with cascoded sources. At 0.7 V a sour
 a cascode cannot all stay saturated over 0.25 to 0.45 V of Vctrl, so the sources are long fin
 stacks (130 fins by 12 in series for UP, 100 by 16 for DN) whose output resistance comes from
 length and whose matching comes from area, with no servo and no trim. The switch gates swing
-0.3 V from rails 0.15 V inside the supply, so an on switch also acts as a cascode. The dummy
+about 0.4 V between rvt diode rails, so an on switch also acts as a cascode. The dummy
 buffer needs two stages to hold 50 uA, where the published form uses a single-stage OTA. The bias
 branch runs at 10 uA against 53 uA in the pump, a ratio of 5.3. That is within the specification's
 1:8 but below the 1:6 to 1:8 of Lecture 56, Circuit-level Design of Charge Pump: Part VI (bias

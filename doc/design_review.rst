@@ -201,7 +201,8 @@ and its logic and model plan was worked through by hand with the measured figure
      - A false sentence on the bias ratio in the datasheet, a dead timer in the bench runner,
        and the bias and buffer decks without rows.
      - Sentence and runner corrected. The decks have rows.
-     - Bias deck rows vpre_sink, vpre_source, bias_settle and bias_power. Buffer deck rows.
+     - Bias deck rows vpre_sink, vpre_source, bias_settle and bias_power, and buffer deck rows
+       buffer_power, buffer_delay and clock_edge, at every corner in ``signoff run``.
    * - R4-1
      - serious
      - At ss_hot a step to N = 14 could assert lock 0.86 to 1.11 us after n_req.
@@ -236,4 +237,5 @@ and its logic and model plan was worked through by hand with the measured figure
        times and passed by construction.
      - The ring is fitted at the other supply end too, calibrated there, and the fit switched
        before the step.
-     - Model bench ``supply_relock_us`` and ``ring_shift_supply_pct`` at every corner.
+     - Model bench ``supply_relock_us`` at every corner, with the fitted shift of each band to
+       the other supply end printed in its log.

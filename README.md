@@ -24,43 +24,64 @@ hand-written SPICE on the kit's transistors. This is a pre-layout design on pred
 
 ## Results
 
-Every figure is from a schematic simulation with estimated wire loads, made by one run of
-`.ci/run` (and so of `signoff run signoff/tavlok.toml`) on a clean clone of commit 26ff99b, at the tt (0.70 V, 25 °C), ss_hot (0.665 V,
-100 °C) and ff_cold (0.735 V, 0 °C) corners. The run that made each figure is named.
+Every figure is from a schematic simulation with estimated wire loads (0.15 fF on each local
+net), made by one run of `.ci/run` on a clean clone of commit 04ea073, which runs
+`signoff run signoff/tavlok.toml` at tt (0.70 V, 25 °C), ss_hot (0.665 V, 100 °C) and ff_cold
+(0.735 V, 0 °C). The loop bench closes the loop on transistors at N = 16. The model bench
+measures the blocks at the corner, fits the behavioural loop to them, and runs it around the
+control logic's own RTL through every calibration and DVFS step. Power at ss_hot and ff_cold is
+printed by the same runs but judged at tt only.
 
 | Figure | Limit | tt | ss_hot | ff_cold | Run |
 |---|---|---|---|---|---|
-| Locked at N = 16 | 1 | 1 | 1 | 1 | settling run and ten-cycle run |
-| Static phase error (ps) | ≤ 20 | 9.95 | 18.84 | 8.80 | settling run |
-| Settling from a 100 ps step (ns) | | 60 | 280 | 68 | settling run |
-| Ring cycles per reference cycle | 16 | 16 | 16 | 16 | ten-cycle run |
-| Correction sign from a 25 ps lag | UP | UP | UP | UP | ten-cycle run |
-| Power at 4 GHz (mW) | ≤ 12 at tt | 0.66 | 0.62 | 0.92 | ten-cycle run |
-| Band 0, lowest frequency (GHz) | ≤ 2.0 | 1.266 | 0.898 | 1.832 | ring bench |
-| Band 15, highest frequency (GHz) | ≥ 4.0 | 6.329 | 4.894 | 7.451 | ring bench |
-| Band overlap (% of a step) | ≥ 20 | 79.1 | 28.9 | 120.7 | ring bench |
-| Ring gain kv (per V) | 1.2 to 1.6 planned | 0.99 to 1.89 | 0.83 to 1.51 | 0.94 to 1.86 | ring bench |
-| Ring shift, 0.665 to 0.735 V (%) | | 7.2 | 7.4 | 6.7 | ring bench |
-| UP/DN mismatch, 0.25 to 0.45 V (%) | ≤ 5 | 0.016 | 0.85 | 0.010 | pump bench |
-| UP/DN mismatch, worst of 20 seeds (%) | ≤ 5 | 4.36 | | | pump_mismatch bench |
-| Pump current (uA) | | 53.5 | 53.2 | 64.6 | pump bench |
-| Pump over bias current | ≤ 8 | 5.47 | 5.26 | 5.66 | pump bench |
+| Locked at N = 16 | 1 | 1 | 1 | 1 | loop bench |
+| Static phase error (ps) | ≤ 20 | 3.34 | 3.51 | 3.79 | loop bench, settling run |
+| Power at 4 GHz (mW) | ≤ 12 at tt | 0.638 | 0.555 | 0.774 | loop bench, ten-cycle run |
+| Loop bandwidth over the five N (MHz) | 6 to 20 | 10.4 to 11.3 | 10.3 to 12.2 | 11.0 to 12.0 | model bench |
+| Phase margin, worst N (deg) | ≥ 50 | 57.2 | 55.5 | 54.9 | model bench |
+| Reference spur at 4 GHz (dBc) | ≤ -32 | -67.8 | -70.2 | -63.9 | model bench |
+| Relock, worst of 20 DVFS steps (us) | ≤ 1 | 0.251 | 0.359 | 0.195 | model bench |
+| Relock after 0 to 100 C drift (us) | ≤ 1 | 0.251 | 0.359 | 0.195 | model bench |
+| Relock from codes stored at the other supply end (us) | ≤ 1 | 0.251 | 0.359 | 0.195 | model bench |
+| Lock asserted after n_req (us) | ≤ 1 | 0.720 | 0.784 | 0.684 | model bench |
+| Calibration misses | 0 | 0 | 0 | 0 | model bench |
+| Lowest frequency, band 0 (GHz) | ≤ 2 | 1.18 | 0.865 | 1.68 | ring bench |
+| Highest frequency, band 15 (GHz) | ≥ 4 | 5.74 | 4.29 | 7.62 | ring bench |
+| Band overlap (% of a step) | ≥ 20 | 139.9 | 99.0 | 179.0 | ring bench |
+| Ring gain kv (per V) | 0.8 to 2.2 | 1.44 to 1.99 | 1.24 to 1.80 | 1.48 to 2.06 | ring bench |
+| Ring shift, 0.665 to 0.735 V (%) | ≤ 2 | 1.17 | 1.50 | 1.10 | ring bench |
+| Ring shift, 0 to 100 C (%) | ≤ 3 | 1.21 | 1.62 | 1.33 | ring bench |
+| Reach margin each side of 0.35 V (%) | ≥ 0 | 5.49 | 2.09 | 6.78 | ring bench |
+| Ring power at 4 GHz (mW) | ≤ 2.5 at tt | 0.246 | | | ring bench |
+| clk duty cycle (%) | 45 to 55 | 50.2 to 50.6 | 50.2 to 50.4 | 50.1 to 50.6 | ring bench |
+| Buffer power at 4 GHz (uW) | ≤ 1000 | 57.4 | 50.3 | 67.8 | buffer bench |
+| Ring to ckdiv delay (ps) | ≤ 100 | 11.0 | 15.1 | 7.90 | buffer bench |
+| clk edge, 20 to 80 % (ps) | ≤ 25 | 13.8 | 20.4 | 10.1 | buffer bench |
+| UP/DN mismatch, 0.25 to 0.45 V (%) | ≤ 5 | 0.016 | 1.45 | 0.0088 | pump bench |
+| UP/DN mismatch, worst of 20 seeds (%) | ≤ 5 | 4.36 |  |  | pump_mismatch bench |
+| Pump over bias current | ≤ 8 | 5.47 | 5.27 | 5.66 | pump bench |
+| Static phase offset, 0.25 to 0.45 V (ps) | ≤ 10 | 3.31 | 3.85 | 3.26 | offset bench |
 | PFD reset width (ps) | 40 to 80 | 56.8 | 76.9 | 45.0 | pfd bench |
-| Vctrl to vpre at release (mV) | ≤ 5 | 0.35 | 1.01 | 0.02 | sequence bench |
-| Vctrl drift over a trial (mV) | ≤ 2 | 0.19 | 2.02 | 0.23 | sequence bench |
-| Start-up, en to Vctrl on vpre (ns) | ≤ 256 | 60.9 | 133.9 | 36.4 | sequence bench |
+| vpre error sinking 50 uA (mV) | ≤ 5 | 2.39 | 4.02 | 1.50 | bias bench |
+| vpre error sourcing 50 uA (mV) | ≤ 5 | 1.30 | 3.53 | 0.714 | bias bench |
+| Bias settling after en (ns) | ≤ 256 | 95.8 | 146.4 | 65.2 | bias bench |
+| Bias power (mW) | ≤ 0.2 | 0.111 | 0.102 | 0.143 | bias bench |
+| Preset error after 16 cycles, from 0.45 V (mV) | ≤ 5 | 0.054 | 0.622 | 0.0032 | filter bench |
+| Vctrl to vpre at release (mV) | ≤ 5 | 0.375 | 0.874 | 0.039 | sequence bench |
+| Vctrl drift over a trial (mV) | ≤ 2 | 0.192 | 0.160 | 0.235 | sequence bench |
+| Start-up, en to Vctrl on vpre (ns) | ≤ 256 | 61.4 | 96.7 | 37.3 | sequence bench |
 | Divider miscounts, band 15, Vctrl at vdd | 0 | 0 | 0 | 0 | divider bench |
+| Logic bench failures | 0 | 0 |  |  | logic bench |
+| Unknown outputs after reset | 0 | 0 |  |  | logic bench |
 
-The loop bench took 21 to 28 CPU-minutes a corner in that run, most of it in the ten-cycle run on
-all 609 transistors. The tuning curves and the lock transient at tt are in `doc/plots/`, drawn
-from the same run by `make plots`.
+The loop bench took 521 to 682 CPU seconds a corner and the model bench 236 to 310 s in that
+run. The tuning curves, the lock transient and the slowest DVFS step at tt are in `doc/plots/`,
+drawn from the same run by `make plots`.
 
-Loop bandwidth, phase margin, reference spur, relock time and random jitter come from the model
-bench, which is not built yet, so no figure is given for them. The trial drift at ss_hot misses
-the project's own 2 mV row.
-
-The specification's rows that are not met yet, and the parts that are not built yet, are listed
-in `signoff/pending`, which CI prints.
+Random jitter comes from the noise budget, which is not built yet, so no jitter is given. The
+comparison of the model with the transistors and the OpenROAD flow of the control logic are not
+built yet either. Every row or part that is not met or not built yet is listed in
+`signoff/pending`, which CI prints.
 
 ## Running
 
@@ -77,9 +98,10 @@ Any bench runs alone with `make bench BENCH=ring CORNER=ss_hot`.
 
 ## Tools
 
-The project needs ngspice 45 with OSDI, OpenVAF, Python 3.11 with numpy, scipy, control,
-matplotlib and pytest, the ASAP7 kit under `$PDK_ROOT`, and `signoff`, the sign-off command of
-this machine. `signoff run signoff/tavlok.toml` runs every bench at the tt, ss_hot and ff_cold
+The project needs ngspice 45 with OSDI and XSPICE d_cosim, OpenVAF, Icarus Verilog 13 (iverilog
+and vvp, for the logic bench and for the control logic inside the model), Python 3.11 with
+numpy, scipy, control, matplotlib and pytest, the ASAP7 kit under `$PDK_ROOT`, and `signoff`,
+the sign-off command of this machine. `signoff run signoff/tavlok.toml` runs every bench at the tt, ss_hot and ff_cold
 corners and holds each figure to the specification. Its last line is the verdict, and only
 SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending
 list. CI (`.ci/run`) installs the Python packages, builds the model, runs the tests and then
@@ -90,8 +112,9 @@ runs `signoff run` on the configuration.
 | Folder | Contents |
 |---|---|
 | blocks/ | One leaf cell a file, and tavlok_pll, the top level |
-| benches/ | ngspice decks and bench scripts |
-| model/ | Verilog-A oscillator and the behavioural loop |
-| tests/ | pytest tests |
+| benches/ | ngspice decks, bench scripts and the logic's testbenches |
+| model/ | Verilog-A oscillator and divided phase, the behavioural loop and its fits |
+| rtl/ | tavlok_ctrl, the control logic, in SystemVerilog |
+| tests/ | pytest tests, and the planted faults that signoff applies to a copy |
 | signoff/ | Configuration, the locked limits and the pending list |
 | doc/ | Datasheet, design review, design notes, tables and plots |
