@@ -15,6 +15,7 @@ import fits  # noqa: E402
 import loop  # noqa: E402
 import loop_gain  # noqa: E402
 import measure  # noqa: E402
+import noise  # noqa: E402
 import pump  # noqa: E402
 import ring  # noqa: E402
 import spicerun  # noqa: E402
@@ -585,6 +586,9 @@ def model_mode(corner, blocks, cpu):
     top = min((row for row in rows if row["n"] == 16), key=lambda row: row["phase_margin_deg"])
     print(f"predicted_overshoot_pct = {top['overshoot_pct']:.2f}")
     print(f"phase_step_overshoot_pct = {phase_step_overshoot(corner, blocks, top, cpu):.2f}")
+
+    # phase noise and jitter at the N = 16 lock point
+    noise.budget(corner, blocks, rows, cpu)
 
 
 def print_blocks(blocks):

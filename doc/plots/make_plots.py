@@ -1,8 +1,9 @@
 #!/usr/bin/env python3
 """Draws the datasheet's plots from the run folders that signoff leaves.
 
-The ring plot reads ring.csv of the ring bench, the lock plot settle.txt of the loop bench and
-the DVFS plot build/dvfs_step.csv of the model bench, all at tt."""
+The ring plot reads ring.csv of the ring bench, the lock plot settle.txt of the loop bench, and
+the DVFS and phase noise plots build/dvfs_step.csv and build/phase_noise.csv of the model bench,
+all at tt."""
 import argparse
 import sys
 from pathlib import Path
@@ -84,6 +85,29 @@ def dvfs(folder, out):
     figure.savefig(out / "dvfs_tt.png")
 
 
+def phase_noise(folder, out):
+    path = folder / "build" / "phase_noise.csv"
+    if not path.is_file():
+        spicerun.fail(f"missing {path}")
+    table = np.genfromtxt(path, delimiter=",", names=True)
+    sources = [name for name in table.dtype.names if name not in ("freq_hz", "total_dbc", "free_ring_dbc")]
+    figure, axes = plt.subplots(figsize=(5, 3.8), dpi=100)
+    axes.semilogx(table["freq_hz"], table["free_ring_dbc"], color="0.6", linestyle="--", linewidth=1,
+                  label="ring, free-running")
+    for name in sources:
+        axes.semilogx(table["freq_hz"], table[name], linewidth=1, label=name[:-4].replace("_", " "))
+    axes.semilogx(table["freq_hz"], table["total_dbc"], color="k", linewidth=1.5, label="total")
+    axes.axvspan(1e6, 125e6, color="0.93", zorder=0)
+    axes.set_ylim(max(table["total_dbc"].min() - 60, -200), table["free_ring_dbc"].max() + 10)
+    axes.set_xlabel("offset from 4 GHz (Hz)")
+    axes.set_ylabel("L(f) (dBc/Hz)")
+    axes.set_title("Phase noise by source, estimate, N = 16, tt (model bench)", fontsize=10)
+    axes.legend(fontsize=7, ncol=2)
+    axes.grid(alpha=0.3, which="both")
+    figure.tight_layout()
+    figure.savefig(out / "phase_noise_tt.png")
+
+
 def main():
     parser = argparse.ArgumentParser()
     parser.add_argument("--build", type=Path, default=ROOT / "build" / "signoff")
@@ -92,6 +116,7 @@ def main():
     tuning(run_folder(options.build, "ring", "tt"), options.out)
     lock(run_folder(options.build, "loop", "tt"), options.out)
     dvfs(run_folder(options.build, "model", "tt"), options.out)
+    phase_noise(run_folder(options.build, "model", "tt"), options.out)
 
 
 if __name__ == "__main__":
