@@ -377,3 +377,44 @@ Repeated time stamps in the phase-step run
    keeps the later of two rows with the same time and still fails on a time that goes back. The
    patched copy then reads 15.2 to 15.5 degrees of phase margin and 68.2 % overshoot against the
    predicted 67.9 % (model bench at ff_cold).
+
+Noise budget
+------------
+
+The budget's figures are estimates from simulated sensitivities and device noise, because
+ngspice devices are silent in transient. The runs named below are model bench runs of commit
+2b54fe1 on the noise branch unless a note says otherwise.
+
+Period drift read as kick steps
+   A single period fitted over the whole kick run read every step about 300 fs early, because
+   the ring's period still fell by about 0.3 ps over 12 ns as its bias settled. Each kick is now
+   fitted with the edges on either side of it and a quadratic in the edge count. The rising and
+   falling edges then give the same steps within 5 fs, with fit residuals under 2 fs (trial
+   kick run at tt, band 13, 0.385 V).
+
+Neighbouring kicks inside a fit window
+   The first kick on vtop read about 40 % low, because each node's kicks were fitted
+   on their own and the window before the first one held the last kick on the node before it.
+   Every kick now bounds the windows of its neighbours, whichever node it strikes, and the kick
+   phase keeps advancing from one node to the next, so no two kicks are less than five periods
+   apart.
+
+Ring pmos noise taken from vtop
+   The first budget put the noise of each ring pmos into its drain node alone and read 2.58 ps
+   for the ring at tt. A pmos takes its noise charge from vtop, and vtop's sensitivity is flat
+   over the cycle at about -2,086 s/C. The budget now kicks vtop as well and weighs each pmos by
+   the difference of the two sensitivities, which gives 1.68 ps. The mean of the vtop kicks
+   agrees with kvco over the gain of the ring's bias to 0.1 % at tt, 4 % at ss_hot and 0.6 % at
+   ff_cold. Kicks of 0.1 fC in place of 0.2 fC moved the ring's share from 1.681 to 1.679 ps.
+
+Jitter at tt and the ring's bias
+   The budget gives 4.89 ps at tt against the specification's 5 ps, so the jitter row is met
+   with 0.11 ps to spare, and the 4 ps stretch row is missed. It gives 5.24 ps at ss_hot and
+   4.46 ps at ff_cold, where the row is printed only. The ring's own bias is the largest source
+   at every corner (4.52 ps of the 4.89 ps at tt). At tt its noise reads 36 nV/sqrt(Hz) at Vctrl
+   above 1 MHz, mostly from the 1:8 mirror's diode (ndio0 and ndio1), Rref and Rvi, against
+   7 nV/sqrt(Hz) from the filter's R. No sizing has been changed. A 1:4 mirror would about halve
+   the diode's share of the noise power, at the cost of more current in the diode branch. The
+   fixed share of the ring current needs no bandwidth, so an RC on its reference would remove the
+   Rref part. A lower kv lowers every source on the Vctrl side, but the bandwidth row holds kv
+   above 0.8 per V.
