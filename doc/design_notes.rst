@@ -451,7 +451,11 @@ Continuous loop against the sampled one
    20.9 % (tt), 21.2 % (ss_hot) and 21.8 % (ff_cold) of the step, largest two cycles after the
    step. One cycle after the step it has corrected 3 to 6 % of the step, where the transistors
    have corrected 18 to 27 %. The cycle-by-cycle form of the same loop, which puts each edge's
-   charge into the filter at the edge, meets the settling run within 2.2 %, so budget_agreement
-   is judged on it with the same figures (Icp, R, C1, C2 and Kvco at the lock point, N and the
-   reference period). The continuous gap is printed as budget_continuous_error_pct (loop bench at
-   the three corners, commit bfef256).
+   charge into the filter at the edge, meets the settling run within 2.2 % (loop bench at the
+   three corners, commit bfef256). The noise budget now shapes its sources with that sampled
+   loop, the lag-free T summed over its images at every multiple of the reference
+   (loop_gain.sampled_loop), whose response at the edges is the cycle-by-cycle loop's to within
+   1e-15 s (test_sampled_loop_has_the_cycle_by_cycle_step_response). budget_agreement is judged
+   on that loop, and the continuous gap is still printed as budget_continuous_error_pct. The
+   phase margin row keeps the Tref/2 lag, which gives about 6 degrees less margin at 10 MHz than
+   the sampled loop.

@@ -23,6 +23,24 @@ def open_loop(freq, icp, r, c1, c2, kvco, n, tref):
     return icp * filter_impedance(s, r, c1, c2) * kvco / (n * s) * np.exp(-s * tref / 2)
 
 
+def sampled_loop(freq, icp, r, c1, c2, kvco, n, tref, aliases=4000):
+    """Loop gain of the detector that puts Icp times each edge's error into the filter once a
+    reference period: the loop without the lag, summed over its images at every multiple of the
+    reference. It has the cycle-by-cycle loop's response at the edges, which the Tref/2 lag only
+    approximates. The images beyond the last fall as 1/k^2 and are added as a tail."""
+    freq = np.asarray(freq, dtype=float)
+    shifts = np.arange(-aliases, aliases + 1) / tref
+    at = freq[..., None] + shifts
+    if np.any(np.isclose(at, 0, rtol=0, atol=1e-9 / tref)):
+        raise MeasureError("the sampled loop is not defined at a multiple of the reference frequency")
+    lag_free = open_loop(at, icp, r, c1, c2, kvco, n, tref) * np.exp(1j * np.pi * at * tref)
+    total = lag_free.sum(axis=-1)
+    # far images go as 1/k^2, scaled from the outermost pair
+    edge = (lag_free[..., 0] + lag_free[..., -1]) / 2
+    tail = edge * aliases ** 2 * (np.pi ** 2 / 6 - np.sum(1 / np.arange(1, aliases + 1) ** 2))
+    return total + 2 * tail
+
+
 def margins(icp, r, c1, c2, kvco, n, tref):
     """Unity-gain frequency (Hz) and phase margin (degrees) of T(s)."""
     _positive(icp=icp, r=r, c1=c1, c2=c2, kvco=kvco, n=n, tref=tref)

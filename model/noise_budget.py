@@ -234,11 +234,25 @@ def check_convergence(icp, r, c1, c2, kvco, n, tref, order=6):
 
 def loop_transfers(offsets, icp, r, c1, c2, kvco, n, tref):
     """Output phase per unit of each kind of source: ring phase, Vctrl voltage (rad/V) and current
-    into the filter (rad/A)."""
+    into the filter (rad/A).
+
+    The detector samples once a reference period, so a source at offset f is corrected through the
+    sampled loop Ts: the output keeps (1 + Ts - T) / (1 + Ts) of it, T being the loop without its
+    lag. Its images from the nearest multiples of the reference are left out: with the tt figures
+    and a source that reaches the output as 1/f^2 (the ring, and R through kvco) they add about
+    1.4 % at 1 MHz and 0.1 % at 125 MHz."""
     check_convergence(icp, r, c1, c2, kvco, n, tref)
     offsets = _array("offsets", offsets)
     s = 2j * np.pi * offsets
-    sensitivity_function = 1 / (1 + loop_gain.open_loop(offsets, icp, r, c1, c2, kvco, n, tref))
+    lag_free = loop_gain.open_loop(offsets, icp, r, c1, c2, kvco, n, tref) * np.exp(s * tref / 2)
+
+    # at a multiple of the reference an image sits at dc, Ts is infinite and nothing is corrected
+    harmonic = np.isclose(offsets * tref, np.round(offsets * tref), rtol=0, atol=1e-9)
+    correction = np.zeros(offsets.size, dtype=complex)
+    if np.any(~harmonic):
+        sampled = loop_gain.sampled_loop(offsets[~harmonic], icp, r, c1, c2, kvco, n, tref)
+        correction[~harmonic] = lag_free[~harmonic] / (1 + sampled)
+    sensitivity_function = 1 - correction
     vctrl = 2 * np.pi * kvco / s * sensitivity_function
     current = vctrl * loop_gain.filter_impedance(s, r, c1, c2)
     for name, value in (("ring", sensitivity_function), ("vctrl", vctrl), ("current", current)):

@@ -99,3 +99,26 @@ def test_spur_of_a_known_ripple():
         loop_gain.spur_dbc(0, 6e9, 250e6)
     with pytest.raises(MeasureError):
         loop_gain.spur_dbc(1e-3, -6e9, 250e6)
+
+
+def test_sampled_loop_has_the_cycle_by_cycle_step_response():
+    # the error's first difference is the step through 1 / (1 + Ts), read back on the unit circle
+    loop = dict(icp=53.5e-6, r=3e3, c1=20e-12, c2=1e-12, kvco=6.76e9, n=16, tref=4e-9)
+    points = 2048
+    freq = np.arange(1, points) / (points * loop["tref"])
+    closed = np.concatenate([[0], 1 / (1 + loop_gain.sampled_loop(freq, **loop))])
+    errors = np.cumsum(np.fft.ifft(closed).real) * 100e-12
+    expected = loop_gain.step_response(**loop, cycles=60)
+    assert np.max(np.abs(errors[:60] - expected)) < 1e-15
+    assert expected[1] == pytest.approx(79.742e-12, abs=0.01e-12)
+
+
+def test_sampled_loop_against_the_lag_free_loop():
+    loop = dict(icp=53.5e-6, r=3e3, c1=20e-12, c2=1e-12, kvco=6.76e9, n=16, tref=4e-9)
+    low = loop_gain.sampled_loop(1e5, **loop)
+    plain = loop_gain.open_loop(1e5, **loop) * np.exp(1j * np.pi * 1e5 * loop["tref"])
+    assert abs(low / plain - 1) < 0.01
+    # far below the reference the images are real, so the sampled loop keeps more phase than the lag gives
+    assert np.angle(loop_gain.sampled_loop(1e7, **loop)) > np.angle(loop_gain.open_loop(1e7, **loop))
+    with pytest.raises(MeasureError):
+        loop_gain.sampled_loop(250e6, **loop)

@@ -179,10 +179,11 @@ def test_transfers_at_their_limits():
     offsets = np.array([1e4, 1e9])
     transfer = noise_budget.loop_transfers(offsets, **LOOP)
     gain = np.abs(loop_gain.open_loop(1e4, **LOOP))
-    assert abs(transfer["ring"][0]) == pytest.approx(1 / gain, rel=1e-3)
+    # the images of the sampled loop add about 3 % to 1/T at 10 kHz
+    assert abs(transfer["ring"][0]) == pytest.approx(1 / gain, rel=0.05)
     assert abs(transfer["ring"][1]) == pytest.approx(1, abs=0.01)
     assert abs(transfer["vctrl"][1]) == pytest.approx(LOOP["kvco"] / 1e9, rel=0.01)
-    assert abs(transfer["current"][0]) == pytest.approx(2 * math.pi * LOOP["n"] / LOOP["icp"], rel=1e-3)
+    assert abs(transfer["current"][0]) == pytest.approx(2 * math.pi * LOOP["n"] / LOOP["icp"], rel=0.05)
 
 
 def test_vctrl_noise_gives_the_vco_phase_noise_above_the_loop():
