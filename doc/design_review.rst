@@ -43,6 +43,9 @@ First review
        ``bandwidth_mhz`` and ``phase_margin_deg`` from the loop gain with the Tref/2 lag at each
        N's lock point and at both ends of each stored band's reach, checked against the overshoot
        of the behavioural phase step (``predicted_overshoot_pct``, ``phase_step_overshoot_pct``).
+       Loop bench ``model_error_pct`` and ``budget_error_pct`` (rows model_agreement and
+       budget_agreement) at every corner: the behavioural loop and the noise budget's sampled
+       loop against the transistor settling run's 100 ps step, cycle by cycle.
    * - DR-3
      - fatal
      - A code stored at 0 C leaves N = 16 needing Vctrl of 0.49 to 0.53 V at 100 C.
