@@ -2,6 +2,9 @@ PYTHON ?= python3
 SIGNOFF ?= signoff
 CONFIG := signoff/tavlok.toml
 CORNER ?= tt
+WIRES_REFERENCE ?= build/ci-04ea073/values.csv
+WIRES_COMMIT ?= 04ea073
+WIRES_JOBS ?= 3
 
 .PHONY: all model test loop ring pump bench signoff tables plots wires clean
 
@@ -35,7 +38,8 @@ plots:
 	$(PYTHON) doc/plots/make_plots.py
 
 wires: model
-	$(SIGNOFF) sim $(CONFIG) loop --corner tt --at wire_cap=0.3e-15
+	$(PYTHON) benches/wires.py $(WIRES_REFERENCE) --reference-commit $(WIRES_COMMIT) --jobs $(WIRES_JOBS) \
+		--reference-name "the clean-clone CI run of commit $(WIRES_COMMIT)"
 
 clean:
 	rm -rf build

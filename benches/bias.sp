@@ -15,11 +15,16 @@ Vsel0 vsel00 0 pwl(0 0 600n 0 600.03n {vdd} 1000n {vdd} 1000.03n 0)
 Vsel1 vsel10 0 pwl(0 0 1000n 0 1000.03n {vdd})
 Rsel0 vsel00 vsel0 1k
 Rsel1 vsel10 vsel1 1k
+Cwen en 0 {wire_cap}
+Cwsel0 vsel0 0 {wire_cap}
+Cwsel1 vsel1 0 {wire_cap}
 
 * the pump holds ibias, parked as during hold
 Vib ibias_pump ibias 0
 Xbias en vsel0 vsel1 ibias vpre vddb 0 tavlok_bias
 Xpump 0 vdd 0 vdd out c1 ibias_pump vdd 0 tavlok_pump
+Cwib ibias 0 {wire_cap}
+Cwpre vpre 0 {wire_cap}
 
 * filter preset through the hold switch
 Vhold hold 0 {vdd}

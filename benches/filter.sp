@@ -7,6 +7,7 @@ Cpre vpre 0 1p
 * hold edge through a kit inverter
 Vh holdin 0 pulse({vdd} 0 2n 20p 20p 64n 200n)
 Xh vss vdd holdin hold INVx1_ASAP7_75t_R
+Cwhold hold 0 {wire_cap}
 Vss vss 0 0
 
 * preset from both ends of the Vctrl range

@@ -28,6 +28,9 @@ Vpark parksrc 0 pwl(0 0 7000p 0 7020p {vdd})
 Xdrref 0 vdd refsrc ref INVx1_ASAP7_75t_R
 Xdrfb 0 vdd fbsrc fb INVx1_ASAP7_75t_R
 Xdrpark 0 vdd parksrc park INVx1_ASAP7_75t_R
+Cwref ref 0 {wire_cap}
+Cwfb fb 0 {wire_cap}
+Cwpark park 0 {wire_cap}
 
 Xdut ref fb park up upb dn dnb up_wide dn_wide vpfd 0 tavlok_pfd
 
