@@ -16,17 +16,17 @@ Nupt2p upa upckb upka vdd pmos_lvt nfin=1
 Nupt3n ups ref upmb vss nmos_lvt nfin=2
 Nupt3p ups upckb upmb vdd pmos_lvt nfin=2
 Nups1n upq ups vss vss nmos_lvt nfin=2
-Nups1n2 upq rst vss vss nmos_lvt nfin=2
+Nups1n2 upq rst vss vss nmos_lvt nfin=6          $ clear and output devices wide, so wire is a small share of the reset loop
 Nups1p upq ups ups1m vdd pmos_lvt nfin=4            $ series pmos of the nor, twice the fins
-Nups1p2 ups1m rst vdd vdd pmos_lvt nfin=4
+Nups1p2 ups1m rst vdd vdd pmos_lvt nfin=12
 Nupk2n upks upq vss vss nmos_lvt nfin=1
 Nupk2p upks upq vdd vdd pmos_lvt nfin=1
 Nupt4n ups upckb upks vss nmos_lvt nfin=1
 Nupt4p ups ref upks vdd pmos_lvt nfin=1
-Nupo1n upb upq vss vss nmos_lvt nfin=2
-Nupo1p upb upq vdd vdd pmos_lvt nfin=2
-Nupo2n up upb vss vss nmos_lvt nfin=2
-Nupo2p up upb vdd vdd pmos_lvt nfin=2
+Nupo1n upb upq vss vss nmos_lvt nfin=6
+Nupo1p upb upq vdd vdd pmos_lvt nfin=6
+Nupo2n up upb vss vss nmos_lvt nfin=6
+Nupo2p up upb vdd vdd pmos_lvt nfin=6
 
 * dn flip-flop, d tied high
 Ndncbn dnckb fb vss vss nmos_lvt nfin=1
@@ -43,31 +43,31 @@ Ndnt2p dna dnckb dnka vdd pmos_lvt nfin=1
 Ndnt3n dns fb dnmb vss nmos_lvt nfin=2
 Ndnt3p dns dnckb dnmb vdd pmos_lvt nfin=2
 Ndns1n dnq dns vss vss nmos_lvt nfin=2
-Ndns1n2 dnq rst vss vss nmos_lvt nfin=2
+Ndns1n2 dnq rst vss vss nmos_lvt nfin=6
 Ndns1p dnq dns dns1m vdd pmos_lvt nfin=4            $ series pmos of the nor, twice the fins
-Ndns1p2 dns1m rst vdd vdd pmos_lvt nfin=4
+Ndns1p2 dns1m rst vdd vdd pmos_lvt nfin=12
 Ndnk2n dnks dnq vss vss nmos_lvt nfin=1
 Ndnk2p dnks dnq vdd vdd pmos_lvt nfin=1
 Ndnt4n dns dnckb dnks vss nmos_lvt nfin=1
 Ndnt4p dns fb dnks vdd pmos_lvt nfin=1
-Ndno1n dnb dnq vss vss nmos_lvt nfin=2
-Ndno1p dnb dnq vdd vdd pmos_lvt nfin=2
-Ndno2n dn dnb vss vss nmos_lvt nfin=2
-Ndno2p dn dnb vdd vdd pmos_lvt nfin=2
+Ndno1n dnb dnq vss vss nmos_lvt nfin=6
+Ndno1p dnb dnq vdd vdd pmos_lvt nfin=6
+Ndno2n dn dnb vss vss nmos_lvt nfin=6
+Ndno2p dn dnb vdd vdd pmos_lvt nfin=6
 
 * reset: both set, delayed, or park
-Nan both up an vss nmos_lvt nfin=2
-Nan2 an dn vss vss nmos_lvt nfin=2
-Nap both up vdd vdd pmos_lvt nfin=1
-Nap2 both dn vdd vdd pmos_lvt nfin=1
-Nd3n d3 both vss vss nmos_lvt nfin=1
-Nd3p d3 both vdd vdd pmos_lvt nfin=1
-Nrn rstb d3 vss vss nmos_lvt nfin=2
+Nan both up an vss nmos_lvt nfin=6
+Nan2 an dn vss vss nmos_lvt nfin=6
+Nap both up vdd vdd pmos_lvt nfin=3
+Nap2 both dn vdd vdd pmos_lvt nfin=3
+Nd3n d3 both vss vss nmos_lvt nfin=2
+Nd3p d3 both vdd vdd pmos_lvt nfin=2
+Nrn rstb d3 vss vss nmos_lvt nfin=22             $ the d3 gates are the reset delay's load; gate load spreads less over the corners than wire
 Nrn2 rstb park vss vss nmos_lvt nfin=2
-Nrp rstb d3 rp vdd pmos_lvt nfin=4
-Nrp2 rp park vdd vdd pmos_lvt nfin=4
-Nrin rst rstb vss vss nmos_lvt nfin=4
-Nrip rst rstb vdd vdd pmos_lvt nfin=4
+Nrp rstb d3 rp vdd pmos_lvt nfin=44
+Nrp2 rp park vdd vdd pmos_lvt nfin=8
+Nrin rst rstb vss vss nmos_lvt nfin=12
+Nrip rst rstb vdd vdd pmos_lvt nfin=12
 
 * up_wide: up delayed past the reset width plus 100 ps, sampled as up falls
 Nupw1n upw1 up vss vss nmos_lvt nfin=1
