@@ -241,10 +241,10 @@ def femto(farads):
     return f"{farads * 1e15:g} fF"
 
 
-def number(value):
+def number(value, digits=4):
     if value == 0:
         return "0"
-    text = f"{value:.4g}"
+    text = f"{value:.{digits}g}"
     if "e" in text:
         mantissa, exponent = text.split("e")
         return f"{mantissa}e{int(exponent)}"
@@ -266,7 +266,7 @@ def status(entry, causes):
     if met_before and not met_after:
         text = "fails at doubled load"
         cause = causes.get((row["name"], corner))
-        text += f": {cause}" if cause else ", cause not found"
+        text += f". {cause}" if cause else ", cause not found"
     elif not met_before and not met_after:
         text = "missed at both loads"
     elif not met_before:
@@ -288,15 +288,29 @@ def read_causes(path=CAUSES):
     return causes
 
 
-def list_table(header, lines, title="", widths=None):
-    text = [f".. list-table::{' ' + title if title else ''}", "   :header-rows: 1"]
+def csv_table(header, lines, title, widths=None):
+    def cell(value):
+        text = str(value)
+        return f'"{text}"' if any(mark in text for mark in ',"') and not text.startswith('"') else text
+
+    text = [f".. csv-table:: {title}", "   :header: " + ", ".join(map(cell, header))]
     if widths:
-        text.append("   :widths: " + " ".join(map(str, widths)))
+        text.append("   :widths: " + ", ".join(map(str, widths)))
     text.append("")
-    for line in [header, *lines]:
-        text.append(f"   * - {line[0]}")
-        text += [f"     - {cell}" for cell in line[1:]]
+    text += ["   " + ", ".join(cell(str(value).replace('"', '""')) for value in line) for line in lines]
     return text + [""]
+
+
+def not_met(record):
+    """Rows that signoff sim printed as other than met, for the run table."""
+    path = ROOT / record["log"]
+    names = []
+    for line in path.read_text().splitlines() if path.is_file() else []:
+        if line.startswith("row ") and "," in line:
+            name, _, rest = line[4:].partition(",")
+            if not rest.strip().startswith("met"):
+                names.append(name)
+    return " ".join(names)
 
 
 def write_doc(path, entries, unmeasured, records, meta, left_out, pending, causes):
@@ -328,11 +342,11 @@ def write_doc(path, entries, unmeasured, records, meta, left_out, pending, cause
         ]
     header = ["Row", "Corner", "Limit", "Unit", nominal_ff, "Margin", doubled_ff, "Margin", "Move", "Status"]
     table = [[entry["row"]["name"], entry["corner"], limit_text(entry["row"]), entry["row"]["unit"],
-              number(entry["before"]), number(entry["before_margin"]), number(entry["after"]),
+              number(entry["before"], 5), number(entry["before_margin"]), number(entry["after"], 5),
               number(entry["after_margin"]), number(entry["after_margin"] - entry["before_margin"]),
               status(entry, causes)] for entry in entries]
-    lines += list_table(header, table, "Margins at the corner load and at doubled load",
-                        [16, 7, 8, 5, 8, 8, 8, 8, 8, 24])
+    lines += csv_table(header, table, "Margins at the corner load and at doubled load",
+                       [16, 7, 8, 5, 8, 8, 8, 8, 8, 24])
 
     failed = [entry for entry in entries if entry["before_margin"] >= 0 > entry["after_margin"]
               and not entry["row"]["stretch"]]
@@ -345,7 +359,7 @@ def write_doc(path, entries, unmeasured, records, meta, left_out, pending, cause
         lines += [f"Every binding row met at {nominal_ff} is also met at {doubled_ff}.", ""]
     if both:
         names = ", ".join(f"{entry['row']['name']} at {entry['corner']}" for entry in both)
-        lines += [f"Missed at both loads, and listed as pending: {names}.", ""]
+        lines += [f"Missed at both loads: {names}.", ""]
     if unmeasured:
         names = sorted({row["name"] for row, _ in unmeasured})
         words = [f"{name} ({pending[name]})" if name in pending else name for name in names]
@@ -355,11 +369,14 @@ def write_doc(path, entries, unmeasured, records, meta, left_out, pending, cause
     for bench, corners in meta["partial"].items():
         lines += [f"The {bench} bench runs at {' and '.join(corners)} alone, the corners of its rows.", ""]
 
-    run_lines = [[record["bench"], record["corner"], f"{record['cpu_s']:.0f}", record["exit"]] for record in records]
-    lines += list_table(["Bench", "Corner", "CPU s", "Exit"], run_lines, f"Runs at {doubled_ff}, commit {meta['commit']}")
+    run_lines = [[record["bench"], record["corner"], f"{record['cpu_s']:.0f}", not_met(record) or "none"]
+                 for record in records]
+    lines += csv_table(["Bench", "Corner", "CPU s", "Rows not met"], run_lines,
+                       f"Runs at {doubled_ff}, commit {meta['commit']}", [10, 8, 6, 30])
     total = sum(record["cpu_s"] for record in records)
-    lines += [f"The {len(records)} runs took {total / 60:.1f} CPU minutes. signoff sim exits 1 when a row is "
-              "missed, so an exit of 1 with every figure present is a miss and not a failed run.", ""]
+    lines += [f"The {len(records)} runs took {total / 60:.1f} CPU minutes. The last column lists what signoff sim "
+              "printed as missed or not measured, which takes in rows set at tt alone when the bench runs at "
+              "another corner.", ""]
     path.parent.mkdir(parents=True, exist_ok=True)
     path.write_text("\n".join(lines).rstrip() + "\n")
 

@@ -377,3 +377,72 @@ Repeated time stamps in the phase-step run
    keeps the later of two rows with the same time and still fails on a time that goes back. The
    patched copy then reads 15.2 to 15.5 degrees of phase margin and 68.2 % overshoot against the
    predicted 67.9 % (model bench at ff_cold).
+
+Doubled wire loads
+------------------
+
+Wire loads in the deck benches
+   signoff refuses ``--at wire_cap`` for a deck that never names {wire_cap}, even when the blocks
+   it holds do, so the pfd, bias and filter benches could not run at 0.3 fF. Each deck now puts a
+   wire capacitor on the nets between its drivers and the block, as the buffer deck does. At
+   0.15 fF this moves the reset width at tt from 56.755 to 56.754 ps, bias_settle at tt from 95.768
+   to 95.769 ns and filter_preset_high at ss_hot from 0.62186 to 0.62191 mV (CI run of 04ea073
+   against the pfd, bias and filter benches at ded5194).
+
+Reset width at doubled wire loads
+   At 0.3 fF the reset width read 89.9 ps at ss_hot against the 80 ps limit, 13.0 ps more than at
+   0.15 fF (pfd bench, ``make wires`` at 2985c0c). The NAND, the d3 inverter and the clear path
+   were built of 1- and 2-fin devices, so wire was a large share of each node. Runs of the pfd
+   deck at ss_hot with the wire of one node held at 0.15 fF put 3.8 ps of the rise on d3, 3.5 ps
+   on both and about 1 ps each on rstb, rst, upq, ups and up.
+
+   The limits allow a 2:1 spread, and the lvt loop spreads 1.7:1 between ss_hot and ff_cold at a
+   fixed load, so the wire's share had to come down without shortening the width at ff_cold.
+   Widening only the NAND and d3 gave 80.4 ps at ss_hot with 41.6 ps at ff_cold. slvt devices in the
+   reset path spread as much. A delay set by gate load spreads less over the corners than one set
+   by wire or a fixed capacitor, so the clear devices, the output stages and the NAND are now
+   three times as wide, d3 has 2 fins, and d3 drives a NOR of 22 and 44 fins whose gates carry the
+   delay. The PFD's supply rises from 3.0 to 4.6 uW at tt.
+
+   .. list-table:: Reset width after the change (pfd bench at ded5194)
+      :header-rows: 1
+
+      * - Wire load
+        - tt
+        - ss_hot
+        - ff_cold
+      * - 0.15 fF
+        - 53.1 ps
+        - 70.8 ps
+        - 43.6 ps
+      * - 0.3 fF
+        - 56.0 ps
+        - 75.0 ps
+        - 45.7 ps
+
+   Every bench that holds the PFD was rerun at 0.15 fF at tt, ss_hot and ff_cold (pfd, divider,
+   offset, sequence, loop and model at ded5194, 67 CPU minutes), and every row of them is met. The
+   wider output stages cut the pump's offset charge at 0.35 V and tt from 0.117 to 0.017 fC a
+   cycle and its ripple from 36.2 to 6.5 uV. The rows that moved are below. The other rows of those
+   benches moved by less than 2 %. The benches other than pfd were not rerun at 0.3 fF after the
+   change.
+
+   .. list-table:: Rows that moved, CI run of 04ea073 against ded5194, at 0.15 fF
+      :header-rows: 1
+
+      * - Row
+        - tt
+        - ss_hot
+        - ff_cold
+      * - static_offset (ps)
+        - 3.31 to 1.33
+        - 3.85 to 0.90
+        - 3.26 to 1.43
+      * - static_phase_error (ps)
+        - 3.34 to 1.62
+        - 3.51 to 1.10
+        - 3.79 to 2.16
+      * - reference_spur (dBc)
+        - -67.8 to -81.4
+        - -70.2 to -79.1
+        - -63.9 to -77.1
