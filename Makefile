@@ -3,7 +3,7 @@ SIGNOFF ?= signoff
 CONFIG := signoff/tavlok.toml
 CORNER ?= tt
 
-.PHONY: all model test loop ring pump bench signoff tables plots wires clean
+.PHONY: all model test loop ring pump bench crossings signoff tables plots wires clean
 
 all: model
 
@@ -24,6 +24,9 @@ ring pump:
 
 bench: model
 	$(SIGNOFF) sim $(CONFIG) $(BENCH) --corner $(CORNER)
+
+crossings: model
+	$(PYTHON) benches/crossings.py --jobs 2
 
 signoff: model
 	$(SIGNOFF) run $(CONFIG)

@@ -30,6 +30,10 @@ Iload 0 vpre pwl(0 0 400n 0 400.1n 50u 500n 50u 500.1n -50u 600n -50u 600.1n 0
 + 800n 0 800.1n 50u 900n 50u 900.1n -50u 1000n -50u 1000.1n 0
 + 1200n 0 1200.1n 50u 1300n 50u 1300.1n -50u 1400n -50u)
 
+* passive scales of the run, printed to show that a crossing's values reach the cells
+.meas tran res_scale_run param='res_scale'
+.meas tran cap_scale_run param='cap_scale'
+
 .control
 tran 0.2n 1400n
 

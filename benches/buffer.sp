@@ -1,5 +1,7 @@
 * output buffer at 4 GHz, driven at the ring's swing and loaded by the tile clock and the divider
-Vdd vdd 0 {vdd}
+* the divide-by-2 finds no operating point with its clock at mid-rail at ss, 0 C, so the
+* supplies ramp from zero
+Vdd vdd 0 pwl(0 0 200p {vdd})
 Vring vring 0 0.4
 Vss vss 0 0
 
@@ -15,8 +17,8 @@ Cwn inn 0 {wire_cap}
 
 Xbuf inp inn clk ckdiv vdd vss tavlok_buffer
 Cclk clk 0 20f
-Vdiv vdiv 0 {vdd}
-Vrst rst_n 0 {vdd}
+Vdiv vdiv 0 pwl(0 0 200p {vdd})
+Vrst rst_n 0 pwl(0 0 200p {vdd})
 Xdiv2 ckdiv clk rst_n half halfb vdiv vss tavlok_div2
 Chalf half 0 0.5f
 Chalfb halfb 0 0.5f
@@ -33,4 +35,8 @@ Chalfb halfb 0 0.5f
 .meas tran clk_delay_ps param='clk_fall_s*1e12'
 .meas tran clk_edge_ps param='max(clk_rise_s,clk_drop_s)*1e12'
 .meas tran power_uw param='-supply_a*vdd*1e6'
+
+* passive scales of the run, printed to show that a crossing's values reach the cells
+.meas tran res_scale_run param='res_scale'
+.meas tran cap_scale_run param='cap_scale'
 .end

@@ -58,4 +58,8 @@ Cdnw dn_wide 0 1f
 .meas tran up_wide_cleared param='up_wide_lead < vdd/2 ? 1 : 0'
 .meas tran supply_avg avg i(Vpfd) from=9n to=17n
 .meas tran power_uw param='-supply_avg*vdd*1e6'
+
+* passive scales of the run, printed to show that a crossing's values reach the cells
+.meas tran res_scale_run param='res_scale'
+.meas tran cap_scale_run param='cap_scale'
 .end
