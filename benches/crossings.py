@@ -217,8 +217,9 @@ def command_for(crossing, bench):
     return command + ["--out", str(OUT / crossing / bench)]
 
 
-def run_one(crossing, bench, rows, corners, commit, lock):
+def run_one(crossing, bench, rows, corners, lock):
     corner, at, _ = CROSSINGS[crossing]
+    commit = commit_of(ROOT)
     command = command_for(crossing, bench)
     out = ROOT / OUT / crossing / bench
     out.parent.mkdir(parents=True, exist_ok=True)
@@ -229,6 +230,9 @@ def run_one(crossing, bench, rows, corners, commit, lock):
         process = subprocess.Popen(command, cwd=ROOT, stdout=handle, stderr=subprocess.STDOUT)
         _, status, usage = os.wait4(process.pid, 0)
         process.returncode = os.waitstatus_to_exitcode(status)
+    # a file changed while the run went on makes it a run of no commit
+    if commit_of(ROOT) != commit and not commit.endswith("+changes"):
+        commit += "+changes"
     output = log.read_text()
     entry = {
         "crossing": crossing, "bench": bench, "corner": corner, "at": at,
@@ -355,13 +359,12 @@ def main(argv=None):
     corners, rows = load_config(CONFIG)
     results = load_results(RESULTS)
     if not args.doc_only:
-        commit = commit_of(ROOT)
         jobs = [(crossing, bench) for crossing in args.crossing or CROSSINGS for bench in args.bench or BENCHES]
         lock = threading.Lock()
         with ThreadPoolExecutor(max_workers=args.jobs) as pool:
             futures = [pool.submit(run_one, crossing, bench,
                                    rows_for(rows, bench, CROSSINGS[crossing][0], CROSSINGS[crossing][1]),
-                                   corners, commit, lock)
+                                   corners, lock)
                        for crossing, bench in jobs]
             for future in futures:
                 entry = future.result()

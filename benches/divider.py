@@ -14,7 +14,8 @@ RELEASE = 1.5e-9              # rst_n rises here, once the ring runs
 SCHEDULE = [4, 0, 4, 3, 2, 1]  # codes in the order visited; 100 -> 000 -> 100 comes first
 HOLD = 2                      # fb periods spent at each code
 GUARD = 0.3e-9                # a change this close to an fb edge may land on either side
-PRE_RUN = 1.5e-9              # ring alone, to place the code changes mid-period
+PRE_RUN = 3e-9                # ring alone, to place the code changes mid-period; at ss, 0 C it
+                              # first toggles ckdiv after 0.7 ns, so the edges are counted from 1 ns
 
 
 def divide(code):

@@ -67,11 +67,11 @@ Cref vref vss {0.2p*cap_scale}
 * vpre buffer
 Nia ia vpre tail vss nmos_slvt nfin=16 delvtrand={mismatch*agauss(0, 25m/sqrt(16), 1)}   $ input pair works at the 0.27 V tap
 Nib ib vref tail vss nmos_slvt nfin=16 delvtrand={mismatch*agauss(0, 25m/sqrt(16), 1)}
-Nla ia ia vdd vdd pmos_lvt nfin=2 delvtrand={mismatch*agauss(0, 25m/sqrt(2), 1)}
-Nlb ib ia vdd vdd pmos_lvt nfin=2 delvtrand={mismatch*agauss(0, 25m/sqrt(2), 1)}
+Nla ia ia vdd vdd pmos_lvt nfin=4 delvtrand={mismatch*agauss(0, 25m/sqrt(4), 1)}
+Nlb ib ia vdd vdd pmos_lvt nfin=4 delvtrand={mismatch*agauss(0, 25m/sqrt(4), 1)}
 Ntl1 tail vbn tl1 vss nmos_lvt nfin=24 delvtrand={mismatch*agauss(0, 25m/sqrt(24), 1)}
 Ntl2 tl1 vbn vss vss nmos_lvt nfin=24 delvtrand={mismatch*agauss(0, 25m/sqrt(24), 1)}
-Nsrc vpre ib vdd vdd pmos_lvt nfin=48 delvtrand={mismatch*agauss(0, 25m/sqrt(48), 1)}    $ lvt like the loads, near their current density, so no systematic offset
+Nsrc vpre ib vdd vdd pmos_lvt nfin=96 delvtrand={mismatch*agauss(0, 25m/sqrt(96), 1)}    $ lvt at the loads' current density, so no systematic offset; 48 fins pulled ib low enough to put the input pair in triode at the 0.43 V tap at ss with R low
 Nsnk1 vpre vbn snk1 vss nmos_lvt nfin=240 delvtrand={mismatch*agauss(0, 25m/sqrt(240), 1)} $ 100 uA, sinks 50 uA with margin
 Nsnk2 snk1 vbn vss vss nmos_lvt nfin=240 delvtrand={mismatch*agauss(0, 25m/sqrt(240), 1)}
 Nparkb ib en vdd vdd pmos_lvt nfin=2 delvtrand={mismatch*agauss(0, 25m/sqrt(2), 1)}

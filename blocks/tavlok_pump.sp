@@ -2,7 +2,7 @@
 .subckt tavlok_pump up upb dn dnb out c1 ibias vdd vss mismatch=0
 
 * reference chain
-Nref01 ibias ibias ref1 vdd pmos_slvt nfin=58 delvtrand={mismatch*agauss(0, 25m/sqrt(58), 1)} $ area of the up source, 1:5 by length
+Nref01 ibias ibias ref1 vdd pmos_slvt nfin=58 delvtrand={mismatch*agauss(0, 25m/sqrt(58), 1)} $ area of the mirror, 1:5 by length
 Nref02 ref1 ibias ref2 vdd pmos_slvt nfin=58 delvtrand={mismatch*agauss(0, 25m/sqrt(58), 1)}
 Nref03 ref2 ibias ref3 vdd pmos_slvt nfin=58 delvtrand={mismatch*agauss(0, 25m/sqrt(58), 1)}
 Nref04 ref3 ibias ref4 vdd pmos_slvt nfin=58 delvtrand={mismatch*agauss(0, 25m/sqrt(58), 1)}
@@ -29,7 +29,7 @@ Nref24 ref23 ibias ref24 vdd pmos_slvt nfin=58 delvtrand={mismatch*agauss(0, 25m
 Nref25 ref24 ibias ref25 vdd pmos_slvt nfin=58 delvtrand={mismatch*agauss(0, 25m/sqrt(58), 1)}
 Nref26 ref25 ibias ref26 vdd pmos_slvt nfin=58 delvtrand={mismatch*agauss(0, 25m/sqrt(58), 1)}
 Nref27 ref26 ibias vdd vdd pmos_slvt nfin=58 delvtrand={mismatch*agauss(0, 25m/sqrt(58), 1)}
-Nmir01 vbn ibias mir1 vdd pmos_slvt nfin=130 delvtrand={mismatch*agauss(0, 25m/sqrt(130), 1)} $ copy of the up source
+Nmir01 vbn ibias mir1 vdd pmos_slvt nfin=130 delvtrand={mismatch*agauss(0, 25m/sqrt(130), 1)} $ sets the down current; the up sources take theirs from the replica loop
 Nmir02 mir1 ibias mir2 vdd pmos_slvt nfin=130 delvtrand={mismatch*agauss(0, 25m/sqrt(130), 1)}
 Nmir03 mir2 ibias mir3 vdd pmos_slvt nfin=130 delvtrand={mismatch*agauss(0, 25m/sqrt(130), 1)}
 Nmir04 mir3 ibias mir4 vdd pmos_slvt nfin=130 delvtrand={mismatch*agauss(0, 25m/sqrt(130), 1)}
@@ -61,18 +61,18 @@ Cbp0 ibias vdd {1p*cap_scale}
 Cbn vbn vss {1p*cap_scale}
 
 * sources and steering pairs
-Nup01 sup vbp up1 vdd pmos_slvt nfin=130 delvtrand={mismatch*agauss(0, 25m/sqrt(130), 1)} $ gm/id 11.8, sigma(di/i) 0.75 %
-Nup02 up1 vbp up2 vdd pmos_slvt nfin=130 delvtrand={mismatch*agauss(0, 25m/sqrt(130), 1)}
-Nup03 up2 vbp up3 vdd pmos_slvt nfin=130 delvtrand={mismatch*agauss(0, 25m/sqrt(130), 1)}
-Nup04 up3 vbp up4 vdd pmos_slvt nfin=130 delvtrand={mismatch*agauss(0, 25m/sqrt(130), 1)}
-Nup05 up4 vbp up5 vdd pmos_slvt nfin=130 delvtrand={mismatch*agauss(0, 25m/sqrt(130), 1)}
-Nup06 up5 vbp up6 vdd pmos_slvt nfin=130 delvtrand={mismatch*agauss(0, 25m/sqrt(130), 1)}
-Nup07 up6 vbp up7 vdd pmos_slvt nfin=130 delvtrand={mismatch*agauss(0, 25m/sqrt(130), 1)}
-Nup08 up7 vbp up8 vdd pmos_slvt nfin=130 delvtrand={mismatch*agauss(0, 25m/sqrt(130), 1)}
-Nup09 up8 vbp up9 vdd pmos_slvt nfin=130 delvtrand={mismatch*agauss(0, 25m/sqrt(130), 1)}
-Nup10 up9 vbp up10 vdd pmos_slvt nfin=130 delvtrand={mismatch*agauss(0, 25m/sqrt(130), 1)}
-Nup11 up10 vbp up11 vdd pmos_slvt nfin=130 delvtrand={mismatch*agauss(0, 25m/sqrt(130), 1)}
-Nup12 up11 vbp vdd vdd pmos_slvt nfin=130 delvtrand={mismatch*agauss(0, 25m/sqrt(130), 1)}
+Nup01 sup vbp up1 vdd pmos_slvt nfin=182 delvtrand={mismatch*agauss(0, 25m/sqrt(182), 1)} $ 182 fins keep vbp above the replica amplifier's floor at ss with R low; gm/id 13.1, sigma(di/i) 0.70 %
+Nup02 up1 vbp up2 vdd pmos_slvt nfin=182 delvtrand={mismatch*agauss(0, 25m/sqrt(182), 1)}
+Nup03 up2 vbp up3 vdd pmos_slvt nfin=182 delvtrand={mismatch*agauss(0, 25m/sqrt(182), 1)}
+Nup04 up3 vbp up4 vdd pmos_slvt nfin=182 delvtrand={mismatch*agauss(0, 25m/sqrt(182), 1)}
+Nup05 up4 vbp up5 vdd pmos_slvt nfin=182 delvtrand={mismatch*agauss(0, 25m/sqrt(182), 1)}
+Nup06 up5 vbp up6 vdd pmos_slvt nfin=182 delvtrand={mismatch*agauss(0, 25m/sqrt(182), 1)}
+Nup07 up6 vbp up7 vdd pmos_slvt nfin=182 delvtrand={mismatch*agauss(0, 25m/sqrt(182), 1)}
+Nup08 up7 vbp up8 vdd pmos_slvt nfin=182 delvtrand={mismatch*agauss(0, 25m/sqrt(182), 1)}
+Nup09 up8 vbp up9 vdd pmos_slvt nfin=182 delvtrand={mismatch*agauss(0, 25m/sqrt(182), 1)}
+Nup10 up9 vbp up10 vdd pmos_slvt nfin=182 delvtrand={mismatch*agauss(0, 25m/sqrt(182), 1)}
+Nup11 up10 vbp up11 vdd pmos_slvt nfin=182 delvtrand={mismatch*agauss(0, 25m/sqrt(182), 1)}
+Nup12 up11 vbp vdd vdd pmos_slvt nfin=182 delvtrand={mismatch*agauss(0, 25m/sqrt(182), 1)}
 Nupo out gup sup vdd pmos_lvt nfin=32 delvtrand={mismatch*agauss(0, 25m/sqrt(32), 1)}    $ near weak inversion, so the 0.4 V swing cuts the off side
 Nupd dummy gupb sup vdd pmos_lvt nfin=32 delvtrand={mismatch*agauss(0, 25m/sqrt(32), 1)}
 Ndn01 sdn vbn dn1 vss nmos_lvt nfin=100 delvtrand={mismatch*agauss(0, 25m/sqrt(100), 1)} $ gm/id 11.7, sigma(di/i) 0.73 %
@@ -96,18 +96,18 @@ Ndnd dummy gdnb sdn vss nmos_lvt nfin=32 delvtrand={mismatch*agauss(0, 25m/sqrt(
 
 * replica branch held at v(c1)
 * the replica's off switches drain into the dummy, so it loses the same leakage as the pump
-Nrp01 srp vbp rp1 vdd pmos_slvt nfin=130 delvtrand={mismatch*agauss(0, 25m/sqrt(130), 1)}
-Nrp02 rp1 vbp rp2 vdd pmos_slvt nfin=130 delvtrand={mismatch*agauss(0, 25m/sqrt(130), 1)}
-Nrp03 rp2 vbp rp3 vdd pmos_slvt nfin=130 delvtrand={mismatch*agauss(0, 25m/sqrt(130), 1)}
-Nrp04 rp3 vbp rp4 vdd pmos_slvt nfin=130 delvtrand={mismatch*agauss(0, 25m/sqrt(130), 1)}
-Nrp05 rp4 vbp rp5 vdd pmos_slvt nfin=130 delvtrand={mismatch*agauss(0, 25m/sqrt(130), 1)}
-Nrp06 rp5 vbp rp6 vdd pmos_slvt nfin=130 delvtrand={mismatch*agauss(0, 25m/sqrt(130), 1)}
-Nrp07 rp6 vbp rp7 vdd pmos_slvt nfin=130 delvtrand={mismatch*agauss(0, 25m/sqrt(130), 1)}
-Nrp08 rp7 vbp rp8 vdd pmos_slvt nfin=130 delvtrand={mismatch*agauss(0, 25m/sqrt(130), 1)}
-Nrp09 rp8 vbp rp9 vdd pmos_slvt nfin=130 delvtrand={mismatch*agauss(0, 25m/sqrt(130), 1)}
-Nrp10 rp9 vbp rp10 vdd pmos_slvt nfin=130 delvtrand={mismatch*agauss(0, 25m/sqrt(130), 1)}
-Nrp11 rp10 vbp rp11 vdd pmos_slvt nfin=130 delvtrand={mismatch*agauss(0, 25m/sqrt(130), 1)}
-Nrp12 rp11 vbp vdd vdd pmos_slvt nfin=130 delvtrand={mismatch*agauss(0, 25m/sqrt(130), 1)}
+Nrp01 srp vbp rp1 vdd pmos_slvt nfin=182 delvtrand={mismatch*agauss(0, 25m/sqrt(182), 1)}
+Nrp02 rp1 vbp rp2 vdd pmos_slvt nfin=182 delvtrand={mismatch*agauss(0, 25m/sqrt(182), 1)}
+Nrp03 rp2 vbp rp3 vdd pmos_slvt nfin=182 delvtrand={mismatch*agauss(0, 25m/sqrt(182), 1)}
+Nrp04 rp3 vbp rp4 vdd pmos_slvt nfin=182 delvtrand={mismatch*agauss(0, 25m/sqrt(182), 1)}
+Nrp05 rp4 vbp rp5 vdd pmos_slvt nfin=182 delvtrand={mismatch*agauss(0, 25m/sqrt(182), 1)}
+Nrp06 rp5 vbp rp6 vdd pmos_slvt nfin=182 delvtrand={mismatch*agauss(0, 25m/sqrt(182), 1)}
+Nrp07 rp6 vbp rp7 vdd pmos_slvt nfin=182 delvtrand={mismatch*agauss(0, 25m/sqrt(182), 1)}
+Nrp08 rp7 vbp rp8 vdd pmos_slvt nfin=182 delvtrand={mismatch*agauss(0, 25m/sqrt(182), 1)}
+Nrp09 rp8 vbp rp9 vdd pmos_slvt nfin=182 delvtrand={mismatch*agauss(0, 25m/sqrt(182), 1)}
+Nrp10 rp9 vbp rp10 vdd pmos_slvt nfin=182 delvtrand={mismatch*agauss(0, 25m/sqrt(182), 1)}
+Nrp11 rp10 vbp rp11 vdd pmos_slvt nfin=182 delvtrand={mismatch*agauss(0, 25m/sqrt(182), 1)}
+Nrp12 rp11 vbp vdd vdd pmos_slvt nfin=182 delvtrand={mismatch*agauss(0, 25m/sqrt(182), 1)}
 Nrpo rep vpl srp vdd pmos_lvt nfin=32 delvtrand={mismatch*agauss(0, 25m/sqrt(32), 1)}
 Nrpd dummy vph srp vdd pmos_lvt nfin=32 delvtrand={mismatch*agauss(0, 25m/sqrt(32), 1)}
 Nrn01 srn vbn rn1 vss nmos_lvt nfin=100 delvtrand={mismatch*agauss(0, 25m/sqrt(100), 1)}
