@@ -140,26 +140,50 @@ def run_conditions(text):
     return values
 
 
-def read_values(path):
-    """row name -> value from signoff's values.csv."""
+def read_values(path, corner, at):
+    """row name -> value from signoff's values.csv, at this corner and crossing only.
+
+    A row of the configuration with its own settings adds a run at another point, whose
+    values are left out."""
     if not path.is_file():
         return {}
     values = {}
     with open(path, newline="") as handle:
         for entry in csv.DictReader(handle):
             try:
-                values[entry["row"]] = float(entry["value"])
-            except (KeyError, TypeError, ValueError) as exc:
+                where = entry["where"].split()
+                settings = dict(word.split("=", 1) for word in where[1:])
+                value = float(entry["value"])
+                name = entry["row"]
+            except (AttributeError, KeyError, TypeError, ValueError) as exc:
                 raise CrossingError(f"garbled line in {path}: {entry}") from exc
+            if where[0] == corner and settings.keys() == at.keys() and all(
+                    _same(settings[key], wanted) for key, wanted in at.items()):
+                values[name] = value
     return values
 
 
-def run_folder(out, bench):
-    """The one run folder that signoff sim leaves for a bench at one point."""
+def header_of(folder):
+    """The header or deck of a run folder, which holds its temperature and parameters."""
+    for name in ("header.spice", "run.sp"):
+        if (folder / name).is_file():
+            return folder / name
+    raise CrossingError(f"no header or deck in {folder}")
+
+
+def run_folder(out, bench, settings):
+    """The run folder of a bench whose header carries exactly these settings."""
     folders = sorted(path for path in (out / "spec" / bench).glob("*") if path.is_dir())
-    if len(folders) != 1:
-        raise CrossingError(f"{len(folders)} run folders under {out / 'spec' / bench}, one expected")
-    return folders[0]
+    if not folders:
+        raise CrossingError(f"no run folder under {out / 'spec' / bench}")
+    seen = []
+    for folder in folders:
+        reached = run_conditions(header_of(folder).read_text())
+        if all(name in reached and _same(reached[name], value) for name, value in settings.items()):
+            return folder
+        seen.append(", ".join(f"{name} {reached.get(name)}" for name in settings))
+    wanted = ", ".join(f"{name} {value:g}" for name, value in settings.items())
+    raise CrossingError(f"no run got the crossing's settings ({wanted}); the runs had " + "; ".join(seen))
 
 
 def evaluate(entry, rows, output, out):
@@ -168,19 +192,11 @@ def evaluate(entry, rows, output, out):
     for line in output.splitlines():
         if match := NOT_MEASURED.match(line.strip()):
             reasons[match.group(1)] = match.group(2)
-    values = read_values(out / "spec" / "values.csv")
+    values = read_values(out / "spec" / "values.csv", entry["corner"], entry["at"])
     problem = entry["error"]
     if not problem:
         try:
-            folder = run_folder(out, entry["bench"])
-            header = folder / "header.spice" if (folder / "header.spice").is_file() else folder / "run.sp"
-            if not header.is_file():
-                raise CrossingError(f"no header or deck in {folder}")
-            reached = run_conditions(header.read_text())
-            wrong = [f"{name} {reached.get(name)} for {value:g}" for name, value in entry["settings"].items()
-                     if name not in reached or not _same(reached[name], value)]
-            if wrong:
-                raise CrossingError("the run did not get the crossing's settings: " + ", ".join(wrong))
+            folder = run_folder(out, entry["bench"], entry["settings"])
             log = folder / "command.log" if (folder / "command.log").is_file() else folder / "run.log"
             printed = spicerun.figures(log.read_text()) if log.is_file() else {}
             entry["extra"] = {name: printed[name] for name in EXTRA.get(entry["bench"], ()) if name in printed}

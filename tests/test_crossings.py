@@ -23,20 +23,23 @@ def header(vdd=0.665, temp=0.0, res=1.2, cap=1.15):
             f".temp {temp}\n.param vdd={vdd}\n.param res_scale={res}\n.param cap_scale={cap}\n")
 
 
-def finished_run(tmp_path, values, text=None, command=True):
+def finished_run(tmp_path, values, text=None, command=True, where="ss_hot temp=0.0", folder_name="ss_hot_temp_0.0"):
     out = tmp_path / "out"
-    folder = out / "spec" / "pfd" / "ss_hot_temp_0.0"
+    folder = out / "spec" / "pfd" / folder_name
     folder.mkdir(parents=True)
     (folder / ("header.spice" if command else "run.sp")).write_text(text if text is not None else header())
     (folder / ("command.log" if command else "run.log")).write_text("reset_ps = 50\n")
-    lines = ["row,where,value,unit,netlist"] + [f"{name},ss_hot temp=0.0,{value},ps,schematic"
-                                                for name, value in values.items()]
-    (out / "spec" / "values.csv").write_text("\n".join(lines) + "\n")
+    path = out / "spec" / "values.csv"
+    lines = [] if path.is_file() else ["row,where,value,unit,netlist"]
+    lines += [f"{name},{where},{value},ps,schematic" for name, value in values.items()]
+    with open(path, "a") as handle:
+        handle.write("\n".join(lines) + "\n")
     return out
 
 
 def entry():
-    return {"bench": "pfd", "settings": crossings.settings(CORNERS["ss_hot"], {"temp": 0}), "error": ""}
+    return {"bench": "pfd", "corner": "ss_hot", "at": {"temp": 0},
+            "settings": crossings.settings(CORNERS["ss_hot"], {"temp": 0}), "error": ""}
 
 
 # limits
@@ -112,6 +115,17 @@ def test_settings_that_did_not_reach_the_run_fail(tmp_path):
     crossings.evaluate(done, ROWS[:2], "", out)
     assert [row["verdict"] for row in done["rows"]] == ["fail", "fail"]
     assert "temp" in done["error"]
+
+
+def test_run_of_another_row_is_left_out(tmp_path):
+    # a row with its own settings adds a run at another point, listed first here
+    finished_run(tmp_path, {"low": 10.0, "high": 10.0}, text=header(temp=100.0, res=0.8),
+                 where="ss_hot res_scale=0.8 temp=100.0", folder_name="ss_hot_res_scale_0.8")
+    out = finished_run(tmp_path, {"low": 50.0, "high": 50.0})
+    done = entry()
+    crossings.evaluate(done, ROWS[:2], "", out)
+    assert [row["value"] for row in done["rows"]] == [50.0, 50.0]
+    assert done["error"] == ""
 
 
 def test_missing_run_folder_fails(tmp_path):
