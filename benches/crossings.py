@@ -279,6 +279,12 @@ def _value_text(value):
     return "none" if value is None else f"{value:.4g}"
 
 
+def _short(note):
+    """A run's failure without signoff's repeated pointers, with paths from the project's root."""
+    note = note.replace(f"{ROOT}/", "").split("; see ")[0]
+    return re.sub(r"^\d+ of \d+ runs gave no value: at [^,]*, ", "", note)
+
+
 def _list_table(title, header, lines, indent=""):
     text = [f"{indent}.. list-table:: {title}", f"{indent}   :header-rows: 1", ""]
     for cells in [header] + lines:
@@ -320,10 +326,19 @@ def render(results, corners):
             if entry is None:
                 missing.append(f"{crossing} {bench}")
                 continue
+            unmeasured = {}
             for row in entry["rows"]:
-                if row["verdict"] != "pass":
-                    reason = row["note"] or f"{_value_text(row['value'])} {row['unit']} against {row['limit']}".strip()
-                    failures.append(f"- {crossing}, {bench}, {row['name']}: {reason} (commit {entry['commit']})")
+                if row["verdict"] == "pass":
+                    continue
+                if row["value"] is None:
+                    unmeasured.setdefault(_short(row["note"]), []).append(row["name"])
+                    continue
+                unit = f" {row['unit']}" if row["unit"] else ""
+                failures.append(f"- {crossing}, {bench}, {row['name']}: {_value_text(row['value'])}{unit} "
+                                f"against {row['limit']} (commit {entry['commit']})")
+            for note, names in unmeasured.items():
+                failures.append(f"- {crossing}, {bench}: no figure for {', '.join(names)}, because {note} "
+                                f"(commit {entry['commit']})")
     lines += ["", "Failures", "--------", ""]
     if failures:
         lines += failures

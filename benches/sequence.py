@@ -1,5 +1,6 @@
 #!/usr/bin/env python3
 """Start-up, one calibration trial and one DVFS step on the transistor PFD, pump, filter and bias."""
+import os
 import sys
 from pathlib import Path
 
@@ -18,6 +19,7 @@ TRIAL = 64                     # count window, reference cycles
 ERROR = 50e-12                 # feedback lag at the first comparison after release
 RAMP = 2e-9
 ENABLE = 3e-9
+STEP = 50e-12
 
 
 def timeline():
@@ -31,7 +33,7 @@ def pwl(points):
     return "pwl(" + " ".join(f"{time:.6e} {level}" for time, level in points) + ")"
 
 
-def deck(corner):
+def deck(corner, max_step=STEP):
     vdd = corner.vdd
     trial, step, release = timeline()
     rise = 20e-12
@@ -61,7 +63,7 @@ Xpfd ref fb park up upb dn dnb up_wide dn_wide vdd 0 tavlok_pfd
 Xpump up upb dn dnb vctrl c1 ibias vdd 0 tavlok_pump
 Xfilter vctrl c1 hold vpre vdd 0 tavlok_filter
 Xbias en vsel0 vsel1 ibias vpre vdd 0 tavlok_bias
-.tran 20p {stop} 0 50p uic
+.tran 20p {stop} 0 {max_step:.4g} uic
 .control
 run
 wrdata sequence.txt v(vctrl) v(vpre) v(up) v(dn) v(ref) v(fb)
@@ -96,10 +98,27 @@ def first_pulse(time, wave, vdd, after):
     return rising[0], ends[0] - rising[0]
 
 
+def simulate(corner):
+    """Run the deck and return its CPU seconds.
+
+    At ss, 0 C the step once collapsed during the supply ramp, while a slightly different pump or
+    bias ran through, so a run that stalls is repeated at a third of the step."""
+    before = os.times()
+    try:
+        spicerun.run(deck(corner), corner.folder, "sequence", expect=("sequence_done",))
+    except BenchError:
+        log = corner.folder / "sequence.log"
+        if not log.is_file() or "timestep too small" not in log.read_text().lower():
+            raise
+        spicerun.run(deck(corner, STEP / 3), corner.folder, "sequence", expect=("sequence_done",))
+    after = os.times()
+    return (after.children_user - before.children_user) + (after.children_system - before.children_system)
+
+
 def main():
     corner = spicerun.Corner()
     vdd = corner.vdd
-    _, _, cpu = spicerun.run(deck(corner), corner.folder, "sequence", expect=("sequence_done",))
+    cpu = simulate(corner)
     time, (vctrl, vpre, up, down, ref, fb) = spicerun.read_table(corner.folder / "sequence.txt", 6)
     trial, step, release = timeline()
 
