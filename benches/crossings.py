@@ -311,7 +311,9 @@ def render(results, corners):
         "it names, and is not edited by hand. Each block's shortest bench runs once at four settings",
         "that the corners of ``signoff/tavlok.limits.toml`` do not cover, and every figure is judged",
         "against its row in ``signoff/tavlok.toml`` and ``signoff/tavlok.limits.toml``. Rows that the",
-        "configuration holds at tt alone are not judged here. A row whose run gave no figure fails.",
+        "configuration holds at tt alone are not judged here, and a row kept for one crossing is judged",
+        "at that crossing only. A row whose run gave no figure fails. The CPU time of a run counts every",
+        "simulation that ``signoff sim`` made for the bench, a kept row's own point included.",
         "",
     ]
     lines.append(_list_table("Crossings", ["Crossing", "Settings", "Command options"], [
@@ -374,7 +376,7 @@ def render(results, corners):
         lines += ["Passives at the crossings", "-------------------------", "",
                   "The filter bench measures R1 with 10 uA into out and the preset switch open, which shows",
                   "that a crossing's res_scale reaches the cells (3 kOhm at res_scale 1).", ""]
-        lines.append(_list_table("Filter R1", ["Crossing", "Bench", "Figure", "Value", "Commit"], extra))
+        lines.append(_list_table("Filter R1", ["Crossing", "Bench", "Figure", "Value (kOhm)", "Commit"], extra))
     return "\n".join(lines).rstrip() + "\n"
 
 

@@ -377,3 +377,86 @@ Repeated time stamps in the phase-step run
    keeps the later of two rows with the same time and still fails on a time that goes back. The
    patched copy then reads 15.2 to 15.5 degrees of phase margin and 68.2 % overshoot against the
    predicted 67.9 % (model bench at ff_cold).
+
+Crossings
+---------
+
+The notes below come from ``make crossings``, which runs each block's shortest bench at ss,
+0.665 V, 0 °C; at ff, 0.665 V, 100 °C; and at ss and ff with R and C scaled against the
+transistors (doc/crossings.rst).
+
+Passive scales in the deck benches
+   signoff refuses ``--at res_scale`` and ``--at cap_scale`` for a deck whose own text never uses
+   the key, although the cells read both from the header. The buffer, PFD, bias and filter decks
+   print the scales they were given, and the filter bench measures R1 with 10 uA into out. It
+   reads 2.40 kOhm at res_scale 0.8 and 3.60 kOhm at 1.2 (filter bench at the four crossings,
+   commit 30d7343).
+
+Buffer deck at ss, 0 °C
+   The buffer deck found no operating point at ss, 0.665 V, 0 °C. The self-biased first stage puts
+   ckdiv at mid-rail in the operating point, and there gmin and source stepping found no solution
+   for the divide-by-2. The deck ramps its supplies from zero over 200 ps, which moves the divider
+   delay by 0.22 to 0.29 ps at the three corners, leaves clock_edge as it was and moves
+   buffer_power by less than 0.001 uW (buffer bench on 04ea073 and 1e62080). clock_edge_cold keeps
+   the case.
+
+Divider bench at ss, 0 °C
+   At ss, 0 °C the ring and its bias start slowly from the forced state, and ckdiv first toggles
+   0.7 ns into the run. The divider bench timed the ring from 0.5 to 1.5 ns, found three edges and
+   stopped (commit 749a6c3). The pre-run lasts 3 ns and is timed from 1 ns, and the bench counts
+   no error at ss, 0 °C or at the corners (commits 1e62080 and 30d7343). divider_count_cold keeps
+   the case.
+
+Pump at ss with R low
+   The constant-gm bias gives a current that follows T/R, so at ss, 100 °C with R at 0.8 the pump
+   runs at 74 uA against 53 uA at ss_hot. The replica amplifier then held vbp at 0.278 V, its
+   floor, and the UP current fell 6.25 % short of DN at Vctrl 0.45 V (pump bench, commit 749a6c3).
+   The UP and replica stacks went from 130 to 182 fins a device, which lifts vbp to 0.328 V in the
+   bench's operating point at 0.45 V and gives 1.32 % (commit 30d7343). At the corners the mismatch is 0.017 % (tt), 0.030 %
+   (ss_hot) and 0.007 % (ff_cold), and the 20-seed run reads 4.30 % at tt (pump and pump_mismatch
+   benches, commit 1e62080). The larger source node raised the static offset to 4.22 ps (tt),
+   4.94 ps (ss_hot) and 3.96 ps (ff_cold) (offset bench, commit 1e62080), against the 3.31, 3.86
+   and 3.26 ps of the note on the static phase offset.
+   pump_mismatch_passives_low keeps the case.
+
+vpre buffer at ss with R low
+   At the same crossing vpre read 7.04 mV off the 0.43 V tap while sinking 50 uA and 5.61 mV while
+   sourcing (bias bench, commit 749a6c3). The 48-fin output PMOS needed its gate near 0.29 V for
+   160 to 210 uA, which left the input pair about 60 mV from drain to source, in triode. The output
+   PMOS is 96 fins and the loads 4 fins, so their current densities still match. The worst error
+   there is 2.51 mV sinking and 0.97 mV sourcing (commit 30d7343), and at ss_hot 2.38 and 1.05 mV
+   (bias bench, commit 1e62080) against 4.02 and 3.53 mV with the old sizes (bias deck, commit
+   749a6c3). A 32-fin input pair made it
+   worse (11.6 mV). vpre_sink_passives_low and vpre_source_passives_low keep the case.
+
+Sequence deck stalled at ss, 0 °C
+   With the wider pump and vpre buffer the sequence deck stopped at 1.05 ns, during the supply
+   ramp, with "timestep too small" on ref (commit 30d7343). With either block at its old size,
+   with gear, with chgtol at 1e-17 or with a third of the 50 ps step the same deck ran through.
+   The bench repeats a stalled run at a third of the step, as the ring and divider benches do.
+   At ss, 0 °C it then reads 1.72 mV of preset error and 0.16 mV of trial drift (commit 43f23e6).
+   At the corners no run stalls, and the only figure that moved is first_pulse at tt, from 1.0013
+   to 1.0006 (sequence bench, commits 1e62080 and 43f23e6).
+
+Ring at ss with R and C low
+   At ss, 0.665 V, 100 °C with R at 0.8 and C at 0.85 the ring moves 3.36 % between 0.665 and
+   0.735 V and 4.33 % between 0 and 100 °C, and its reach falls 5.84 % short (ring bench, commit
+   30d7343). The fixed share of the ring current is a threshold over Rref, so with R low the ring
+   draws 41 % more current than at ss_hot (band 15, 0.35 V) and vtop rises from 0.34 to 0.39 V. The feed into the reference (fix at
+   0.51 V against vcas at 0.28 V) and the source cascode then leave saturation at 0.665 V, and from
+   0.665 to 0.735 V the feed current rises 16 % and the mirror ratio 2.2 %. kv is also low there,
+   0.84 to 1.24 per V, so the reach of ±0.1 V is 9.9 % against a top step of 13.1 %. Attempts, in
+   ring and buffer runs outside the bench (band 15, 0.35 V): a follower of 128 fins in place of 32
+   cut the supply move from 3.26 to 2.62 % and left the temperature move as it was; diodes of 8
+   fins in the cascode bias raised vcas and starved the stacks (9.2 % here, 29.5 % at tt); the
+   128-fin follower with 3-fin diodes gave 2.86 %. No change was kept. A fix needs a ring current
+   that does not follow R, or more headroom in the source than the cascoded mirror has at 0.665 V,
+   and the case stands in the pending list.
+
+Ring at ff with R and C high
+   At ff, 0.735 V, 0 °C with R at 1.2 and C at 1.15 kv reaches 2.55 per V and the ring moves
+   3.29 % between 0 and 100 °C (ring bench, commit 30d7343). The threshold over Rref falls with R
+   faster than the V-to-I current, whose gain is set partly by the devices' gm, so at band 8 from
+   0.25 to 0.30 V d ln I/dVctrl is 3.33 per V at R 1.2 against 2.84 at R 0.8. kv at this crossing
+   and at ss with R low spans a ratio of 3.0, while the rows allow 0.8 to 2.2 (2.75), so no
+   scaling of the V-to-I meets both. No change was made, and the case stands in the pending list.
