@@ -6,7 +6,7 @@ WIRES_REFERENCE ?= build/ci-04ea073/values.csv
 WIRES_COMMIT ?= 04ea073
 WIRES_JOBS ?= 3
 
-.PHONY: all model test loop ring pump bench signoff tables plots wires clean
+.PHONY: all model test loop ring pump bench crossings signoff tables plots wires clean
 
 all: model
 
@@ -27,6 +27,9 @@ ring pump:
 
 bench: model
 	$(SIGNOFF) sim $(CONFIG) $(BENCH) --corner $(CORNER)
+
+crossings: model
+	$(PYTHON) benches/crossings.py --jobs 2
 
 signoff: model
 	$(SIGNOFF) run $(CONFIG)
