@@ -177,7 +177,7 @@ Blocks
        by four inverters, as the pulse ends.
    * - tavlok_pump
      - 155
-     - Steering pump, UP source 130 slvt fins by 12 in series, DN source 100 lvt fins by 16,
+     - Steering pump, UP source 182 slvt fins by 12 in series, DN source 100 lvt fins by 16,
        32-fin steering pairs driven over about 0.4 V between stacked rvt rail diodes, a replica
        branch held at v(c1) for Vbp and a two-stage dummy buffer. Each pair turns its dummy
        switch off before its output switch on. Every device carries a mismatch draw behind
@@ -189,7 +189,7 @@ Blocks
    * - tavlok_bias
      - 53
      - Constant-gm core at 10 uA with start-up and enable, a 1:1 copy into ibias, and a 70 kOhm
-       ladder into a two-stage vpre buffer with a 48-fin lvt output device.
+       ladder into a two-stage vpre buffer with a 96-fin lvt output device.
    * - tavlok_ring
      - 83
      - Eight slvt inverters at the minimum length in a pseudo-differential loop, with
@@ -498,15 +498,17 @@ What 0.7 V forced out
 
 The published steering pump assumes 1.8 V with cascoded sources. At 0.7 V a source, a switch and
 a cascode cannot all stay saturated over 0.25 to 0.45 V of Vctrl, so the sources are long fin
-stacks (130 fins by 12 in series for UP, 100 by 16 for DN) whose output resistance comes from
+stacks (182 fins by 12 in series for UP, 100 by 16 for DN) whose output resistance comes from
 length and whose matching comes from area, with no servo and no trim. The switch gates swing
 about 0.4 V between rvt diode rails, so an on switch also acts as a cascode. The dummy
 buffer needs two stages to hold 50 uA, where the published form uses a single-stage OTA. The bias
 branch runs at 10 uA against 53 uA in the pump, a ratio of 5.3. That is within the specification's
 1:8 but below the 1:6 to 1:8 of Lecture 56, Circuit-level Design of Charge Pump: Part VI (bias
 branch noise), which warns that a starved bias branch leaves Vbp and Vbn noisy. The stronger
-branch costs about 2 uA more than a 1:6 branch would and lowers the bias noise further. The mirror references have the area of the
-sources, and the ratio is set by length. The preset switch needs complementary gate drive at
+branch costs about 2 uA more than a 1:6 branch would and lowers the bias noise further. The DN mirror reference has the area of its
+source, and the ratio is set by length. The UP source was widened from 130 to 182 fins so that
+the replica amplifier keeps Vbp above its floor at ss with the resistors low, and the UP
+mirror reference kept its 130 fins. The preset switch needs complementary gate drive at
 Vctrl near mid-rail, so the filter takes vdd as well as the planned ports.
 
 Open items
