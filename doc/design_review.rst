@@ -181,8 +181,11 @@ and its logic and model plan was worked through by hand with the measured figure
      - The ring is starved from a cascoded mirror of a threshold-referenced current inside the
        block and a degenerated V-to-I on Vctrl, so neither share follows the supply.
      - Ring bench ``supply_shift_pct`` (row ring_supply, at most 2 %), ``temp_shift_pct`` (at
-       most 3 %), ``reach_margin_pct`` and the gain rows, at every corner and once at the two
-       crossings. Model bench supply_relock and relock_drift.
+       most 3 %), ``reach_margin_pct`` and the gain rows, at every corner. ``make crossings``
+       runs the ring bench at the four crossings (doc/crossings.rst). With the resistors and
+       capacitors against the transistors the ring misses its supply, temperature, reach and
+       gain rows, which stand in ``signoff/pending`` as ring_passives. Model bench supply_relock
+       and relock_drift.
    * - R3-2
      - serious
      - The ring swung 0 to about 0.5 V into an inverter whose threshold is near vdd/2, so clk
