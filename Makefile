@@ -2,8 +2,8 @@ PYTHON ?= python3
 SIGNOFF ?= signoff
 CONFIG := signoff/tavlok.toml
 CORNER ?= tt
-WIRES_REFERENCE ?= build/ci-04ea073/values.csv
-WIRES_COMMIT ?= 04ea073
+WIRES_REFERENCE ?= build/ci-ae35a63/values.csv
+WIRES_COMMIT ?= ae35a63
 WIRES_JOBS ?= 3
 
 .PHONY: all model test loop ring pump bench crossings signoff tables plots wires clean

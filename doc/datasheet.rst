@@ -173,7 +173,7 @@ Blocks
      - 110
      - Two master-slave transmission-gate flip-flops with D tied high and an asynchronous
        clear. A NAND of UP and DN, one inverter and a NOR with park clear both, giving a
-       reset width of 45 to 77 ps over the corners. Each wide flag samples its pulse, delayed
+       reset width of 44 to 71 ps over the corners. Each wide flag samples its pulse, delayed
        by four inverters, as the pulse ends.
    * - tavlok_pump
      - 155
@@ -216,7 +216,7 @@ Blocks
 Results
 -------
 
-The figures are from one run of ``.ci/run`` on a clean clone of commit 04ea073, which runs
+The figures are from one run of ``.ci/run`` on a clean clone of commit ae35a63, which runs
 ``signoff run signoff/tavlok.toml`` at tt (0.70 V, 25 °C), ss_hot (0.665 V, 100 °C, resistors
 +20 %, capacitors +15 %) and ff_cold (0.735 V, 0 °C, resistors -20 %, capacitors -15 %). Every
 figure is from a schematic with estimated wire loads of 0.15 fF a net, and none is from an
@@ -233,7 +233,7 @@ ordered DVFS steps, and a cold start at the other temperature end and at the oth
 followed by five steps each. Bandwidth and phase margin come from the open-loop gain with the
 fitted block figures at each N's lock point, including the Tref/2 sampling lag, and the
 predicted overshoot of a 100 ps phase step at N = 16 agrees with the behavioural loop's own
-(16.6 % against 16.6 % at tt).
+(16.5 % against 16.6 % at tt).
 
 .. list-table::
    :header-rows: 1
@@ -252,16 +252,28 @@ predicted overshoot of a 100 ps phase step at N = 16 agrees with the behavioural
      - loop bench
    * - Static phase error (ps)
      - ≤ 20
-     - 3.34
-     - 3.51
-     - 3.79
+     - 2.19
+     - 1.74
+     - 2.53
      - loop bench, settling run
    * - Power at 4 GHz (mW)
      - ≤ 12 at tt
-     - 0.638
-     - 0.555
-     - 0.774
+     - 0.640
+     - 0.557
+     - 0.776
      - loop bench, ten-cycle run
+   * - Model against transistors, 100 ps step (% of step)
+     - ≤ 20
+     - 2.25
+     - 1.86
+     - 2.28
+     - loop bench
+   * - Noise budget's loop against transistors (% of step)
+     - ≤ 20
+     - 2.04
+     - 1.50
+     - 2.10
+     - loop bench
    * - Loop bandwidth over the five N (MHz)
      - 6 to 20
      - 10.4 to 11.3
@@ -276,13 +288,13 @@ predicted overshoot of a 100 ps phase step at N = 16 agrees with the behavioural
      - model bench
    * - Reference spur at 4 GHz (dBc)
      - ≤ -32
-     - -67.8
-     - -70.2
-     - -63.9
+     - -76.7
+     - -86.2
+     - -72.8
      - model bench
    * - Relock, worst of 20 DVFS steps (us)
      - ≤ 1
-     - 0.251
+     - 0.255
      - 0.359
      - 0.195
      - model bench
@@ -301,7 +313,7 @@ predicted overshoot of a 100 ps phase step at N = 16 agrees with the behavioural
    * - Lock asserted after n_req (us)
      - ≤ 1
      - 0.720
-     - 0.784
+     - 0.780
      - 0.684
      - model bench
    * - Calibration misses
@@ -310,6 +322,12 @@ predicted overshoot of a 100 ps phase step at N = 16 agrees with the behavioural
      - 0
      - 0
      - model bench
+   * - Random jitter, 1 to 125 MHz, estimate (ps)
+     - ≤ 5 at tt
+     - 4.42
+     - 4.77
+     - 3.96
+     - model bench, noise budget
    * - Lowest frequency, band 0 (GHz)
      - ≤ 2
      - 1.18
@@ -372,9 +390,9 @@ predicted overshoot of a 100 ps phase step at N = 16 agrees with the behavioural
      - buffer bench
    * - Ring to ckdiv delay (ps)
      - ≤ 100
-     - 11.0
-     - 15.1
-     - 7.90
+     - 11.2
+     - 15.4
+     - 8.12
      - buffer bench
    * - clk edge, 20 to 80 % (ps)
      - ≤ 25
@@ -384,13 +402,13 @@ predicted overshoot of a 100 ps phase step at N = 16 agrees with the behavioural
      - buffer bench
    * - UP/DN mismatch, 0.25 to 0.45 V (%)
      - ≤ 5
-     - 0.016
-     - 1.45
-     - 0.0088
+     - 0.017
+     - 0.03
+     - 0.007
      - pump bench
    * - UP/DN mismatch, worst of 20 seeds (%)
      - ≤ 5
-     - 4.36
+     - 4.30
      -  
      -  
      - pump_mismatch bench
@@ -402,33 +420,33 @@ predicted overshoot of a 100 ps phase step at N = 16 agrees with the behavioural
      - pump bench
    * - Static phase offset, 0.25 to 0.45 V (ps)
      - ≤ 10
-     - 3.31
-     - 3.85
-     - 3.26
+     - 1.87
+     - 2.29
+     - 1.75
      - offset bench
    * - PFD reset width (ps)
      - 40 to 80
-     - 56.8
-     - 76.9
-     - 45.0
+     - 53.1
+     - 70.8
+     - 43.6
      - pfd bench
    * - vpre error sinking 50 uA (mV)
      - ≤ 5
-     - 2.39
-     - 4.02
-     - 1.50
+     - 1.71
+     - 2.38
+     - 1.22
      - bias bench
    * - vpre error sourcing 50 uA (mV)
      - ≤ 5
-     - 1.30
-     - 3.53
-     - 0.714
+     - 0.662
+     - 1.05
+     - 0.434
      - bias bench
    * - Bias settling after en (ns)
      - ≤ 256
-     - 95.8
-     - 146.4
-     - 65.2
+     - 90.8
+     - 141.7
+     - 60.1
      - bias bench
    * - Bias power (mW)
      - ≤ 0.2
@@ -444,21 +462,21 @@ predicted overshoot of a 100 ps phase step at N = 16 agrees with the behavioural
      - filter bench
    * - Vctrl to vpre at release (mV)
      - ≤ 5
-     - 0.375
-     - 0.874
-     - 0.039
+     - 0.267
+     - 0.529
+     - 0.029
      - sequence bench
    * - Vctrl drift over a trial (mV)
      - ≤ 2
-     - 0.192
-     - 0.160
-     - 0.235
+     - 0.189
+     - 0.158
+     - 0.234
      - sequence bench
    * - Start-up, en to Vctrl on vpre (ns)
      - ≤ 256
-     - 61.4
-     - 96.7
-     - 37.3
+     - 64.0
+     - 96.2
+     - 41.6
      - sequence bench
    * - Divider miscounts, band 15, Vctrl at vdd
      - 0
@@ -479,9 +497,9 @@ predicted overshoot of a 100 ps phase step at N = 16 agrees with the behavioural
      -  
      - logic bench
 
-In the same run the loop bench took 521 to 682 CPU seconds a corner and the model bench 236 to
-310 s. Random jitter, the agreement of the model and the noise budget with the transistors, and
-the OpenROAD figures of the control logic are not built yet, and stand in ``signoff/pending``.
+In the same run the loop bench took 617 to 794 CPU seconds a corner and the model bench 366 to
+482 s. The OpenROAD figures of the control logic are not built yet and stand in
+``signoff/pending``.
 
 .. image:: plots/tuning_tt.png
 
@@ -492,6 +510,78 @@ the OpenROAD figures of the control logic are not built yet, and stand in ``sign
 The DVFS plot is the slowest of the 20 steps at tt in the model bench. Hold and park rise at
 n_req, hold is released after 16 cycles on a rising ref edge and park on the next falling edge,
 and lock asserts after two clean count windows.
+
+Phase noise and jitter
+----------------------
+
+Random jitter and phase noise are estimates from simulated sensitivities and device noise,
+because ngspice has no periodic noise analysis and its devices are silent in transient. The
+model bench measures the ring's impulse sensitivity in one transient at the N = 16 band and lock
+voltage of the corner, from 20 charge kicks of 0.2 fC over one cycle on each of p1, its pair n1
+and vtop. The ring is then held at 16 points of its cycle, and ``.noise`` gives each device's
+thermal and flicker current into the node it drives. The ring's bias, the filter's R and the
+hold switches enter as noise at Vctrl through kvco, and the pump and its bias as current into the
+filter, scaled by the on-time of the switches in lock. Each source is shaped by the sampled loop
+with the fitted block figures at N = 16 (pump current, R, C1, C2 and kvco). The PFD, the
+dividers and the reference are not included. Jitter is the phase noise at 4 GHz integrated from
+1 to 125 MHz.
+
+.. list-table:: Random jitter by source, ps rms, 1 to 125 MHz at 4 GHz (model bench)
+   :header-rows: 1
+
+   * - Source
+     - tt
+     - ss_hot
+     - ff_cold
+   * - Ring devices
+     - 1.52
+     - 1.93
+     - 1.25
+   * - Ring bias (V-to-I, reference and 1:8 mirror)
+     - 4.09
+     - 4.30
+     - 3.70
+   * - Filter R
+     - 0.71
+     - 0.73
+     - 0.63
+   * - Pump
+     - 0.16
+     - 0.18
+     - 0.14
+   * - Bias block and hold switches
+     - 0.003
+     - 0.003
+     - 0.002
+   * - Total
+     - 4.42
+     - 4.77
+     - 3.96
+   * - Phase noise at 1 MHz (dBc/Hz)
+     - -103.4
+     - -100.7
+     - -107.5
+
+The row (at most 5 ps at tt) is met, and the stretch row (4 ps) is not. The ring's bias sets the
+jitter at every corner, chiefly the mirror's diode, Rref and Rvi. With 0.640 mW at tt the figure
+of merit 10 log10((jitter / 1 s)^2 x power / 1 mW) is -229.0 dB.
+
+.. image:: plots/phase_noise_tt.png
+
+Model against the transistors
+-----------------------------
+
+The loop bench runs the behavioural loop of ``model/loop.sp`` and the noise budget's sampled loop
+with the block figures that it measured at the corner, from the same 100 ps phase step at N = 16
+as its transistor settling run. The largest gap at any reference cycle is 2.3 % of the step for
+the model and 2.1 % for the budget's loop (rows model_agreement and budget_agreement, at most
+20 %). The continuous loop with a lag of half a reference period misses by 20.5 to 21.4 %, largest
+two cycles after the step, so the budget shapes its sources with the sampled loop. The phase
+margin row keeps the lag, which reads about 6 degrees lower at the crossover.
+
+.. include:: crossings.rst
+
+.. include:: wire_margins.rst
 
 What 0.7 V forced out
 ---------------------

@@ -25,7 +25,7 @@ hand-written SPICE on the kit's transistors. This is a pre-layout design on pred
 ## Results
 
 Every figure is from a schematic simulation with estimated wire loads (0.15 fF on each local
-net), made by one run of `.ci/run` on a clean clone of commit 04ea073, which runs
+net), made by one run of `.ci/run` on a clean clone of commit ae35a63, which runs
 `signoff run signoff/tavlok.toml` at tt (0.70 V, 25 °C), ss_hot (0.665 V, 100 °C) and ff_cold
 (0.735 V, 0 °C). The loop bench closes the loop on transistors at N = 16. The model bench
 measures the blocks at the corner, fits the behavioural loop to them, and runs it around the
@@ -35,16 +35,19 @@ printed by the same runs but judged at tt only.
 | Figure | Limit | tt | ss_hot | ff_cold | Run |
 |---|---|---|---|---|---|
 | Locked at N = 16 | 1 | 1 | 1 | 1 | loop bench |
-| Static phase error (ps) | ≤ 20 | 3.34 | 3.51 | 3.79 | loop bench, settling run |
-| Power at 4 GHz (mW) | ≤ 12 at tt | 0.638 | 0.555 | 0.774 | loop bench, ten-cycle run |
+| Static phase error (ps) | ≤ 20 | 2.19 | 1.74 | 2.53 | loop bench, settling run |
+| Power at 4 GHz (mW) | ≤ 12 at tt | 0.640 | 0.557 | 0.776 | loop bench, ten-cycle run |
+| Model against transistors, 100 ps step (% of step) | ≤ 20 | 2.25 | 1.86 | 2.28 | loop bench |
+| Noise budget's loop against transistors (% of step) | ≤ 20 | 2.04 | 1.50 | 2.10 | loop bench |
 | Loop bandwidth over the five N (MHz) | 6 to 20 | 10.4 to 11.3 | 10.3 to 12.2 | 11.0 to 12.0 | model bench |
 | Phase margin, worst N (deg) | ≥ 50 | 57.2 | 55.5 | 54.9 | model bench |
-| Reference spur at 4 GHz (dBc) | ≤ -32 | -67.8 | -70.2 | -63.9 | model bench |
-| Relock, worst of 20 DVFS steps (us) | ≤ 1 | 0.251 | 0.359 | 0.195 | model bench |
+| Reference spur at 4 GHz (dBc) | ≤ -32 | -76.7 | -86.2 | -72.8 | model bench |
+| Relock, worst of 20 DVFS steps (us) | ≤ 1 | 0.255 | 0.359 | 0.195 | model bench |
 | Relock after 0 to 100 C drift (us) | ≤ 1 | 0.251 | 0.359 | 0.195 | model bench |
 | Relock from codes stored at the other supply end (us) | ≤ 1 | 0.251 | 0.359 | 0.195 | model bench |
-| Lock asserted after n_req (us) | ≤ 1 | 0.720 | 0.784 | 0.684 | model bench |
+| Lock asserted after n_req (us) | ≤ 1 | 0.720 | 0.780 | 0.684 | model bench |
 | Calibration misses | 0 | 0 | 0 | 0 | model bench |
+| Random jitter, 1 to 125 MHz, estimate (ps) | ≤ 5 at tt | 4.42 | 4.77 | 3.96 | model bench, noise budget |
 | Lowest frequency, band 0 (GHz) | ≤ 2 | 1.18 | 0.865 | 1.68 | ring bench |
 | Highest frequency, band 15 (GHz) | ≥ 4 | 5.74 | 4.29 | 7.62 | ring bench |
 | Band overlap (% of a step) | ≥ 20 | 139.9 | 99.0 | 179.0 | ring bench |
@@ -52,35 +55,38 @@ printed by the same runs but judged at tt only.
 | Ring shift, 0.665 to 0.735 V (%) | ≤ 2 | 1.17 | 1.50 | 1.10 | ring bench |
 | Ring shift, 0 to 100 C (%) | ≤ 3 | 1.21 | 1.62 | 1.33 | ring bench |
 | Reach margin each side of 0.35 V (%) | ≥ 0 | 5.49 | 2.09 | 6.78 | ring bench |
-| Ring power at 4 GHz (mW) | ≤ 2.5 at tt | 0.246 | | | ring bench |
+| Ring power at 4 GHz (mW) | ≤ 2.5 at tt | 0.246 |  |  | ring bench |
 | clk duty cycle (%) | 45 to 55 | 50.2 to 50.6 | 50.2 to 50.4 | 50.1 to 50.6 | ring bench |
 | Buffer power at 4 GHz (uW) | ≤ 1000 | 57.4 | 50.3 | 67.8 | buffer bench |
-| Ring to ckdiv delay (ps) | ≤ 100 | 11.0 | 15.1 | 7.90 | buffer bench |
+| Ring to ckdiv delay (ps) | ≤ 100 | 11.2 | 15.4 | 8.12 | buffer bench |
 | clk edge, 20 to 80 % (ps) | ≤ 25 | 13.8 | 20.4 | 10.1 | buffer bench |
-| UP/DN mismatch, 0.25 to 0.45 V (%) | ≤ 5 | 0.016 | 1.45 | 0.0088 | pump bench |
-| UP/DN mismatch, worst of 20 seeds (%) | ≤ 5 | 4.36 |  |  | pump_mismatch bench |
+| UP/DN mismatch, 0.25 to 0.45 V (%) | ≤ 5 | 0.017 | 0.03 | 0.007 | pump bench |
+| UP/DN mismatch, worst of 20 seeds (%) | ≤ 5 | 4.30 |  |  | pump_mismatch bench |
 | Pump over bias current | ≤ 8 | 5.47 | 5.27 | 5.66 | pump bench |
-| Static phase offset, 0.25 to 0.45 V (ps) | ≤ 10 | 3.31 | 3.85 | 3.26 | offset bench |
-| PFD reset width (ps) | 40 to 80 | 56.8 | 76.9 | 45.0 | pfd bench |
-| vpre error sinking 50 uA (mV) | ≤ 5 | 2.39 | 4.02 | 1.50 | bias bench |
-| vpre error sourcing 50 uA (mV) | ≤ 5 | 1.30 | 3.53 | 0.714 | bias bench |
-| Bias settling after en (ns) | ≤ 256 | 95.8 | 146.4 | 65.2 | bias bench |
+| Static phase offset, 0.25 to 0.45 V (ps) | ≤ 10 | 1.87 | 2.29 | 1.75 | offset bench |
+| PFD reset width (ps) | 40 to 80 | 53.1 | 70.8 | 43.6 | pfd bench |
+| vpre error sinking 50 uA (mV) | ≤ 5 | 1.71 | 2.38 | 1.22 | bias bench |
+| vpre error sourcing 50 uA (mV) | ≤ 5 | 0.662 | 1.05 | 0.434 | bias bench |
+| Bias settling after en (ns) | ≤ 256 | 90.8 | 141.7 | 60.1 | bias bench |
 | Bias power (mW) | ≤ 0.2 | 0.111 | 0.102 | 0.143 | bias bench |
 | Preset error after 16 cycles, from 0.45 V (mV) | ≤ 5 | 0.054 | 0.622 | 0.0032 | filter bench |
-| Vctrl to vpre at release (mV) | ≤ 5 | 0.375 | 0.874 | 0.039 | sequence bench |
-| Vctrl drift over a trial (mV) | ≤ 2 | 0.192 | 0.160 | 0.235 | sequence bench |
-| Start-up, en to Vctrl on vpre (ns) | ≤ 256 | 61.4 | 96.7 | 37.3 | sequence bench |
+| Vctrl to vpre at release (mV) | ≤ 5 | 0.267 | 0.529 | 0.029 | sequence bench |
+| Vctrl drift over a trial (mV) | ≤ 2 | 0.189 | 0.158 | 0.234 | sequence bench |
+| Start-up, en to Vctrl on vpre (ns) | ≤ 256 | 64.0 | 96.2 | 41.6 | sequence bench |
 | Divider miscounts, band 15, Vctrl at vdd | 0 | 0 | 0 | 0 | divider bench |
 | Logic bench failures | 0 | 0 |  |  | logic bench |
 | Unknown outputs after reset | 0 | 0 |  |  | logic bench |
 
-The loop bench took 521 to 682 CPU seconds a corner and the model bench 236 to 310 s in that
-run. The tuning curves, the lock transient and the slowest DVFS step at tt are in `doc/plots/`,
-drawn from the same run by `make plots`.
+The loop bench took 617 to 794 CPU seconds a corner and the model bench 366 to 482 s in that
+run. Random jitter is an estimate from the ring's simulated impulse sensitivity and the devices'
+.noise spectra, because ngspice devices are silent in transient. It is judged at tt and printed
+at the other corners. The tuning curves, the lock transient, the slowest DVFS step and the phase
+noise by source at tt are in `doc/plots/`, drawn from the same run by `make plots`.
 
-Random jitter comes from the noise budget, which is not built yet, so no jitter is given. The
-comparison of the model with the transistors and the OpenROAD flow of the control logic are not
-built yet either. Every row or part that is not met or not built yet is listed in
+`make crossings` runs each block's shortest bench at slow and cold, fast and hot at 0.665 V and
+with the resistors and capacitors against the transistors (doc/crossings.rst), and `make wires`
+runs every bench at doubled wire loads (doc/wire_margins.rst). The OpenROAD flow of the control
+logic is not built yet. Every row or part that is not met or not built yet is listed in
 `signoff/pending`, which CI prints.
 
 ## Running
