@@ -67,7 +67,8 @@ def plan(config):
             "min": spec.get("min"),
             "max": spec.get("max"),
             "unit": spec.get("unit", ""),
-            "corners": spec.get("corners", corners),
+            "corners": [" ".join([corner] + [f"{key}={number:g}" for key, number in sorted(spec.get("at", {}).items())])
+                        for corner in spec.get("corners", corners)],
             "stretch": bool(spec.get("stretch")),
         })
     chosen, left_out = {}, {}
@@ -75,7 +76,7 @@ def plan(config):
         if "no_corners" in bench:
             left_out[name] = bench["no_corners"]
             continue
-        held = {corner for row in rows if row["bench"] == name for corner in row["corners"]}
+        held = {corner.split()[0] for row in rows if row["bench"] == name for corner in row["corners"]}
         if held:
             chosen[name] = [corner for corner in corners if corner in held]
     return chosen, rows, left_out
@@ -117,10 +118,12 @@ def read_values(path, label, load=None):
         if not where:
             raise WireError(f"{path}: row {line['row']} names no corner")
         conditions = dict(word.partition("=")[::2] for word in where[1:])
-        if load is None and conditions or load is not None and not (
-                set(conditions) == {"wire_cap"} and math.isclose(float(conditions["wire_cap"]), load)):
+        wire = conditions.pop("wire_cap", None)
+        if (load is None) != (wire is None) or wire is not None and not math.isclose(float(wire), load):
             raise WireError(f"{path}: row {line['row']} is at {line['where']!r}, not at the {label} load")
-        values.setdefault((line["row"], where[0]), []).append(value)
+        # a row kept for a crossing keeps its own settings beside the corner
+        place = " ".join([where[0]] + [f"{key}={conditions[key]}" for key in sorted(conditions)])
+        values.setdefault((line["row"], place), []).append(value)
     return values
 
 
@@ -207,7 +210,7 @@ def collect(records, rows, reference, pending, nominal, load):
 
     entries, unmeasured = [], []
     for row in rows:
-        corners = [corner for corner in row["corners"] if (row["bench"], corner) in runs]
+        corners = [corner for corner in row["corners"] if (row["bench"], corner.split()[0]) in runs]
         if not corners:
             continue
         for corner in corners:
@@ -219,7 +222,7 @@ def collect(records, rows, reference, pending, nominal, load):
             if before is None and not row["stretch"]:
                 raise WireError(f"row {row['name']} has no figure at {corner} at {femto(nominal)} in the reference run")
             if after is None and before is not None:
-                record = runs[(row["bench"], corner)]
+                record = runs[(row["bench"], corner.split()[0])]
                 raise WireError(f"row {row['name']} has no figure at {corner} at {femto(load)}: {record['last']} "
                                 f"(see {record['log']})")
             if before is None or after is None:

@@ -74,3 +74,20 @@ def test_every_bench_with_corners_is_planned():
     assert chosen["pfd"] == ["tt", "ss_hot", "ff_cold"]
     assert chosen["pump_mismatch"] == ["tt"]
     assert wires.corner_load(wires.load_config()) == pytest.approx(0.15e-15)
+
+
+def test_a_row_kept_for_a_crossing_keeps_its_settings(tmp_path):
+    nominal = tmp_path / "nominal.csv"
+    nominal.write_text("row,where,value,unit,netlist\n"
+                       "clock_edge_cold,ss_hot temp=0,17.68,ps,schematic\n"
+                       "vpre_sink_passives_low,ss_hot cap_scale=0.85 res_scale=0.8,2.51,mV,schematic\n")
+    doubled = tmp_path / "doubled.csv"
+    doubled.write_text("row,where,value,unit,netlist\n"
+                       "clock_edge_cold,ss_hot temp=0 wire_cap=3e-16,18.9,ps,schematic\n")
+    before = wires.read_values(nominal, "0.15 fF")
+    assert before[("clock_edge_cold", "ss_hot temp=0")] == [17.68]
+    assert before[("vpre_sink_passives_low", "ss_hot cap_scale=0.85 res_scale=0.8")] == [2.51]
+    assert wires.read_values(doubled, "0.3 fF", 3e-16)[("clock_edge_cold", "ss_hot temp=0")] == [18.9]
+    _, rows, _ = wires.plan(wires.load_config())
+    kept = {row["name"]: row["corners"] for row in rows}
+    assert kept["vpre_sink_passives_low"] == ["ss_hot cap_scale=0.85 res_scale=0.8"]
