@@ -1,7 +1,7 @@
 #!/usr/bin/env python3
 """Draws the datasheet's plots from the run folders that signoff leaves.
 
-The ring plot reads ring.csv of the ring bench, the lock plot settle.txt of the loop bench, and
+The ring plots read ring.csv of the ring bench at the three corners, the lock plot settle.txt of the loop bench, and
 the DVFS and phase noise plots build/dvfs_step.csv and build/phase_noise.csv of the model bench,
 all at tt."""
 import argparse
@@ -27,7 +27,7 @@ def run_folder(build, bench, corner):
     spicerun.fail(f"no run folder of bench {bench} at {corner} under {build}")
 
 
-def tuning(folder, out):
+def tuning(folder, out, corner="tt"):
     path = folder / "ring.csv"
     if not path.is_file():
         spicerun.fail(f"missing {path}")
@@ -39,10 +39,10 @@ def tuning(folder, out):
     axes.axhspan(2.0, 4.0, color="0.9", zorder=0)
     axes.set_xlabel("Vctrl (V)")
     axes.set_ylabel("frequency (GHz)")
-    axes.set_title("Ring tuning, 16 bands, tt (ring bench)", fontsize=10)
+    axes.set_title(f"Ring tuning, 16 bands, {corner} (ring bench)", fontsize=10)
     axes.grid(alpha=0.3)
     figure.tight_layout()
-    figure.savefig(out / "tuning_tt.png")
+    figure.savefig(out / f"tuning_{corner}.png")
 
 
 def lock(folder, out):
@@ -113,7 +113,8 @@ def main():
     parser.add_argument("--build", type=Path, default=ROOT / "build" / "signoff")
     parser.add_argument("--out", type=Path, default=ROOT / "doc" / "plots")
     options = parser.parse_args()
-    tuning(run_folder(options.build, "ring", "tt"), options.out)
+    for corner in ("tt", "ss_hot", "ff_cold"):
+        tuning(run_folder(options.build, "ring", corner), options.out, corner)
     lock(run_folder(options.build, "loop", "tt"), options.out)
     dvfs(run_folder(options.build, "model", "tt"), options.out)
     phase_noise(run_folder(options.build, "model", "tt"), options.out)
