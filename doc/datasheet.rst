@@ -503,6 +503,10 @@ In the same run the loop bench took 617 to 794 CPU seconds a corner and the mode
 
 .. image:: plots/tuning_tt.png
 
+.. image:: plots/tuning_ss_hot.png
+
+.. image:: plots/tuning_ff_cold.png
+
 .. image:: plots/lock_tt.png
 
 .. image:: plots/dvfs_tt.png
