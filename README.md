@@ -100,7 +100,10 @@ The tests (pytest on every measurement, and the build of the Verilog-A model):
 
     make test
 
-Any bench runs alone with `make bench BENCH=ring CORNER=ss_hot`.
+Any bench runs alone with `make bench BENCH=ring CORNER=ss_hot`. The long sweeps outside CI
+have their own targets: `make crossings` (each block's shortest bench at the four crossings),
+`make wires` (every bench at doubled wire loads, against a clean-clone run's values.csv) and
+`make plots` (the datasheet's plots from a signoff build folder).
 
 ## Tools
 
