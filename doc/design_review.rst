@@ -147,8 +147,9 @@ that shows it.
        by 8. The divider takes a new code only at its terminal count.
      - Divider bench at every corner, on the transistor ring, buffer and dividers, through the five
        codes and the changes between them (``count_errors``). In the logic bench p equals n_sel
-       at every ``dvfs_step_*``. The transistor run driven by the logic's own codes is not built
-       yet (pending divider_codes).
+       at every ``dvfs_step_*``. Divider-logic bench ``code_errors`` (row divider_codes) at every
+       corner: the transistor ring, buffer and dividers with p and div_rst_n from tavlok_ctrl in
+       d_cosim, through the twenty ordered DVFS steps.
    * - R2-3
      - serious
      - At cold start the first calibration trial counts after 64 ns, before ibias, vpre and the

@@ -1,0 +1,163 @@
+import numpy as np
+import pytest
+
+import divider_logic
+import measure
+from run_loop import ROOT
+from spicerun import BenchError
+
+CASES = ROOT / "tests" / "cases" / "divider_logic"
+RING = 125e-12
+DELAY = 40e-12
+
+
+def chain(codes, periods=2, hold=16):
+    """Ring edges, fb edges, releases and resets of an ideal divider restarted for each code.
+
+    The first fb edge follows the first ring edge after the release, as in the transistor divider,
+    and the reset falls half a period after the last fb edge of the segment."""
+    ring = np.arange(2000) * RING + 10e-12
+    feedback, releases, ends = [], [], []
+    index = 5
+    for code in codes:
+        count = 2 * divider_logic.divider.divide(code)
+        releases.append(ring[index] + RING / 2)
+        index += 1
+        for _ in range(periods + 1):
+            feedback.append(ring[index] + DELAY)
+            index += count
+        index -= count // 2
+        ends.append(ring[index] + RING / 2)
+        index += hold
+    return ring, np.array(feedback), np.array(releases), np.array(ends)
+
+
+def count(ring, feedback, releases, ends, codes, periods=2):
+    return divider_logic.count_segments(ring, feedback, releases, ends, codes, periods=periods)
+
+
+def test_known_answer():
+    codes = [0, 1, 0, 4, 3, 2]
+    results = count(*chain(codes), codes)
+    assert [counts for counts, _ in results] == [[8, 8], [10, 10], [8, 8], [16, 16], [14, 14], [12, 12]]
+    assert [bad for _, bad in results] == [0] * 6
+
+
+def test_longer_segments_are_all_checked():
+    codes = [2, 4]
+    results = count(*chain(codes, periods=5), codes, periods=2)
+    assert [counts for counts, _ in results] == [[12] * 5, [16] * 5]
+    assert sum(bad for _, bad in results) == 0
+
+
+def test_a_miscount_is_caught():
+    codes = [0, 4, 1]
+    ring, feedback, releases, ends = chain(codes)
+    feedback[4] += RING
+    results = count(ring, feedback, releases, ends, codes)
+    assert results[1] == ([17, 15], 2)
+    assert results[0][1] == 0 and results[2][1] == 0
+
+
+def test_a_divider_that_ignores_the_code_fails_every_period():
+    codes = [4, 0, 2]
+    ring, feedback, releases, ends = chain([4, 4, 4])
+    results = count(ring, feedback, releases, ends, codes)
+    assert [bad for _, bad in results] == [0, 2, 2]
+
+
+def test_swapped_codes_fail_both_segments():
+    ring, feedback, releases, ends = chain([0, 4])
+    assert [bad for _, bad in count(ring, feedback, releases, ends, [0, 4])] == [0, 0]
+    assert [bad for _, bad in count(ring, feedback, releases, ends, [4, 0])] == [2, 2]
+
+
+def test_swapped_release_and_reset_fail():
+    ring, feedback, releases, ends = chain([0, 1])
+    with pytest.raises(measure.MeasureError):
+        count(ring, feedback, ends, releases, [0, 1])
+    with pytest.raises(measure.MeasureError):
+        count(ring, feedback, releases[::-1], ends[::-1], [1, 0])
+
+
+def test_missing_periods_count_as_bad():
+    codes = [1, 2]
+    ring, feedback, releases, ends = chain(codes)
+    results = count(ring, feedback[feedback < releases[1]][:2], releases, ends, codes)
+    assert results == [([10], 1), ([], 2)]
+
+
+def test_an_fb_edge_in_reset_counts_as_bad():
+    codes = [3, 0]
+    ring, feedback, releases, ends = chain(codes)
+    stray = (ends[0] + releases[1]) / 2
+    results = count(ring, np.sort(np.append(feedback, stray)), releases, ends, codes)
+    assert [bad for _, bad in results] == [1, 0]
+
+
+def test_an_edge_on_its_way_at_the_reset_is_allowed():
+    codes = [3, 0]
+    ring, feedback, releases, ends = chain(codes)
+    late = ends[0] + 0.5 * divider_logic.GUARD
+    results = count(ring, np.sort(np.append(feedback, late)), releases, ends, codes)
+    assert [bad for _, bad in results] == [0, 0]
+
+
+@pytest.mark.parametrize("garble", ["empty_ring", "nan_ring", "short_ring", "unequal", "no_segments",
+                                    "unsorted_fb", "nan_release"])
+def test_missing_or_garbled_input_fails(garble):
+    codes = [0, 1]
+    ring, feedback, releases, ends = chain(codes)
+    if garble == "empty_ring":
+        ring = np.array([])
+    elif garble == "nan_ring":
+        ring = ring.copy()
+        ring[7] = np.nan
+    elif garble == "short_ring":
+        ring = ring[ring < ends[-1] - RING]
+    elif garble == "unequal":
+        codes = [0]
+    elif garble == "no_segments":
+        releases, ends, codes = np.array([]), np.array([]), []
+    elif garble == "unsorted_fb":
+        feedback = feedback[::-1]
+    elif garble == "nan_release":
+        releases = releases.copy()
+        releases[1] = np.nan
+    with pytest.raises(measure.MeasureError):
+        count(ring, feedback, releases, ends, codes)
+
+
+# the calibration pass: tavlok_calibrate_tb's output at the RTL of this branch
+
+def known_log():
+    return (CASES / "calibrate.log").read_text()
+
+
+def test_calibration_log_gives_five_codes():
+    codes, cycles = divider_logic.parse_codes(known_log())
+    assert codes == [(6, 1), (9, 1), (11, 1), (12, 1), (14, 1)]
+    assert cycles == 3353
+
+
+@pytest.mark.parametrize("edit", [
+    lambda text: text.replace("code 3 band 12 valid 1\n", ""),
+    lambda text: text + "code 3 band 12 valid 1\n",
+    lambda text: text.replace("band 14", "band 16"),
+    lambda text: text.replace("band 14", "band fourteen"),
+    lambda text: text.replace("calibration_cycles = 3353\n", ""),
+    lambda text: text.replace("cal_fail = 0", "cal_fail = 1"),
+    lambda text: text.replace("band 9 valid 1", "band 9 valid 0"),
+    lambda text: text + "calibration_timeout = 1\n",
+    lambda text: text + "Segmentation fault\n",
+    lambda text: text[:30],
+    lambda text: "",
+])
+def test_garbled_calibration_log_fails(edit):
+    with pytest.raises(BenchError):
+        divider_logic.parse_codes(edit(known_log()))
+
+
+def test_packed_parameter_puts_the_first_value_on_top():
+    assert divider_logic.packed([1, 0, 4], 3) == "9'b001000100"
+    assert divider_logic.packed([22, 9], 5) == "10'b1011001001"
