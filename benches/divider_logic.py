@@ -7,7 +7,7 @@ transistor dividers, and its fb input is the transistor divide-by-P. The bench s
 the stored codes come from a calibration of the same RTL in a first Icarus-only pass against the
 real-number loop model and are loaded into the code registers by a backdoor, because calibration
 lasts 3,300 reference cycles (13 us) that the transistor ring cannot afford. The reference runs at
-8 GHz and not 250 MHz, so that each hold costs 2 ns of ring time and not 64 ns. The ring sits at
+16 GHz and not 250 MHz, so that each hold costs 1 ns of ring time and not 64 ns. The ring sits at
 band 15 with Vctrl at vdd, the divider's worst case (DR-9), and the logic's band is only logged.
 """
 import os
@@ -37,8 +37,8 @@ ORDER = (0, 1, 0, 2, 0, 3, 0, 4, 1, 2, 1, 3, 1, 4, 2, 3, 2, 4, 3, 4, 0)
 STEPS = 20
 PERIODS = 2                   # fb periods checked after each release
 # The dividers sit in reset through the 16-cycle hold, so its length does not bear on their count
-# as long as it outlasts their reset path, tens of picoseconds.
-REF_PERIOD = 0.125e-9
+# as long as they have stopped well before the release; reset_settle_ps shows that they have.
+REF_PERIOD = 0.0625e-9
 RESET_CYCLES = 4              # rst_n low in the top, reference cycles
 HOLD_CYCLES = 16
 TIMEOUT_CYCLES = 160          # the top requests anyway when the periods do not come
@@ -183,7 +183,7 @@ def deck(corner, step, stop):
         # divider bench runs at the default of 7
         "set xtrtol=7",
         "run",
-        "wrdata codes.txt v(ckdiv) v(fb) v(rst_n)",
+        "wrdata codes.txt v(ckdiv) v(fb) v(rst_n) v(half)",
         f"eprvcd {' '.join(EVENTS)} > events.vcd",
         'echo "divider_logic_done = 1"',
         ".endc",
@@ -251,6 +251,17 @@ def count_segments(ring, feedback, releases, ends, codes, periods=PERIODS, guard
     return results
 
 
+def reset_settle(half, releases, ends):
+    """Longest time from a reset to the last edge of the divide-by-2 output before the release."""
+    half = np.asarray(half, dtype=float)
+    longest = 0.0
+    for end, release in zip(ends[:-1], releases[1:]):
+        moving = half[(half > end) & (half < release)]
+        if moving.size:
+            longest = max(longest, float(moving[-1] - end))
+    return longest
+
+
 def bits_at(trace, names, time):
     value = 0
     for name in names:
@@ -284,7 +295,7 @@ def read_run(corner):
     """Ring and fb edges, and the segments between the releases and resets that the logic drove."""
     folder = Path(corner.folder)
     trace = trajectory.read_vcd(folder / "events.vcd")
-    time, (ckdiv, feedback, pin) = spicerun.read_table(folder / "codes.txt", 3)
+    time, (ckdiv, feedback, pin, half) = spicerun.read_table(folder / "codes.txt", 4)
     level = corner.vdd / 2
     finished = trajectory.rising(trace, "done")
     if finished.size == 0:
@@ -317,6 +328,8 @@ def read_run(corner):
     return {
         "ring": measure.crossings(time, ckdiv, level),
         "fb": measure.crossings(time, feedback, level),
+        "half": np.sort(np.concatenate([measure.crossings(time, half, level),
+                                        measure.crossings(time, half, level, rising=False)])),
         "releases": releases,
         "ends": np.append(resets, end),
         "segments": segments,
@@ -355,10 +368,15 @@ def main():
     ring = run["ring"][run["ring"] > run["releases"][0]]
     entered = {code for code in codes[1:]}
     left = {code for code in codes[:-1]}
+    settle = reset_settle(run["half"], run["releases"], run["ends"])
+    if settle > HOLD_CYCLES * REF_PERIOD / 2:
+        raise BenchError(f"the divide-by-2 still moved {settle * 1e12:.0f} ps into a "
+                         f"{HOLD_CYCLES * REF_PERIOD * 1e12:.0f} ps hold, too near the release")
     print(f"code_errors = {sum(bad for _, bad in results)}")
     print(f"steps = {len(codes) - 1}")
     print(f"periods_checked = {checked}")
     print(f"codes_entered_and_left = {len(entered & left)}")
+    print(f"reset_settle_ps = {settle * 1e12:.1f}")
     print(f"calibration_cycles = {cycles}")
     print(f"ring_ghz = {(ring.size - 1) / (ring[-1] - ring[0]) / 1e9:.4f}")
     print(f"cpu_s = {cpu:.1f}")

@@ -161,3 +161,12 @@ def test_garbled_calibration_log_fails(edit):
 def test_packed_parameter_puts_the_first_value_on_top():
     assert divider_logic.packed([1, 0, 4], 3) == "9'b001000100"
     assert divider_logic.packed([22, 9], 5) == "10'b1011001001"
+
+
+def test_reset_settle_is_the_last_edge_inside_each_hold():
+    releases = np.array([1e-9, 4e-9, 7e-9])
+    ends = np.array([3e-9, 6e-9, 9e-9])
+    half = np.array([1.5e-9, 2.5e-9, 3.04e-9, 4.5e-9, 6.01e-9, 6.03e-9, 7.5e-9])
+    assert divider_logic.reset_settle(half, releases, ends) == pytest.approx(40e-12)
+    assert divider_logic.reset_settle(half[::-1], releases, ends) == pytest.approx(40e-12)
+    assert divider_logic.reset_settle(np.array([1.5e-9]), releases, ends) == 0.0
