@@ -37,7 +37,7 @@ ORDER = (0, 1, 0, 2, 0, 3, 0, 4, 1, 2, 1, 3, 1, 4, 2, 3, 2, 4, 3, 4, 0)
 STEPS = 20
 PERIODS = 2                   # fb periods checked after each release
 # The dividers sit in reset through the 16-cycle hold, so its length does not bear on their count
-# as long as they have stopped well before the release; reset_settle_ps shows that they have.
+# as long as they have stopped well before the release, which reset_quiet_ps shows.
 REF_PERIOD = 0.0625e-9
 RESET_CYCLES = 4              # rst_n low in the top, reference cycles
 HOLD_CYCLES = 16
@@ -251,15 +251,19 @@ def count_segments(ring, feedback, releases, ends, codes, periods=PERIODS, guard
     return results
 
 
-def reset_settle(half, releases, ends):
-    """Longest time from a reset to the last edge of the divide-by-2 output before the release."""
-    half = np.asarray(half, dtype=float)
-    longest = 0.0
-    for end, release in zip(ends[:-1], releases[1:]):
-        moving = half[(half > end) & (half < release)]
-        if moving.size:
-            longest = max(longest, float(moving[-1] - end))
-    return longest
+def reset_quiet(half, releases):
+    """Shortest time that the divide-by-2 output stood still before a release, over the releases
+    after the first."""
+    half = np.sort(np.asarray(half, dtype=float))
+    quiet = np.inf
+    for previous, release in zip(releases[:-1], releases[1:]):
+        moving = half[(half > previous) & (half < release)]
+        if moving.size == 0:
+            raise measure.MeasureError(f"the divide-by-2 never moved before the release at {release * 1e9:.3f} ns")
+        quiet = min(quiet, float(release - moving[-1]))
+    if not np.isfinite(quiet):
+        raise measure.MeasureError("no release after the first")
+    return quiet
 
 
 def bits_at(trace, names, time):
@@ -368,15 +372,15 @@ def main():
     ring = run["ring"][run["ring"] > run["releases"][0]]
     entered = {code for code in codes[1:]}
     left = {code for code in codes[:-1]}
-    settle = reset_settle(run["half"], run["releases"], run["ends"])
-    if settle > HOLD_CYCLES * REF_PERIOD / 2:
-        raise BenchError(f"the divide-by-2 still moved {settle * 1e12:.0f} ps into a "
-                         f"{HOLD_CYCLES * REF_PERIOD * 1e12:.0f} ps hold, too near the release")
+    quiet = reset_quiet(run["half"], run["releases"])
+    if quiet < HOLD_CYCLES * REF_PERIOD / 2:
+        raise BenchError(f"the divide-by-2 stood still only {quiet * 1e12:.0f} ps of a "
+                         f"{HOLD_CYCLES * REF_PERIOD * 1e12:.0f} ps hold before a release")
     print(f"code_errors = {sum(bad for _, bad in results)}")
     print(f"steps = {len(codes) - 1}")
     print(f"periods_checked = {checked}")
     print(f"codes_entered_and_left = {len(entered & left)}")
-    print(f"reset_settle_ps = {settle * 1e12:.1f}")
+    print(f"reset_quiet_ps = {quiet * 1e12:.1f}")
     print(f"calibration_cycles = {cycles}")
     print(f"ring_ghz = {(ring.size - 1) / (ring[-1] - ring[0]) / 1e9:.4f}")
     print(f"cpu_s = {cpu:.1f}")

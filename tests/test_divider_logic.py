@@ -163,10 +163,17 @@ def test_packed_parameter_puts_the_first_value_on_top():
     assert divider_logic.packed([22, 9], 5) == "10'b1011001001"
 
 
-def test_reset_settle_is_the_last_edge_inside_each_hold():
+def test_reset_quiet_is_the_shortest_still_time_before_a_release():
     releases = np.array([1e-9, 4e-9, 7e-9])
-    ends = np.array([3e-9, 6e-9, 9e-9])
     half = np.array([1.5e-9, 2.5e-9, 3.04e-9, 4.5e-9, 6.01e-9, 6.03e-9, 7.5e-9])
-    assert divider_logic.reset_settle(half, releases, ends) == pytest.approx(40e-12)
-    assert divider_logic.reset_settle(half[::-1], releases, ends) == pytest.approx(40e-12)
-    assert divider_logic.reset_settle(np.array([1.5e-9]), releases, ends) == 0.0
+    assert divider_logic.reset_quiet(half, releases) == pytest.approx(0.96e-9)
+    assert divider_logic.reset_quiet(half[::-1], releases) == pytest.approx(0.96e-9)
+    late = half + np.array([0, 0, 0, 0, 0, 0.9e-9, 0])
+    assert divider_logic.reset_quiet(late, releases) == pytest.approx(0.07e-9)
+
+
+def test_reset_quiet_needs_a_moving_divider():
+    with pytest.raises(measure.MeasureError):
+        divider_logic.reset_quiet(np.array([1.5e-9]), np.array([1e-9, 4e-9, 7e-9]))
+    with pytest.raises(measure.MeasureError):
+        divider_logic.reset_quiet(np.array([1.5e-9]), np.array([1e-9]))
