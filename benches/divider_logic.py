@@ -301,18 +301,22 @@ def read_run(corner):
     trace = trajectory.read_vcd(folder / "events.vcd")
     time, (ckdiv, feedback, pin, half) = spicerun.read_table(folder / "codes.txt", 4)
     level = corner.vdd / 2
+    ring = measure.crossings(time, ckdiv, level)
+    if ring.size < 2:
+        raise BenchError(f"the ring made {ring.size} edges")
     finished = trajectory.rising(trace, "done")
-    if finished.size == 0:
-        raise BenchError(f"the top did not finish its steps within {time[-1] * 1e9:.1f} ns")
-    end = float(finished[0])
+    end = float(finished[0]) if finished.size else float(ring[-1])
     released = trajectory.rising(trace, "div_rst_d")
     released = released[released < end]
-    if released.size != STEPS + 1:
-        raise BenchError(f"{released.size} divider releases, {STEPS + 1} expected")
+    if released.size == 0:
+        raise BenchError(f"the logic never released the dividers in {time[-1] * 1e9:.1f} ns")
     taken = falling(trace, "div_rst_d")
     taken = taken[(taken > released[0]) & (taken < end)]
-    if taken.size != STEPS:
-        raise BenchError(f"{taken.size} requests taken, {STEPS} made")
+    if finished.size and (released.size != STEPS + 1 or taken.size != STEPS):
+        raise BenchError(f"{released.size} divider releases and {taken.size} requests taken, "
+                         f"{STEPS + 1} and {STEPS} expected")
+    if taken.size not in (released.size - 1, released.size):
+        raise BenchError(f"{released.size} divider releases against {taken.size} requests taken")
     if trajectory.rising(trace, "bad_request").size:
         raise BenchError("the logic refused a request")
 
@@ -324,18 +328,21 @@ def read_run(corner):
             "band": bits_at(trace, ("band3", "band2", "band1", "band0"), release),
         })
     requested = tuple(segment["request"] for segment in segments)
-    if requested != ORDER[:STEPS + 1]:
+    if requested != ORDER[:released.size]:
         raise BenchError(f"requests {requested} differ from the order given to the top")
 
     releases = at_pin(measure.crossings(time, pin, level), released, "rst_n rise")
     resets = at_pin(measure.crossings(time, pin, level, rising=False), taken, "rst_n fall")
+    if resets.size < releases.size:
+        resets = np.append(resets, end)
     return {
-        "ring": measure.crossings(time, ckdiv, level),
+        "finished": bool(finished.size),
+        "ring": ring,
         "fb": measure.crossings(time, feedback, level),
         "half": np.sort(np.concatenate([measure.crossings(time, half, level),
                                         measure.crossings(time, half, level, rising=False)])),
         "releases": releases,
-        "ends": np.append(resets, end),
+        "ends": resets,
         "segments": segments,
     }
 
@@ -369,6 +376,10 @@ def main():
         expected = 2 * divider.divide(segment["request"])
         print(f"step {index}: n_sel {segment['request']:03b} N {expected} p {segment['p']:03b} "
               f"band {segment['band']} counts {' '.join(str(count) for count in counts) or 'none'} bad {bad}")
+    errors = sum(bad for _, bad in results)
+    if not run["finished"]:
+        raise BenchError(f"run cut short after {len(codes)} of {STEPS + 1} codes, with {errors} bad periods "
+                         "among them (a divider slower than its code?)")
     ring = run["ring"][run["ring"] > run["releases"][0]]
     entered = {code for code in codes[1:]}
     left = {code for code in codes[:-1]}
@@ -376,7 +387,7 @@ def main():
     if quiet < HOLD_CYCLES * REF_PERIOD / 2:
         raise BenchError(f"the divide-by-2 stood still only {quiet * 1e12:.0f} ps of a "
                          f"{HOLD_CYCLES * REF_PERIOD * 1e12:.0f} ps hold before a release")
-    print(f"code_errors = {sum(bad for _, bad in results)}")
+    print(f"code_errors = {errors}")
     print(f"steps = {len(codes) - 1}")
     print(f"periods_checked = {checked}")
     print(f"codes_entered_and_left = {len(entered & left)}")

@@ -177,3 +177,110 @@ def test_reset_quiet_needs_a_moving_divider():
         divider_logic.reset_quiet(np.array([1.5e-9]), np.array([1e-9, 4e-9, 7e-9]))
     with pytest.raises(measure.MeasureError):
         divider_logic.reset_quiet(np.array([1.5e-9]), np.array([1e-9]))
+
+
+# a run folder written as ngspice would write it, from an ideal chain
+
+class Folder:
+    vdd = 0.7
+
+    def __init__(self, path):
+        self.folder = path
+
+
+def square(times, edges, start_high=False):
+    """Levels of a signal that toggles at each edge, on the given time grid."""
+    count = np.searchsorted(np.sort(edges), times, side="right")
+    return np.where((count % 2 == 1) != start_high, 0.7, 0.0)
+
+
+def write_run(path, codes, finished=True, steps=None):
+    ring, feedback, releases, ends = chain(codes)
+    stop = ends[-1] + 0.3e-9
+    grid = np.sort(np.concatenate([np.arange(0, stop, 2e-12), ring - 1e-13, ring + 1e-13]))
+    ckdiv = square(grid, np.sort(np.concatenate([ring, ring + RING / 2])))
+    fb_edges = np.sort(np.concatenate([feedback, feedback + 2 * RING]))
+    resets = np.sort(np.concatenate([releases, ends[:-1]]))
+    toggles = ring[::2] + 30e-12
+    running = np.zeros(toggles.size, dtype=bool)
+    for release, end in zip(releases, ends):
+        running |= (toggles > release) & (toggles < end)
+    half = square(grid, toggles[running])
+    columns = [ckdiv, square(grid, fb_edges), square(grid, resets), half]
+    table = np.column_stack([value for column in columns for value in (grid, column)])
+    np.savetxt(path / "codes.txt", table, fmt="%.9e")
+
+    # digital events, 10 ps ahead of the pins, at 1 fs
+    events = {}
+
+    def change(name, time, value):
+        events.setdefault(int(round(time * 1e15)), []).append((name, value))
+
+    names = ["fb_d", "band3", "band2", "band1", "band0", "pcode2", "pcode1", "pcode0", "div_rst_d", "sel2",
+             "sel1", "sel0", "bad_request", "done"]
+    for index, (release, code) in enumerate(zip(releases, codes)):
+        before = release - 2e-9 if index else 1e-12
+        for bit in range(3):
+            change(f"sel{bit}", before, (code >> bit) & 1)
+            change(f"pcode{bit}", before, (code >> bit) & 1)
+        change("div_rst_d", release - 10e-12, 1)
+    for end in ends[:-1]:
+        change("div_rst_d", end - 10e-12, 0)
+    if finished:
+        change("done", ends[-1], 1)
+    symbols = {name: chr(33 + index) for index, name in enumerate(names)}
+    lines = ["$timescale 1 fs $end"]
+    lines += [f"$var wire 1 {symbols[name]} {name} $end" for name in names]
+    lines += ["$enddefinitions $end", "$dumpvars"] + [f"0{symbols[name]}" for name in names] + ["$end"]
+    for time in sorted(events):
+        lines.append(f"#{time}")
+        lines += [f"{value}{symbols[name]}" for name, value in events[time]]
+    (path / "events.vcd").write_text("\n".join(lines) + "\n")
+
+
+@pytest.fixture
+def steps(monkeypatch):
+    monkeypatch.setattr(divider_logic, "STEPS", 3)
+    monkeypatch.setattr(divider_logic, "ORDER", (0, 4, 1, 3))
+    return [0, 4, 1, 3]
+
+
+def test_run_folder_known_answer(tmp_path, steps):
+    write_run(tmp_path, steps)
+    run = divider_logic.read_run(Folder(tmp_path))
+    assert run["finished"]
+    assert [segment["request"] for segment in run["segments"]] == steps
+    assert [segment["p"] for segment in run["segments"]] == steps
+    results = count(run["ring"], run["fb"], run["releases"], run["ends"], steps)
+    assert [counts for counts, _ in results] == [[8, 8], [16, 16], [10, 10], [14, 14]]
+    assert divider_logic.reset_quiet(run["half"], run["releases"]) > 1e-9
+
+
+def test_run_cut_short_keeps_what_it_counted(tmp_path, steps):
+    write_run(tmp_path, steps[:3], finished=False)
+    run = divider_logic.read_run(Folder(tmp_path))
+    assert not run["finished"]
+    assert len(run["segments"]) == 3
+
+
+def test_requests_out_of_order_fail(tmp_path, steps):
+    write_run(tmp_path, [0, 1, 4, 3])
+    with pytest.raises(BenchError):
+        divider_logic.read_run(Folder(tmp_path))
+
+
+@pytest.mark.parametrize("damage", ["no_vcd", "no_table", "table_columns", "vcd_word"])
+def test_run_folder_missing_or_garbled_fails(tmp_path, steps, damage):
+    write_run(tmp_path, steps)
+    if damage == "no_vcd":
+        (tmp_path / "events.vcd").unlink()
+    elif damage == "no_table":
+        (tmp_path / "codes.txt").unlink()
+    elif damage == "table_columns":
+        text = (tmp_path / "codes.txt").read_text().splitlines()
+        (tmp_path / "codes.txt").write_text("\n".join(line.rsplit(" ", 2)[0] for line in text) + "\n")
+    elif damage == "vcd_word":
+        text = (tmp_path / "events.vcd").read_text()
+        (tmp_path / "events.vcd").write_text(text.replace("$dumpvars", "$dumpvars\nq!"))
+    with pytest.raises((BenchError, measure.MeasureError)):
+        divider_logic.read_run(Folder(tmp_path))
