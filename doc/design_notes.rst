@@ -611,3 +611,71 @@ Ring at ff with R and C high
    0.25 to 0.30 V d ln I/dVctrl is 3.33 per V at R 1.2 against 2.84 at R 0.8. kv at this crossing
    and at ss with R low spans a ratio of 3.0, while the rows allow 0.8 to 2.2 (2.75), so no
    scaling of the V-to-I meets both. No change was made, and the case stands in the pending list.
+
+Dividers on the logic's codes
+-----------------------------
+
+What the logic drives and what the bench drives
+   The divider-logic bench (row divider_codes) runs the transistor ring, buffer, divide-by-2 and
+   divide-by-P with p and div_rst_n from rtl/ as built, compiled by Icarus and run inside ngspice
+   through d_cosim. At every DVFS step the logic loads p and pulls div_rst_n low on one reference
+   edge, and releases div_rst_n sixteen cycles later. The transistor divide-by-P drives the
+   logic's fb input, and the bench counts each fb period against the N requested, so a wrong p
+   from the logic fails the row as a miscounting divider would. Three things come from the bench
+   because of the transistor ring's cost, 3 to 7 CPU seconds for each nanosecond. Calibration
+   takes 3,353 reference cycles (13.4 us), so it runs first in an Icarus-only pass against the
+   real-number loop model, and a backdoor loads its five codes into tavlok_code_regs and puts
+   tavlok_seq in StLoad with cal_busy low, the state in which a calibration ends. The reference
+   runs at 16 GHz and not 250 MHz, so that each 16-cycle hold costs 1 ns of ring time and not
+   64 ns. The dividers are in reset through the hold, and the divide-by-2 output stands still for
+   at least 974 ps of it before every release (reset_quiet_ps), so the shorter hold does not
+   change what they count. The ring runs at band 15 with Vctrl at vdd, the divider's worst case
+   (DR-9), and the logic's band output is logged but not connected. Each step waits for two fb
+   periods after its release before the next request.
+
+   .. list-table:: divider_logic bench at commit b73879f, 20 steps and 42 periods at each corner
+      :header-rows: 1
+
+      * - Figure
+        - tt
+        - ss_hot
+        - ff_cold
+      * - code_errors
+        - 0
+        - 0
+        - 0
+      * - ring_ghz
+        - 7.219
+        - 5.127
+        - 9.867
+      * - reset_quiet_ps
+        - 986.7
+        - 974.6
+        - 1012.1
+      * - cpu_s
+        - 536.6
+        - 483.7
+        - 577.5
+
+   A two-step run at ss_hot with a copy of tavlok_seq patched to send p + 1 counted 10, 12 and
+   10 ring cycles where N = 8, 10 and 8 were requested. Its periods outlast the run length set
+   from the requested codes, so the bench stops with a run cut short and names its bad periods.
+
+Unknown p at the divider
+   The first co-simulation read p0 as unknown for 1.5 ns after each change, and the divider
+   counted 8 cycles for N = 10. The d_cosim output node and the divider's analog pin had the same
+   name (p0), so XSPICE resolved one node between a digital and an analog driver. The digital
+   nodes now have names of their own (pcode0 to pcode2, div_rst_d).
+
+Time reversal in the Icarus shim
+   With the reference generated inside Icarus, an output of the logic that came between two
+   ngspice time points made d_cosim cut the step back to it after Icarus had run past it, and the
+   run ended with "time reversal in Icarus Shim VPI" (ss_hot, one step). The d_cosim model has an
+   output delay of 10 ps, longer than the largest time step, so each output is scheduled ahead
+   and no step is cut. The reference stays inside Icarus because as an ngspice source each of its
+   edges set a breakpoint.
+
+Time points with XSPICE devices
+   ngspice lowers trtol from 7 to 1 when a circuit holds XSPICE devices. At ss_hot the chain then
+   took 5.0 CPU seconds for each nanosecond against 2.9 at trtol 7, the setting of the divider
+   bench that runs the same chain without them. The deck sets xtrtol to 7.
