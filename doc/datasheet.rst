@@ -484,6 +484,12 @@ predicted overshoot of a 100 ps phase step at N = 16 agrees with the behavioural
      - 0
      - 0
      - divider bench
+   * - Divider miscounts on the logic's own codes, 20 DVFS steps
+     - 0
+     - 0
+     - 0
+     - 0
+     - divider_logic bench, clean-clone run of 59d0f39
    * - Logic bench failures
      - 0
      - 0
@@ -498,8 +504,13 @@ predicted overshoot of a 100 ps phase step at N = 16 agrees with the behavioural
      - logic bench
 
 In the same run the loop bench took 617 to 794 CPU seconds a corner and the model bench 366 to
-482 s. The OpenROAD figures of the control logic are not built yet and stand in
-``signoff/pending``.
+482 s. The divider_logic bench, added after that run, drives the transistor ring,
+buffer and dividers with p and div_rst_n from tavlok_ctrl in d_cosim through the 20 ordered DVFS
+steps, with the ring at band 15 and Vctrl at vdd. Its stored codes come from a calibration of
+the same RTL in Icarus alone, loaded by a backdoor, and the logic's reference runs at 16 GHz in
+that run so that each 16-cycle hold costs 1 ns of ring time. It counted no wrong feedback period
+in the clean-clone run of 59d0f39 (474 to 577 CPU seconds a corner). The OpenROAD figures of the
+control logic are not built yet and stand in ``signoff/pending``.
 
 .. image:: plots/tuning_tt.png
 

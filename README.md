@@ -74,6 +74,7 @@ printed by the same runs but judged at tt only.
 | Vctrl drift over a trial (mV) | ≤ 2 | 0.189 | 0.158 | 0.234 | sequence bench |
 | Start-up, en to Vctrl on vpre (ns) | ≤ 256 | 64.0 | 96.2 | 41.6 | sequence bench |
 | Divider miscounts, band 15, Vctrl at vdd | 0 | 0 | 0 | 0 | divider bench |
+| Divider miscounts on the logic's own codes, 20 DVFS steps | 0 | 0 | 0 | 0 | divider_logic bench, run of 59d0f39 |
 | Logic bench failures | 0 | 0 |  |  | logic bench |
 | Unknown outputs after reset | 0 | 0 |  |  | logic bench |
 
