@@ -10,12 +10,12 @@ import re
 import subprocess
 import sys
 import threading
-import tomllib
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 import spicerun  # noqa: E402
+import wires  # noqa: E402
 
 ROOT = Path(__file__).resolve().parent.parent
 CONFIG = "signoff/tavlok.toml"
@@ -47,18 +47,12 @@ class CrossingError(RuntimeError):
 
 def load_config(path):
     """Corners and [[spec]] rows of a configuration and the files it includes."""
-    path = Path(path)
-    if not path.is_file():
-        raise CrossingError(f"missing configuration {path}")
     try:
-        tables = [tomllib.loads(path.read_text())]
-        includes = tables[0].get("include", [])
-        for name in [includes] if isinstance(includes, str) else includes:
-            tables.append(tomllib.loads((path.parent.parent / name).read_text()))
-    except (OSError, tomllib.TOMLDecodeError) as exc:
-        raise CrossingError(f"unreadable configuration: {exc}") from exc
-    corners = {corner["name"]: corner for table in tables for corner in table.get("corner", [])}
-    rows = [row for table in tables for row in table.get("spec", [])]
+        merged = wires.load_config(Path(path))
+    except wires.WireError as exc:
+        raise CrossingError(str(exc)) from exc
+    corners = {corner["name"]: corner for corner in merged["corner"]}
+    rows = merged["spec"]
     for row in rows:
         if "figure" not in row or "." not in row["figure"]:
             raise CrossingError(f"row {row.get('name')} has no BENCH.FIGURE")

@@ -266,16 +266,6 @@ def reset_quiet(half, releases):
     return quiet
 
 
-def bits_at(trace, names, time):
-    value = 0
-    for name in names:
-        level = trajectory.level_at(trace, name, time)
-        if np.isnan(level):
-            raise BenchError(f"{name} is unknown at {time * 1e9:.3f} ns")
-        value = 2 * value + int(level)
-    return value
-
-
 def falling(trace, name):
     if name not in trace:
         raise BenchError(f"the trace has no signal {name}")
@@ -323,9 +313,9 @@ def read_run(corner):
     segments = []
     for release in released:
         segments.append({
-            "request": bits_at(trace, ("sel2", "sel1", "sel0"), release),
-            "p": bits_at(trace, ("pcode2", "pcode1", "pcode0"), release),
-            "band": bits_at(trace, ("band3", "band2", "band1", "band0"), release),
+            "request": trajectory.bits_at(trace, ("sel2", "sel1", "sel0"), release),
+            "p": trajectory.bits_at(trace, ("pcode2", "pcode1", "pcode0"), release),
+            "band": trajectory.bits_at(trace, ("band3", "band2", "band1", "band0"), release),
         })
     requested = tuple(segment["request"] for segment in segments)
     if requested != ORDER[:released.size]:

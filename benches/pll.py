@@ -403,23 +403,13 @@ def lock_point(blocks, band, n):
     return vctrl, kvco, float(icp)
 
 
-def bits_at(trace, names, time):
-    value = 0
-    for name in names:
-        level = trajectory.level_at(trace, name, time)
-        if np.isnan(level):
-            raise BenchError(f"{name} is unknown at {time * 1e6:.3f} us")
-        value = 2 * value + int(level)
-    return value
-
-
 def stored_bands(trace, steps):
     """Band and p loaded at each request, read half a hold after it."""
     found = {}
     for request, _, _ in steps:
         when = request + 8 * TREF
-        code = bits_at(trace, ("p2", "p1", "p0"), when)
-        band = bits_at(trace, ("band3", "band2", "band1", "band0"), when)
+        code = trajectory.bits_at(trace, ("p2", "p1", "p0"), when)
+        band = trajectory.bits_at(trace, ("band3", "band2", "band1", "band0"), when)
         if code not in CODES:
             raise BenchError(f"p = {code} after the request at {request * 1e6:.3f} us")
         found.setdefault(code, set()).add(band)
@@ -596,7 +586,7 @@ def model_mode(corner, blocks, cpu):
 
     # cold start at the corner and the twenty ordered steps
     trace, analog, steps = run_steps(corner, blocks, "steps", 0, [0.0] * 16, 0, cpu)
-    valid = [bits_at(trace, (f"valid{code}",), steps[0][0]) for code in CODES]
+    valid = [trajectory.bits_at(trace, (f"valid{code}",), steps[0][0]) for code in CODES]
     bands = stored_bands(trace, steps)
     slowest = max(range(len(steps)), key=lambda index: np.nan_to_num(steps[index][1], nan=window))
     stop = steps[slowest + 1][0] if slowest + 1 < len(steps) else steps[slowest][0] + window
@@ -617,11 +607,11 @@ def model_mode(corner, blocks, cpu):
     print(f"reach_phase_margin_deg = {min(margin for _, margin in reach):.3f}")
 
     # relock and lock over the twenty steps
-    unsettled = sorted({CODES[bits_at(trace, ("p2", "p1", "p0"), request + 8 * TREF)]
+    unsettled = sorted({CODES[trajectory.bits_at(trace, ("p2", "p1", "p0"), request + 8 * TREF)]
                         for request, relock, _ in steps if np.isnan(relock)})
     missing = [CODES[code] for code in CODES if not valid[code]]
     for request, relock, lock in steps:
-        code = bits_at(trace, ("p2", "p1", "p0"), request + 8 * TREF)
+        code = trajectory.bits_at(trace, ("p2", "p1", "p0"), request + 8 * TREF)
         print(f"step at {request * 1e6:.3f} us to N = {CODES[code]}: relock {relock * 1e6:.3f} us,"
               f" lock {lock * 1e6:.3f} us")
     if missing:

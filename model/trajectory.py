@@ -73,6 +73,17 @@ def level_at(trace, name, time):
     return values[index]
 
 
+def bits_at(trace, names, time):
+    """Unsigned value of the given signals, most significant first, just after the given time."""
+    value = 0
+    for name in names:
+        level = level_at(trace, name, time)
+        if np.isnan(level):
+            raise MeasureError(f"{name} is unknown at {time * 1e9:.3f} ns")
+        value = 2 * value + int(level)
+    return value
+
+
 def edge_errors(ref, fb, period):
     """For each reference edge: the nearest feedback edge minus it (nan when none lies within half a
     period), and the feedback period ending at that edge over the reference period, minus one."""

@@ -93,7 +93,7 @@ def test_stored_bands_read_p_and_band_after_each_request():
     found = pll.stored_bands(trace, [(0.5e-6, 0.1e-6, 0.2e-6), (1.5e-6, 0.1e-6, 0.2e-6)])
     assert found == {1: {5}, 4: {13}}
     trace["p0"] = (times, np.array([1.0, np.nan]))
-    with pytest.raises(spicerun.BenchError):
+    with pytest.raises(MeasureError, match="p0 is unknown"):
         pll.stored_bands(trace, [(1.5e-6, 0.1e-6, 0.2e-6)])
     trace["p0"] = (times, np.array([1.0, 1.0]))
     with pytest.raises(spicerun.BenchError):

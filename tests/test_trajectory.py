@@ -104,3 +104,14 @@ def test_missing_signals_fail():
     trace["n_req"] = (np.array([0.0]), np.array([0.0]))
     with pytest.raises(MeasureError):
         trajectory.step_times(trace, TREF, 1e-6)
+
+
+def test_bits_at_reads_the_most_significant_first():
+    times = np.array([0.0, 1e-6])
+    trace = {"b1": (times, np.array([1.0, 0.0])), "b0": (times, np.array([0.0, 1.0]))}
+    assert trajectory.bits_at(trace, ("b1", "b0"), 0.5e-6) == 2
+    assert trajectory.bits_at(trace, ("b0", "b1"), 0.5e-6) == 1
+    assert trajectory.bits_at(trace, ("b1", "b0"), 1.5e-6) == 1
+    trace["b0"] = (times, np.array([0.0, np.nan]))
+    with pytest.raises(MeasureError, match="b0 is unknown"):
+        trajectory.bits_at(trace, ("b1", "b0"), 1.5e-6)
