@@ -6,7 +6,7 @@ WIRES_REFERENCE ?= build/ci-04ea073/values.csv
 WIRES_COMMIT ?= 04ea073
 WIRES_JOBS ?= 3
 
-.PHONY: all model test loop ring pump bench signoff tables plots wires clean
+.PHONY: all model test loop ring pump bench signoff tables plots wires flow clean
 
 all: model
 
@@ -40,6 +40,9 @@ plots:
 wires: model
 	$(PYTHON) benches/wires.py $(WIRES_REFERENCE) --reference-commit $(WIRES_COMMIT) --jobs $(WIRES_JOBS) \
 		--reference-name "the clean-clone CI run of commit $(WIRES_COMMIT)"
+
+flow:
+	$(PYTHON) flow/run.py
 
 clean:
 	rm -rf build

@@ -528,3 +528,22 @@ Reset width at doubled wire loads
         - -67.8 to -81.4
         - -70.2 to -79.1
         - -63.9 to -77.1
+
+OpenROAD flow
+-------------
+
+Slack by corner in the final report
+   The flow's OpenROAD (26Q2) has no -corner option on report_worst_slack, and report_units and
+   report_design_area write only to the log. The final report's hook (flow/figures.tcl) writes its
+   own lines from sta::worst_slack with -scene for each of slow and fast, the time unit and
+   rsz::design_area, in the same session as the stock report, after the parasitics are read.
+
+No die is both placeable and too small to route
+   fault_flow was meant to shrink the die until flow_routing failed, but the router cleared every
+   die that placement accepted. With PLACE_DENSITY_LB_ADDON set, placement stopped at 89 %
+   utilization (FLW-0024, place density above 1.0), and with the platform's own density it
+   stopped at 94 % (GPL-0301, utilization 102 %). A 16.8 um die, 95 % after repair, routed with no
+   violation in four detailed-route iterations, and a 17 um die in four as well (flow/run.py on
+   copies of the flow, by hand). Both missed setup at the slow corner on the fb counter's carry
+   chain, by 259 and 93 ps, where the 24 um die meets it with 160 ps to spare. The config now
+   keeps the platform's density, the 17 um die is the fault, and it is aimed at flow_setup.
