@@ -679,3 +679,24 @@ Time points with XSPICE devices
    ngspice lowers trtol from 7 to 1 when a circuit holds XSPICE devices. At ss_hot the chain then
    took 5.0 CPU seconds for each nanosecond against 2.9 at trtol 7, the setting of the divider
    bench that runs the same chain without them. The deck sets xtrtol to 7.
+
+OpenROAD flow
+-------------
+
+Slack by corner in the final report
+   The flow's OpenROAD (26Q2) has no -corner option on report_worst_slack, and report_units and
+   report_design_area write only to the log. The final report's hook (flow/figures.tcl) writes its
+   own lines from sta::worst_slack with -scene for each of slow and fast, the time unit and
+   rsz::design_area, in the same session as the stock report, after the parasitics are read.
+
+No die is both placeable and too small to route
+   fault_flow was meant to shrink the die until flow_routing failed, but the router cleared every
+   die that placement accepted. With PLACE_DENSITY_LB_ADDON set, placement stopped at 89 %
+   utilization (FLW-0024, place density above 1.0), and with the platform's own density it
+   stopped below 16.8 um (GPL-0301, utilization 102.3, 103.1 and 106.3 % at 16.6, 16.45 and
+   16.3 um). A 16.8 um die, 95 % after repair, routed with no violation in four detailed-route
+   iterations, and a 17 um die in four as well (flow/run.py on copies of the flow, outside CI).
+   Both missed setup at the slow corner on the fb counter's carry chain, by 259 and 93 ps, where
+   the 24 um die meets it with 160 ps to spare. A die too small to route therefore stops at
+   placement, where flow_routing has no figure at all. The config keeps the platform's density,
+   the 17 um die is the fault, and it is aimed at flow_setup, which measures it.
