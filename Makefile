@@ -5,8 +5,10 @@ CORNER ?= tt
 WIRES_REFERENCE ?= build/ci-ae35a63/values.csv
 WIRES_COMMIT ?= ae35a63
 WIRES_JOBS ?= 3
+RUN_BUILD ?= build/signoff
+RUN_NAME ?= $(error name the run that made $(RUN_BUILD), as RUN_NAME="...")
 
-.PHONY: all model test loop ring pump bench crossings signoff tables plots wires flow clean
+.PHONY: all model test loop ring pump bench crossings signoff tables plots results wires flow clean
 
 all: model
 
@@ -38,7 +40,10 @@ tables:
 	$(PYTHON) benches/kit_tables.py
 
 plots:
-	$(PYTHON) doc/plots/make_plots.py
+	$(PYTHON) doc/plots/make_plots.py --build $(RUN_BUILD) --run "$(RUN_NAME)"
+
+results:
+	$(PYTHON) doc/results.py $(RUN_BUILD)/tavlok/spec/values.csv --run "$(RUN_NAME)"
 
 wires: model
 	$(PYTHON) benches/wires.py $(WIRES_REFERENCE) --reference-commit $(WIRES_COMMIT) --jobs $(WIRES_JOBS) \

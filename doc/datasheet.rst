@@ -159,6 +159,55 @@ bad_request is set by a code of 101 to 111 or by an N without a stored code. The
 and the stored codes are left as they were, and bad_request clears at the next accepted request.
 Only rst_n clears cal_fail, and it also starts a new calibration.
 
+Implementation of the logic
+~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+``make flow`` (flow/run.py) takes tavlok_ctrl through the stock asap7 flow of
+OpenROAD-flow-scripts. Synthesis reads rtl/ with the slang front end at the slow corner, the die
+is 24 um square with the cells at about 43 % of the core, and repair and timing run at the slow
+and fast Liberty corners with a 5 % derate (flow/constraint.sdc). ref_clk has a 4 ns period. fb
+is constrained at 800 ps rather than its 4 ns in lock, because a calibration trial counts it on
+any band, up to 0.95 GHz at ff_cold. Paths between the two clocks are bounded at one fb period
+with no hold check, because the Gray count is sampled through two flip-flops.
+
+.. list-table:: Routed tavlok_ctrl, flow bench at commit c6e38d6
+   :header-rows: 1
+
+   * - Figure
+     - Value
+     - Limit
+   * - Detailed-route violations, design rules and antennas
+     - 0
+     - 0
+   * - Worst setup slack, slow corner (ns)
+     - 0.160
+     - ≥ 0
+   * - Worst setup slack, fast corner (ns)
+     - 0.494
+     - ≥ 0
+   * - Worst hold slack, slow corner (ns)
+     - 0.055
+     - ≥ 0
+   * - Worst hold slack, fast corner (ns)
+     - 0.019
+     - ≥ 0
+   * - Cell area (um^2)
+     - 207.3
+     -
+   * - Flip-flops
+     - 198
+     -
+   * - Power at the typical corner (uW)
+     - 191.6
+     -
+   * - Flow CPU time (s)
+     - 382
+     - 600
+
+The power is OpenSTA's vectorless estimate on the routed netlist with its extracted parasitics,
+with both clocks at 250 MHz and OpenSTA's default switching activity on every other net. The
+clock tree and the flip-flops take 62 % of it.
+
 Blocks
 ------
 

@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Draws the datasheet's plots from the run folders that signoff leaves.
+"""Draws the datasheet's plots from the run folders that signoff leaves, each marked with the run that made it.
 
 The ring plots read ring.csv of the ring bench at the three corners, the lock plot settle.txt of the loop bench, and
 the DVFS and phase noise plots build/dvfs_step.csv and build/phase_noise.csv of the model bench,
@@ -27,7 +27,14 @@ def run_folder(build, bench, corner):
     spicerun.fail(f"no run folder of bench {bench} at {corner} under {build}")
 
 
-def tuning(folder, out, corner="tt"):
+def save(figure, path, run):
+    figure.tight_layout(rect=(0, 0.04, 1, 1))
+    figure.text(0.99, 0.01, run, fontsize=6, color="0.4", ha="right", va="bottom")
+    figure.savefig(path)
+    plt.close(figure)
+
+
+def tuning(folder, out, run, corner="tt"):
     path = folder / "ring.csv"
     if not path.is_file():
         spicerun.fail(f"missing {path}")
@@ -41,11 +48,10 @@ def tuning(folder, out, corner="tt"):
     axes.set_ylabel("frequency (GHz)")
     axes.set_title(f"Ring tuning, 16 bands, {corner} (ring bench)", fontsize=10)
     axes.grid(alpha=0.3)
-    figure.tight_layout()
-    figure.savefig(out / f"tuning_{corner}.png")
+    save(figure, out / f"tuning_{corner}.png", run)
 
 
-def lock(folder, out):
+def lock(folder, out, run):
     time, (ref, fb, vctrl) = spicerun.read_table(folder / "settle.txt", 3)
     phase = np.genfromtxt(folder / "settle_phase.csv", delimiter=",", names=True)
     figure, (upper, lower) = plt.subplots(2, 1, figsize=(5, 4.2), dpi=100, sharex=True)
@@ -58,11 +64,10 @@ def lock(folder, out):
     lower.set_xlabel("time (ns)")
     for axes in (upper, lower):
         axes.grid(alpha=0.3)
-    figure.tight_layout()
-    figure.savefig(out / "lock_tt.png")
+    save(figure, out / "lock_tt.png", run)
 
 
-def dvfs(folder, out):
+def dvfs(folder, out, run):
     path = folder / "build" / "dvfs_step.csv"
     if not path.is_file():
         spicerun.fail(f"missing {path}")
@@ -81,11 +86,10 @@ def dvfs(folder, out):
     lower.set_xlabel("time from the step's first edge (ns)")
     for axes in (upper, middle, lower):
         axes.grid(alpha=0.3)
-    figure.tight_layout()
-    figure.savefig(out / "dvfs_tt.png")
+    save(figure, out / "dvfs_tt.png", run)
 
 
-def phase_noise(folder, out):
+def phase_noise(folder, out, run):
     path = folder / "build" / "phase_noise.csv"
     if not path.is_file():
         spicerun.fail(f"missing {path}")
@@ -104,20 +108,21 @@ def phase_noise(folder, out):
     axes.set_title("Phase noise by source, estimate, N = 16, tt (model bench)", fontsize=10)
     axes.legend(fontsize=7, ncol=2)
     axes.grid(alpha=0.3, which="both")
-    figure.tight_layout()
-    figure.savefig(out / "phase_noise_tt.png")
+    save(figure, out / "phase_noise_tt.png", run)
 
 
 def main():
     parser = argparse.ArgumentParser()
     parser.add_argument("--build", type=Path, default=ROOT / "build" / "signoff")
     parser.add_argument("--out", type=Path, default=ROOT / "doc" / "plots")
+    parser.add_argument("--run", required=True, help="the run that made the build folder, printed on every plot")
     options = parser.parse_args()
+    run = f"run: {options.run}"
     for corner in ("tt", "ss_hot", "ff_cold"):
-        tuning(run_folder(options.build, "ring", corner), options.out, corner)
-    lock(run_folder(options.build, "loop", "tt"), options.out)
-    dvfs(run_folder(options.build, "model", "tt"), options.out)
-    phase_noise(run_folder(options.build, "model", "tt"), options.out)
+        tuning(run_folder(options.build, "ring", corner), options.out, run, corner)
+    lock(run_folder(options.build, "loop", "tt"), options.out, run)
+    dvfs(run_folder(options.build, "model", "tt"), options.out, run)
+    phase_noise(run_folder(options.build, "model", "tt"), options.out, run)
 
 
 if __name__ == "__main__":

@@ -77,6 +77,9 @@ printed by the same runs but judged at tt only.
 | Divider miscounts on the logic's own codes, 20 DVFS steps | 0 | 0 | 0 | 0 | divider_logic bench, run of 59d0f39 |
 | Logic bench failures | 0 | 0 |  |  | logic bench |
 | Unknown outputs after reset | 0 | 0 |  |  | logic bench |
+| Route violations of tavlok_ctrl | 0 | 0 |  |  | flow bench, run of c6e38d6 |
+| Setup slack, slow and fast corners (ns) | ≥ 0 | 0.160 |  |  | flow bench, run of c6e38d6 |
+| Hold slack, slow and fast corners (ns) | ≥ 0 | 0.019 |  |  | flow bench, run of c6e38d6 |
 
 The loop bench took 617 to 794 CPU seconds a corner and the model bench 366 to 482 s in that
 run. Random jitter is an estimate from the ring's simulated impulse sensitivity and the devices'
@@ -86,9 +89,11 @@ noise by source at tt are in `doc/plots/`, drawn from the same run by `make plot
 
 `make crossings` runs each block's shortest bench at slow and cold, fast and hot at 0.665 V and
 with the resistors and capacitors against the transistors (doc/crossings.rst), and `make wires`
-runs every bench at doubled wire loads (doc/wire_margins.rst). The OpenROAD flow of the control
-logic is not built yet. Every row or part that is not met or not built yet is listed in
-`signoff/pending`, which CI prints.
+runs every bench at doubled wire loads (doc/wire_margins.rst). The flow bench takes the control
+logic through the stock asap7 OpenROAD flow and times it at the slow and fast corners with a 5 %
+derate. Its three figures are from the run of commit c6e38d6 with `signoff sim`, and CI makes them
+again in every run. Every row that is not met is listed with its best figure in `signoff/pending`,
+which CI prints.
 
 ## Running
 
@@ -103,15 +108,19 @@ The tests (pytest on every measurement, and the build of the Verilog-A model):
 
 Any bench runs alone with `make bench BENCH=ring CORNER=ss_hot`. The long sweeps outside CI
 have their own targets: `make crossings` (each block's shortest bench at the four crossings),
-`make wires` (every bench at doubled wire loads, against a clean-clone run's values.csv) and
-`make plots` (the datasheet's plots from a signoff build folder).
+`make wires` (every bench at doubled wire loads, against a clean-clone run's values.csv),
+`make flow` (tavlok_ctrl through OpenROAD, about 400 CPU seconds), and `make plots` and
+`make results` (the datasheet's plots and its table of every row at each corner, from a signoff
+build folder named by `RUN_BUILD` and the run named by `RUN_NAME`).
 
 ## Tools
 
 The project needs ngspice 45 with OSDI and XSPICE d_cosim, OpenVAF, Icarus Verilog 13 (iverilog
 and vvp, for the logic bench and for the control logic inside the model), Python 3.11 with
-numpy, scipy, control, matplotlib and pytest, the ASAP7 kit under `$PDK_ROOT`, and `signoff`,
-the sign-off command of this machine. `signoff run signoff/tavlok.toml` runs every bench at the tt, ss_hot and ff_cold
+numpy, scipy, control, matplotlib and pytest, the ASAP7 kit under `$PDK_ROOT`,
+OpenROAD-flow-scripts under `$FLOW_HOME` with its asap7 platform, Yosys with read_slang built
+in, OpenROAD, and `signoff`, the sign-off command of this machine. `signoff run
+signoff/tavlok.toml` runs every bench at the tt, ss_hot and ff_cold
 corners and holds each figure to the specification. Its last line is the verdict, and only
 SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending
 list. CI (`.ci/run`) installs the Python packages, builds the model, runs the tests and then
