@@ -11,6 +11,21 @@ wire loads, and none is from an extracted layout.
 Loop
 ----
 
+::
+
+               up, upb                 vctrl                 clk
+    ref ──►┌─────┐────►┌──────────┐──────────►┌───────────┐─────►┌────────┐──► tile clock
+           │ PFD │     │ steering │  R-C1-C2  │ ring with │      │ buffer │
+      ┌───►└──▲──┘────►│   pump   │◄── c1     │ 4-bit C   │      └───┬────┘
+      │  park ┘ dn, dnb└────▲─────┘    ▲      │ band bank │          │ ckdiv
+      │                     │ ibias    │ hold └─────▲─────┘      ┌───▼────┐
+      │                 ┌───┴──┐ vpre  │            │ band[3:0]  │ TSPC ÷2│
+      │                 │ bias ├───────┘            │            └───┬────┘
+      │                 └──────┘               control logic     ┌───▼────┐
+      └──────── fb ◄──────────────────────────── (p, band) ─────►│ ÷P 4-8 │
+                                                                 └───┬────┘
+                                                                     │ fb
+
 The PFD compares ref with fb and drives a current-steering pump of about 53 uA into a passive
 R-C1-C2 filter (3 kOhm, 20 pF, 1 pF). The pump's dummy branch is held at the C1 node by a buffer,
 so each switch sees the same drain voltage whichever way it steers. The ring runs from Vctrl
@@ -558,8 +573,8 @@ buffer and dividers with p and div_rst_n from tavlok_ctrl in d_cosim through the
 steps, with the ring at band 15 and Vctrl at vdd. Its stored codes come from a calibration of
 the same RTL in Icarus alone, loaded by a backdoor, and the logic's reference runs at 16 GHz in
 that run so that each 16-cycle hold costs 1 ns of ring time. It counted no wrong feedback period
-in the clean-clone run of 59d0f39 (474 to 577 CPU seconds a corner). The OpenROAD figures of the
-control logic are not built yet and stand in ``signoff/pending``.
+in the clean-clone run of 59d0f39 (474 to 577 CPU seconds a corner). The routed logic's figures
+are under Implementation of the logic.
 
 .. image:: plots/tuning_tt.png
 
