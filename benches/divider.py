@@ -14,6 +14,8 @@ RELEASE = 1.5e-9              # rst_n rises here, once the ring runs
 SCHEDULE = [4, 0, 4, 3, 2, 1]  # codes in the order visited; 100 -> 000 -> 100 comes first
 HOLD = 2                      # fb periods spent at each code
 GUARD = 0.3e-9                # a change this close to an fb edge may land on either side
+POWER_CODE = 4                # N = 16
+DATASHEET_CLOCK = 4e9
 PRE_RUN = 3e-9                # ring alone, to place the code changes mid-period; at ss, 0 C it
                               # first toggles ckdiv after 0.7 ns, so the edges are counted from 1 ns
 
@@ -106,6 +108,27 @@ def release_edge(ring, half, feedback, release):
     return int(np.sum((ring > release) & (ring < previous_half[-1])))
 
 
+def supply_power(time, current, ring, feedback, start, stop, vdd, code=POWER_CODE):
+    """Mean power of the dividers' supplies and the ring frequency over the whole fb periods
+    between start and stop, each of which must count 2P ring cycles of the code."""
+    feedback = _edges(feedback, "fb")
+    inside = feedback[(feedback > start) & (feedback < stop)]
+    if inside.size < 2:
+        raise measure.MeasureError(f"{inside.size} fb edges in the power window, two or more needed")
+    counts = cycle_counts(ring, inside)
+    if np.any(counts != 2 * divide(code)):
+        raise measure.MeasureError(f"power window counts {list(counts)} ring cycles, not {2 * divide(code)}")
+    time, current = np.asarray(time, dtype=float), np.asarray(current, dtype=float)
+    if time.shape != current.shape:
+        raise measure.MeasureError("supply current and time differ in length")
+    span = (time >= inside[0]) & (time <= inside[-1])
+    power = measure.mean_power(time[span], current[span], vdd)
+    if not power > 0:
+        raise measure.MeasureError(f"divider supply power of {power * 1e6:.3g} uW")
+    frequency = counts.sum() / (inside[-1] - inside[0])
+    return power, frequency
+
+
 def deck(corner, schedule, stop, step, name, dividers=True):
     vdd = corner.vdd
     lines = [
@@ -133,13 +156,16 @@ def deck(corner, schedule, stop, step, name, dividers=True):
     ]
     if dividers:
         lines += [
-            "Xdiv2 ckdiv clk rst_n half halfb vdd 0 tavlok_div2",
-            "Xdivp half p0 p1 p2 rst_n fb vdd 0 tavlok_divp",
+            f"Vdiv2 vdiv2 0 {vdd}",
+            f"Vdivp vdivp 0 {vdd}",
+            "Xdiv2 ckdiv clk rst_n half halfb vdiv2 0 tavlok_div2",
+            "Xdivp half p0 p1 p2 rst_n fb vdivp 0 tavlok_divp",
             "Xfbload vdd fb vdd lup lupb ldn ldnb lupw ldnw vdd 0 tavlok_pfd",
         ]
+        probes = "v(ckdiv) v(half) v(fb) v(rst_n) i(vdiv2) i(vdivp)"
     else:
         lines += ["Cdiv ckdiv 0 1f", "Cckb clk 0 0.2f"]
-    probes = "v(ckdiv) v(half) v(fb) v(rst_n)" if dividers else "v(ckdiv) v(ckdiv) v(ckdiv) v(rst_n)"
+        probes = "v(ckdiv) v(ckdiv) v(ckdiv) v(rst_n)"
     lines += [
         "Cw1 half 0 {wire_cap}",
         "Cw2 halfb 0 {wire_cap}",
@@ -168,7 +194,8 @@ def simulate(corner, schedule, stop, fastest, name, dividers=True):
         spicerun.run(deck(corner, schedule, stop, step / 3, name, dividers), corner.folder, name)
     after = os.times()
     cpu = (after.children_user - before.children_user) + (after.children_system - before.children_system)
-    time, (ring, half, feedback, reset) = spicerun.read_table(Path(corner.folder) / f"{name}.txt", 4)
+    time, values = spicerun.read_table(Path(corner.folder) / f"{name}.txt", 6 if dividers else 4)
+    ring, half, feedback, reset = values[:4]
     level = corner.vdd / 2
     waves = {
         "ring": measure.crossings(time, ring, level),
@@ -177,6 +204,8 @@ def simulate(corner, schedule, stop, fastest, name, dividers=True):
         "release": measure.crossings(time, reset, level),
     }
     if dividers:
+        waves["time"] = time
+        waves["supply"] = values[4] + values[5]
         if waves["release"].size != 1:
             raise measure.MeasureError(f"{name}: rst_n rises {waves['release'].size} times")
         waves["release"] = float(waves["release"][0])
@@ -212,10 +241,19 @@ def main():
     first = release_edge(waves["ring"], waves["half"], waves["fb"], waves["release"])
     delay = edge_delay(waves["ring"], waves["half"], waves["fb"][waves["fb"] < schedule[1][0] - GUARD])
 
+    # dividers alone at N = 16, on the second visit to its code, clear of the release
+    visit = SCHEDULE.index(POWER_CODE, 1)
+    power, clock = supply_power(waves["time"], waves["supply"], waves["ring"], waves["fb"],
+                                schedule[visit][0], schedule[visit + 1][0], corner.vdd)
+
     print(f"count_errors = {errors}")
     print(f"ring_ghz = {counted / 1e9:.4f}")
     print(f"delay_ps = {delay * 1e12:.2f}")
     print(f"release_edge = {first}")
+    print(f"power_uw = {power * 1e6:.4g}")
+    # the bench clocks the chain from band 15 at Vctrl = vdd, far above 4 GHz, and every node of
+    # the chain toggles at a fixed fraction of the ring, so its power is scaled with the clock
+    print(f"power_4ghz_uw = {power * DATASHEET_CLOCK / clock * 1e6:.4g}")
     print(f"cpu_s = {cpu:.1f}")
 
 

@@ -1,5 +1,6 @@
 #!/usr/bin/env python3
-"""Pump bench: UP and DN currents over Vctrl with no servo, the bias ratio and the ripple at 250 MHz."""
+"""Pump bench: UP and DN currents over Vctrl with no servo, the bias ratio, and the ripple and
+supply power at 250 MHz."""
 import sys
 from pathlib import Path
 
@@ -14,6 +15,7 @@ LOCK_POINT = 0.35
 BRANCH = "@n.xbias.ngm1[ids]"
 REFERENCE_PERIOD = 4e-9
 RIPPLE_CYCLES = 8
+POWER_CYCLES = 4
 
 
 def states(vdd):
@@ -81,6 +83,7 @@ def ripple_deck(corner):
     return f"""* pump ripple with equal up and dn pulses
 {corner.preamble()}
 Vdd vdd 0 {{vdd}}
+Vpump vpump 0 {{vdd}}
 Ven en0 0 {{vdd}}
 Ren en0 en 1k
 Rsel0 vsel0 0 1k
@@ -96,7 +99,7 @@ Rup up0 up 1k
 Rupb upb0 upb 1k
 Rdn dn0 dn 1k
 Rdnb dnb0 dnb 1k
-Xpump up upb dn dnb out c1 ibias vdd 0 tavlok_pump
+Xpump up upb dn dnb out c1 ibias vpump 0 tavlok_pump
 
 * loop filter
 C2 out 0 {{1p*cap_scale}}
@@ -106,7 +109,7 @@ C1 c1 0 {{20p*cap_scale}}
 
 .control
 tran 4p {stop:.3e}
-wrdata ripple.txt v(out)
+wrdata ripple.txt v(out) i(vpump)
 .endc
 .end
 """
@@ -170,6 +173,20 @@ def ripple_mv(time, value, period=REFERENCE_PERIOD):
     return float(np.ptp(value[last])) * 1e3
 
 
+def supply_power_uw(time, current, vdd, cycles=POWER_CYCLES, period=REFERENCE_PERIOD):
+    """Mean power from the pump's own supply over the last whole reference cycles, in uW."""
+    time, current = np.asarray(time, dtype=float), np.asarray(current, dtype=float)
+    if time.shape != current.shape or time.size < 2 or time[-1] - time[0] < cycles * period:
+        raise measure.MeasureError(f"the waveform is shorter than {cycles} reference cycles")
+    last = time >= time[-1] - cycles * period
+    if np.count_nonzero(last) < 10 * cycles:
+        raise measure.MeasureError("too few points in the power window")
+    power = measure.mean_power(time[last], current[last], vdd)
+    if not power > 0:
+        raise measure.MeasureError(f"pump supply power of {power * 1e6:.3g} uW")
+    return power * 1e6
+
+
 def main():
     try:
         corner = spicerun.Corner()
@@ -179,14 +196,15 @@ def main():
         result["bias_ratio"] = bias_ratio(result["icp_ua"], found["branch_ua"])
 
         _, _, cpu_ripple = spicerun.run(ripple_deck(corner), corner.folder, "pump_ripple")
-        time, (vout,) = spicerun.read_table(corner.folder / "ripple.txt", 1)
+        time, (vout, supply) = spicerun.read_table(corner.folder / "ripple.txt", 2)
         result["ripple_mv"] = ripple_mv(time, vout)
+        result["power_uw"] = supply_power_uw(time, supply, corner.vdd)
         cpu += cpu_ripple
     except (spicerun.BenchError, measure.MeasureError) as exc:
         spicerun.fail(f"pump: {exc}")
 
     print(f"branch_ua = {found['branch_ua']:.4g}")
-    for name in ("mismatch_pct", "icp_ua", "bias_ratio", "ripple_mv"):
+    for name in ("mismatch_pct", "icp_ua", "bias_ratio", "ripple_mv", "power_uw"):
         print(f"{name} = {result[name]:.4g}")
     print(f"cpu_s = {cpu:.1f}")
 

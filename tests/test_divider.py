@@ -104,3 +104,40 @@ def test_missing_or_garbled_edges_fail():
         divider.count_errors(ring, feedback, [])
     with pytest.raises(measure.MeasureError):
         divider.edge_delay(ring, [], feedback)
+
+
+# supply power
+def supply_run(low=50e-6, high=1e-3, start=3e-9, stop=9e-9):
+    """Ring and fb edges at N = 16 and a divider supply that draws `low` between start and stop."""
+    ring, feedback = chain([4] * 8, delay=0.0)
+    time = np.arange(0, ring[-1], 1e-12)
+    current = -np.where((time > start) & (time < stop), low, high)
+    return time, current, ring, feedback
+
+
+def test_supply_power_known_answer():
+    time, current, ring, feedback = supply_run()
+    power, frequency = divider.supply_power(time, current, ring, feedback, 3e-9, 9e-9, 0.7)
+    assert power == pytest.approx(35e-6, rel=1e-3)
+    assert frequency == pytest.approx(1 / RING, rel=1e-6)
+
+
+def test_supply_power_of_wrong_sign_fails():
+    time, current, ring, feedback = supply_run()
+    with pytest.raises(measure.MeasureError, match="power"):
+        divider.supply_power(time, -current, ring, feedback, 3e-9, 9e-9, 0.7)
+
+
+def test_supply_power_window_at_another_n_fails():
+    ring, feedback = chain([0] * 12, delay=0.0)
+    time = np.arange(0, ring[-1], 1e-12)
+    with pytest.raises(measure.MeasureError, match="counts"):
+        divider.supply_power(time, np.full(time.size, -50e-6), ring, feedback, 3e-9, 9e-9, 0.7)
+
+
+def test_supply_power_without_fb_edges_fails():
+    time, current, ring, feedback = supply_run()
+    with pytest.raises(measure.MeasureError, match="fb edges"):
+        divider.supply_power(time, current, ring, feedback, 3e-9, 3.5e-9, 0.7)
+    with pytest.raises(measure.MeasureError):
+        divider.supply_power(time, current[:-10], ring, feedback, 3e-9, 9e-9, 0.7)

@@ -189,3 +189,53 @@ def test_repeated_seed_fails():
 def test_no_seed_fails():
     with pytest.raises(measure.MeasureError):
         pump_mismatch.worst([])
+
+
+# supply power
+def pulsed_supply(static=200e-6, pulse=50e-6, width=80e-12, cycles=8, surge=1e-3):
+    """Source current of the pump supply: static draw, one pulse a cycle, a start-up surge in cycle 0."""
+    period = pump.REFERENCE_PERIOD
+    time = np.arange(0, cycles * period + 1e-13, 2e-12)
+    phase = np.mod(time - 1e-9, period)
+    current = static + np.where((time >= 1e-9) & (phase < width), pulse, 0.0)
+    current = np.where(time < period, surge, current)
+    return time, -current
+
+
+def test_supply_power_known_answer():
+    time, current = pulsed_supply()
+    expected = 0.7 * (200e-6 + 50e-6 * 80e-12 / pump.REFERENCE_PERIOD) * 1e6
+    assert pump.supply_power_uw(time, current, 0.7) == pytest.approx(expected, rel=2e-3)
+
+
+def test_supply_power_read_from_the_ripple_file(tmp_path):
+    time, current = pulsed_supply()
+    np.savetxt(tmp_path / "ripple.txt", np.column_stack([time, np.full(time.size, 0.35), time, current]))
+    time, (_, supply) = spicerun.read_table(tmp_path / "ripple.txt", 2)
+    assert pump.supply_power_uw(time, supply, 0.7) == pytest.approx(140.7, rel=2e-3)
+
+
+def test_supply_power_of_wrong_sign_fails():
+    time, current = pulsed_supply()
+    with pytest.raises(measure.MeasureError, match="power"):
+        pump.supply_power_uw(time, -current, 0.7)
+
+
+def test_short_supply_run_fails():
+    time, current = pulsed_supply(cycles=3)
+    with pytest.raises(measure.MeasureError, match="shorter"):
+        pump.supply_power_uw(time, current, 0.7)
+
+
+def test_ripple_file_without_supply_fails(tmp_path):
+    time, _ = pulsed_supply()
+    np.savetxt(tmp_path / "ripple.txt", np.column_stack([time, np.full(time.size, 0.35)]))
+    with pytest.raises(spicerun.BenchError, match="garbled"):
+        spicerun.read_table(tmp_path / "ripple.txt", 2)
+
+
+def test_supply_with_nan_fails():
+    time, current = pulsed_supply()
+    current[-3] = np.nan
+    with pytest.raises(measure.MeasureError):
+        pump.supply_power_uw(time, current, 0.7)
