@@ -176,7 +176,9 @@ def ripple_mv(time, value, period=REFERENCE_PERIOD):
 def supply_power_uw(time, current, vdd, cycles=POWER_CYCLES, period=REFERENCE_PERIOD):
     """Mean power from the pump's own supply over the last whole reference cycles, in uW."""
     time, current = np.asarray(time, dtype=float), np.asarray(current, dtype=float)
-    if time.shape != current.shape or time.size < 2 or time[-1] - time[0] < cycles * period:
+    if time.shape != current.shape or time.size < 2:
+        raise measure.MeasureError("supply current and time differ in length")
+    if time[-1] - time[0] < cycles * period:
         raise measure.MeasureError(f"the waveform is shorter than {cycles} reference cycles")
     last = time >= time[-1] - cycles * period
     if np.count_nonzero(last) < 10 * cycles:
