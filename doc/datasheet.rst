@@ -590,6 +590,63 @@ The DVFS plot is the slowest of the 20 steps at tt in the model bench. Hold and 
 n_req, hold is released after 16 cycles on a rising ref edge and park on the next falling edge,
 and lock asserts after two clean count windows.
 
+Power by block
+--------------
+
+At 4 GHz and tt the loop draws 0.640 mW in the ten-cycle transistor run of the loop bench, and
+the control logic adds 0.192 mW, so the IP takes 0.832 mW against the specification's 12 mW.
+Each analog figure below is from the block's own bench with the block on its own supply, which
+is why they add up to 0.636 mW and not to the loop's figure exactly.
+
+.. list-table:: Power at tt, 0.70 V, 25 °C
+   :header-rows: 1
+
+   * - Block
+     - Power (uW)
+     - Budget (uW)
+     - Run
+   * - tavlok_ring at the 4 GHz lock point
+     - 246.5
+     - 2500
+     - ring bench, clean-clone run of af95ce8
+   * - tavlok_pump with its dummy buffer and replica amplifier, pulsing as in lock
+     - 208.3
+     - 300
+     - pump bench at e3f5944
+   * - tavlok_bias, core and vpre buffer
+     - 110.8
+     - 200
+     - bias bench, clean-clone run of af95ce8
+   * - tavlok_buffer into 20 fF and the divider
+     - 57.4
+     - 1000
+     - buffer bench, clean-clone run of af95ce8
+   * - tavlok_div2 and tavlok_divp, N = 16
+     - 8.5
+     - 1000
+     - divider bench at e3f5944, 15.3 uW at 7.22 GHz scaled to 4 GHz
+   * - tavlok_pfd in lock
+     - 4.6
+     - 100
+     - pfd bench at e3f5944
+   * - tavlok_pll, all blocks
+     - 640
+     - 
+     - loop bench, ten-cycle run, clean-clone run of af95ce8
+   * - tavlok_ctrl, routed
+     - 191.6
+     - 
+     - flow bench at c6e38d6, vectorless
+   * - Total
+     - 832
+     - 12000
+     - 
+
+The divider bench clocks the dividers from the ring at band 15 with Vctrl at vdd, so its row
+holds the 15.3 uW at 7.22 GHz, and the 4 GHz figure is that one scaled by frequency without a
+leakage term. The logic is 23 % of the total, and its clock tree and flip-flops take 62 % of the
+logic's share.
+
 Phase noise and jitter
 ----------------------
 
