@@ -2,14 +2,14 @@
 .subckt tavlok_ring vctrl band0 band1 band2 band3 outp outn vdd vss
 
 * control current
-Nvi0 vbp vctrl vi1 vss nmos_slvt nfin=2              $ light degeneration: the gain rises with Vctrl and offsets the ring's compression at high current
-Nvi1 vi1 vctrl vi2 vss nmos_slvt nfin=2
-Rvi vi2 vss {1.5k*res_scale}
+Nvi0 vbp vctrl vi1 vss nmos_slvt nfin=4
+Nvi1 vi1 vctrl vi2 vss nmos_slvt nfin=4
+Rvi vi2 vss {5.5k*res_scale}                        $ degeneration keeps the gain linear and the drain current off vdd
 
 * fixed current, a threshold over Rref
 Nref0 fix ref ref1 vss nmos_slvt nfin=2             $ 2 uA a fin: its falling Vgs offsets the V-to-I's rise with temperature
 Nref1 ref1 ref vss vss nmos_slvt nfin=2
-Rref ref vss {11k*res_scale}                        $ larger fixed share brings kv down to the 1.2 to 1.6 budget
+Rref ref vss {12k*res_scale}
 Nfol0 vbp fix fol1 vss nmos_slvt nfin=32
 Nfol1 fol1 fix ref vss nmos_slvt nfin=32
 Nfeed0 feed1 vbp vdd vdd pmos_slvt nfin=4           $ fed from the total, so the V-to-I starts the loop
