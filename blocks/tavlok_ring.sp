@@ -2,9 +2,9 @@
 .subckt tavlok_ring vctrl band0 band1 band2 band3 outp outn vdd vss
 
 * control current
-Nvi0 vbp vctrl vi1 vss nmos_slvt nfin=16             $ wide enough that 1/gm is small against Rvi, so the gain is 1/R like the fixed share
-Nvi1 vi1 vctrl vi2 vss nmos_slvt nfin=16
-Rvi vi2 vss {9k*res_scale}
+Nvi0 vbp vctrl vi1 vss nmos_slvt nfin=4
+Nvi1 vi1 vctrl vi2 vss nmos_slvt nfin=4
+Rvi vi2 vss {5.5k*res_scale}                        $ degeneration keeps the gain linear and the drain current off vdd
 
 * fixed current, a threshold over Rref
 Nref0 fix ref ref1 vss nmos_slvt nfin=2             $ 2 uA a fin: its falling Vgs offsets the V-to-I's rise with temperature
