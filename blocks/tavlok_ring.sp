@@ -2,9 +2,9 @@
 .subckt tavlok_ring vctrl band0 band1 band2 band3 outp outn vdd vss
 
 * control current
-Nvi0 vbp vctrl vi1 vss nmos_slvt nfin=2              $ light degeneration: the gain rises with Vctrl and offsets the ring's compression at high current
-Nvi1 vi1 vctrl vi2 vss nmos_slvt nfin=2
-Rvi vi2 vss {2.5k*res_scale}                        $ between 1.5 and 5.5 kOhm, so the V-to-I's share keeps the temperature balance
+Nvi0 vbp vctrl vi1 vss nmos_slvt nfin=4
+Nvi1 vi1 vctrl vi2 vss nmos_slvt nfin=4
+Rvi vi2 vss {5.5k*res_scale}                        $ degeneration keeps the gain linear and the drain current off vdd
 
 * fixed current, a threshold over Rref
 Nref0 fix ref ref1 vss nmos_slvt nfin=2             $ 2 uA a fin: its falling Vgs offsets the V-to-I's rise with temperature
