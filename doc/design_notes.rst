@@ -167,6 +167,101 @@ Ring edges under vdd/2
    The ring now swings from 0 to 0.31 to 0.38 V, so a level of vdd/2 on outp found no edge. The
    ring bench, the model bench and the ten-cycle run read the ring where outp crosses outn.
 
+Gain budget of 1.2 to 1.6 per V
+   The budget holds kv between 1.2 and 1.6 per V at every band and corner, with a spread of at
+   most 1.3 over 0.25 to 0.45 V. The ring at commit c6e38d6 gives 1.437 to 1.989 per V at tt,
+   1.235 to 1.798 at ss_hot and 1.481 to 2.057 at ff_cold, with spreads of 1.282, 1.333 and 1.280
+   (ring bench). The highest segment is always band 0 or 1 from 0.25 to 0.30 V, and the lowest is
+   band 15 from 0.40 to 0.45 V.
+
+   With the V-to-I's gain g added to a fixed share, kv(V) = g(V)/I(V). For a constant g the
+   ratio kv(0.25)/kv(0.45) within one corner equals I(0.45)/I(0.25), and the reach row bounds it
+   from below. At ss_hot the reach must be 12.70 % each side (half the 16.03 % top step, one count
+   of 1.56 %, 1.62 % of temperature move and 1.50 % of supply move), so with f following I the
+   current must span at least 1.127/0.873 = 1.29 over the range. Over the bench's 0.05 V segments
+   a linear I that meets this reach and a kv_min of 1.2 gives 1.20 to 1.46 per V (spread 1.22),
+   which leaves 9 % for the moves between bands and corners. In terms of kv, the reach at ss_hot
+   needs a mean of at least 1.358 per V from 0.25 to 0.35 V and 1.196 from 0.35 to 0.45 V.
+
+   The ring does not follow I. A dc sweep of the ring's bias outside the bench at c6e38d6 gives
+   d ln I/dVctrl of 2.85 falling to 2.41 per V at tt, against 1.97 falling to 1.57 for kv at band 8,
+   so f goes as about I to the power 0.65, and that power falls as the current and the band rise.
+   Between corners kv moves by 14 % (band 1, 0.25 to 0.30 V) to 20 % (band 15, 0.40 to 0.45 V)
+   from ss_hot to ff_cold. Runs of bands 0 and 15 on the tt models outside the bench at c6e38d6
+   put 7 to 13 % of that on temperature alone (kv lower at 100 °C than at 0 °C), while the
+   frequency at 0.35 V moves by at most 1.0 %. With a constant g, kv·I is constant, so a bias
+   current that moved kv with temperature would move the frequency by as much, which the 3 %
+   row on temperature does not allow.
+
+   Scaling the present shape by a factor s shows the conflict. The reach at ss_hot (band 14, mean
+   1.655 per V below 0.35 V) needs s of at least 0.821, kv_max at ff_cold (2.057) needs at most
+   0.778, and kv_min at ss_hot (1.235) needs at least 0.972. Over all three corners the ring spans
+   2.057/1.235 = 1.67 against the budget's 1.33. The highest segment at ff_cold is 1.14 times the
+   same segment at ss_hot, and at ss_hot band 1 runs 1.09 times faster in kv than band 15, which
+   leaves 1.333/(1.14 · 1.09) = 1.07 for the spread inside a band, where the reach alone sets
+   about 1.2.
+
+   Three attempts were made on the V-to-I. Each was committed, run with the ring bench and then
+   reverted.
+
+   .. list-table:: Ring bench runs of the attempts (kv in per V)
+      :header-rows: 1
+
+      * - Attempt and commit
+        - Corner
+        - kv_min
+        - kv_max
+        - kv_spread
+        - Rows missed
+      * - Present ring, c6e38d6
+        - ss_hot, tt, ff_cold
+        - 1.235, 1.437, 1.481
+        - 1.798, 1.989, 2.057
+        - 1.333, 1.282, 1.280
+        - none
+      * - 1, 7553004
+        - ss_hot, tt, ff_cold
+        - 1.273, 1.501, 1.555
+        - 1.687, 1.940, 2.018
+        - 1.193, 1.177, 1.183
+        - ring_reach (-0.01 %) and ring_temperature (3.09 %) at ss_hot
+      * - 2, ab9527d
+        - ss_hot
+        - 1.031
+        - 1.686
+        - 1.471
+        - ring_reach (-0.72 %) at ss_hot
+      * - 3, 868cae7
+        - ss_hot, tt, ff_cold
+        - 1.318, 1.526, 1.571
+        - 1.724, 1.952, 2.022
+        - 1.197, 1.181, 1.174
+        - none
+
+   Attempt 1 made the V-to-I lightly degenerated (2 fins a device over 1.5 kOhm in place of 4
+   fins over 5.5 kOhm) so that its gain rises with Vctrl and offsets the ring's compression at
+   high current, and raised the fixed share (Rref 11 kOhm) to bring kv down. The spread fell to
+   1.18 to 1.19, but the gain of the lightly degenerated device follows gm, so kv_max fell 6 % at
+   ss_hot and only 2 to 3 % at tt and ff_cold. The larger, falling fixed share moved band 15 by
+   -3.09 % from 0 to 100 °C at ss_hot, which raised the required reach to 14.31 % against a reach
+   of 14.30 %.
+
+   Attempt 2 made the gain 1/R like the fixed share, with 16 fins a device over 9 kOhm, so that
+   g/I would not follow the corner. I(V) became linear, the spread rose to 1.47 as the analysis
+   predicts for a constant g, and the reach at ss_hot fell to 12.32 % against 13.03 %. Runs of
+   bands 1 and 15 at ff_cold outside the bench, on the netlist of ab9527d, gave kv from 1.30 to
+   1.96 per V, so the ff_cold/ss_hot move was no smaller. tt and ff_cold were not run on the
+   bench.
+
+   Attempt 3 kept the lightly degenerated device of attempt 1 at 2.5 kOhm with the 12 kOhm fixed
+   share, which restores the temperature balance and the reach. Every ring row is met at the three
+   corners (reach margin 1.17 % and temperature move 2.35 % at ss_hot, power 0.201 mW at tt). The
+   spread is 1.17 to 1.20 and kv_max at ss_hot is 1.724, but the corner move is as before, so kv
+   spans 1.318 to 2.022 per V over the corners, a ratio of 1.53.
+
+   No attempt meets the budget, and the ring is as at c6e38d6. The budget item stands in the
+   pending list with the figures of attempt 3.
+
 Phase detector and dividers
 ---------------------------
 
