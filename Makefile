@@ -8,7 +8,7 @@ WIRES_JOBS ?= 3
 RUN_BUILD ?= build/signoff
 RUN_NAME ?= $(error name the run that made $(RUN_BUILD), as RUN_NAME="...")
 
-.PHONY: all model test loop ring pump bench crossings signoff tables plots results wires flow clean
+.PHONY: all model test loop ring pump bench crossings signoff tables plots results bandwidth wires flow clean
 
 all: model
 
@@ -44,6 +44,9 @@ plots:
 
 results:
 	$(PYTHON) doc/results.py $(RUN_BUILD)/tavlok/spec/values.csv --run "$(RUN_NAME)"
+
+bandwidth:
+	$(PYTHON) model/bandwidth_jitter.py $(RUN_BUILD)/tavlok/spec/model/$(CORNER)
 
 wires: model
 	$(PYTHON) benches/wires.py $(WIRES_REFERENCE) --reference-commit $(WIRES_COMMIT) --jobs $(WIRES_JOBS) \

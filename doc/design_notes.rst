@@ -98,7 +98,8 @@ Time step collapse on the buffer edges
 
 Top bands did not overlap
    A bank ratio of about 5.5 (3.6 fF unit) made the top steps 23 to 28 %, and the overlap read
-   -7 % at tt. The unit is 2.4 fF (ratio about 3.8) and the source went from 80 to 100 fins.
+   -7 % at tt. The unit went to 2.4 fF (ratio about 3.8) and the source from 80 to 100 fins.
+   The bank's unit is 2.6 fF in the present ring.
 
 Slow start from the common-mode state
    With the cross-coupling at half the main path, the ring took 3 to 6 ns to leave a forced
@@ -795,3 +796,50 @@ No die is both placeable and too small to route
    the 24 um die meets it with 160 ps to spare. A die too small to route therefore stops at
    placement, where flow_routing has no figure at all. The config keeps the platform's density,
    the 17 um die is the fault, and it is aimed at flow_setup, which measures it.
+
+Later work
+----------
+
+A narrower bandwidth raises the jitter
+   A second, narrower bandwidth was to serve tiles that value jitter over relock. In this loop the
+   ring's own bias is the largest noise source at every corner, and it enters at Vctrl, so the
+   loop high-passes it and a narrower loop lets more of it through. ``make bandwidth`` (model/
+   bandwidth_jitter.py) moves each source of the model bench's budget to another pump current
+   and R. On the model runs of the clean-clone CI run of af95ce8 it gives the figures below
+   (jitter in ps from 1 to 125 MHz at 4 GHz, bandwidth in MHz, margin in degrees with the Tref/2
+   lag).
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Pump current, R
+        - tt
+        - ss_hot
+        - ff_cold
+      * - 2 x, 1 x
+        - 3.26, 19.6, 48.8
+        - 3.62, 19.0, 45.4
+        - 2.84, 20.8, 50.1
+      * - 1 x, 1 x (as built)
+        - 4.42, 10.4, 57.6
+        - 4.77, 10.3, 57.7
+        - 3.96, 11.1, 54.9
+      * - 0.5 x, 1.41 x
+        - 5.33, 7.4, 59.8
+        - 5.74, 7.3, 59.9
+        - 4.79, 7.8, 57.3
+      * - 0.5 x, 1 x
+        - 6.12, 5.7, 55.0
+        - 6.49, 5.5, 59.0
+        - 5.56, 6.2, 49.0
+      * - 0.25 x, 2 x
+        - 6.38, 5.2, 61.4
+        - 6.85, 5.1, 61.4
+        - 5.76, 5.5, 58.9
+
+   Every narrower setting misses the specification's 5 ps at tt. The sources that a narrower loop
+   filters (the pump and its bias) give 0.16 ps at tt as built, and the reference, the PFD and the dividers
+   are not in the budget. The narrower mode is not built. Lower jitter needs a quieter ring bias
+   (an RC on the fixed share's reference, or a 1:4 mirror, as in "Jitter at tt and the ring's
+   bias"), or a wider loop, which loses its margin at tt and ss_hot.
+
