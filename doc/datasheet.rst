@@ -740,5 +740,32 @@ Vctrl near mid-rail, so the filter takes vdd as well as the planned ports.
 Open items
 ----------
 
-Every row of the specification that is not met yet, and every part not built yet, is listed in
-``signoff/pending``, which CI prints.
+Two items in ``signoff/pending`` are shown out of reach by analysis and three attempts recorded in
+the design notes. Neither is a row of the specification's own, and every row of the specification
+is met at every corner.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Item
+     - Best figure
+     - Target
+     - Reason
+   * - ring_gain, the ring gain budget
+     - kv 1.235 to 2.057 per V (as built), 1.318 to 2.022 in the best attempt
+     - 1.2 to 1.6 per V at every band and corner, spread at most 1.3
+     - kv at ff_cold is 14 to 20 % above ss_hot, mostly from temperature, and the reach and
+       temperature rows leave no room to trim it. The rows ring_gain_low and ring_gain_high
+       (0.8 to 2.2 per V), the bandwidth and the phase margin are met.
+   * - ring_passives, the ring with R and C against the transistors
+     - at ss, 0.665 V, 100 °C with R 0.8 and C 0.85: supply move 3.36 %, temperature move
+       4.33 %, reach margin -5.84 %. At ff, 0.735 V, 0 °C with R 1.2 and C 1.15: temperature move
+       3.29 %, kv 2.55 per V
+     - the ring rows at the corners (2 %, 3 %, 0 %, 2.2 per V)
+     - The fixed share of the ring current is a threshold over Rref, so it follows R, and the
+       cascoded mirror has no headroom left at 0.665 V. These pairings are outside the corners.
+
+The stretch row on jitter (4 ps) is missed, at 4.42 ps at tt. The noise budget leaves out the
+PFD, the dividers and the reference. Every figure is from a schematic with estimated wire loads,
+because the analog blocks have no layout. A second, narrower bandwidth is not built, because in
+this loop it raises the jitter (design notes, Later work).
