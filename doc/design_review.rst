@@ -36,7 +36,8 @@ First review
      - fatal
      - A plain starving device gives kv from 2.6 to 0.57 per V, so a lock at 0.45 V gives
        fc = 4.8 MHz. The pump's sampling costs 7 to 9 degrees that a continuous model misses.
-     - A linear V-to-I added to a fixed current holds kv at 1.2 to 1.6 per V. The filter is
+     - A linear V-to-I added to a fixed current holds kv at 1.24 to 2.06 per V over the corners
+       (the planned 1.2 to 1.6 is out of reach, design notes). The filter is
        4 kOhm, 20 pF, 1 pF (b = 21). The model takes its margin from the sampled loop. R is now
        3 kOhm, set from the measured gain of the supply-independent ring.
      - Ring bench ``kv_min``, ``kv_max`` and ``kv_spread`` at five Vctrl points. Model bench
