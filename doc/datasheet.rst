@@ -576,6 +576,15 @@ that run so that each 16-cycle hold costs 1 ns of ring time. It counted no wrong
 in the clean-clone run of 59d0f39 (474 to 577 CPU seconds a corner). The routed logic's figures
 are under Implementation of the logic.
 
+Every row at each corner
+~~~~~~~~~~~~~~~~~~~~~~~~
+
+The table below gives every row of signoff/tavlok.toml with its figure and, in parentheses, its
+margin to the nearer limit in the row's unit, at each corner where the row holds. It is written
+by ``make results`` from one run's values.csv, named in its first line.
+
+.. include:: results.rst
+
 .. image:: plots/tuning_tt.png
 
 .. image:: plots/tuning_ss_hot.png
