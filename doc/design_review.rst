@@ -4,7 +4,7 @@ Design review
 The plan was reviewed before any design work, by reviewers who had only the requirements and the
 plan, and again in a second pass that worked cases from the plan and the specification without
 simulation. The first loop on transistors was then reviewed from its netlists, benches and
-waveforms, and its logic and model plan once more from cases worked by hand. Each finding below was checked against the plan before it was accepted. The table
+waveforms, and its logic and model plan once more from worked cases. Each finding below was checked against the plan before it was accepted. The table
 keeps the failing case, its severity, the fix and the test or run that covers it. A finding whose
 part is not built yet says so, and its case stands in ``signoff/pending``.
 
@@ -165,7 +165,7 @@ Review of the first loop
 ------------------------
 
 The first loop was read from its netlists, its benches and the waveforms of a clean-clone CI run,
-and its logic and model plan was worked through by hand with the measured figures.
+and its logic and model plan was worked through with the measured figures.
 
 .. list-table::
    :header-rows: 1
