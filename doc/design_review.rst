@@ -247,3 +247,49 @@ and its logic and model plan was worked through with the measured figures.
        before the step.
      - Model bench ``supply_relock_us`` at every corner, with the fitted shift of each band to
        the other supply end printed in its log.
+
+Review of the later work
+------------------------
+
+The plan for a second, narrower bandwidth (Icp halved through the bias copy, R raised to
+4.24 kOhm by a switched segment, a bw_narrow input on tavlok_ctrl, and rows in the model) was
+reviewed from the specification and the plan alone, with loop and noise calculations and no
+circuit simulation.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 8 30 30 26
+
+   * - ID
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - LW-1
+     - fatal
+     - Every source in the budget but the pump reaches the output through the loop's high-pass,
+       so the narrow mode raises the jitter. At tt it goes from 4.42 to 5.17 ps in the review's
+       calculation, over the 5 ps row, and the planned row (narrow below wide) fails.
+     - None. The narrow mode is not built, because the premise fails while the ring's bias
+       dominates (design notes, Later work).
+     - ``make bandwidth``, the budget's own sources moved to the narrow loop: 5.33, 5.74 and
+       4.79 ps at tt, ss_hot and ff_cold against 4.42, 4.77 and 3.96 ps.
+   * - LW-2
+     - major
+     - Scaling the measured 10.3 to 12.2 MHz by 0.707 gives 7.28 to 8.63 MHz, so a row set from
+       the planned 7.3 to 7.8 MHz fails at the highest kv.
+     - A narrow row would be set from the measured wide range. Not built.
+     - None, as LW-1.
+   * - LW-3
+     - minor
+     - The shorting switch leaves its on resistance in series with R in the wide mode. At
+       300 Ohm the wide loop moves from 12.2 to 13.0 MHz and loses 0.8 degrees, at 3 kOhm it
+       loses 4.4 degrees.
+     - A switch below 300 Ohm at ss, 0 °C, 0.665 V. Not built.
+     - None, as LW-1.
+   * - LW-4
+     - minor
+     - At 26.8 uA a fixed 100 nA offset costs 14.9 ps of static phase error against 7.5 ps in
+       the wide mode, and random mismatch grows by up to 1.41.
+     - Pump rows at the narrow current. Not built.
+     - None, as LW-1.
