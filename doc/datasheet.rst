@@ -185,7 +185,7 @@ is constrained at 800 ps rather than its 4 ns in lock, because a calibration tri
 any band, up to 0.95 GHz at ff_cold. Paths between the two clocks are bounded at one fb period
 with no hold check, because the Gray count is sampled through two flip-flops.
 
-.. list-table:: Routed tavlok_ctrl, flow bench at commit c6e38d6
+.. list-table:: Routed tavlok_ctrl, flow bench, clean-clone CI run of commit 1c04de3
    :header-rows: 1
 
    * - Figure
@@ -216,7 +216,7 @@ with no hold check, because the Gray count is sampled through two flip-flops.
      - 191.6
      -
    * - Flow CPU time (s)
-     - 382
+     - 361
      - 600
 
 The power is OpenSTA's vectorless estimate on the routed netlist with its extracted parasitics,
@@ -280,7 +280,7 @@ Blocks
 Results
 -------
 
-The figures are from one run of ``.ci/run`` on a clean clone of commit ae35a63, which runs
+The figures are from one run of ``.ci/run`` on a clean clone of commit 1c04de3, which runs
 ``signoff run signoff/tavlok.toml`` at tt (0.70 V, 25 °C), ss_hot (0.665 V, 100 °C, resistors
 +20 %, capacitors +15 %) and ff_cold (0.735 V, 0 °C, resistors -20 %, capacitors -15 %). Every
 figure is from a schematic with estimated wire loads of 0.15 fF a net, and none is from an
@@ -553,7 +553,7 @@ predicted overshoot of a 100 ps phase step at N = 16 agrees with the behavioural
      - 0
      - 0
      - 0
-     - divider_logic bench, clean-clone run of 59d0f39
+     - divider_logic bench
    * - Logic bench failures
      - 0
      - 0
@@ -567,13 +567,13 @@ predicted overshoot of a 100 ps phase step at N = 16 agrees with the behavioural
      -  
      - logic bench
 
-In the same run the loop bench took 617 to 794 CPU seconds a corner and the model bench 366 to
-482 s. The divider_logic bench, added after that run, drives the transistor ring,
+In the same run the loop bench took 654 to 865 CPU seconds a corner and the model bench 356 to
+494 s. The divider_logic bench drives the transistor ring,
 buffer and dividers with p and div_rst_n from tavlok_ctrl in d_cosim through the 20 ordered DVFS
 steps, with the ring at band 15 and Vctrl at vdd. Its stored codes come from a calibration of
 the same RTL in Icarus alone, loaded by a backdoor, and the logic's reference runs at 16 GHz in
 that run so that each 16-cycle hold costs 1 ns of ring time. It counted no wrong feedback period
-in the clean-clone run of 59d0f39 (474 to 577 CPU seconds a corner). The routed logic's figures
+(478 to 617 CPU seconds a corner). The routed logic's figures
 are under Implementation of the logic.
 
 Every row at each corner
@@ -617,35 +617,35 @@ is why they add up to 0.636 mW and not to the loop's figure exactly.
    * - tavlok_ring at the 4 GHz lock point
      - 246.5
      - 2500
-     - ring bench, clean-clone run of af95ce8
+     - ring bench, clean-clone run of 1c04de3
    * - tavlok_pump with its dummy buffer and replica amplifier, pulsing as in lock
      - 208.3
      - 300
-     - pump bench at e3f5944
+     - pump bench, clean-clone run of 1c04de3
    * - tavlok_bias, core and vpre buffer
      - 110.8
      - 200
-     - bias bench, clean-clone run of af95ce8
+     - bias bench, clean-clone run of 1c04de3
    * - tavlok_buffer into 20 fF and the divider
      - 57.4
      - 1000
-     - buffer bench, clean-clone run of af95ce8
+     - buffer bench, clean-clone run of 1c04de3
    * - tavlok_div2 and tavlok_divp, N = 16
      - 8.5
      - 1000
-     - divider bench at e3f5944, 15.3 uW at 7.22 GHz scaled to 4 GHz
+     - divider bench, clean-clone run of 1c04de3, 15.3 uW at 7.22 GHz scaled to 4 GHz
    * - tavlok_pfd in lock
      - 4.6
      - 100
-     - pfd bench at e3f5944
+     - pfd bench, clean-clone run of 1c04de3
    * - tavlok_pll, all blocks
      - 640
      - 
-     - loop bench, ten-cycle run, clean-clone run of af95ce8
+     - loop bench, ten-cycle run, clean-clone run of 1c04de3
    * - tavlok_ctrl, routed
      - 191.6
      - 
-     - flow bench at c6e38d6, vectorless
+     - flow bench, clean-clone run of 1c04de3, vectorless
    * - Total
      - 832
      - 12000

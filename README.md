@@ -25,7 +25,7 @@ hand-written SPICE on the kit's transistors. This is a pre-layout design on pred
 ## Results
 
 Every figure is from a schematic simulation with estimated wire loads (0.15 fF on each local
-net), made by one run of `.ci/run` on a clean clone of commit ae35a63, which runs
+net), made by one run of `.ci/run` on a clean clone of commit 1c04de3, which runs
 `signoff run signoff/tavlok.toml` at tt (0.70 V, 25 °C), ss_hot (0.665 V, 100 °C) and ff_cold
 (0.735 V, 0 °C). The loop bench closes the loop on transistors at N = 16. The model bench
 measures the blocks at the corner, fits the behavioural loop to them, and runs it around the
@@ -74,14 +74,14 @@ printed by the same runs but judged at tt only.
 | Vctrl drift over a trial (mV) | ≤ 2 | 0.189 | 0.158 | 0.234 | sequence bench |
 | Start-up, en to Vctrl on vpre (ns) | ≤ 256 | 64.0 | 96.2 | 41.6 | sequence bench |
 | Divider miscounts, band 15, Vctrl at vdd | 0 | 0 | 0 | 0 | divider bench |
-| Divider miscounts on the logic's own codes, 20 DVFS steps | 0 | 0 | 0 | 0 | divider_logic bench, run of 59d0f39 |
+| Divider miscounts on the logic's own codes, 20 DVFS steps | 0 | 0 | 0 | 0 | divider_logic bench |
 | Logic bench failures | 0 | 0 |  |  | logic bench |
 | Unknown outputs after reset | 0 | 0 |  |  | logic bench |
-| Route violations of tavlok_ctrl | 0 | 0 |  |  | flow bench, run of c6e38d6 |
-| Setup slack, slow and fast corners (ns) | ≥ 0 | 0.160 |  |  | flow bench, run of c6e38d6 |
-| Hold slack, slow and fast corners (ns) | ≥ 0 | 0.019 |  |  | flow bench, run of c6e38d6 |
+| Route violations of tavlok_ctrl | 0 | 0 |  |  | flow bench |
+| Setup slack, slow and fast corners (ns) | ≥ 0 | 0.160 |  |  | flow bench |
+| Hold slack, slow and fast corners (ns) | ≥ 0 | 0.019 |  |  | flow bench |
 
-The loop bench took 617 to 794 CPU seconds a corner and the model bench 366 to 482 s in that
+The loop bench took 654 to 865 CPU seconds a corner and the model bench 356 to 494 s in that
 run. Random jitter is an estimate from the ring's simulated impulse sensitivity and the devices'
 .noise spectra, because ngspice devices are silent in transient. It is judged at tt and printed
 at the other corners. The tuning curves, the lock transient, the slowest DVFS step and the phase
@@ -91,9 +91,13 @@ noise by source at tt are in `doc/plots/`, drawn from the same run by `make plot
 with the resistors and capacitors against the transistors (doc/crossings.rst), and `make wires`
 runs every bench at doubled wire loads (doc/wire_margins.rst). The flow bench takes the control
 logic through the stock asap7 OpenROAD flow and times it at the slow and fast corners with a 5 %
-derate. Its three figures are from the run of commit c6e38d6 with `signoff sim`, and CI makes them
-again in every run. Every row that is not met is listed with its best figure in `signoff/pending`,
-which CI prints.
+derate.
+
+The run of 1c04de3 ended SIGNOFF PASS after 35 minutes on this machine, against the 30 minutes
+that CI aims at, with every row met at every corner and all four planted faults caught. The
+datasheet gives every row with its margin at each corner. The two items that stand in
+`signoff/pending`, which CI prints, are budgets of the ring shown out of reach by three recorded
+attempts (doc/datasheet.rst, Open items).
 
 ## Running
 
