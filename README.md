@@ -94,7 +94,7 @@ logic through the stock asap7 OpenROAD flow and times it at the slow and fast co
 derate.
 
 The run of 1c04de3 ended SIGNOFF PASS after 35 minutes on this machine, against the 30 minutes
-that CI aims at, with every row met at every corner and all four planted faults caught. The
+that CI aims at, with every binding row met at every corner and all four planted faults caught. The
 datasheet gives every row with its margin at each corner. The two items that stand in
 `signoff/pending`, which CI prints, are budgets of the ring shown out of reach by three recorded
 attempts (doc/datasheet.rst, Open items).
