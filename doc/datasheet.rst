@@ -137,7 +137,27 @@ d_cosim, and the logic bench runs it in Icarus around a real-number model of the
      - {valid, band[3:0]} of the code at code_addr, 0 at addresses 5 to 7
 
 The five code registers, one for each p from 0 to 4, hold a valid bit and a 4-bit band. Only
-calibration writes them, and reset clears them.
+calibration writes them, and reset clears them. They are read through code_addr and code_rdata
+with no clock latency.
+
+.. list-table:: Code registers of tavlok_ctrl
+   :header-rows: 1
+
+   * - code_addr
+     - N
+     - code_rdata[4]
+     - code_rdata[3:0]
+     - Reset
+   * - 0 to 4
+     - 8, 10, 12, 14, 16
+     - valid, set when calibration stores a band for this N
+     - band stored by calibration
+     - 00000
+   * - 5 to 7
+     - none
+     - 0
+     - 0
+     - 00000
 
 .. list-table:: Sequences, in reference cycles
    :header-rows: 1
