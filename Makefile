@@ -8,7 +8,7 @@ WIRES_JOBS ?= 3
 RUN_BUILD ?= build/signoff
 RUN_NAME ?= $(error name the run that made $(RUN_BUILD), as RUN_NAME="...")
 
-.PHONY: all model test loop ring pump bench crossings signoff tables plots results bandwidth wires flow clean
+.PHONY: all model requirements test loop ring pump bench crossings signoff tables plots results bandwidth wires flow clean
 
 all: model
 
@@ -18,41 +18,45 @@ build/model/%.osdi: model/%.va
 	mkdir -p build/model
 	openvaf $< -o $@
 
-test: model
+# pip returns at once when the pinned versions are already in place
+requirements:
+	$(PYTHON) -m pip install -q --disable-pip-version-check -r requirements.txt
+
+test: model requirements
 	$(PYTHON) -m pytest -q tests
 
-loop: model
+loop: model requirements
 	$(SIGNOFF) sim $(CONFIG) loop --corner $(CORNER)
 
-ring pump:
+ring pump: requirements
 	$(SIGNOFF) sim $(CONFIG) $@ --corner $(CORNER)
 
-bench: model
+bench: model requirements
 	$(SIGNOFF) sim $(CONFIG) $(BENCH) --corner $(CORNER)
 
-crossings: model
+crossings: model requirements
 	$(PYTHON) benches/crossings.py --jobs 2
 
-signoff: model
+signoff: model requirements
 	$(SIGNOFF) run $(CONFIG)
 
-tables:
+tables: requirements
 	$(PYTHON) benches/kit_tables.py
 
-plots:
+plots: requirements
 	$(PYTHON) doc/plots/make_plots.py --build $(RUN_BUILD) --run "$(RUN_NAME)"
 
-results:
+results: requirements
 	$(PYTHON) doc/results.py $(RUN_BUILD)/tavlok/spec/values.csv --run "$(RUN_NAME)"
 
-bandwidth:
+bandwidth: requirements
 	$(PYTHON) model/bandwidth_jitter.py $(RUN_BUILD)/tavlok/spec/model/$(CORNER)
 
-wires: model
+wires: model requirements
 	$(PYTHON) benches/wires.py $(WIRES_REFERENCE) --reference-commit $(WIRES_COMMIT) --jobs $(WIRES_JOBS) \
 		--reference-name "the clean-clone CI run of commit $(WIRES_COMMIT)"
 
-flow:
+flow: requirements
 	$(PYTHON) flow/run.py
 
 clean:
