@@ -110,6 +110,9 @@ The tests (pytest on every measurement, and the build of the Verilog-A model):
 
     make test
 
+Both targets install the pinned Python packages of `requirements.txt` with pip into whichever
+Python runs `make`, so an active virtual environment keeps them apart from the system's.
+
 Any bench runs alone with `make bench BENCH=ring CORNER=ss_hot`. The long sweeps outside CI
 have their own targets: `make crossings` (each block's shortest bench at the four crossings),
 `make wires` (every bench at doubled wire loads, against a clean-clone run's values.csv),
@@ -121,14 +124,15 @@ build folder named by `RUN_BUILD` and the run named by `RUN_NAME`).
 
 The project needs ngspice 45 with OSDI and XSPICE d_cosim, OpenVAF, Icarus Verilog 13 (iverilog
 and vvp, for the logic bench and for the control logic inside the model), Python 3.11 with
-numpy, scipy, control, matplotlib and pytest, the ASAP7 kit under `$PDK_ROOT`,
+the packages pinned in `requirements.txt` (numpy, scipy, control, matplotlib and pytest), the ASAP7 kit under `$PDK_ROOT`,
 OpenROAD-flow-scripts under `$FLOW_HOME` with its asap7 platform, Yosys with read_slang built
 in, OpenROAD, and `signoff`, the sign-off command of this machine. `signoff run
 signoff/tavlok.toml` runs every bench at the tt, ss_hot and ff_cold
 corners and holds each figure to the specification. Its last line is the verdict, and only
 SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending
-list. CI (`.ci/run`) installs the Python packages, builds the model, runs the tests and then
-runs `signoff run` on the configuration.
+list. CI (`.ci/run`) makes a fresh Python environment, runs `make test` in it as above (which
+installs the packages and builds the model), and then runs `signoff run` on the configuration
+with the same environment.
 
 ## Layout
 
