@@ -1,6 +1,8 @@
 #!/usr/bin/env python3
 """Writes doc/results.rst, every row of the configuration with its figure and margin at each corner, from a values.csv of signoff."""
 import argparse
+import math
+import re
 import sys
 from pathlib import Path
 
@@ -74,6 +76,49 @@ def render(main, crossings, corners, pending, source):
     return "\n".join(lines)
 
 
+def merit_db(jitter_ps, power_mw):
+    """10 log10((jitter / 1 s)^2 x power / 1 mW)."""
+    if not (jitter_ps > 0 and power_mw > 0):
+        raise wires.WireError(f"no figure of merit from jitter {jitter_ps} ps and power {power_mw} mW")
+    return 10 * math.log10((jitter_ps * 1e-12) ** 2 * power_mw)
+
+
+def loop_power(log):
+    """The loop bench's power_mw at one corner, from its log."""
+    try:
+        text = Path(log).read_text()
+    except (OSError, UnicodeDecodeError) as exc:
+        raise wires.WireError(f"cannot read the loop bench's log {log}: {exc}") from exc
+    found = re.findall(r"^power_mw = (\S+)$", text, re.MULTILINE)
+    if len(found) != 1:
+        raise wires.WireError(f"{log} holds {len(found)} power_mw lines, not one")
+    try:
+        return float(found[0])
+    except ValueError:
+        raise wires.WireError(f"{log}: power_mw is not a number ({found[0]!r})") from None
+
+
+def merit(values, spec, corners):
+    """(corner, jitter, power, figure of merit), jitter from the row at every corner and power from the
+    loop bench's own log, which prints it at every corner though the row holds at tt alone."""
+    found = []
+    for corner in corners:
+        jitter = values.get(("jitter_corners", corner))
+        if not jitter:
+            raise wires.WireError(f"no jitter at {corner} for the figure of merit")
+        power = loop_power(Path(spec) / "loop" / corner / "command.log")
+        found.append((corner, max(jitter), power, merit_db(max(jitter), power)))
+    return found
+
+
+def render_merit(found):
+    body = [[corner, f"{jitter:.3g}", f"{power:.3g}", f"{figure:.1f}"] for corner, jitter, power, figure in found]
+    lines = ["The figure of merit is 10 log10((jitter / 1 s)^2 x power / 1 mW), with the model bench's jitter",
+             "and the loop bench's power at each corner.", ""]
+    return "\n".join(lines + table(body, ["Corner", "Jitter (ps)", "Power (mW)", "Figure of merit (dB)"],
+                                   [16, 16, 16, 20]))
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("values", help="values.csv from a signoff run's spec folder")
@@ -85,8 +130,10 @@ def main(argv=None):
         corners = [corner["name"] for corner in config["corner"]]
         _, rows, _ = wires.plan(config)
         pending = wires.read_pending()
-        main_rows, crossings = entries(rows, wires.read_values(args.values, "run's"), corners, pending)
+        values = wires.read_values(args.values, "run's")
+        main_rows, crossings = entries(rows, values, corners, pending)
         text = render(main_rows, crossings, corners, pending, args.run)
+        text += "\n" + render_merit(merit(values, Path(args.values).parent, corners))
     except wires.WireError as exc:
         print(f"error: results: {exc}", file=sys.stderr)
         return 1

@@ -60,3 +60,41 @@ def test_garbled_values_file_fails(tmp_path):
     path.write_text("row,where,value\npfd_reset_long,tt,fast\n")
     assert results.main([str(path), "--run", "a run", "--out", str(tmp_path / "out.rst")]) == 1
     assert not (tmp_path / "out.rst").exists()
+
+
+def test_figure_of_merit_known_answer():
+    assert results.merit_db(4.42, 0.640) == pytest.approx(-229.03, abs=0.01)
+    assert results.merit_db(2 * 4.42, 0.640) - results.merit_db(4.42, 0.640) == pytest.approx(6.02, abs=0.01)
+    assert results.merit_db(4.42, 2 * 0.640) - results.merit_db(4.42, 0.640) == pytest.approx(3.01, abs=0.01)
+    with pytest.raises(wires.WireError):
+        results.merit_db(0.0, 0.640)
+
+
+def loop_logs(folder, powers):
+    for corner, text in powers.items():
+        path = folder / "loop" / corner
+        path.mkdir(parents=True)
+        (path / "command.log").write_text(text)
+
+
+def test_figure_of_merit_takes_the_worst_jitter_and_each_corner_power(tmp_path):
+    loop_logs(tmp_path, {"tt": "locked = 1\npower_mw = 0.640\n", "ss_hot": "power_mw = 0.557\n"})
+    for order in ([4.42, 3.0], [3.0, 4.42]):
+        values = {("jitter_corners", "tt"): order, ("jitter_corners", "ss_hot"): [4.77]}
+        found = results.merit(values, tmp_path, ["tt", "ss_hot"])
+        assert found[0] == ("tt", 4.42, 0.640, pytest.approx(-229.03, abs=0.01))
+        assert found[1][2] == 0.557
+
+
+def test_figure_of_merit_fails_on_a_missing_or_garbled_log(tmp_path):
+    values = {("jitter_corners", "tt"): [4.42]}
+    with pytest.raises(wires.WireError, match="cannot read"):
+        results.merit(values, tmp_path, ["tt"])
+    loop_logs(tmp_path, {"tt": "power_mw = lots\n"})
+    with pytest.raises(wires.WireError, match="not a number"):
+        results.merit(values, tmp_path, ["tt"])
+    (tmp_path / "loop" / "tt" / "command.log").write_text("power_mw = 0.6\npower_mw = 0.7\n")
+    with pytest.raises(wires.WireError, match="2 power_mw lines"):
+        results.merit(values, tmp_path, ["tt"])
+    with pytest.raises(wires.WireError, match="no jitter at ss_hot"):
+        results.merit(values, tmp_path, ["ss_hot"])
