@@ -41,91 +41,109 @@ Nmir09 mir8 ibias mir9 vdd pmos_slvt nfin=130 delvtrand={mismatch*agauss(0, 25m/
 Nmir10 mir9 ibias mir10 vdd pmos_slvt nfin=130 delvtrand={mismatch*agauss(0, 25m/sqrt(130), 1)}
 Nmir11 mir10 ibias mir11 vdd pmos_slvt nfin=130 delvtrand={mismatch*agauss(0, 25m/sqrt(130), 1)}
 Nmir12 mir11 ibias vdd vdd pmos_slvt nfin=130 delvtrand={mismatch*agauss(0, 25m/sqrt(130), 1)}
-Nbn01 vbn vbn bn1 vss nmos_lvt nfin=100 delvtrand={mismatch*agauss(0, 25m/sqrt(100), 1)} $ copy of the down source
-Nbn02 bn1 vbn bn2 vss nmos_lvt nfin=100 delvtrand={mismatch*agauss(0, 25m/sqrt(100), 1)}
-Nbn03 bn2 vbn bn3 vss nmos_lvt nfin=100 delvtrand={mismatch*agauss(0, 25m/sqrt(100), 1)}
-Nbn04 bn3 vbn bn4 vss nmos_lvt nfin=100 delvtrand={mismatch*agauss(0, 25m/sqrt(100), 1)}
-Nbn05 bn4 vbn bn5 vss nmos_lvt nfin=100 delvtrand={mismatch*agauss(0, 25m/sqrt(100), 1)}
-Nbn06 bn5 vbn bn6 vss nmos_lvt nfin=100 delvtrand={mismatch*agauss(0, 25m/sqrt(100), 1)}
-Nbn07 bn6 vbn bn7 vss nmos_lvt nfin=100 delvtrand={mismatch*agauss(0, 25m/sqrt(100), 1)}
-Nbn08 bn7 vbn bn8 vss nmos_lvt nfin=100 delvtrand={mismatch*agauss(0, 25m/sqrt(100), 1)}
-Nbn09 bn8 vbn bn9 vss nmos_lvt nfin=100 delvtrand={mismatch*agauss(0, 25m/sqrt(100), 1)}
-Nbn10 bn9 vbn bn10 vss nmos_lvt nfin=100 delvtrand={mismatch*agauss(0, 25m/sqrt(100), 1)}
-Nbn11 bn10 vbn bn11 vss nmos_lvt nfin=100 delvtrand={mismatch*agauss(0, 25m/sqrt(100), 1)}
-Nbn12 bn11 vbn bn12 vss nmos_lvt nfin=100 delvtrand={mismatch*agauss(0, 25m/sqrt(100), 1)}
-Nbn13 bn12 vbn bn13 vss nmos_lvt nfin=100 delvtrand={mismatch*agauss(0, 25m/sqrt(100), 1)}
-Nbn14 bn13 vbn bn14 vss nmos_lvt nfin=100 delvtrand={mismatch*agauss(0, 25m/sqrt(100), 1)}
-Nbn15 bn14 vbn bn15 vss nmos_lvt nfin=100 delvtrand={mismatch*agauss(0, 25m/sqrt(100), 1)}
-Nbn16 bn15 vbn vss vss nmos_lvt nfin=100 delvtrand={mismatch*agauss(0, 25m/sqrt(100), 1)}
+Nbn01 vbn vbn bn1 vss nmos_lvt nfin=125 delvtrand={mismatch*agauss(0, 25m/sqrt(125), 1)} $ copy of the down source
+Nbn02 bn1 vbn bn2 vss nmos_lvt nfin=125 delvtrand={mismatch*agauss(0, 25m/sqrt(125), 1)}
+Nbn03 bn2 vbn bn3 vss nmos_lvt nfin=125 delvtrand={mismatch*agauss(0, 25m/sqrt(125), 1)}
+Nbn04 bn3 vbn bn4 vss nmos_lvt nfin=125 delvtrand={mismatch*agauss(0, 25m/sqrt(125), 1)}
+Nbn05 bn4 vbn bn5 vss nmos_lvt nfin=125 delvtrand={mismatch*agauss(0, 25m/sqrt(125), 1)}
+Nbn06 bn5 vbn bn6 vss nmos_lvt nfin=125 delvtrand={mismatch*agauss(0, 25m/sqrt(125), 1)}
+Nbn07 bn6 vbn bn7 vss nmos_lvt nfin=125 delvtrand={mismatch*agauss(0, 25m/sqrt(125), 1)}
+Nbn08 bn7 vbn bn8 vss nmos_lvt nfin=125 delvtrand={mismatch*agauss(0, 25m/sqrt(125), 1)}
+Nbn09 bn8 vbn bn9 vss nmos_lvt nfin=125 delvtrand={mismatch*agauss(0, 25m/sqrt(125), 1)}
+Nbn10 bn9 vbn bn10 vss nmos_lvt nfin=125 delvtrand={mismatch*agauss(0, 25m/sqrt(125), 1)}
+Nbn11 bn10 vbn bn11 vss nmos_lvt nfin=125 delvtrand={mismatch*agauss(0, 25m/sqrt(125), 1)}
+Nbn12 bn11 vbn bn12 vss nmos_lvt nfin=125 delvtrand={mismatch*agauss(0, 25m/sqrt(125), 1)}
+Nbn13 bn12 vbn bn13 vss nmos_lvt nfin=125 delvtrand={mismatch*agauss(0, 25m/sqrt(125), 1)}
+Nbn14 bn13 vbn bn14 vss nmos_lvt nfin=125 delvtrand={mismatch*agauss(0, 25m/sqrt(125), 1)}
+Nbn15 bn14 vbn bn15 vss nmos_lvt nfin=125 delvtrand={mismatch*agauss(0, 25m/sqrt(125), 1)}
+Nbn16 bn15 vbn bn16 vss nmos_lvt nfin=125 delvtrand={mismatch*agauss(0, 25m/sqrt(125), 1)}
+Nbn17 bn16 vbn bn17 vss nmos_lvt nfin=125 delvtrand={mismatch*agauss(0, 25m/sqrt(125), 1)}
+Nbn18 bn17 vbn bn18 vss nmos_lvt nfin=125 delvtrand={mismatch*agauss(0, 25m/sqrt(125), 1)}
+Nbn19 bn18 vbn bn19 vss nmos_lvt nfin=125 delvtrand={mismatch*agauss(0, 25m/sqrt(125), 1)}
+Nbn20 bn19 vbn vss vss nmos_lvt nfin=125 delvtrand={mismatch*agauss(0, 25m/sqrt(125), 1)}
 Cbp0 ibias vdd {1p*cap_scale}
 Cbn vbn vss {1p*cap_scale}
 
 * sources and steering pairs
-Nup01 sup vbp up1 vdd pmos_slvt nfin=182 delvtrand={mismatch*agauss(0, 25m/sqrt(182), 1)} $ 182 fins keep vbp above the replica amplifier's floor at ss with R low; gm/id 13.1, sigma(di/i) 0.70 %
-Nup02 up1 vbp up2 vdd pmos_slvt nfin=182 delvtrand={mismatch*agauss(0, 25m/sqrt(182), 1)}
-Nup03 up2 vbp up3 vdd pmos_slvt nfin=182 delvtrand={mismatch*agauss(0, 25m/sqrt(182), 1)}
-Nup04 up3 vbp up4 vdd pmos_slvt nfin=182 delvtrand={mismatch*agauss(0, 25m/sqrt(182), 1)}
-Nup05 up4 vbp up5 vdd pmos_slvt nfin=182 delvtrand={mismatch*agauss(0, 25m/sqrt(182), 1)}
-Nup06 up5 vbp up6 vdd pmos_slvt nfin=182 delvtrand={mismatch*agauss(0, 25m/sqrt(182), 1)}
-Nup07 up6 vbp up7 vdd pmos_slvt nfin=182 delvtrand={mismatch*agauss(0, 25m/sqrt(182), 1)}
-Nup08 up7 vbp up8 vdd pmos_slvt nfin=182 delvtrand={mismatch*agauss(0, 25m/sqrt(182), 1)}
-Nup09 up8 vbp up9 vdd pmos_slvt nfin=182 delvtrand={mismatch*agauss(0, 25m/sqrt(182), 1)}
-Nup10 up9 vbp up10 vdd pmos_slvt nfin=182 delvtrand={mismatch*agauss(0, 25m/sqrt(182), 1)}
-Nup11 up10 vbp up11 vdd pmos_slvt nfin=182 delvtrand={mismatch*agauss(0, 25m/sqrt(182), 1)}
-Nup12 up11 vbp vdd vdd pmos_slvt nfin=182 delvtrand={mismatch*agauss(0, 25m/sqrt(182), 1)}
+Nup01 sup vbp up1 vdd pmos_slvt nfin=228 delvtrand={mismatch*agauss(0, 25m/sqrt(228), 1)} $ W/L of 12 x 182 keeps vbp off the amplifier's floor at ss with R low; 15 x 228 for matching, sigma(di/i) 0.56 %
+Nup02 up1 vbp up2 vdd pmos_slvt nfin=228 delvtrand={mismatch*agauss(0, 25m/sqrt(228), 1)}
+Nup03 up2 vbp up3 vdd pmos_slvt nfin=228 delvtrand={mismatch*agauss(0, 25m/sqrt(228), 1)}
+Nup04 up3 vbp up4 vdd pmos_slvt nfin=228 delvtrand={mismatch*agauss(0, 25m/sqrt(228), 1)}
+Nup05 up4 vbp up5 vdd pmos_slvt nfin=228 delvtrand={mismatch*agauss(0, 25m/sqrt(228), 1)}
+Nup06 up5 vbp up6 vdd pmos_slvt nfin=228 delvtrand={mismatch*agauss(0, 25m/sqrt(228), 1)}
+Nup07 up6 vbp up7 vdd pmos_slvt nfin=228 delvtrand={mismatch*agauss(0, 25m/sqrt(228), 1)}
+Nup08 up7 vbp up8 vdd pmos_slvt nfin=228 delvtrand={mismatch*agauss(0, 25m/sqrt(228), 1)}
+Nup09 up8 vbp up9 vdd pmos_slvt nfin=228 delvtrand={mismatch*agauss(0, 25m/sqrt(228), 1)}
+Nup10 up9 vbp up10 vdd pmos_slvt nfin=228 delvtrand={mismatch*agauss(0, 25m/sqrt(228), 1)}
+Nup11 up10 vbp up11 vdd pmos_slvt nfin=228 delvtrand={mismatch*agauss(0, 25m/sqrt(228), 1)}
+Nup12 up11 vbp up12 vdd pmos_slvt nfin=228 delvtrand={mismatch*agauss(0, 25m/sqrt(228), 1)}
+Nup13 up12 vbp up13 vdd pmos_slvt nfin=228 delvtrand={mismatch*agauss(0, 25m/sqrt(228), 1)}
+Nup14 up13 vbp up14 vdd pmos_slvt nfin=228 delvtrand={mismatch*agauss(0, 25m/sqrt(228), 1)}
+Nup15 up14 vbp vdd vdd pmos_slvt nfin=228 delvtrand={mismatch*agauss(0, 25m/sqrt(228), 1)}
 Nupo out gup sup vdd pmos_lvt nfin=32 delvtrand={mismatch*agauss(0, 25m/sqrt(32), 1)}    $ near weak inversion, so the 0.4 V swing cuts the off side
 Nupd dummy gupb sup vdd pmos_lvt nfin=32 delvtrand={mismatch*agauss(0, 25m/sqrt(32), 1)}
-Ndn01 sdn vbn dn1 vss nmos_lvt nfin=100 delvtrand={mismatch*agauss(0, 25m/sqrt(100), 1)} $ gm/id 11.7, sigma(di/i) 0.73 %
-Ndn02 dn1 vbn dn2 vss nmos_lvt nfin=100 delvtrand={mismatch*agauss(0, 25m/sqrt(100), 1)}
-Ndn03 dn2 vbn dn3 vss nmos_lvt nfin=100 delvtrand={mismatch*agauss(0, 25m/sqrt(100), 1)}
-Ndn04 dn3 vbn dn4 vss nmos_lvt nfin=100 delvtrand={mismatch*agauss(0, 25m/sqrt(100), 1)}
-Ndn05 dn4 vbn dn5 vss nmos_lvt nfin=100 delvtrand={mismatch*agauss(0, 25m/sqrt(100), 1)}
-Ndn06 dn5 vbn dn6 vss nmos_lvt nfin=100 delvtrand={mismatch*agauss(0, 25m/sqrt(100), 1)}
-Ndn07 dn6 vbn dn7 vss nmos_lvt nfin=100 delvtrand={mismatch*agauss(0, 25m/sqrt(100), 1)}
-Ndn08 dn7 vbn dn8 vss nmos_lvt nfin=100 delvtrand={mismatch*agauss(0, 25m/sqrt(100), 1)}
-Ndn09 dn8 vbn dn9 vss nmos_lvt nfin=100 delvtrand={mismatch*agauss(0, 25m/sqrt(100), 1)}
-Ndn10 dn9 vbn dn10 vss nmos_lvt nfin=100 delvtrand={mismatch*agauss(0, 25m/sqrt(100), 1)}
-Ndn11 dn10 vbn dn11 vss nmos_lvt nfin=100 delvtrand={mismatch*agauss(0, 25m/sqrt(100), 1)}
-Ndn12 dn11 vbn dn12 vss nmos_lvt nfin=100 delvtrand={mismatch*agauss(0, 25m/sqrt(100), 1)}
-Ndn13 dn12 vbn dn13 vss nmos_lvt nfin=100 delvtrand={mismatch*agauss(0, 25m/sqrt(100), 1)}
-Ndn14 dn13 vbn dn14 vss nmos_lvt nfin=100 delvtrand={mismatch*agauss(0, 25m/sqrt(100), 1)}
-Ndn15 dn14 vbn dn15 vss nmos_lvt nfin=100 delvtrand={mismatch*agauss(0, 25m/sqrt(100), 1)}
-Ndn16 dn15 vbn vss vss nmos_lvt nfin=100 delvtrand={mismatch*agauss(0, 25m/sqrt(100), 1)}
+Ndn01 sdn vbn dn1 vss nmos_lvt nfin=125 delvtrand={mismatch*agauss(0, 25m/sqrt(125), 1)} $ 20 x 125 for matching, at the W/L of 16 x 100 so vbn stays put; sigma(di/i) 0.59 %
+Ndn02 dn1 vbn dn2 vss nmos_lvt nfin=125 delvtrand={mismatch*agauss(0, 25m/sqrt(125), 1)}
+Ndn03 dn2 vbn dn3 vss nmos_lvt nfin=125 delvtrand={mismatch*agauss(0, 25m/sqrt(125), 1)}
+Ndn04 dn3 vbn dn4 vss nmos_lvt nfin=125 delvtrand={mismatch*agauss(0, 25m/sqrt(125), 1)}
+Ndn05 dn4 vbn dn5 vss nmos_lvt nfin=125 delvtrand={mismatch*agauss(0, 25m/sqrt(125), 1)}
+Ndn06 dn5 vbn dn6 vss nmos_lvt nfin=125 delvtrand={mismatch*agauss(0, 25m/sqrt(125), 1)}
+Ndn07 dn6 vbn dn7 vss nmos_lvt nfin=125 delvtrand={mismatch*agauss(0, 25m/sqrt(125), 1)}
+Ndn08 dn7 vbn dn8 vss nmos_lvt nfin=125 delvtrand={mismatch*agauss(0, 25m/sqrt(125), 1)}
+Ndn09 dn8 vbn dn9 vss nmos_lvt nfin=125 delvtrand={mismatch*agauss(0, 25m/sqrt(125), 1)}
+Ndn10 dn9 vbn dn10 vss nmos_lvt nfin=125 delvtrand={mismatch*agauss(0, 25m/sqrt(125), 1)}
+Ndn11 dn10 vbn dn11 vss nmos_lvt nfin=125 delvtrand={mismatch*agauss(0, 25m/sqrt(125), 1)}
+Ndn12 dn11 vbn dn12 vss nmos_lvt nfin=125 delvtrand={mismatch*agauss(0, 25m/sqrt(125), 1)}
+Ndn13 dn12 vbn dn13 vss nmos_lvt nfin=125 delvtrand={mismatch*agauss(0, 25m/sqrt(125), 1)}
+Ndn14 dn13 vbn dn14 vss nmos_lvt nfin=125 delvtrand={mismatch*agauss(0, 25m/sqrt(125), 1)}
+Ndn15 dn14 vbn dn15 vss nmos_lvt nfin=125 delvtrand={mismatch*agauss(0, 25m/sqrt(125), 1)}
+Ndn16 dn15 vbn dn16 vss nmos_lvt nfin=125 delvtrand={mismatch*agauss(0, 25m/sqrt(125), 1)}
+Ndn17 dn16 vbn dn17 vss nmos_lvt nfin=125 delvtrand={mismatch*agauss(0, 25m/sqrt(125), 1)}
+Ndn18 dn17 vbn dn18 vss nmos_lvt nfin=125 delvtrand={mismatch*agauss(0, 25m/sqrt(125), 1)}
+Ndn19 dn18 vbn dn19 vss nmos_lvt nfin=125 delvtrand={mismatch*agauss(0, 25m/sqrt(125), 1)}
+Ndn20 dn19 vbn vss vss nmos_lvt nfin=125 delvtrand={mismatch*agauss(0, 25m/sqrt(125), 1)}
 Ndno out gdn sdn vss nmos_lvt nfin=32 delvtrand={mismatch*agauss(0, 25m/sqrt(32), 1)}
 Ndnd dummy gdnb sdn vss nmos_lvt nfin=32 delvtrand={mismatch*agauss(0, 25m/sqrt(32), 1)}
 
 * replica branch held at v(c1)
 * the replica's off switches drain into the dummy, so it loses the same leakage as the pump
-Nrp01 srp vbp rp1 vdd pmos_slvt nfin=182 delvtrand={mismatch*agauss(0, 25m/sqrt(182), 1)}
-Nrp02 rp1 vbp rp2 vdd pmos_slvt nfin=182 delvtrand={mismatch*agauss(0, 25m/sqrt(182), 1)}
-Nrp03 rp2 vbp rp3 vdd pmos_slvt nfin=182 delvtrand={mismatch*agauss(0, 25m/sqrt(182), 1)}
-Nrp04 rp3 vbp rp4 vdd pmos_slvt nfin=182 delvtrand={mismatch*agauss(0, 25m/sqrt(182), 1)}
-Nrp05 rp4 vbp rp5 vdd pmos_slvt nfin=182 delvtrand={mismatch*agauss(0, 25m/sqrt(182), 1)}
-Nrp06 rp5 vbp rp6 vdd pmos_slvt nfin=182 delvtrand={mismatch*agauss(0, 25m/sqrt(182), 1)}
-Nrp07 rp6 vbp rp7 vdd pmos_slvt nfin=182 delvtrand={mismatch*agauss(0, 25m/sqrt(182), 1)}
-Nrp08 rp7 vbp rp8 vdd pmos_slvt nfin=182 delvtrand={mismatch*agauss(0, 25m/sqrt(182), 1)}
-Nrp09 rp8 vbp rp9 vdd pmos_slvt nfin=182 delvtrand={mismatch*agauss(0, 25m/sqrt(182), 1)}
-Nrp10 rp9 vbp rp10 vdd pmos_slvt nfin=182 delvtrand={mismatch*agauss(0, 25m/sqrt(182), 1)}
-Nrp11 rp10 vbp rp11 vdd pmos_slvt nfin=182 delvtrand={mismatch*agauss(0, 25m/sqrt(182), 1)}
-Nrp12 rp11 vbp vdd vdd pmos_slvt nfin=182 delvtrand={mismatch*agauss(0, 25m/sqrt(182), 1)}
+Nrp01 srp vbp rp1 vdd pmos_slvt nfin=228 delvtrand={mismatch*agauss(0, 25m/sqrt(228), 1)}
+Nrp02 rp1 vbp rp2 vdd pmos_slvt nfin=228 delvtrand={mismatch*agauss(0, 25m/sqrt(228), 1)}
+Nrp03 rp2 vbp rp3 vdd pmos_slvt nfin=228 delvtrand={mismatch*agauss(0, 25m/sqrt(228), 1)}
+Nrp04 rp3 vbp rp4 vdd pmos_slvt nfin=228 delvtrand={mismatch*agauss(0, 25m/sqrt(228), 1)}
+Nrp05 rp4 vbp rp5 vdd pmos_slvt nfin=228 delvtrand={mismatch*agauss(0, 25m/sqrt(228), 1)}
+Nrp06 rp5 vbp rp6 vdd pmos_slvt nfin=228 delvtrand={mismatch*agauss(0, 25m/sqrt(228), 1)}
+Nrp07 rp6 vbp rp7 vdd pmos_slvt nfin=228 delvtrand={mismatch*agauss(0, 25m/sqrt(228), 1)}
+Nrp08 rp7 vbp rp8 vdd pmos_slvt nfin=228 delvtrand={mismatch*agauss(0, 25m/sqrt(228), 1)}
+Nrp09 rp8 vbp rp9 vdd pmos_slvt nfin=228 delvtrand={mismatch*agauss(0, 25m/sqrt(228), 1)}
+Nrp10 rp9 vbp rp10 vdd pmos_slvt nfin=228 delvtrand={mismatch*agauss(0, 25m/sqrt(228), 1)}
+Nrp11 rp10 vbp rp11 vdd pmos_slvt nfin=228 delvtrand={mismatch*agauss(0, 25m/sqrt(228), 1)}
+Nrp12 rp11 vbp rp12 vdd pmos_slvt nfin=228 delvtrand={mismatch*agauss(0, 25m/sqrt(228), 1)}
+Nrp13 rp12 vbp rp13 vdd pmos_slvt nfin=228 delvtrand={mismatch*agauss(0, 25m/sqrt(228), 1)}
+Nrp14 rp13 vbp rp14 vdd pmos_slvt nfin=228 delvtrand={mismatch*agauss(0, 25m/sqrt(228), 1)}
+Nrp15 rp14 vbp vdd vdd pmos_slvt nfin=228 delvtrand={mismatch*agauss(0, 25m/sqrt(228), 1)}
 Nrpo rep vpl srp vdd pmos_lvt nfin=32 delvtrand={mismatch*agauss(0, 25m/sqrt(32), 1)}
 Nrpd dummy vph srp vdd pmos_lvt nfin=32 delvtrand={mismatch*agauss(0, 25m/sqrt(32), 1)}
-Nrn01 srn vbn rn1 vss nmos_lvt nfin=100 delvtrand={mismatch*agauss(0, 25m/sqrt(100), 1)}
-Nrn02 rn1 vbn rn2 vss nmos_lvt nfin=100 delvtrand={mismatch*agauss(0, 25m/sqrt(100), 1)}
-Nrn03 rn2 vbn rn3 vss nmos_lvt nfin=100 delvtrand={mismatch*agauss(0, 25m/sqrt(100), 1)}
-Nrn04 rn3 vbn rn4 vss nmos_lvt nfin=100 delvtrand={mismatch*agauss(0, 25m/sqrt(100), 1)}
-Nrn05 rn4 vbn rn5 vss nmos_lvt nfin=100 delvtrand={mismatch*agauss(0, 25m/sqrt(100), 1)}
-Nrn06 rn5 vbn rn6 vss nmos_lvt nfin=100 delvtrand={mismatch*agauss(0, 25m/sqrt(100), 1)}
-Nrn07 rn6 vbn rn7 vss nmos_lvt nfin=100 delvtrand={mismatch*agauss(0, 25m/sqrt(100), 1)}
-Nrn08 rn7 vbn rn8 vss nmos_lvt nfin=100 delvtrand={mismatch*agauss(0, 25m/sqrt(100), 1)}
-Nrn09 rn8 vbn rn9 vss nmos_lvt nfin=100 delvtrand={mismatch*agauss(0, 25m/sqrt(100), 1)}
-Nrn10 rn9 vbn rn10 vss nmos_lvt nfin=100 delvtrand={mismatch*agauss(0, 25m/sqrt(100), 1)}
-Nrn11 rn10 vbn rn11 vss nmos_lvt nfin=100 delvtrand={mismatch*agauss(0, 25m/sqrt(100), 1)}
-Nrn12 rn11 vbn rn12 vss nmos_lvt nfin=100 delvtrand={mismatch*agauss(0, 25m/sqrt(100), 1)}
-Nrn13 rn12 vbn rn13 vss nmos_lvt nfin=100 delvtrand={mismatch*agauss(0, 25m/sqrt(100), 1)}
-Nrn14 rn13 vbn rn14 vss nmos_lvt nfin=100 delvtrand={mismatch*agauss(0, 25m/sqrt(100), 1)}
-Nrn15 rn14 vbn rn15 vss nmos_lvt nfin=100 delvtrand={mismatch*agauss(0, 25m/sqrt(100), 1)}
-Nrn16 rn15 vbn vss vss nmos_lvt nfin=100 delvtrand={mismatch*agauss(0, 25m/sqrt(100), 1)}
+Nrn01 srn vbn rn1 vss nmos_lvt nfin=125 delvtrand={mismatch*agauss(0, 25m/sqrt(125), 1)}
+Nrn02 rn1 vbn rn2 vss nmos_lvt nfin=125 delvtrand={mismatch*agauss(0, 25m/sqrt(125), 1)}
+Nrn03 rn2 vbn rn3 vss nmos_lvt nfin=125 delvtrand={mismatch*agauss(0, 25m/sqrt(125), 1)}
+Nrn04 rn3 vbn rn4 vss nmos_lvt nfin=125 delvtrand={mismatch*agauss(0, 25m/sqrt(125), 1)}
+Nrn05 rn4 vbn rn5 vss nmos_lvt nfin=125 delvtrand={mismatch*agauss(0, 25m/sqrt(125), 1)}
+Nrn06 rn5 vbn rn6 vss nmos_lvt nfin=125 delvtrand={mismatch*agauss(0, 25m/sqrt(125), 1)}
+Nrn07 rn6 vbn rn7 vss nmos_lvt nfin=125 delvtrand={mismatch*agauss(0, 25m/sqrt(125), 1)}
+Nrn08 rn7 vbn rn8 vss nmos_lvt nfin=125 delvtrand={mismatch*agauss(0, 25m/sqrt(125), 1)}
+Nrn09 rn8 vbn rn9 vss nmos_lvt nfin=125 delvtrand={mismatch*agauss(0, 25m/sqrt(125), 1)}
+Nrn10 rn9 vbn rn10 vss nmos_lvt nfin=125 delvtrand={mismatch*agauss(0, 25m/sqrt(125), 1)}
+Nrn11 rn10 vbn rn11 vss nmos_lvt nfin=125 delvtrand={mismatch*agauss(0, 25m/sqrt(125), 1)}
+Nrn12 rn11 vbn rn12 vss nmos_lvt nfin=125 delvtrand={mismatch*agauss(0, 25m/sqrt(125), 1)}
+Nrn13 rn12 vbn rn13 vss nmos_lvt nfin=125 delvtrand={mismatch*agauss(0, 25m/sqrt(125), 1)}
+Nrn14 rn13 vbn rn14 vss nmos_lvt nfin=125 delvtrand={mismatch*agauss(0, 25m/sqrt(125), 1)}
+Nrn15 rn14 vbn rn15 vss nmos_lvt nfin=125 delvtrand={mismatch*agauss(0, 25m/sqrt(125), 1)}
+Nrn16 rn15 vbn rn16 vss nmos_lvt nfin=125 delvtrand={mismatch*agauss(0, 25m/sqrt(125), 1)}
+Nrn17 rn16 vbn rn17 vss nmos_lvt nfin=125 delvtrand={mismatch*agauss(0, 25m/sqrt(125), 1)}
+Nrn18 rn17 vbn rn18 vss nmos_lvt nfin=125 delvtrand={mismatch*agauss(0, 25m/sqrt(125), 1)}
+Nrn19 rn18 vbn rn19 vss nmos_lvt nfin=125 delvtrand={mismatch*agauss(0, 25m/sqrt(125), 1)}
+Nrn20 rn19 vbn vss vss nmos_lvt nfin=125 delvtrand={mismatch*agauss(0, 25m/sqrt(125), 1)}
 Nrno rep vnh srn vss nmos_lvt nfin=32 delvtrand={mismatch*agauss(0, 25m/sqrt(32), 1)}
 Nrnd dummy vnl srn vss nmos_lvt nfin=32 delvtrand={mismatch*agauss(0, 25m/sqrt(32), 1)}
 
@@ -265,6 +283,10 @@ Cw_bn12 bn12 vss {wire_cap}
 Cw_bn13 bn13 vss {wire_cap}
 Cw_bn14 bn14 vss {wire_cap}
 Cw_bn15 bn15 vss {wire_cap}
+Cw_bn16 bn16 vss {wire_cap}
+Cw_bn17 bn17 vss {wire_cap}
+Cw_bn18 bn18 vss {wire_cap}
+Cw_bn19 bn19 vss {wire_cap}
 Cw_up1 up1 vss {wire_cap}
 Cw_up2 up2 vss {wire_cap}
 Cw_up3 up3 vss {wire_cap}
@@ -276,6 +298,9 @@ Cw_up8 up8 vss {wire_cap}
 Cw_up9 up9 vss {wire_cap}
 Cw_up10 up10 vss {wire_cap}
 Cw_up11 up11 vss {wire_cap}
+Cw_up12 up12 vss {wire_cap}
+Cw_up13 up13 vss {wire_cap}
+Cw_up14 up14 vss {wire_cap}
 Cw_dn1 dn1 vss {wire_cap}
 Cw_dn2 dn2 vss {wire_cap}
 Cw_dn3 dn3 vss {wire_cap}
@@ -291,6 +316,10 @@ Cw_dn12 dn12 vss {wire_cap}
 Cw_dn13 dn13 vss {wire_cap}
 Cw_dn14 dn14 vss {wire_cap}
 Cw_dn15 dn15 vss {wire_cap}
+Cw_dn16 dn16 vss {wire_cap}
+Cw_dn17 dn17 vss {wire_cap}
+Cw_dn18 dn18 vss {wire_cap}
+Cw_dn19 dn19 vss {wire_cap}
 Cw_rp1 rp1 vss {wire_cap}
 Cw_rp2 rp2 vss {wire_cap}
 Cw_rp3 rp3 vss {wire_cap}
@@ -302,6 +331,9 @@ Cw_rp8 rp8 vss {wire_cap}
 Cw_rp9 rp9 vss {wire_cap}
 Cw_rp10 rp10 vss {wire_cap}
 Cw_rp11 rp11 vss {wire_cap}
+Cw_rp12 rp12 vss {wire_cap}
+Cw_rp13 rp13 vss {wire_cap}
+Cw_rp14 rp14 vss {wire_cap}
 Cw_rn1 rn1 vss {wire_cap}
 Cw_rn2 rn2 vss {wire_cap}
 Cw_rn3 rn3 vss {wire_cap}
@@ -317,6 +349,10 @@ Cw_rn12 rn12 vss {wire_cap}
 Cw_rn13 rn13 vss {wire_cap}
 Cw_rn14 rn14 vss {wire_cap}
 Cw_rn15 rn15 vss {wire_cap}
+Cw_rn16 rn16 vss {wire_cap}
+Cw_rn17 rn17 vss {wire_cap}
+Cw_rn18 rn18 vss {wire_cap}
+Cw_rn19 rn19 vss {wire_cap}
 Cw_pr1 pr1 vss {wire_cap}
 Cw_pr2 pr2 vss {wire_cap}
 Cw_pr3 pr3 vss {wire_cap}
