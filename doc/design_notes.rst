@@ -13,8 +13,38 @@ Phase margin at ss_hot with the new ring
    at 1.44 MHz and the pole at 30 MHz, so the crossover sat far above their geometric mean of
    6.6 MHz and the margin with the Tref/2 lag read 47.7 to 52.4 degrees (model bench at ss_hot).
    The loop gain at the model bench's ss_hot lock points, worked at 2.7 to 4 kOhm with the gain
-   and pump current scaled for tt and ff_cold, gave the best worst case at 3 kOhm, so R is 3 kOhm
-   with C1 and C2 unchanged. The model bench at every corner in CI gives the margins.
+   and pump current scaled for tt and ff_cold, gave the best worst case at 3 kOhm, so R was set to
+   3 kOhm with C1 and C2 unchanged. The values changed again for the ring's whole gain range (next
+   note).
+
+Phase margin over the ring's gain range
+   With R 3 kOhm, C1 20 pF and C2 1 pF the worst margin with the Tref/2 lag was 57.2 degrees
+   (tt), 55.5 degrees (ss_hot) and 54.9 degrees (ff_cold), short of the 57.5 degrees of
+   phase_margin_quiet (clean-clone CI run of 1c04de3). With b = 21 the filter's phase peaks at
+   65.4 degrees, and the lag takes 0.72 degrees a MHz, so the margin holds only in a narrow band of
+   crossover. Worked with loop_gain.margins at the pump currents of the pump bench (53.5, 53.4 and
+   64.7 uA at tt, ss_hot and ff_cold) over the ring rows' kv of 0.8 to 2.2 per V, those values
+   gave 47.5 to 59.7 degrees and 5.4 to 15.1 MHz. R 3.5 kOhm, C1 25 pF and C2 0.4 pF put the zero
+   at 1.8 MHz and the pole at 116 MHz (b = 63.5) and give at least 59.7 degrees and 6.1 to 18.9
+   MHz over the same range, so a ring rebuilt anywhere inside its rows keeps the margin. At the
+   present lock points the model bench reads 64.0 to 66.5 degrees and 12.5 to 15.0 MHz (commit
+   2e5ebbd).
+
+   The lower zero lengthens the end of a relock, because the pump must move 25 % more charge onto
+   C1. The worst relock went from 0.255 to 0.359 us (tt), 0.359 to 0.503 us (ss_hot) and 0.195 to
+   0.271 us (ff_cold), and lock_time from 0.72 to 0.768 us, 0.78 to 0.86 us and 0.684 to 0.716 us
+   (clean-clone run of 1c04de3 against the model bench at 2e5ebbd). In the cycle-by-cycle loop of
+   loop_gain.step_response, started 50 mV off the lock point, R 3.6 kOhm, C1 22 pF and C2
+   0.35 pF settle to 20 ps about 10 % sooner at ss_hot, with 58.7 degrees and up to 19.5 MHz over
+   the gain range. The wider margin was kept.
+
+   The smaller C2 takes the hold switch's charge at release with less capacitance, so trial_drift
+   reads 0.463 mV (tt), 0.39 mV (ss_hot) and 0.559 mV (ff_cold) against 0.189, 0.158 and 0.234 mV
+   (sequence bench at 2e5ebbd). The ripple at out rises as well, and the spur reads -66.4 dBc
+   (tt), -72.5 dBc (ss_hot) and -64.4 dBc (ff_cold) against -76.7, -86.2 and -72.8 dBc. The wider
+   loop lowers the jitter at tt from 4.42 to 3.74 ps, with the share of R at 0.690 ps against
+   0.71 ps. filter_preset_high reads 1.76 mV at ss_hot against 0.62 mV, from the larger C1 on the
+   same switch.
 
 Hold switch without a supply
    The planned ports (out, c1, hold, vpre, vss) leave the switch NMOS-only. At ss_hot with vpre
@@ -665,6 +695,22 @@ Pump at ss with R low
    4.94 ps (ss_hot) and 3.96 ps (ff_cold) (offset bench, commit 1e62080), against the 3.31, 3.86
    and 3.26 ps of the note on the static phase offset.
    pump_mismatch_passives_low keeps the case.
+
+Mismatch run margin
+   The 20-seed run read 4.304 % at tt (seed 5) against the 4.25 % of pump_mismatch_run_margin
+   (pump_mismatch bench, commit 8d2e3c8). Copies of the run's deck that kept the draws of one
+   group of devices and set the others to zero, with the same seeds and draws, gave RMS
+   contributions at 0.35 V of 0.66 % (UP source), 0.89 % (its replica), 0.87 % (DN source) and
+   0.96 % (its replica). The replica amplifier gave 0.05 % at 0.35 V but reached 1.31 % at 0.25 V
+   in one seed, and the switches and the dummy buffer stayed under 0.13 %. In seed 5 all four
+   sources pulled the same way. The UP, DN and replica stacks and the vbn diode now keep their
+   W/L on about 1.57 times the area (15 x 228 fins for 12 x 182, 20 x 125 fins for 16 x 100), so
+   vbp, vbn and every device biased from vbn stay where they were. The run reads 2.965 % (seed 20,
+   at 0.25 V) at commit 613cc17. The pump bench reads 0.016 % (tt), 0.031 % (ss_hot), 0.006 %
+   (ff_cold) and 1.307 % at ss with R low, with the pump current at 53.5, 53.4 and 64.7 uA and
+   the power at 208.4 uW at tt. The larger source nodes raise the static offset to 2.193 ps (tt),
+   2.881 ps (ss_hot) and 1.911 ps (ff_cold), against 1.874, 2.293 and 1.753 ps (offset bench at
+   2e5ebbd and the clean-clone run of 1c04de3).
 
 vpre buffer at ss with R low
    At the same crossing vpre read 7.04 mV off the 0.43 V tap while sinking 50 uA and 5.61 mV while
