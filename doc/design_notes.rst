@@ -45,6 +45,9 @@ Phase margin over the ring's gain range
    loop lowers the jitter at tt from 4.42 to 3.74 ps, with the share of R at 0.690 ps against
    0.71 ps. filter_preset_high reads 1.76 mV at ss_hot against 0.62 mV, from the larger C1 on the
    same switch.
+   The transistor loop still locks at the three corners, with a static phase error of 2.54 ps
+   (tt), 2.26 ps (ss_hot) and 2.69 ps (ff_cold) and model_agreement of 2.12, 1.48 and 2.19 %
+   (loop bench at 2d81147).
 
 Hold switch without a supply
    The planned ports (out, c1, hold, vpre, vss) leave the switch NMOS-only. At ss_hot with vpre
