@@ -35,6 +35,32 @@ STEPS = 200
 SETTLE = 4e-9
 BIAS_POINTS = 16
 SWEEP = "dec 5 1e3 1e10"
+# edges that set the detector's timing: each path's nodes in order, with the direction of their edge
+PFD_PATHS = {
+    "up": (("xpfd.upckb", False), ("xpfd.ups", False), ("xpfd.upq", True), ("upb", False), ("up", True)),
+    "dn": (("xpfd.dnckb", False), ("xpfd.dns", False), ("xpfd.dnq", True), ("dnb", False), ("dn", True)),
+}
+REFERENCE_DRIVER = ("ref", True)
+# the ring's falling outn reaches fb through the buffer's divider chain, the divide-by-2 and the
+# retiming flip-flop of the divide-by-P
+DIVIDER_PATH = (("xbuffer.b1", True), ("xbuffer.b2", False), ("ckdiv", True), ("xdiv2.d", False), ("half", True),
+                ("xdivp.ckb", False), ("xdivp.f3s", False), ("xdivp.fbq", True), ("xdivp.fbb", False), ("fb", True))
+EDGE_REACH = 150e-12
+EDGE_STEP = 2e-12
+PFD_PARK = 1e-9
+# fb is retimed on half whatever P is, so the divider run counts by P = 4 to reach an fb edge
+# in half the time
+DIVIDER_CODE = 0
+# from its forced start the ring runs within 1 % of its frequency after 1.5 ns at tt
+DIVIDER_SETTLE = 3e-9
+# a white floor at the ref pin that the integrator's 250 MHz reference must meet from 100 kHz to 125 MHz
+REFERENCE_FLOOR_DBC = -150.0
+SUPPLY_SWEEP = "dec 10 1e4 2e8"
+SUPPLY_RMS = 1e-3
+SUPPLY_TONE = 5e-3
+TONES = np.logspace(5, 8, 61)
+SUPPLY_GRID = np.logspace(6, math.log10(noise_budget.JITTER_BAND[1]), 161)
+PUSHING_TOLERANCE = 0.3
 PUMP_GROUPS = (
     ("up", r"nup\d+|nupo|nupd"),
     ("dn", r"ndn\d+|ndno|ndnd"),
@@ -319,10 +345,374 @@ def check_solver(output, name):
         raise BenchError(f"{name}: .noise ran with KLU, which breaks it")
 
 
-def run(corner, deck, folder, name, expect, cpu):
-    _, output, seconds = spicerun.run(deck, folder, name, expect=(expect,))
+def run(corner, deck, folder, name, expect, cpu, label="noise"):
+    found, output, seconds = spicerun.run(deck, folder, name, expect=(expect,) if isinstance(expect, str) else expect)
     check_solver(output, name)
-    cpu.add("noise", seconds)
+    cpu.add(label, seconds)
+    return found
+
+
+# detector and dividers held at their switching points
+
+def subckt_nodes(netlist, name):
+    """Ports and internal nodes of one subcircuit, in lower case."""
+    lines = []
+    for line in Path(netlist).read_text().splitlines():
+        if line.startswith("+") and lines:
+            lines[-1] += " " + line[1:]
+        else:
+            lines.append(line)
+    ports, nodes, inside = None, set(), False
+    for line in lines:
+        words = line.split("$")[0].split()
+        if not words or words[0].startswith("*"):
+            continue
+        head = words[0].lower()
+        if head == ".subckt" and len(words) > 1 and words[1].lower() == name:
+            ports = [word.lower() for word in words[2:] if "=" not in word]
+            inside = True
+        elif inside and head.startswith(".ends"):
+            return ports, sorted(nodes - set(ports) - {"0"})
+        elif inside and head[0] in "nrc":
+            width = 4 if head[0] == "n" else 2
+            if len(words) <= width:
+                raise BenchError(f"unreadable line in {name}: {line.strip()}")
+            nodes.update(word.lower() for word in words[1:1 + width])
+    raise BenchError(f"netlist lacks subcircuit {name}")
+
+
+def top_elements(lines):
+    """(element, terminals) of the transistors and resistors of deck lines outside any subcircuit."""
+    found = []
+    for line in lines.splitlines():
+        words = line.split()
+        if words and words[0][0].lower() in "nr":
+            width = 4 if words[0][0].lower() == "n" else 2
+            found.append((words[0].lower(), [word.lower() for word in words[1:1 + width]]))
+    return found
+
+
+class Held:
+    """Instances of a deck seen from the top: every node, and the transistors and resistors whose
+    channel ends on each node."""
+
+    def __init__(self, netlist, instances, top=""):
+        self.nodes, self.devices = [], {}
+        self.lines = "".join(f"{instance.capitalize()} {' '.join(nets)} {cell}\n" for instance, cell, nets in instances)
+        for instance, cell, nets in instances:
+            ports, internal = subckt_nodes(netlist, cell)
+            if len(ports) != len(nets):
+                raise BenchError(f"{instance}: {len(nets)} nets for the {len(ports)} ports of {cell}")
+            names = dict(zip(ports, nets))
+            names.update({node: f"{instance}.{node}" for node in internal})
+            self._add(instance, subckt_elements(netlist, cell), names, names.values())
+        elements = top_elements(top)
+        self._add("", elements, {}, [end for _, terminals in elements for end in terminals])
+
+    def _add(self, instance, elements, names, nodes):
+        for node in nodes:
+            if node not in self.nodes and node not in ("0", "vdd"):
+                self.nodes.append(node)
+        for element, terminals in elements:
+            for end in channel(element, terminals):
+                self.devices.setdefault(names.get(end, end), set()).add((instance, element))
+
+    def touching(self, node):
+        found = sorted(self.devices.get(node, ()))
+        if not found:
+            raise BenchError(f"no transistor or resistor drives node {node}")
+        return found
+
+
+def hold_name(node):
+    return "Vhold_" + node.replace(".", "_")
+
+
+def device_vector(instance, element, part=""):
+    if instance:
+        return vector(instance, element, part)
+    return f"onoise_{element}" + (f"_{part}" if part else "")
+
+
+def noise_names(devices):
+    """Total and flicker vector of each device, flicker for transistors only."""
+    names = []
+    for instance, element in devices:
+        names.append((f"{instance}.{element}", device_vector(instance, element)))
+        if element[0] == "n":
+            names.append((f"{instance}.{element}_1overf", device_vector(instance, element, "1overf")))
+    return names
+
+
+def held_deck(corner, name, held, stages, points, sources=""):
+    """Every node held at the transient's voltages at each stage's crossing, with the noise current
+    into that stage's node and the current that charges it there."""
+    holds = "".join(f"{hold_name(node)} {node} 0 {points[0][node]:.6f}\n" for node in held.nodes)
+    senses = "".join(f"Hsense{index} sense{index} 0 {hold_name(node)} 1\n" for index, node in enumerate(stages))
+    control = []
+    for index, (node, point) in enumerate(zip(stages, points)):
+        names = " ".join(vector for _, vector in noise_names(held.touching(node)))
+        control += [f"alter {hold_name(other)} dc = {point[other]:.6f}" for other in held.nodes]
+        control += ["op", f"let charging = {hold_name(node).lower()}#branch", f"echo \"charging_{index} = $&charging\"",
+                    "destroy all", f"noise v(sense{index}) Vac {SWEEP} 1", "setplot noise1",
+                    f"wrdata {name}_{index}.txt {names}", "destroy all"]
+    body = "\n".join(control)
+    return f"""* {name}: every node held at each stage's crossing
+{corner.preamble()}
+Vdd vdd 0 {corner.vdd}
+Vac acin 0 dc 0 ac 1
+Rac acin 0 1k
+{held.lines}{sources}{holds}{senses}.control
+{body}
+echo "held_done = 1"
+.endc
+.end
+"""
+
+
+def stage_crossings(time, waves, path, last, level):
+    """(time, slope) of each stage's crossing on the path, walking back from the last node's edge,
+    which crosses at the time last."""
+    found = [None] * len(path)
+    after = last
+    for index in range(len(path) - 1, -1, -1):
+        node, rising = path[index]
+        times, slopes = noise_budget.edge_slopes(time, waves[node], level, rising)
+        if index == len(path) - 1:
+            window = np.abs(times - last) < 1e-15
+        else:
+            window = (times > after - EDGE_REACH) & (times <= after + EDGE_REACH / 10)
+        if not np.any(window):
+            raise MeasureError(f"no {'rising' if rising else 'falling'} edge of {node} within"
+                               f" {EDGE_REACH * 1e12:.0f} ps before {after * 1e9:.4f} ns")
+        pick = np.nonzero(window)[0][-1]
+        found[index] = (float(times[pick]), float(slopes[pick]))
+        after = times[pick]
+    return found
+
+
+def bias_points(time, waves, crossings):
+    return [{node: float(np.interp(when, time, wave)) for node, wave in waves.items()} for when, _ in crossings]
+
+
+def read_stages(folder, name, held, stages, found, crossings, swing):
+    """Timing PSD of each stage's edge at the detector's input, and its white jitter per edge."""
+    psd, edges = {}, {}
+    for index, node in enumerate(stages):
+        names = [label for label, _ in noise_names(held.touching(node))]
+        freq, table = noise_budget.read_noise_table(Path(folder) / f"{name}_{index}.txt", names)
+        total = sum(table[label] for label in names if not label.endswith("_1overf"))
+        flicker = sum((table[label] for label in names if label.endswith("_1overf")), np.zeros(freq.size))
+        thermal = np.clip(total - flicker, 0, None)
+        current = found.get(f"charging_{index}")
+        if current is None:
+            raise MeasureError(f"no charging current for stage {node}")
+        slope = crossings[index][1]
+        psd[node] = noise_budget.edge_timing(noise_budget.OFFSETS, freq, thermal, flicker, current, slope, swing,
+                                             REFERENCE)
+        edges[node] = (math.sqrt(float(np.median(thermal)) * swing / abs(slope) / 2) / abs(current),
+                       current / slope)
+    return psd, edges
+
+
+def pfd_deck(corner, vctrl):
+    vdd = corner.vdd
+    # the drivers invert, so ref and fb rise at TREF / 2
+    clock = f"pulse({vdd} 0 {TREF / 2:.4e} 20p 20p {TREF / 2 - 20e-12:.4e} {TREF:.4e})"
+    return f"""* pfd in lock loaded by the pump, reference and feedback edges aligned, parked for the first ns
+{corner.preamble()}
+Vdd vdd 0 {vdd}
+Vdrive vdrive 0 {vdd}
+Vrefin refin 0 {clock}
+Vfbin fbin 0 {clock}
+{spicerun.driver("ref", "refin")}{spicerun.driver("fb", "fbin")}Ven en 0 {vdd}
+Vsel0 vsel0 0 {vdd}
+Vsel1 vsel1 0 0
+Vhold hold 0 0
+Vpark park 0 pwl(0 {vdd} {PFD_PARK:.3e} {vdd} {PFD_PARK + 20e-12:.4e} 0)
+Xpfd ref fb park up upb dn dnb up_wide dn_wide vdd 0 tavlok_pfd
+Xpump up upb dn dnb out c1 ibias vdd 0 tavlok_pump
+Xfilter out c1 hold vpre vdd 0 tavlok_filter
+Xbias en vsel0 vsel1 ibias vpre vdd 0 tavlok_bias
+.ic v(out)={vctrl:.6f} v(c1)={vctrl:.6f}
+.control
+save {{saved}}
+tran {EDGE_STEP:.3g} {TREF / 2 + 0.4e-9:.4e} 0 {EDGE_STEP:.3g}
+wrdata pfd_edge.txt {{saved}}
+echo "pfd_edge_done = 1"
+.endc
+.end
+"""
+
+
+def pfd_instances():
+    return [("xpfd", "tavlok_pfd", ["ref", "fb", "park", "up", "upb", "dn", "dnb", "up_wide", "dn_wide", "vdd", "0"])]
+
+
+def divider_instances():
+    return [("xbuffer", "tavlok_buffer", ["outp", "outn", "clk", "ckdiv", "vdd", "0"]),
+            ("xdiv2", "tavlok_div2", ["ckdiv", "clk", "rst_n", "half", "halfb", "vdd", "0"]),
+            ("xdivp", "tavlok_divp", ["half", "p0", "p1", "p2", "rst_n", "fb", "vdd", "0"])]
+
+
+def divider_deck(corner, band, vctrl, period):
+    vdd = corner.vdd
+    bands = "".join(f"Vband{bit} bandsrc{bit} 0 {level}\nRband{bit} bandsrc{bit} band{bit} 1k\n"
+                    f"Cband{bit} band{bit} 0 100f\n" for bit, level in enumerate(ring.band_levels(band, vdd)))
+    codes = "".join(f"Vp{bit} p{bit} 0 {vdd if (DIVIDER_CODE >> bit) & 1 else 0}\n" for bit in range(3))
+    ic = " ".join(f"v({node})={level * vdd}" for node, level in START.items())
+    step = period / 60
+    stop = DIVIDER_SETTLE + 1.25 * 2 * (DIVIDER_CODE + 4) * period
+    return f"""* ring at the lock point driving the buffer, the divide-by-2 and the divide-by-P
+{corner.preamble()}
+Vdd vdd 0 {vdd}
+Vctrl vctrl 0 {vctrl:.6f}
+Vrst rst_n 0 {vdd}
+{bands}{codes}Xring vctrl band0 band1 band2 band3 outp outn vdd 0 tavlok_ring
+Xbuffer outp outn clk ckdiv vdd 0 tavlok_buffer
+Xdiv2 ckdiv clk rst_n half halfb vdd 0 tavlok_div2
+Xdivp half p0 p1 p2 rst_n fb vdd 0 tavlok_divp
+Cclk clk 0 20f
+Cfb fb 0 1f
+.ic {ic}
+.control
+save {{saved}}
+tran {step:.4g} {stop:.4e} 0 {step:.4g} uic
+wrdata divider_edge.txt {{saved}}
+echo "divider_edge_done = 1"
+.endc
+.end
+"""
+
+
+def edge_noise(corner, folder, cpu, label, deck, name, held, paths, pick_last, top=""):
+    """Transient of one block, then every node held at each stage's crossing: the timing PSD of each
+    path and the white jitter per edge of each stage."""
+    saved = list(held.nodes)
+    text = deck.replace("{saved}", " ".join(f"v({node})" for node in saved))
+    run(corner, text, folder, name, f"{name}_done", cpu, label)
+    time, waves = spicerun.read_table(Path(folder) / f"{name}.txt", len(saved))
+    waves = dict(zip(saved, waves))
+    level = corner.vdd / 2
+    stages, crossings = [], []
+    for path in paths.values():
+        final, rising = path[-1]
+        last = pick_last(noise_budget.edge_slopes(time, waves[final], level, rising)[0])
+        found = stage_crossings(time, waves, path, last, level)
+        stages += [node for node, _ in path]
+        crossings += found
+    points = bias_points(time, waves, crossings)
+    found = run(corner, held_deck(corner, f"{name}_held", held, stages, points, top), folder, f"{name}_held",
+                "held_done", cpu, label)
+    psd, edges = read_stages(folder, f"{name}_held", held, stages, found, crossings, corner.vdd / 2)
+    return {path: sum(psd[node] for node, _ in nodes) for path, nodes in paths.items()}, edges
+
+
+def pfd_noise(corner, folder, vctrl, cpu):
+    """Timing PSD of the up and dn paths and of the bench's reference driver, and each stage's jitter."""
+    top = spicerun.driver("ref", "refin")
+    held = Held(corner.netlist, pfd_instances(), top)
+    paths = {**PFD_PATHS, "driver": (REFERENCE_DRIVER,)}
+
+    def first_after_edge(times):
+        times = times[times > TREF / 2 - 50e-12]
+        if times.size == 0:
+            raise MeasureError("pfd run: no edge after the reference's")
+        return times[0]
+
+    return edge_noise(corner, folder, cpu, "noise_pfd", pfd_deck(corner, vctrl), "pfd_edge", held, paths,
+                      first_after_edge, top)
+
+
+def divider_noise(corner, folder, band, vctrl, cpu):
+    """Timing PSD of the feedback edge through the buffer's divider chain and both dividers."""
+    held = Held(corner.netlist, divider_instances())
+
+    def last_settled(times):
+        times = times[times > DIVIDER_SETTLE]
+        if times.size == 0:
+            raise MeasureError(f"divider run: no fb edge after {DIVIDER_SETTLE * 1e9:.1f} ns")
+        return times[-1]
+
+    deck = divider_deck(corner, band, vctrl, 1 / (DIVIDE * REFERENCE))
+    return edge_noise(corner, folder, cpu, "noise_dividers", deck, "divider_edge", held, {"fb": DIVIDER_PATH},
+                      last_settled)
+
+
+# supply pushing of the ring held at its bias points
+
+SUPPLY_NODES = {"p1": 4, "n1": 4, "vtop": 1}
+
+
+def supply_deck(corner, band, vctrl, points):
+    vdd = corner.vdd
+    holds = "".join(f"Vhold_{node} {node_name(node)} 0 {points[0][node]:.6f}\n" for node in RING_NODES)
+    holds += f"Vhold_vtop xring.vtop 0 {points[0]['vtop']:.6f}\n"
+    bands = "".join(f"Vband{bit} band{bit} 0 {level}\n" for bit, level in enumerate(ring.band_levels(band, vdd)))
+    currents = " ".join(f"vhold_{node}#branch" for node in SUPPLY_NODES)
+    control = []
+    for index, point in enumerate(points):
+        control += [f"alter Vhold_{node} dc = {point[node]:.6f}" for node in RING_NODES + ("vtop",)]
+        control += [f"ac {SUPPLY_SWEEP}", f"wrdata supply_{index}.txt {currents}", "destroy all"]
+    body = "\n".join(control)
+    return f"""* ring held at points of its cycle, current into the held nodes per volt on vdd
+{corner.preamble()}
+Vdd vdd 0 dc {vdd} ac 1
+Vctrl vctrl 0 {vctrl:.6f}
+{bands}Xring vctrl band0 band1 band2 band3 outp outn vdd 0 tavlok_ring
+{holds}.control
+{body}
+echo "supply_done = 1"
+.endc
+.end
+"""
+
+
+def read_supply(folder, count):
+    """Frequencies and, for each node, the complex current into it per volt of supply (points by freq)."""
+    freq, currents = None, {node: [] for node in SUPPLY_NODES}
+    for index in range(count):
+        path = Path(folder) / f"supply_{index}.txt"
+        data = spicerun.load_data(path, 3 * len(SUPPLY_NODES))
+        if not np.all(np.isfinite(data)):
+            raise MeasureError(f"garbled supply table {path}: a value that is not finite")
+        found = data[:, 0]
+        if np.any(data[:, 0::3] != found[:, None]) or np.any(found <= 0) or np.any(np.diff(found) <= 0):
+            raise MeasureError(f"garbled supply table {path}: its frequencies are not one rising sweep")
+        if freq is not None and not np.array_equal(found, freq):
+            raise MeasureError(f"{path.name}: another frequency sweep")
+        freq = found
+        for slot, node in enumerate(SUPPLY_NODES):
+            currents[node].append(data[:, 3 * slot + 1] + 1j * data[:, 3 * slot + 2])
+    return freq, {node: np.array(rows) for node, rows in currents.items()}
+
+
+def supply_figures(corner, folder, blocks, row, loop, sensitivities, phases, points, f0, cpu):
+    """Pushing from the held ring, checked at dc against the ring run at the other supply end, and
+    the jitter and spur it makes through the loop."""
+    run(corner, supply_deck(corner, row["band"], row["vctrl"], points), folder, "supply", "supply_done", cpu,
+        "noise_supply")
+    freq, currents = read_supply(folder, len(points))
+    nodes = {node: (*sensitivities[node], phases, currents[node], count) for node, count in SUPPLY_NODES.items()}
+    pushing = noise_budget.supply_pushing(f0, nodes)
+
+    ring_fit = blocks["ring"]
+    step = ring_fit["supply"] - corner.vdd
+    shift = ring_fit["shift_supply"][row["band"]]
+    ratio = noise_budget.pushing_agrees(float(pushing[0].real), shift, step, f0, PUSHING_TOLERANCE)
+
+    transfer = noise_budget.loop_transfers(SUPPLY_GRID, **loop)["ring"]
+    level = noise_budget.supply_phase_noise(SUPPLY_GRID, freq, pushing, transfer,
+                                            noise_budget.white_supply(SUPPLY_GRID, SUPPLY_RMS))
+    jitter = noise_budget.integrated_jitter(SUPPLY_GRID, level, f0) / (SUPPLY_RMS * 1e3)
+    magnitude = noise_budget.on_offsets(freq, np.abs(pushing), TONES)
+    levels = noise_budget.tone_spur_dbc(SUPPLY_TONE, TONES, magnitude,
+                                        noise_budget.loop_transfers(TONES, **loop)["ring"])
+    tone, spur = noise_budget.worst_tone(TONES, levels)
+    at = {frequency: float(noise_budget.on_offsets(freq, np.abs(pushing), np.array([frequency]))[0])
+          for frequency in (1e6, 1e7, 1e8)}
+    return {"pushing_dc": float(pushing[0].real), "pushing_at": at, "ratio": ratio, "shift": shift, "step": step,
+            "jitter_per_mv": jitter, "spur_dbc": spur, "spur_hz": tone, "low": freq[0]}
 
 
 def budget_at(corner, blocks, row, cpu):
@@ -385,6 +775,12 @@ def budget_at(corner, blocks, row, cpu):
     resistor = sum(filter_table[element] for element in filter_elements if element[0] == "r")
     switches = sum(filter_table[element] for element in filter_elements if element[0] == "n")
 
+    # detector and dividers at their switching points, and the reference's floor
+    pfd_paths, pfd_edges = pfd_noise(corner, folder, row["vctrl"], cpu)
+    divider_paths, divider_edges = divider_noise(corner, folder, row["band"], row["vctrl"], cpu)
+    timing = {"pfd": pfd_paths["up"] + pfd_paths["dn"], "dividers": divider_paths["fb"],
+              "reference": noise_budget.reference_timing(offsets, REFERENCE_FLOOR_DBC, REFERENCE)}
+
     # closed loop
     filter_fit = blocks["filter"]
     loop = dict(icp=row["icp"], r=filter_fit["r"], c1=filter_fit["c1"], c2=filter_fit["c2"], kvco=row["kvco"],
@@ -396,12 +792,35 @@ def budget_at(corner, blocks, row, cpu):
         {"ring_bias": noise_budget.on_offsets(freq, ring_vctrl, offsets),
          "r": noise_budget.on_offsets(filter_freq, resistor, offsets),
          "hold": noise_budget.on_offsets(filter_freq, switches, offsets)},
-        {**pump_sources, "bias": groups["bias"]})
+        {**pump_sources, "bias": groups["bias"]}, timing)
     pump_groups = {name: sources.pop(name) for name in pump_sources}
     sources["pump"] = sum(pump_groups.values())
+    driver = noise_budget.closed_loop(offsets, loop, {}, {}, {}, {"driver": pfd_paths["driver"]})["driver"]
+
+    # supply
+    supply = supply_figures(corner, folder, blocks, row, loop, sensitivities, phases, points, f0, cpu)
     return {"row": row, "period": period, "sensitivities": sensitivities, "free_ring": free_ring,
             "sources": sources, "pump_groups": pump_groups, "offsets": offsets, "f0": f0, "duty": duty,
-            "vtop_mean": vtop_mean, "vtop_expected": vtop_expected}
+            "vtop_mean": vtop_mean, "vtop_expected": vtop_expected, "pfd_edges": pfd_edges,
+            "divider_edges": divider_edges,
+            "driver": driver, "supply": supply}
+
+
+SOURCES = ("ring", "ring_bias", "r", "hold", "bias", "pump", "pfd", "dividers", "reference")
+
+
+def check_sources(sources):
+    missing = [name for name in SOURCES if name not in sources]
+    extra = [name for name in sources if name not in SOURCES]
+    if missing or extra:
+        raise BenchError("the budget " + " and ".join(
+            part for part in (f"lacks {', '.join(missing)}" if missing else "",
+                              f"holds unknown sources {', '.join(extra)}" if extra else "") if part))
+
+
+# edge noise at the detector is sampled, so at an offset of exactly a multiple of the reference
+# it reaches the output at dc and nothing at the offset; the table shows that as this floor
+FLOOR = 1e-30
 
 
 def write_csv(path, offsets, free_ring, sources):
@@ -410,7 +829,7 @@ def write_csv(path, offsets, free_ring, sources):
     rows = ["freq_hz,total_dbc,free_ring_dbc," + ",".join(f"{name}_dbc" for name in names)]
     for index, offset in enumerate(offsets):
         values = [total[index], free_ring[index]] + [sources[name][index] for name in names]
-        rows.append(f"{offset:.6e}," + ",".join(f"{noise_budget.dbc(value):.3f}" for value in values))
+        rows.append(f"{offset:.6e}," + ",".join(f"{noise_budget.dbc(max(value, FLOOR)):.3f}" for value in values))
     Path(path).parent.mkdir(parents=True, exist_ok=True)
     Path(path).write_text("\n".join(rows) + "\n")
 
@@ -423,6 +842,7 @@ def budget(corner, blocks, rows, cpu):
     results = [budget_at(corner, blocks, row, cpu) for row in top]
     jitters = []
     for result in results:
+        check_sources(result["sources"])
         offsets, f0 = result["offsets"], result["f0"]
         result["jitter"] = {name: noise_budget.integrated_jitter(offsets, level, f0)
                             for name, level in result["sources"].items()}
@@ -446,9 +866,27 @@ def budget(corner, blocks, rows, cpu):
     split = ", ".join(f"{name[5:]} {noise_budget.integrated_jitter(offsets, level, result['f0']) * 1e12:.3f} ps"
                       for name, level in result["pump_groups"].items())
     print(f"pump jitter by group: {split}")
+    for name in ("pfd", "divider"):
+        print(f"{name} stages, thermal jitter an edge and node capacitance from the charging current and slope: "
+              + ", ".join(f"{node.split('.')[-1]} {jitter * 1e15:.1f} fs {capacitance * 1e15:.2f} fF"
+                          for node, (jitter, capacitance) in result[f"{name}_edges"].items()))
+    supply = result["supply"]
+    print(f"supply pushing: {supply['pushing_dc'] / 1e6:.1f} MHz/V at {supply['low'] / 1e3:.0f} kHz from the held"
+          f" ring, {supply['pushing_dc'] / supply['ratio'] / 1e6:.1f} MHz/V from the ring run at"
+          f" {corner.vdd + supply['step']:.3f} V; "
+          + ", ".join(f"{value / 1e6:.1f} MHz/V at {frequency / 1e6:.0f} MHz"
+                      for frequency, value in supply["pushing_at"].items()))
     print("note: jitter and phase noise are estimates from the ring's simulated impulse sensitivity and the"
           " devices' .noise spectra, because ngspice devices are silent in transient")
-    print("note: the PFD, the dividers and the reference are not in the budget")
+    print("note: the PFD and the dividers are .noise of each stage held at its crossing in a transient, its noise"
+          " charge over the edge's rise divided by its charging current, sampled once a reference period")
+    print(f"note: the reference is a white floor of {REFERENCE_FLOOR_DBC:.0f} dBc/Hz at the ref pin, which the"
+          f" integrator's 250 MHz reference must meet from 100 kHz to 125 MHz; the bench's own reference driver"
+          f" adds {noise_budget.integrated_jitter(offsets, result['driver'], result['f0']) * 1e12:.4f} ps"
+          " and is not counted")
+    print(f"note: the supply figures are the ring's pushing alone, for {SUPPLY_RMS * 1e3:.0f} mV rms of white supply"
+          f" noise from 1 to 125 MHz and a {SUPPLY_TONE * 1e3:.0f} mV peak tone from 0.1 to 100 MHz;"
+          " jitter_ps is random jitter from devices and the reference and leaves them out")
     for name, value in result["jitter"].items():
         print(f"jitter_{name}_ps = {value * 1e12:.4f}")
     print(f"dominant noise source: {noise_budget.dominant(result['jitter'])}")
@@ -456,3 +894,8 @@ def budget(corner, blocks, rows, cpu):
     print(f"free_ring_1mhz_dbc = {noise_budget.dbc(noise_budget.on_offsets(offsets, result['free_ring'], at))[0]:.2f}")
     print(f"phase_noise_1mhz_dbc = {noise_budget.dbc(noise_budget.on_offsets(offsets, total, at))[0]:.2f}")
     print(f"jitter_ps = {total_jitter * 1e12:.4f}")
+    worst_supply = max((item["supply"] for item in results), key=lambda item: item["spur_dbc"])
+    print(f"supply_pushing_mhz_per_v = {max((item['supply']['pushing_dc'] for item in results), key=abs) / 1e6:.1f}")
+    print(f"supply_jitter_ps_per_mv = {max(item['supply']['jitter_per_mv'] for item in results) * 1e12:.4f}")
+    print(f"supply_spur_dbc = {worst_supply['spur_dbc']:.2f}")
+    print(f"supply_spur_mhz = {worst_supply['spur_hz'] / 1e6:.3f}")

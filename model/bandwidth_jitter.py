@@ -15,7 +15,8 @@ import noise_budget  # noqa: E402
 from measure import MeasureError  # noqa: E402
 
 # transfer that each column of phase_noise.csv went through
-KINDS = {"ring": "ring", "ring_bias": "vctrl", "r": "vctrl", "hold": "vctrl", "bias": "current", "pump": "current"}
+KINDS = {"ring": "ring", "ring_bias": "vctrl", "r": "vctrl", "hold": "vctrl", "bias": "current", "pump": "current",
+         "pfd": "timing", "dividers": "timing", "reference": "timing"}
 SCALES = [(2.0, 1.0), (1.0, 1.0), (0.5, 1.0), (0.5, math.sqrt(2)), (0.25, 2.0)]
 NUMBER = r"([-+]?\d+(?:\.\d*)?(?:[eE][-+]?\d+)?)"
 

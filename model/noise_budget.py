@@ -255,10 +255,12 @@ def loop_transfers(offsets, icp, r, c1, c2, kvco, n, tref):
     sensitivity_function = 1 - correction
     vctrl = 2 * np.pi * kvco / s * sensitivity_function
     current = vctrl * loop_gain.filter_impedance(s, r, c1, c2)
-    for name, value in (("ring", sensitivity_function), ("vctrl", vctrl), ("current", current)):
+    # timing noise at the detector's input, in seconds, comes out as seconds of output timing
+    timing = correction
+    for name, value in (("ring", sensitivity_function), ("vctrl", vctrl), ("current", current), ("timing", timing)):
         if not np.all(np.isfinite(value)):
             raise MeasureError(f"the loop's transfer does not converge: the {name} transfer is not finite")
-    return {"ring": sensitivity_function, "vctrl": vctrl, "current": current}
+    return {"ring": sensitivity_function, "vctrl": vctrl, "current": current, "timing": timing}
 
 
 def sampled_current(offsets, freq, thermal, flicker, duty, fref):
@@ -282,10 +284,12 @@ def sampled_current(offsets, freq, thermal, flicker, duty, fref):
     return slow + folded
 
 
-def closed_loop(offsets, loop, free_ring, vctrl_noise, current_noise):
+def closed_loop(offsets, loop, free_ring, vctrl_noise, current_noise, timing_noise=None):
     """Single-sideband phase noise (1/Hz) at the output by source: the free-running ring's L(f), and
-    one-sided PSDs at Vctrl (V^2/Hz) and into the filter (A^2/Hz)."""
+    one-sided PSDs at Vctrl (V^2/Hz), into the filter (A^2/Hz) and of the edge times at the
+    detector's input (s^2/Hz)."""
     transfer = loop_transfers(offsets, **loop)
+    f0 = loop["n"] / loop["tref"]
     found = {}
     for name, level in free_ring.items():
         found[name] = _array(f"phase noise of {name}", level) * np.abs(transfer["ring"]) ** 2
@@ -293,10 +297,158 @@ def closed_loop(offsets, loop, free_ring, vctrl_noise, current_noise):
         found[name] = np.abs(transfer["vctrl"]) ** 2 * _array(f"noise of {name}", psd) / 2
     for name, psd in current_noise.items():
         found[name] = np.abs(transfer["current"]) ** 2 * _array(f"noise of {name}", psd) / 2
+    for name, psd in (timing_noise or {}).items():
+        found[name] = (2 * np.pi * f0) ** 2 * np.abs(transfer["timing"]) ** 2 * _array(f"noise of {name}", psd) / 2
     for name, level in found.items():
         if level.shape != np.shape(offsets) or np.any(level < 0):
             raise MeasureError(f"phase noise of {name} is not one positive value an offset")
     return found
+
+
+# detector and dividers
+
+def edge_slopes(time, value, level, rising=True):
+    """Times (s) and slopes (V/s) of the crossings of level, each from the two samples around it."""
+    time = _array("time", time)
+    value = _array("waveform", value)
+    if time.shape != value.shape or time.size < 2:
+        raise MeasureError("time and waveform must be equal arrays of two points or more")
+    if np.any(np.diff(time) <= 0):
+        raise MeasureError("time does not increase")
+    above = value > level
+    index = np.nonzero(~above[:-1] & above[1:] if rising else above[:-1] & ~above[1:])[0]
+    slopes = (value[index + 1] - value[index]) / (time[index + 1] - time[index])
+    times = time[index] + (level - value[index]) / slopes
+    return times, slopes
+
+
+def edge_timing(offsets, freq, thermal, flicker, current, slope, swing, fref):
+    """One-sided PSD (s^2/Hz) of the time of one edge a reference period, from the noise current
+    into its node held at the crossing (A^2/Hz) and the node's charging current there (A).
+
+    Charge that the noise puts on the node over the window it takes the edge to swing to its
+    crossing, swing / slope, moves the crossing by that charge over the current. Flicker is slow
+    and moves it by its whole window. Thermal noise averaged over the window is white, and each
+    edge samples it once, so it folds into the band below fref / 2."""
+    offsets = _array("offsets", offsets)
+    for name, value in (("swing", swing), ("fref", fref)):
+        _positive(name, value)
+    for name, value in (("charging current", current), ("slope", slope)):
+        if not (isinstance(value, (int, float, np.floating)) and math.isfinite(value) and value != 0):
+            raise MeasureError(f"the {name} of an edge must be a number other than zero, not {value!r}")
+    if (current > 0) != (slope > 0):
+        raise MeasureError(f"an edge of slope {slope:.3g} V/s against a charging current of {current:.3g} A:"
+                           " the node is not held where it switches")
+    thermal = _array("thermal noise", thermal)
+    if np.any(thermal < 0):
+        raise MeasureError("a negative noise density")
+    window = swing / abs(slope)
+    white = float(np.median(thermal))
+    return (window / current) ** 2 * (on_offsets(freq, flicker, offsets) + white / (fref * window))
+
+
+def reference_timing(offsets, floor_dbc, fref):
+    """One-sided PSD (s^2/Hz) of the reference's edge times from a white phase-noise floor (dBc/Hz)."""
+    offsets = _array("offsets", offsets)
+    _positive("fref", fref)
+    if not (isinstance(floor_dbc, (int, float)) and math.isfinite(floor_dbc) and floor_dbc < 0):
+        raise MeasureError(f"a phase-noise floor must be a negative figure in dBc/Hz, not {floor_dbc!r}")
+    return np.full(offsets.size, 2 * 10 ** (floor_dbc / 10) / (2 * math.pi * fref) ** 2)
+
+
+# supply
+
+def supply_pushing(f0, nodes):
+    """Frequency pushing (Hz/V, complex, one value a modulation frequency) of the ring by its supply.
+
+    nodes maps each node to (sensitivity phases, sensitivity in s/C, bias phases, current into the
+    held node per volt of supply with shape (points, freq), count of such nodes in the ring). A
+    current i into a node of sensitivity h delays the edges at the rate <h i> over the cycle, so
+    the frequency moves by -f0 <h i>."""
+    _positive("f0", f0)
+    if not nodes:
+        raise MeasureError("no supply currents for the ring")
+    grid = (np.arange(GRID) + 0.5) / GRID
+    total = None
+    for node, (isf_phases, isf, bias_phases, current, count) in nodes.items():
+        h = _periodic(isf_phases, _array(f"sensitivity of {node}", isf), grid)
+        bias_phases = _array("bias phases", bias_phases)
+        current = np.asarray(current, dtype=complex)
+        if current.ndim != 2 or current.shape[0] != bias_phases.size or current.shape[1] == 0:
+            raise MeasureError(f"supply current of {node} is not one spectrum a bias point")
+        if not np.all(np.isfinite(current)):
+            raise MeasureError(f"supply current of {node} holds a value that is not finite")
+        if not (isinstance(count, int) and count > 0):
+            raise MeasureError(f"count of node {node} must be a positive integer")
+        if total is not None and current.shape[1] != total.size:
+            raise MeasureError(f"supply current of {node} has another frequency sweep")
+        mean = (np.mean(h[:, None] * _periodic(bias_phases, current.real, grid), axis=0)
+                + 1j * np.mean(h[:, None] * _periodic(bias_phases, current.imag, grid), axis=0))
+        total = count * mean if total is None else total + count * mean
+    return -f0 * total
+
+
+def pushing_agrees(pushing, shift, step, f0, tolerance=0.3):
+    """Fails unless the dc pushing (Hz/V) and a ring run's shift of ln f over a supply step (V)
+    have one sign and lie within the tolerance of each other. Returns the ratio."""
+    _positive("f0", f0)
+    for name, value in (("pushing", pushing), ("supply shift", shift), ("supply step", step)):
+        if not (isinstance(value, (int, float, np.floating)) and math.isfinite(value) and value != 0):
+            raise MeasureError(f"the {name} must be a number other than zero, not {value!r}")
+    measured = f0 * math.expm1(shift) / step
+    ratio = pushing / measured
+    if not (1 - tolerance <= ratio <= 1 + tolerance):
+        raise MeasureError(f"the supply pushing at dc, {pushing / 1e6:.4g} MHz/V, does not agree with the ring"
+                           f" run's {measured / 1e6:.4g} MHz/V")
+    return ratio
+
+
+def supply_phase_noise(offsets, freq, pushing, transfer, psd):
+    """Single-sideband phase noise (1/Hz) at the output from a one-sided supply PSD (V^2/Hz), through
+    the pushing (Hz/V, complex, on freq) and the loop's transfer of the ring's phase on the offsets."""
+    offsets = _array("offsets", offsets)
+    psd = _array("supply noise", psd)
+    transfer = np.asarray(transfer, dtype=complex)
+    if psd.shape != offsets.shape or transfer.shape != offsets.shape:
+        raise MeasureError("supply noise and transfer need one value an offset")
+    magnitude = on_offsets(freq, np.abs(np.asarray(pushing, dtype=complex)), offsets)
+    return np.abs(transfer) ** 2 * magnitude ** 2 * psd / (2 * offsets ** 2)
+
+
+def white_supply(offsets, rms, band=JITTER_BAND):
+    """One-sided PSD (V^2/Hz) of white supply noise of the given rms over the band, zero outside it."""
+    offsets = _array("offsets", offsets)
+    _positive("rms", rms)
+    inside = (offsets >= band[0] * (1 - 1e-9)) & (offsets <= band[1] * (1 + 1e-9))
+    return np.where(inside, rms ** 2 / (band[1] - band[0]), 0.0)
+
+
+def tone_spur_dbc(amplitude, tones, pushing, transfer):
+    """Level (dBc) of each sideband that a supply tone of the given amplitude (V, peak) makes at each
+    tone frequency, from the pushing (Hz/V) and the loop's transfer of the ring's phase there. The
+    peak phase deviation is |transfer pushing| amplitude / f, and each sideband holds half of it."""
+    _positive("amplitude", amplitude)
+    tones = _array("tone frequencies", tones)
+    if np.any(tones <= 0):
+        raise MeasureError("tone frequencies must be positive")
+    pushing = np.asarray(pushing, dtype=complex)
+    transfer = np.asarray(transfer, dtype=complex)
+    if pushing.shape != tones.shape or transfer.shape != tones.shape:
+        raise MeasureError("pushing and transfer need one value a tone")
+    deviation = np.abs(transfer * pushing) * amplitude / tones
+    if not np.all(np.isfinite(deviation)) or np.any(deviation <= 0):
+        raise MeasureError("a supply tone that moves no phase")
+    return 20 * np.log10(deviation / 2)
+
+
+def worst_tone(tones, levels):
+    """(frequency, level) of the largest spur."""
+    tones = _array("tone frequencies", tones)
+    levels = _array("spur levels", levels)
+    if tones.shape != levels.shape:
+        raise MeasureError("one spur level a tone")
+    index = int(np.argmax(levels))
+    return float(tones[index]), float(levels[index])
 
 
 # figures

@@ -17,7 +17,7 @@ lock point at N 16: band 13, vctrl 0.3848 V, kvco 6.763 GHz/V, icp 53.49 uA, pre
 
 def shaped(loop, psd=1e-16):
     return noise_budget.closed_loop(OFFSETS, loop, {}, {"r": np.full(OFFSETS.size, psd)},
-                                    {"pump": np.full(OFFSETS.size, 1e-22)})
+                                    {"pump": np.full(OFFSETS.size, 1e-22)}, {"pfd": np.full(OFFSETS.size, 1e-34)})
 
 
 def test_same_loop_changes_nothing():
@@ -33,13 +33,14 @@ def test_reshaped_source_equals_the_other_loop_shaping_it():
     direct = shaped(other)
     for name in direct:
         assert moved[name] == pytest.approx(direct[name], rel=1e-9)
-    # a narrower loop lets more Vctrl noise through near its bandwidth
+    # a narrower loop lets more Vctrl noise through near its bandwidth, and less of the detector's
     assert moved["r"][2] > shaped(LOOP)["r"][2]
+    assert moved["pfd"][-1] < shaped(LOOP)["pfd"][-1]
 
 
 def test_unknown_source_fails():
-    with pytest.raises(MeasureError, match="reference"):
-        bandwidth_jitter.reshape(OFFSETS, {"reference": np.ones(OFFSETS.size)}, LOOP, LOOP)
+    with pytest.raises(MeasureError, match="supply"):
+        bandwidth_jitter.reshape(OFFSETS, {"supply": np.ones(OFFSETS.size)}, LOOP, LOOP)
 
 
 def test_reads_the_lock_point_of_n16():

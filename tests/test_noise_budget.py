@@ -330,3 +330,276 @@ def test_budget_prints_no_jitter_when_a_run_gives_nothing(tmp_path, monkeypatch,
     assert "jitter" not in capsys.readouterr().out
     with pytest.raises(BenchError, match="N = 16"):
         noise.budget(Corner(), {}, [{**row, "n": 8}], None)
+
+
+# detector and divider edges
+
+def test_slope_of_a_ramp_and_a_sine():
+    time = np.linspace(0, 100e-12, 101)
+    ramp = 0.7 * np.clip((time - 30e-12) / 20e-12, 0, 1)
+    times, slopes = noise_budget.edge_slopes(time, ramp, 0.35)
+    assert times == pytest.approx([40e-12], abs=1e-16)
+    assert slopes == pytest.approx([0.7 / 20e-12], rel=1e-9)
+    times, slopes = noise_budget.edge_slopes(time, 0.7 - ramp, 0.35, rising=False)
+    assert slopes == pytest.approx([-0.7 / 20e-12], rel=1e-9)
+    time = np.arange(0, 4 * PERIOD, PERIOD / 400)
+    times, slopes = noise_budget.edge_slopes(time, 0.2 * np.sin(2 * np.pi * F0 * time), 0.0, rising=False)
+    assert slopes == pytest.approx(np.full(times.size, -0.2 * 2 * np.pi * F0), rel=1e-3)
+
+
+def test_timing_noise_from_a_known_slope():
+    offsets = np.logspace(4, 8, 5)
+    freq = np.logspace(3, 10, 36)
+    current, slope, swing, fref = 20e-6, 0.35 / 10e-12, 0.35, 250e6
+    window = swing / slope
+    white = noise_budget.edge_timing(offsets, freq, np.full(36, 1e-22), np.zeros(36), current, slope, swing, fref)
+    assert white == pytest.approx(np.full(5, 1e-22 * window / (current ** 2 * fref)), rel=1e-9)
+    # the sampled PSD over the band below fref / 2 holds the variance of the charge averaged over the window
+    assert white[0] * fref / 2 == pytest.approx(1e-22 * window / (2 * current ** 2), rel=1e-9)
+    steeper = noise_budget.edge_timing(offsets, freq, np.full(36, 1e-22), np.zeros(36), current, 2 * slope, swing,
+                                       fref)
+    assert steeper == pytest.approx(white / 2, rel=1e-9)
+    slow = noise_budget.edge_timing(offsets, freq, np.zeros(36), 1e-16 / freq, -current, -slope, swing, fref)
+    assert slow == pytest.approx((window / current) ** 2 * 1e-16 / offsets, rel=1e-6)
+
+
+def test_an_edge_held_away_from_its_switching_point_fails():
+    offsets = np.logspace(4, 8, 5)
+    freq = np.logspace(3, 10, 36)
+    thermal = np.full(36, 1e-22)
+    with pytest.raises(MeasureError, match="not held where it switches"):
+        noise_budget.edge_timing(offsets, freq, thermal, np.zeros(36), 20e-6, -3.5e10, 0.35, 250e6)
+    for current, slope in ((0.0, 3.5e10), (20e-6, 0.0), (float("nan"), 3.5e10)):
+        with pytest.raises(MeasureError):
+            noise_budget.edge_timing(offsets, freq, thermal, np.zeros(36), current, slope, 0.35, 250e6)
+    with pytest.raises(MeasureError):
+        noise_budget.edge_timing(offsets, freq, -thermal, np.zeros(36), 20e-6, 3.5e10, 0.35, 250e6)
+
+
+def test_detector_timing_noise_passes_the_loop_as_output_timing():
+    offsets = np.logspace(4, 9, 101)
+    psd = np.full(offsets.size, 1e-34)
+    found = noise_budget.closed_loop(offsets, LOOP, {}, {}, {}, {"pfd": psd})["pfd"]
+    inside = (2 * math.pi * F0) ** 2 * 1e-34 / 2
+    assert found[0] == pytest.approx(inside, rel=0.01)
+    assert found[-1] < 1e-3 * inside
+    transfer = noise_budget.loop_transfers(offsets, **LOOP)
+    assert transfer["timing"] + transfer["ring"] == pytest.approx(np.ones(offsets.size))
+
+
+def test_reference_floor_is_multiplied_by_n_squared_inside_the_loop():
+    offsets = np.logspace(4, 9, 101)
+    timing = noise_budget.reference_timing(offsets, -150.0, 250e6)
+    assert timing == pytest.approx(np.full(offsets.size, 2e-15 / (2 * math.pi * 250e6) ** 2), rel=1e-9)
+    found = noise_budget.closed_loop(offsets, LOOP, {}, {}, {}, {"reference": timing})["reference"]
+    assert found[0] == pytest.approx(16 ** 2 * 1e-15, rel=0.01)
+    for floor in (150.0, float("nan"), None):
+        with pytest.raises(MeasureError):
+            noise_budget.reference_timing(offsets, floor, 250e6)
+
+
+# supply
+
+def supply_node(isf, current, count=1, points=16, freq=3):
+    grid = np.arange(400) / 400
+    phases = np.arange(points) / points
+    return (grid, isf(grid), phases, np.tile(current(phases)[:, None], (1, freq)), count)
+
+
+def test_pushing_from_a_known_sensitivity_and_supply_current():
+    flat = supply_node(lambda grid: np.full(grid.size, 2e3), lambda phases: np.full(phases.size, 1e-4), count=4)
+    pushing = noise_budget.supply_pushing(F0, {"p1": flat})
+    # current into a node that delays the edges slows the ring
+    assert pushing == pytest.approx(np.full(3, -F0 * 4 * 2e3 * 1e-4))
+    against = supply_node(lambda grid: np.full(grid.size, -500.0), lambda phases: np.full(phases.size, 2e-4))
+    both = noise_budget.supply_pushing(F0, {"p1": flat, "vtop": against})
+    assert both == pytest.approx(np.full(3, -F0 * (0.8 - 0.1)))
+    wave = supply_node(lambda grid: 2e3 * np.sin(2 * np.pi * grid), lambda phases: 1e-4 * np.sin(2 * np.pi * phases),
+                       points=64)
+    assert noise_budget.supply_pushing(F0, {"p1": wave}) == pytest.approx(np.full(3, -F0 * 2e3 * 1e-4 / 2), rel=0.01)
+    quarter = supply_node(lambda grid: 2e3 * np.sin(2 * np.pi * grid), lambda phases: 1e-4 * np.cos(2 * np.pi * phases))
+    assert np.abs(noise_budget.supply_pushing(F0, {"p1": quarter})) == pytest.approx(np.zeros(3), abs=1e-3 * F0 * 0.1)
+
+
+def test_garbled_supply_currents_fail():
+    good = supply_node(lambda grid: np.full(grid.size, 2e3), lambda phases: np.full(phases.size, 1e-4))
+    short = (*good[:3], good[3][:8], 1)
+    with pytest.raises(MeasureError, match="one spectrum a bias point"):
+        noise_budget.supply_pushing(F0, {"p1": short})
+    other = (*good[:3], good[3][:, :2], 1)
+    with pytest.raises(MeasureError, match="another frequency sweep"):
+        noise_budget.supply_pushing(F0, {"p1": good, "n1": other})
+    bad = (*good[:3], np.where(good[3] > 0, np.nan, 0), 1)
+    with pytest.raises(MeasureError, match="not finite"):
+        noise_budget.supply_pushing(F0, {"p1": bad})
+    with pytest.raises(MeasureError):
+        noise_budget.supply_pushing(F0, {})
+
+
+def test_pushing_agrees_with_the_ring_run_only_in_sign_and_size():
+    measured = F0 * math.expm1(-0.0057) / -0.035
+    assert noise_budget.pushing_agrees(1.06 * measured, -0.0057, -0.035, F0) == pytest.approx(1.06)
+    for pushing in (-measured, 2 * measured, measured / 2):
+        with pytest.raises(MeasureError, match="does not agree"):
+            noise_budget.pushing_agrees(pushing, -0.0057, -0.035, F0)
+    with pytest.raises(MeasureError):
+        noise_budget.pushing_agrees(measured, 0.0, -0.035, F0)
+
+
+def test_spur_from_a_known_pushing_and_tone():
+    tones = np.array([1e6, 10e6])
+    levels = noise_budget.tone_spur_dbc(5e-3, tones, np.full(2, 670e6), np.ones(2))
+    assert levels == pytest.approx(20 * np.log10(670e6 * 5e-3 / tones / 2), abs=1e-9)
+    assert levels[1] == pytest.approx(-15.52, abs=0.01)
+    doubled = noise_budget.tone_spur_dbc(10e-3, tones, np.full(2, 670e6), np.ones(2))
+    assert doubled - levels == pytest.approx(np.full(2, 20 * math.log10(2)))
+
+
+def test_spur_inside_the_loop_is_cut_by_its_gain():
+    tones = np.array([100e3])
+    transfer = noise_budget.loop_transfers(tones, **LOOP)["ring"]
+    level = noise_budget.tone_spur_dbc(5e-3, tones, np.array([670e6]), transfer)[0]
+    gain = abs(loop_gain.open_loop(100e3, **LOOP))
+    # 1 - H far inside the loop is 1 / T, where 1 + H would be 2
+    assert level == pytest.approx(20 * math.log10(670e6 * 5e-3 / 100e3 / 2 / gain), abs=0.5)
+
+
+def test_worst_tone_in_both_orders():
+    assert noise_budget.worst_tone([1e6, 6e6], [-30.0, -15.0]) == (6e6, -15.0)
+    assert noise_budget.worst_tone([6e6, 1e6], [-15.0, -30.0]) == (6e6, -15.0)
+    with pytest.raises(MeasureError):
+        noise_budget.worst_tone([1e6, 6e6], [-30.0])
+
+
+def test_white_supply_noise_through_a_known_pushing():
+    grid = np.logspace(6, math.log10(125e6), 161)
+    psd = noise_budget.white_supply(grid, 1e-3)
+    assert psd == pytest.approx(np.full(grid.size, 1e-6 / 124e6))
+    freq = np.logspace(4, 9, 11)
+    level = noise_budget.supply_phase_noise(grid, freq, np.full(11, 700e6 + 0j), np.ones(grid.size), psd)
+    expected = math.sqrt(700e6 ** 2 * 1e-6 / 124e6 * (1 / 1e6 - 1 / 125e6)) / (2 * math.pi * F0)
+    assert noise_budget.integrated_jitter(grid, level, F0) == pytest.approx(expected, rel=1e-3)
+    with pytest.raises(MeasureError):
+        noise_budget.supply_phase_noise(grid, freq, np.full(11, 700e6), np.ones(grid.size - 1), psd)
+
+
+# detector, divider and supply runs
+
+def block_netlist(tmp_path):
+    path = tmp_path / "cells.spice"
+    path.write_text("\n".join((noise.ROOT / "blocks" / f"{name}.sp").read_text()
+                              for name in ("tavlok_pfd", "tavlok_buffer", "tavlok_div2", "tavlok_divp")))
+    return path
+
+
+def test_every_stage_is_a_driven_node_of_the_blocks(tmp_path):
+    netlist = block_netlist(tmp_path)
+    pfd = noise.Held(netlist, noise.pfd_instances(), noise.spicerun.driver("ref", "refin"))
+    divider = noise.Held(netlist, noise.divider_instances())
+    for held, paths in ((pfd, [*noise.PFD_PATHS.values(), (noise.REFERENCE_DRIVER,)]),
+                        (divider, [noise.DIVIDER_PATH])):
+        for path in paths:
+            for node, _ in path:
+                assert node in held.nodes
+                assert held.touching(node)
+    assert pfd.touching("xpfd.ups") == [("xpfd", "nupt3n"), ("xpfd", "nupt3p"), ("xpfd", "nupt4n"),
+                                        ("xpfd", "nupt4p")]
+    assert pfd.touching("ref") == [("", "nrefn"), ("", "nrefp")]
+    assert {"outn", "xbuffer.b0", "xdivp.f3s"} <= set(divider.nodes)
+    assert "vdd" not in divider.nodes and "0" not in divider.nodes
+    with pytest.raises(BenchError, match="no transistor"):
+        pfd.touching("xpfd.nothing")
+    with pytest.raises(BenchError, match="ports"):
+        noise.Held(netlist, [("xpfd", "tavlok_pfd", ["ref", "fb"])])
+
+
+def chain(times, directions, span=20e-12):
+    time = np.arange(0, 1e-9, 1e-12)
+    waves = {}
+    for index, (when, rising) in enumerate(zip(times, directions)):
+        ramp = 0.7 * np.clip((time - when) / span + 0.5, 0, 1)
+        waves[f"s{index}"] = ramp if rising else 0.7 - ramp
+    return time, waves
+
+
+def test_stage_crossings_walk_back_along_a_chain():
+    time, waves = chain([300e-12, 330e-12, 350e-12], [True, False, True])
+    path = (("s0", True), ("s1", False), ("s2", True))
+    found = noise.stage_crossings(time, waves, path, 350e-12, 0.35)
+    assert [when for when, _ in found] == pytest.approx([300e-12, 330e-12, 350e-12], abs=1e-16)
+    assert [slope for _, slope in found] == pytest.approx([0.7 / 20e-12, -0.7 / 20e-12, 0.7 / 20e-12])
+    with pytest.raises(MeasureError, match="no rising edge of s1"):
+        noise.stage_crossings(time, waves, (("s0", True), ("s1", True), ("s2", True)), 350e-12, 0.35)
+    time, waves = chain([100e-12, 330e-12, 350e-12], [True, False, True])
+    with pytest.raises(MeasureError, match="s0"):
+        noise.stage_crossings(time, waves, path, 350e-12, 0.35)
+
+
+class OneDevice:
+    def touching(self, node):
+        return [("xpfd", "nupo2n")]
+
+
+def test_stage_timing_from_known_tables(tmp_path):
+    freq = np.logspace(3, 10, 8)
+    flicker = 1e-16 / freq
+    write_table(tmp_path / "pfd_held_0.txt", freq, [np.sqrt(1e-22 + flicker), np.sqrt(flicker)])
+    psd, edges = noise.read_stages(tmp_path, "pfd_held", OneDevice(), ["up"], {"charging_0": 20e-6},
+                                   [(1e-9, 3.5e10)], 0.35)
+    window = 0.35 / 3.5e10
+    expected = (window / 20e-6) ** 2 * (1e-16 / noise_budget.OFFSETS + 1e-22 / (noise.REFERENCE * window))
+    assert psd["up"] == pytest.approx(expected, rel=1e-4)
+    assert edges["up"][0] == pytest.approx(math.sqrt(1e-22 * window / 2) / 20e-6, rel=1e-4)
+    assert edges["up"][1] == pytest.approx(20e-6 / 3.5e10)
+    with pytest.raises(MeasureError, match="charging current"):
+        noise.read_stages(tmp_path, "pfd_held", OneDevice(), ["up"], {}, [(1e-9, 3.5e10)], 0.35)
+    with pytest.raises(MeasureError, match="missing"):
+        noise.read_stages(tmp_path, "pfd_held", OneDevice(), ["up", "upb"], {"charging_0": 20e-6, "charging_1": 20e-6},
+                          [(1e-9, 3.5e10)] * 2, 0.35)
+
+
+def write_supply(path, freq, columns):
+    path.write_text("\n".join(" ".join(f"{f:.10e} {value.real:.10e} {value.imag:.10e}"
+                                       for value, f in zip(row, [freq[index]] * len(row)))
+                              for index, row in enumerate(zip(*columns))) + "\n")
+
+
+def test_supply_tables(tmp_path):
+    freq = np.logspace(4, 8, 5)
+    currents = [np.full(5, 1e-4 + 2e-6j), np.full(5, -3e-5 + 0j), np.full(5, 2e-3 - 1e-6j)]
+    for index in range(2):
+        write_supply(tmp_path / f"supply_{index}.txt", freq, currents)
+    found, table = noise.read_supply(tmp_path, 2)
+    assert found == pytest.approx(freq)
+    assert table["p1"] == pytest.approx(np.full((2, 5), 1e-4 + 2e-6j))
+    assert table["vtop"] == pytest.approx(np.full((2, 5), 2e-3 - 1e-6j))
+    with pytest.raises(BenchError, match="missing"):
+        noise.read_supply(tmp_path, 3)
+    write_supply(tmp_path / "supply_1.txt", freq * 2, currents)
+    with pytest.raises(MeasureError, match="another frequency sweep"):
+        noise.read_supply(tmp_path, 2)
+    write_supply(tmp_path / "supply_1.txt", freq, currents[:2])
+    with pytest.raises(BenchError, match="garbled"):
+        noise.read_supply(tmp_path, 2)
+    write_supply(tmp_path / "supply_1.txt", freq, [currents[0], currents[1], np.full(5, np.nan + 0j)])
+    with pytest.raises(MeasureError, match="garbled"):
+        noise.read_supply(tmp_path, 2)
+
+
+def test_budget_with_a_source_left_out_prints_no_jitter(tmp_path, monkeypatch, capsys):
+    offsets = noise_budget.OFFSETS
+    sources = {name: np.full(offsets.size, 1e-12) for name in noise.SOURCES}
+    noise.check_sources(sources)
+    with pytest.raises(BenchError, match="lacks dividers"):
+        noise.check_sources({name: level for name, level in sources.items() if name != "dividers"})
+    with pytest.raises(BenchError, match="unknown sources supply"):
+        noise.check_sources({**sources, "supply": sources["ring"]})
+
+    class Corner:
+        folder = tmp_path
+
+    partial = {name: level for name, level in sources.items() if name != "pfd"}
+    monkeypatch.setattr(noise, "budget_at", lambda *args: {"sources": partial, "offsets": offsets, "f0": F0})
+    with pytest.raises(BenchError, match="lacks pfd"):
+        noise.budget(Corner(), {}, [{"n": 16}], None)
+    assert "jitter" not in capsys.readouterr().out

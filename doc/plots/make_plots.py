@@ -89,6 +89,9 @@ def dvfs(folder, out, run):
     save(figure, out / "dvfs_tt.png", run)
 
 
+SAMPLED = ("pfd", "dividers", "reference")
+
+
 def phase_noise(folder, out, run):
     path = folder / "build" / "phase_noise.csv"
     if not path.is_file():
@@ -98,8 +101,12 @@ def phase_noise(folder, out, run):
     figure, axes = plt.subplots(figsize=(5, 3.8), dpi=100)
     axes.semilogx(table["freq_hz"], table["free_ring_dbc"], color="0.6", linestyle="--", linewidth=1,
                   label="ring, free-running")
-    for name in sources:
-        axes.semilogx(table["freq_hz"], table[name], linewidth=1, label=name[:-4].replace("_", " "))
+    colors = plt.cm.tab20(np.linspace(0, 1, 20))
+    for index, name in enumerate(sources):
+        # edge noise at the detector's input: sampled once a reference period, with notches at its multiples
+        style = "-." if name[:-4] in SAMPLED else "-"
+        axes.semilogx(table["freq_hz"], table[name], linewidth=1, linestyle=style, color=colors[(2 * index) % 20],
+                      label=name[:-4].replace("_", " "))
     axes.semilogx(table["freq_hz"], table["total_dbc"], color="k", linewidth=1.5, label="total")
     axes.axvspan(1e6, 125e6, color="0.93", zorder=0)
     axes.set_ylim(max(table["total_dbc"].min() - 60, -200), table["free_ring_dbc"].max() + 10)
