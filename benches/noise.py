@@ -60,7 +60,11 @@ SUPPLY_RMS = 1e-3
 SUPPLY_TONE = 5e-3
 TONES = np.logspace(5, 8, 61)
 SUPPLY_GRID = np.logspace(6, math.log10(noise_budget.JITTER_BAND[1]), 161)
-PUSHING_TOLERANCE = 0.3
+# the pushing at 0.665 V falls by a quarter toward 0.735 V (ss_hot), so the dc check steps the
+# supply by 5 mV at the lock point, not across the range
+PUSH_STEP = 5e-3
+PUSH_SETTLE = 4e-9
+PUSHING_TOLERANCE = 0.15
 PUMP_GROUPS = (
     ("up", r"nup\d+|nupo|nupd"),
     ("dn", r"ndn\d+|ndno|ndnd"),
@@ -696,10 +700,18 @@ def supply_figures(corner, folder, blocks, row, loop, sensitivities, phases, poi
     nodes = {node: (*sensitivities[node], phases, currents[node], count) for node, count in SUPPLY_NODES.items()}
     pushing = noise_budget.supply_pushing(f0, nodes)
 
+    # dc check against the ring itself, a small step toward the other supply end
     ring_fit = blocks["ring"]
-    step = ring_fit["supply"] - corner.vdd
-    shift = ring_fit["shift_supply"][row["band"]]
+    step = math.copysign(PUSH_STEP, ring_fit["supply"] - corner.vdd)
+    stop, limit = ring.window(0.9 * f0, 1.1 * f0)
+    runs = [(f"push{index}", row["vctrl"], row["band"], corner.vdd + index * step, PUSH_SETTLE + stop, limit)
+            for index in range(2)]
+    run(corner, ring.deck(corner, START, runs), folder, "push", (), cpu, "noise_supply")
+    found = [ring.read_run(folder, name, supply, after=PUSH_SETTLE)[0] for name, _, _, supply, _, _ in runs]
+    shift = math.log(found[1] / found[0])
     ratio = noise_budget.pushing_agrees(float(pushing[0].real), shift, step, f0, PUSHING_TOLERANCE)
+    range_step = ring_fit["supply"] - corner.vdd
+    range_pushing = f0 * math.expm1(ring_fit["shift_supply"][row["band"]]) / range_step
 
     transfer = noise_budget.loop_transfers(SUPPLY_GRID, **loop)["ring"]
     level = noise_budget.supply_phase_noise(SUPPLY_GRID, freq, pushing, transfer,
@@ -711,8 +723,9 @@ def supply_figures(corner, folder, blocks, row, loop, sensitivities, phases, poi
     tone, spur = noise_budget.worst_tone(TONES, levels)
     at = {frequency: float(noise_budget.on_offsets(freq, np.abs(pushing), np.array([frequency]))[0])
           for frequency in (1e6, 1e7, 1e8)}
-    return {"pushing_dc": float(pushing[0].real), "pushing_at": at, "ratio": ratio, "shift": shift, "step": step,
-            "jitter_per_mv": jitter, "spur_dbc": spur, "spur_hz": tone, "low": freq[0]}
+    return {"pushing_dc": float(pushing[0].real), "pushing_at": at, "ratio": ratio, "step": step,
+            "range_step": range_step, "range_pushing": range_pushing, "jitter_per_mv": jitter, "spur_dbc": spur,
+            "spur_hz": tone, "low": freq[0]}
 
 
 def budget_at(corner, blocks, row, cpu):
@@ -872,8 +885,9 @@ def budget(corner, blocks, rows, cpu):
                           for node, (jitter, capacitance) in result[f"{name}_edges"].items()))
     supply = result["supply"]
     print(f"supply pushing: {supply['pushing_dc'] / 1e6:.1f} MHz/V at {supply['low'] / 1e3:.0f} kHz from the held"
-          f" ring, {supply['pushing_dc'] / supply['ratio'] / 1e6:.1f} MHz/V from the ring run at"
-          f" {corner.vdd + supply['step']:.3f} V; "
+          f" ring, {supply['pushing_dc'] / supply['ratio'] / 1e6:.1f} MHz/V from ring runs"
+          f" {supply['step'] * 1e3:+.0f} mV apart at the lock point, {supply['range_pushing'] / 1e6:.1f} MHz/V"
+          f" from the ring run at {corner.vdd + supply['range_step']:.3f} V and 0.35 V; "
           + ", ".join(f"{value / 1e6:.1f} MHz/V at {frequency / 1e6:.0f} MHz"
                       for frequency, value in supply["pushing_at"].items()))
     print("note: jitter and phase noise are estimates from the ring's simulated impulse sensitivity and the"
