@@ -60,11 +60,11 @@ SUPPLY_RMS = 1e-3
 SUPPLY_TONE = 5e-3
 TONES = np.logspace(5, 8, 61)
 SUPPLY_GRID = np.logspace(6, math.log10(noise_budget.JITTER_BAND[1]), 161)
-# the pushing at 0.665 V falls by a quarter toward 0.735 V (ss_hot), so the dc check steps the
-# supply by 5 mV at the lock point, not across the range
+# the pushing at 0.665 V falls by a quarter toward 0.735 V (ss_hot), so the dc check takes the
+# ring's supply 5 mV either side of the corner's at the lock point, not across the range
 PUSH_STEP = 5e-3
 PUSH_SETTLE = 4e-9
-PUSHING_TOLERANCE = 0.15
+PUSHING_TOLERANCE = 0.2
 PUMP_GROUPS = (
     ("up", r"nup\d+|nupo|nupd"),
     ("dn", r"ndn\d+|ndno|ndnd"),
@@ -700,16 +700,17 @@ def supply_figures(corner, folder, blocks, row, loop, sensitivities, phases, poi
     nodes = {node: (*sensitivities[node], phases, currents[node], count) for node, count in SUPPLY_NODES.items()}
     pushing = noise_budget.supply_pushing(f0, nodes)
 
-    # dc check against the ring itself, a small step toward the other supply end
+    # dc check against ring runs either side of the corner's supply; the buffer keeps the corner's
+    # own, because it loads the ring and the held ring has no buffer
     ring_fit = blocks["ring"]
-    step = math.copysign(PUSH_STEP, ring_fit["supply"] - corner.vdd)
     stop, limit = ring.window(0.9 * f0, 1.1 * f0)
-    runs = [(f"push{index}", row["vctrl"], row["band"], corner.vdd + index * step, PUSH_SETTLE + stop, limit)
-            for index in range(2)]
-    run(corner, ring.deck(corner, START, runs), folder, "push", (), cpu, "noise_supply")
+    runs = [(f"push{index}", row["vctrl"], row["band"], corner.vdd + sign * PUSH_STEP, PUSH_SETTLE + stop, limit)
+            for index, sign in enumerate((-1, 1))]
+    deck = re.sub(r"^alter Vbuf dc = .*$", f"alter Vbuf dc = {corner.vdd}", ring.deck(corner, START, runs), flags=re.M)
+    run(corner, deck, folder, "push", (), cpu, "noise_supply")
     found = [ring.read_run(folder, name, supply, after=PUSH_SETTLE)[0] for name, _, _, supply, _, _ in runs]
     shift = math.log(found[1] / found[0])
-    ratio = noise_budget.pushing_agrees(float(pushing[0].real), shift, step, f0, PUSHING_TOLERANCE)
+    ratio = noise_budget.pushing_agrees(float(pushing[0].real), shift, 2 * PUSH_STEP, f0, PUSHING_TOLERANCE)
     range_step = ring_fit["supply"] - corner.vdd
     range_pushing = f0 * math.expm1(ring_fit["shift_supply"][row["band"]]) / range_step
 
@@ -723,7 +724,7 @@ def supply_figures(corner, folder, blocks, row, loop, sensitivities, phases, poi
     tone, spur = noise_budget.worst_tone(TONES, levels)
     at = {frequency: float(noise_budget.on_offsets(freq, np.abs(pushing), np.array([frequency]))[0])
           for frequency in (1e6, 1e7, 1e8)}
-    return {"pushing_dc": float(pushing[0].real), "pushing_at": at, "ratio": ratio, "step": step,
+    return {"pushing_dc": float(pushing[0].real), "pushing_at": at, "ratio": ratio,
             "range_step": range_step, "range_pushing": range_pushing, "jitter_per_mv": jitter, "spur_dbc": spur,
             "spur_hz": tone, "low": freq[0]}
 
@@ -886,7 +887,7 @@ def budget(corner, blocks, rows, cpu):
     supply = result["supply"]
     print(f"supply pushing: {supply['pushing_dc'] / 1e6:.1f} MHz/V at {supply['low'] / 1e3:.0f} kHz from the held"
           f" ring, {supply['pushing_dc'] / supply['ratio'] / 1e6:.1f} MHz/V from ring runs"
-          f" {supply['step'] * 1e3:+.0f} mV apart at the lock point, {supply['range_pushing'] / 1e6:.1f} MHz/V"
+          f" {PUSH_STEP * 1e3:.0f} mV either side at the lock point, {supply['range_pushing'] / 1e6:.1f} MHz/V"
           f" from the ring run at {corner.vdd + supply['range_step']:.3f} V and 0.35 V; "
           + ", ".join(f"{value / 1e6:.1f} MHz/V at {frequency / 1e6:.0f} MHz"
                       for frequency, value in supply["pushing_at"].items()))

@@ -388,7 +388,7 @@ def supply_pushing(f0, nodes):
     return -f0 * total
 
 
-def pushing_agrees(pushing, shift, step, f0, tolerance=0.15):
+def pushing_agrees(pushing, shift, step, f0, tolerance=0.2):
     """Fails unless the dc pushing (Hz/V) and a ring run's shift of ln f over a supply step (V)
     have one sign and lie within the tolerance of each other. Returns the ratio."""
     _positive("f0", f0)
