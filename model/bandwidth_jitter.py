@@ -30,7 +30,10 @@ def reshape(offsets, levels, loop, other):
         if name not in KINDS:
             raise MeasureError(f"no transfer is known for the source {name}")
         kind = KINDS[name]
-        moved[name] = np.asarray(level) * np.abs(after[kind]) ** 2 / np.abs(before[kind]) ** 2
+        # at a multiple of the reference the detector's sources reach the output in neither loop
+        shown = np.abs(before[kind]) > 0
+        ratio = np.divide(np.abs(after[kind]) ** 2, np.abs(before[kind]) ** 2, out=np.ones(shown.size), where=shown)
+        moved[name] = np.asarray(level) * ratio
     return moved
 
 

@@ -64,3 +64,12 @@ def test_garbled_noise_table_fails(tmp_path):
     with pytest.raises(MeasureError, match="no column"):
         bandwidth_jitter.read_levels(path)
     assert bandwidth_jitter.main([str(tmp_path)]) == 1
+
+
+def test_detector_sources_at_a_multiple_of_the_reference():
+    offsets = np.array([1e7, 1e9])
+    levels = {"pfd": np.array([1e-13, 1e-30])}
+    other = dict(LOOP, icp=LOOP["icp"] / 2)
+    moved = bandwidth_jitter.reshape(offsets, levels, LOOP, other)
+    assert np.all(np.isfinite(moved["pfd"]))
+    assert moved["pfd"][1] == pytest.approx(1e-30)
