@@ -515,6 +515,119 @@ Jitter at tt and the ring's bias
    Rref part. A lower kv lowers every source on the Vctrl side, but the bandwidth row holds kv
    above 0.8 per V.
 
+Detector and divider edges
+   The PFD and the feedback path are taken at their switching points, as the ring is. One
+   transient of each block in lock gives the crossing and slope of every stage on the edge that
+   sets the pump's timing: ref through the up flip-flop to up, fb through the dn flip-flop to dn,
+   and the ring's outn through the buffer's divider chain (b1, b2, ckdiv), the divide-by-2 (d,
+   half) and the divide-by-P's retiming flip-flop (ckb, f3s, fbq, fbb, fb). At each crossing
+   every node of the block is held at its transient voltage. .noise then gives the noise current
+   into the stage's node from the devices on it, and the operating point gives the current that
+   charges the node. Noise charge gathered while the edge swings from its rail to the crossing
+   (half the supply over the slope) moves the crossing by that charge over the charging current.
+   Thermal noise gives a white jitter an edge, sampled once a reference period, and flicker moves
+   the edge by its whole window. The timing PSD at the detector's input reaches the output through
+   the sampled loop's H, which multiplies it by N in phase. The charging current over the slope
+   gives 0.3 to 1.5 fF on every stage at tt, the gates and wire on those nodes (model bench at tt,
+   commit 4affddb). The largest stages are the slave nodes of the flip-flops (ups and dns 95 fs an
+   edge, f3s 133 fs) and b1 (141 fs), whose input is the ring's slow swing.
+
+   The reset path ends both pump pulses together and puts no net charge into the filter, so it
+   is not counted. The buffer's node b0 is driven through Cinb from the ring and has no charging
+   current of its own. Its only noise is the 150 kOhm Rfbb, which by hand moves the edge by under
+   1 fs, and it is left out. The divider run counts by P = 4, because fb is retimed on half for
+   every P, and it takes the last fb edge after 3 ns. A 0.5 ps step limit in place of 2 ps (PFD)
+   and 2.5 times finer steps (dividers) moved each path's jitter by under 0.6 % (trial runs of
+   the two decks at tt, band 13, 0.3848 V). The runs add 5 s (PFD), 16 s (dividers) and 12 s
+   (supply) of CPU time at tt.
+
+Reference floor
+   The IP requires of its 250 MHz reference a phase-noise floor of -150 dBc/Hz or lower at the ref
+   pin from 100 kHz to 125 MHz (about 0.3 ps rms from 1 to 125 MHz on the reference itself). The
+   budget takes it as a white floor, which the loop passes as N squared (+24 dB) inside its
+   bandwidth. The bench's four-fin reference driver, taken as the PFD stages are, adds 0.017 ps
+   at tt (model bench at tt, commit 4affddb). It stands in for the integrator's clock buffer,
+   which the floor covers, and is not counted.
+
+Supply pushing
+   The ring is held at the 16 points of its cycle that the budget already uses, with an AC source
+   on vdd, and an AC run from 10 kHz to 200 MHz gives the current into the held p1, n1 and vtop
+   per volt of supply. Folded with each node's impulse sensitivity over the cycle (four stages
+   for p1 and n1), it gives the frequency pushing at each modulation frequency. At 10 kHz it must
+   agree within 20 % with ring runs at the lock point 5 mV either side of the corner's supply, the
+   buffer kept at the corner's supply, and the bench fails otherwise. The loop's 1 - H carries
+   the pushing to the output. The budget prints the jitter from 1 mV rms of white supply noise
+   spread over 1 to 125 MHz, and the largest spur at 4 GHz from a 5 mV peak tone between 100 kHz
+   and 100 MHz, with its frequency. These are not random jitter from devices and stay out of
+   jitter_ps.
+
+   Nearly all of the pushing is the current that vdd drives into vtop through the ring's cascoded
+   mirror (83 uA/V at tt, model bench at tt, commit 4affddb). The bank capacitors switched to vdd
+   add 6 MHz/V at 10 MHz and 55 MHz/V at 100 MHz, near quadrature. The worst tone lies at 5.6 to
+   7.1 MHz over the corners, where the loop's 1 - H peaks. The tile's supply near the loop's bandwidth must stay
+   well under a millivolt, or the ring's current source must stop following vdd. Nothing has been
+   changed for it.
+
+Supply pushing against the ring runs
+   The dc check first compared the held ring with the model bench's ring run at the other end of
+   the supply range, and failed at ss_hot: 1,197 MHz/V against 791 MHz/V (model bench at ss_hot,
+   commit 6faece1). The pushing is not flat over 70 mV. Ring runs at the lock point (band 15,
+   0.3841 V) read 1,180 MHz/V over the first 5 mV above 0.665 V and 881 MHz/V over the whole step
+   to 0.735 V. The check then took two ring runs 5 mV apart and failed at tt, 690 against
+   566 MHz/V (model bench at tt, commit 6c1fc25). Those runs moved the buffer's supply with the
+   ring's, and the buffer loads the ring: with the buffer at 0.7 V the same runs read 629 MHz/V.
+   The check now takes the ring 5 mV either side of the corner's supply with the buffer at the
+   corner's own. The held ring reads 1.11, 0.96 and 1.08 times these runs at tt, ss_hot and
+   ff_cold (model bench, commit 4affddb), and the tt runs read the same with an 8 ns settle and
+   16 cycles. The cause of the gap has not been found, so the supply figures carry about 10 % of
+   doubt, and the check allows 20 %. The range's shift at 0.35 V is still printed beside it.
+
+Edge noise by corner
+   Model bench runs of commit 4affddb (jitter in ps from 1 to 125 MHz at 4 GHz, N = 16). The
+   supply rows give the held ring's pushing and, after it, the ring runs 5 mV either side. The
+   three new sources add in power to the ring's bias, so jitter_ps at tt moves only from 4.419 ps
+   (model bench at tt, commit 8d2e3c8) to 4.423 ps.
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Figure
+        - tt
+        - ss_hot
+        - ff_cold
+      * - jitter_pfd_ps
+        - 0.077
+        - 0.117
+        - 0.061
+      * - jitter_dividers_ps
+        - 0.112
+        - 0.169
+        - 0.093
+      * - jitter_reference_ps
+        - 0.130
+        - 0.126
+        - 0.138
+      * - jitter_ps, every source
+        - 4.423
+        - 4.777
+        - 3.960
+      * - supply_pushing_mhz_per_v at 10 kHz, ring runs
+        - 690, 621
+        - 1,197, 1,244
+        - 494, 456
+      * - supply_jitter_ps_per_mv
+        - 1.05
+        - 1.94
+        - 0.72
+      * - supply_spur_dbc at supply_spur_mhz
+        - -15.2 at 6.3
+        - -10.3 at 5.6
+        - -18.5 at 7.1
+      * - CPU added (s)
+        - 32.8
+        - 29.6
+        - 34.4
+
 Model against the transistors
 -----------------------------
 
@@ -839,7 +952,7 @@ A narrower bandwidth raises the jitter
 
    Every narrower setting misses the specification's 5 ps at tt. The sources that a narrower loop
    filters (the pump and its bias) give 0.16 ps at tt as built, and the reference, the PFD and the dividers
-   are not in the budget. The narrower mode is not built. Lower jitter needs a quieter ring bias
+   were not in the budget of that run. The narrower mode is not built. Lower jitter needs a quieter ring bias
    (an RC on the fixed share's reference, or a 1:4 mirror, as in "Jitter at tt and the ring's
    bias"), or a wider loop, which loses its margin at tt and ss_hot.
 
