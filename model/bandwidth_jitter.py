@@ -15,7 +15,8 @@ import noise_budget  # noqa: E402
 from measure import MeasureError  # noqa: E402
 
 # transfer that each column of phase_noise.csv went through
-KINDS = {"ring": "ring", "ring_bias": "vctrl", "r": "vctrl", "hold": "vctrl", "bias": "current", "pump": "current"}
+KINDS = {"ring": "ring", "ring_bias": "vctrl", "r": "vctrl", "hold": "vctrl", "bias": "current", "pump": "current",
+         "pfd": "timing", "dividers": "timing", "reference": "timing"}
 SCALES = [(2.0, 1.0), (1.0, 1.0), (0.5, 1.0), (0.5, math.sqrt(2)), (0.25, 2.0)]
 NUMBER = r"([-+]?\d+(?:\.\d*)?(?:[eE][-+]?\d+)?)"
 
@@ -29,7 +30,10 @@ def reshape(offsets, levels, loop, other):
         if name not in KINDS:
             raise MeasureError(f"no transfer is known for the source {name}")
         kind = KINDS[name]
-        moved[name] = np.asarray(level) * np.abs(after[kind]) ** 2 / np.abs(before[kind]) ** 2
+        # at a multiple of the reference the detector's sources reach the output in neither loop
+        shown = np.abs(before[kind]) > 0
+        ratio = np.divide(np.abs(after[kind]) ** 2, np.abs(before[kind]) ** 2, out=np.ones(shown.size), where=shown)
+        moved[name] = np.asarray(level) * ratio
     return moved
 
 
