@@ -13,12 +13,22 @@ ROOT = Path(__file__).resolve().parent.parent
 OSDI = ROOT / "build" / "model" / "tavlok_vco.osdi"
 REFERENCE = 250e6
 DIVIDE = 16
+LOW_DIVIDE = 8
 TARGET = REFERENCE * DIVIDE
+# the ten-cycle run stays at N = 16. An N = 8 run would cost about as much again, and N = 8
+# is covered by its own settling run
 CODE = 4                      # p = P - 4, so 100 selects P = 8
 BLOCKS = ["tavlok_pfd", "tavlok_pump", "tavlok_filter", "tavlok_bias", "tavlok_ring", "tavlok_buffer",
           "tavlok_div2", "tavlok_divp"]
 SETTLE_TIME = 500e-9
-SETTLE_STEP = "100p"           # 200 ps stalled on a reference edge at tt with the offset-repaired pump
+# the N = 8 run feeds no cycle-by-cycle comparison, so it is 100 ns shorter than the N = 16 run.
+# At tt its static error read 2.50 ps against 2.48 ps from a 500 ns run
+LOW_SETTLE_TIME = 400e-9
+FIRST_RISE = 3e-9
+# a 200 ps limit once stopped the tt run at 73 ns ("timestep too small" on ref). The stall has not
+# come back with the present blocks and its cause was not found, so the limit stays. It costs about
+# 2 % of the run
+SETTLE_STEP = "100p"
 STEP = 100e-12
 DRIVER = 16e-12               # the bench's reference inverter at tt
 LAG = 25e-12                  # the ten-cycle run's first error, well above the static error
@@ -28,8 +38,9 @@ RELEASE = 6.05e-9
 FIND = 1.0e-9                 # parked pass past the release, enough for the first feedback edge
 CYCLES = 10.25                # ten-cycle run length in reference periods, from the first compared edge
 # reltol=2e-4 in place of the configuration's 1e-4 takes the ten-cycle run from 1.5 ps steps
-# toward its 5 ps limit. 1e-3 stalled with "timestep too small" in the PFD at ff_cold, and so
-# does a 10 ps limit
+# toward its 5 ps limit. The limit stays, because the stall at reltol=1e-3 with a 10 ps limit
+# comes from the kit's devices and the buffer, not from this deck. A Newton iterate on a divider
+# clock edge turns to NaN, the OSDI devices start every retry from it, and the step collapses
 TEN_SOLVER = ".option reltol=2e-4"
 
 
@@ -60,7 +71,7 @@ def reference(corner, first_rise, name="ref"):
 
 # settling run
 
-def settle_deck(corner, f0, kv, kv2, vlock, first_rise):
+def settle_deck(corner, f0, kv, kv2, vlock, first_rise, divide=DIVIDE, name="settle", stop=SETTLE_TIME):
     vdd = corner.vdd
     # feedback edges STEP after the reference edges, as the PFD sees them, so the reference
     # driver's own delay is added
@@ -75,13 +86,13 @@ Xpump up upb dn dnb vctrl c1 ibias vdd 0 tavlok_pump
 Xfilter vctrl c1 hold vpre vdd 0 tavlok_filter
 Xbias en vsel0 vsel1 ibias vpre vdd 0 tavlok_bias
 Nvco vctrl fb tavlok_vco_fit
-.model tavlok_vco_fit tavlok_vco f0={f0:.6e} v0=0.35 kv={kv:.6f} kv2={kv2:.6f} ndiv={DIVIDE} vhigh={vdd} phase0={phase:.6f}
+.model tavlok_vco_fit tavlok_vco f0={f0:.6e} v0=0.35 kv={kv:.6f} kv2={kv2:.6f} ndiv={divide} vhigh={vdd} phase0={phase:.6f}
 .ic v(vctrl)={vlock} v(c1)={vlock}
 .save v(ref) v(fb) v(vctrl)
-.tran 20p {SETTLE_TIME} 0 {SETTLE_STEP}
+.tran 20p {stop} 0 {SETTLE_STEP}
 .control
 run
-wrdata settle.txt v(ref) v(fb) v(vctrl)
+wrdata {name}.txt v(ref) v(fb) v(vctrl)
 echo "settle_done = 1"
 .endc
 .end
@@ -291,11 +302,22 @@ def print_figures(figures):
             print(f"{name} = {value:.3f}")
 
 
-def transistor_runs(corner, band, f0, kv, kv2, vlock):
-    """Settling run and ten-cycle run at the corner, from the band, ring fit and lock voltage given.
+def settle_run(corner, divide, f0, kv, kv2, vlock, name, stop):
+    """One settling run; returns the settle_figures and the run's CPU seconds."""
+    deck = settle_deck(corner, f0, kv, kv2, vlock, FIRST_RISE, divide, name, stop)
+    _, _, seconds = spicerun.run(deck, corner.folder, name, expect=("settle_done",), osdi=[OSDI])
+    time, (ref, fb, _) = spicerun.read_table(corner.folder / f"{name}.txt", 3)
+    return settle_figures(time, ref, fb, corner.vdd) + (seconds,)
 
-    Prints the figures and returns them, each run's CPU seconds as cpu_NAME_s."""
+
+def transistor_runs(corner, band, f0, kv, kv2, vlock, low=None):
+    """Settling runs and ten-cycle run at the corner, from the band, ring fit and lock voltage given.
+
+    low is (band, f0, kv, kv2, vlock) at N = 8, for a second settling run. Prints the figures and
+    returns them, each run's CPU seconds as cpu_NAME_s."""
     check_lock_point(band, f0, kv, kv2, vlock)
+    if low is not None:
+        check_lock_point(*low)
     folder = corner.folder
     vdd = corner.vdd
     counts = device_counts(corner.netlist)
@@ -307,19 +329,21 @@ def transistor_runs(corner, band, f0, kv, kv2, vlock):
     for block in BLOCKS:
         print(f"devices {block}: {counts[block]} transistors")
     settling = ["tavlok_pfd", "tavlok_pump", "tavlok_filter", "tavlok_bias"]
-    print("settling run: " + ", ".join(f"{block} {counts[block]}" for block in settling)
-          + f" transistors ({sum(counts[block] for block in settling)}), and the fitted Verilog-A oscillator")
-    print(f"ten-cycle run: every block of tavlok_pll, {sum(counts.values())} transistors")
+    print("settling runs: " + ", ".join(f"{block} {counts[block]}" for block in settling)
+          + f" transistors ({sum(counts[block] for block in settling)}), and the fitted Verilog-A oscillator,"
+          + (" at N = 16 and N = 8" if low is not None else " at N = 16"))
+    print(f"ten-cycle run: every block of tavlok_pll, {sum(counts.values())} transistors, at N = 16")
     cpu = {}
 
-    # settling run
-    first_rise = 3e-9
-    _, _, cpu["settle"] = spicerun.run(settle_deck(corner, f0, kv, kv2, vlock, first_rise), folder, "settle",
-                                       expect=("settle_done",), osdi=[OSDI])
-    time, (ref, fb, _) = spicerun.read_table(folder / "settle.txt", 3)
-    errors, edges, settle, static, settled = settle_figures(time, ref, fb, vdd)
+    # settling runs, N = 16 and then N = 8
+    errors, edges, settle, static, settled, cpu["settle"] = settle_run(corner, DIVIDE, f0, kv, kv2, vlock, "settle",
+                                                                      SETTLE_TIME)
     np.savetxt(folder / "settle_phase.csv", np.column_stack([edges, errors[:edges.size]]), delimiter=",",
                header="ref_edge_s,phase_error_s", comments="")
+    if low is not None:
+        _, low_f0, low_kv, low_kv2, low_vlock = low
+        _, _, low_settle, low_static, low_settled, cpu["settle_n8"] = settle_run(
+            corner, LOW_DIVIDE, low_f0, low_kv, low_kv2, low_vlock, "settle_n8", LOW_SETTLE_TIME)
 
     # find pass, parked, for the first feedback edge after the divider's release
     find = ten_deck(corner, band, vlock, 100e-9, 100e-9, RELEASE + FIND)
@@ -341,5 +365,9 @@ def transistor_runs(corner, band, f0, kv, kv2, vlock):
     figures["static_phase_error_ps"] = abs(static) * 1e12
     figures["power_mw"] = ten["power_mw"]
     figures["locked"] = int(settled and ten["exact"] and ten["correction_sign"] == 1)
+    if low is not None:
+        figures["settle_n8_ns"] = low_settle * 1e9
+        figures["static_phase_error_n8_ps"] = abs(low_static) * 1e12
+        figures["locked_n8"] = int(low_settled)
     print_figures(figures)
     return figures

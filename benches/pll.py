@@ -642,6 +642,15 @@ def model_mode(corner, blocks, cpu):
     noise.budget(corner, blocks, rows, cpu)
 
 
+def settle_point(blocks, n):
+    """Band nearest N times the reference at 0.35 V, its fitted law and lock voltage."""
+    ring_fit = blocks["ring"]
+    band = int(np.argmin(np.abs(np.log(ring_fit["middle"] / (n * REFERENCE)))))
+    vctrl, _, _ = lock_point(blocks, band, n)
+    ln_f0, kv, kv2 = ring_fit["laws"][band]
+    return band, math.exp(ln_f0), kv, kv2, vctrl
+
+
 def print_blocks(blocks):
     ring_fit, filter_fit = blocks["ring"], blocks["filter"]
     for band, value in enumerate(ring_fit["middle"]):
@@ -678,12 +687,13 @@ def main(argv):
         if argv[0] == "model":
             model_mode(corner, blocks, cpu)
         else:
-            # the band nearest 4 GHz at 0.35 V, as calibration would store it for N = 16
-            ring_fit = blocks["ring"]
-            band = int(np.argmin(np.abs(np.log(ring_fit["middle"] / (16 * REFERENCE)))))
-            vctrl, _, _ = lock_point(blocks, band, 16)
-            ln_f0, kv, kv2 = ring_fit["laws"][band]
-            figures = loop.transistor_runs(corner, band=band, f0=math.exp(ln_f0), kv=kv, kv2=kv2, vlock=vctrl)
+            # the bands nearest 4 GHz and 2 GHz at 0.35 V, as calibration would store them for N = 16 and 8
+            points = {n: settle_point(blocks, n) for n in (16, 8)}
+            for n, (band, f0, kv, kv2, vctrl) in points.items():
+                print(f"settling run at N {n}: band {band}, f0 {f0 / 1e9:.4f} GHz, kv {kv:.3f} /V,"
+                      f" kv2 {kv2:.3f} /V^2, lock point {vctrl:.4f} V")
+            band, f0, kv, kv2, vctrl = points[16]
+            figures = loop.transistor_runs(corner, band=band, f0=f0, kv=kv, kv2=kv2, vlock=vctrl, low=points[8])
             for name, value in figures.items():
                 if name.startswith("cpu_") and name.endswith("_s"):
                     cpu.add(f"loop_{name[4:-2]}", value)

@@ -235,3 +235,85 @@ def test_transistor_runs_returns_the_figures(offset, locked, tmp_path, monkeypat
     assert figures["power_mw"] == pytest.approx(0.7, rel=1e-3)
     assert figures["feedback_periods"] == 10
     assert [figures[f"cpu_{name}_s"] for name in ("settle", "find", "ten")] == [2.0, 2.0, 2.0]
+
+
+def test_settle_deck_divides_by_eight_into_its_own_table():
+    sixteen = loop.settle_deck(FakeCorner(), 4.2e9, 1.5, -2.6, 0.315, 3e-9)
+    eight = loop.settle_deck(FakeCorner(), 2.1e9, 1.5, -2.6, 0.345, 3e-9, 8, "settle_n8")
+    assert "ndiv=16 " in sixteen and "wrdata settle.txt " in sixteen
+    assert "ndiv=8 " in eight and "wrdata settle_n8.txt " in eight
+    assert f".tran 20p {loop.SETTLE_TIME} " in sixteen
+    short = loop.settle_deck(FakeCorner(), 2.1e9, 1.5, -2.6, 0.345, 3e-9, 8, "settle_n8", loop.LOW_SETTLE_TIME)
+    assert f".tran 20p {loop.LOW_SETTLE_TIME} " in short
+    assert "ndiv=16" not in eight and "settle.txt" not in eight
+    phase = [line.split("phase0=")[1] for line in (sixteen, eight) for line in line.splitlines() if "phase0=" in line]
+    assert phase[0] == phase[1] == f"{(-(3e-9 + loop.DRIVER + loop.STEP) * loop.REFERENCE) % 1:.6f}"
+
+
+def fake_corner(tmp_path):
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text("".join(f".subckt {block} a b\nN1 a b b b nmos_lvt nfin=1\n.ends\n" for block in loop.BLOCKS))
+    header = tmp_path / "header.spice"
+    header.write_text("* tt\n")
+    return loop.spicerun.Corner({"SIGNOFF_HEADER": str(header), "SIGNOFF_NETLIST": str(netlist),
+                                 "SIGNOFF_DIR": str(tmp_path), "SIGNOFF_CORNER": "tt", "SIGNOFF_VDD": "0.7",
+                                 "SIGNOFF_TEMP": "25"})
+
+
+def fake_runs(offsets, decks, garble=()):
+    edge = loop.RELEASE + 0.15e-9
+
+    def run(deck, folder, name, **kwargs):
+        decks.append((name, deck))
+        if name.startswith("settle"):
+            time, ref = clock(4e-9, loop.SETTLE_TIME, points=200000)
+            _, fb = clock(4e-9, loop.SETTLE_TIME, delay=offsets[name], points=200000)
+            if name in garble:
+                (folder / f"{name}.txt").write_text("0 0.7 0 0.7\n1e-9 0.7 1e-9 0.7\n")
+            else:
+                write_table(folder / f"{name}.txt", time, (ref, fb, np.full_like(time, 0.315)))
+        elif name == "find":
+            time = np.arange(0, loop.RELEASE + loop.FIND, 0.5e-12)
+            fb = pulses(time, [loop.RELEASE - 1.05e-9, edge], 0.2e-9)
+            write_table(folder / "ten.txt", time, (fb,) * len(loop.TEN_WAVES))
+        else:
+            time, waves, _, _ = ten_waves(loop.LAG, current=-1e-3, start=edge - loop.LAG - loop.DRIVER)
+            write_table(folder / "ten.txt", time, waves)
+        return {}, "", {"settle": 3.0, "settle_n8": 5.0}.get(name, 2.0)
+
+    return run
+
+
+LOW = (6, 2.0e9, 1.84, -1.51, 0.35)
+
+
+@pytest.mark.parametrize("high, low, locked", [(8e-12, -12e-12, 1), (-8e-12, 12e-12, 1), (8e-12, 40e-12, 0),
+                                               (8e-12, -40e-12, 0)])
+def test_transistor_runs_at_n8(high, low, locked, tmp_path, monkeypatch):
+    corner = fake_corner(tmp_path)
+    monkeypatch.setattr(loop, "OSDI", corner.netlist)
+    decks = []
+    monkeypatch.setattr(loop.spicerun, "run", fake_runs({"settle": high, "settle_n8": low}, decks))
+    figures = loop.transistor_runs(corner, 12, 4.2e9, 1.5, -2.6, 0.315, low=LOW)
+    assert [name for name, _ in decks] == ["settle", "settle_n8", "find", "ten"]
+    assert "ndiv=8 " in decks[1][1] and "f0=2.000000e+09" in decks[1][1] and "v(vctrl)=0.35 " in decks[1][1]
+    assert f".tran 20p {loop.LOW_SETTLE_TIME} " in decks[1][1] and f".tran 20p {loop.SETTLE_TIME} " in decks[0][1]
+    assert figures["locked_n8"] == locked
+    assert figures["locked"] == 1
+    assert figures["static_phase_error_n8_ps"] == pytest.approx(abs(low) * 1e12, abs=0.5)
+    assert figures["static_phase_error_ps"] == pytest.approx(abs(high) * 1e12, abs=0.5)
+    assert figures["cpu_settle_s"] == 3.0
+    assert figures["cpu_settle_n8_s"] == 5.0
+
+
+def test_transistor_runs_at_n8_fails_on_a_bad_table_or_lock_point(tmp_path, monkeypatch):
+    corner = fake_corner(tmp_path)
+    monkeypatch.setattr(loop, "OSDI", corner.netlist)
+    decks = []
+    monkeypatch.setattr(loop.spicerun, "run", fake_runs({"settle": 0, "settle_n8": 0}, decks, garble=("settle_n8",)))
+    with pytest.raises(BenchError):
+        loop.transistor_runs(corner, 12, 4.2e9, 1.5, -2.6, 0.315, low=LOW)
+    decks.clear()
+    with pytest.raises(BenchError):
+        loop.transistor_runs(corner, 12, 4.2e9, 1.5, -2.6, 0.315, low=(6, 2.0e9, 1.84, -1.51, np.nan))
+    assert decks == []

@@ -109,3 +109,27 @@ def test_reach_figures_at_both_taps():
     # kvco follows the band's frequency, which is higher at 0.43 V
     assert high[0] > low[0]
     assert high[0] / low[0] == pytest.approx(math.exp(1.5 * 0.16), rel=0.05)
+
+
+def test_settle_point_takes_the_band_nearest_each_target():
+    middle = np.array([1.80e9, 1.95e9, 2.10e9, 3.70e9, 4.15e9, 4.60e9])
+    laws = {band: (math.log(value), 1.8, -1.5) for band, value in enumerate(middle)}
+    blocks = {"ring": {"middle": middle, "laws": laws},
+              "pump": {"volts": np.array([0.25, 0.45]), "up": np.array([50e-6, 50e-6]),
+                       "down": np.array([50e-6, 50e-6])}}
+    band, f0, kv, kv2, vctrl = pll.settle_point(blocks, 8)
+    assert band == 1
+    assert f0 == pytest.approx(1.95e9)
+    assert (kv, kv2) == (1.8, -1.5)
+    assert vctrl > 0.35
+    assert math.log(1.95e9) + 1.8 * (vctrl - 0.35) - 1.5 * (vctrl - 0.35) ** 2 == pytest.approx(
+        math.log(2e9), abs=1e-3)
+    band, _, _, _, vctrl = pll.settle_point(blocks, 16)
+    assert band == 4
+    assert vctrl < 0.35
+    blocks["ring"]["middle"] = middle[::-1].copy()
+    blocks["ring"]["laws"] = {band: laws[len(middle) - 1 - band] for band in laws}
+    assert pll.settle_point(blocks, 8)[0] == 4
+    del blocks["ring"]["laws"][4]
+    with pytest.raises(spicerun.BenchError):
+        pll.settle_point(blocks, 8)
