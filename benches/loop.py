@@ -26,8 +26,8 @@ SETTLE_TIME = 500e-9
 LOW_SETTLE_TIME = 400e-9
 FIRST_RISE = 3e-9
 # a 200 ps limit once stopped the tt run at 73 ns ("timestep too small" on ref). The stall has not
-# come back with the present blocks and its cause was not found, so the limit stays. It costs about
-# 2 % of the run
+# come back with the present blocks and its cause was not found, so the limit stays. It costs 2 %
+# of the run at tt and 6 % at ff_cold
 SETTLE_STEP = "100p"
 STEP = 100e-12
 DRIVER = 16e-12               # the bench's reference inverter at tt
