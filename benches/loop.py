@@ -38,9 +38,9 @@ RELEASE = 6.05e-9
 FIND = 1.0e-9                 # parked pass past the release, enough for the first feedback edge
 CYCLES = 10.25                # ten-cycle run length in reference periods, from the first compared edge
 # reltol=2e-4 in place of the configuration's 1e-4 takes the ten-cycle run from 1.5 ps steps
-# toward its 5 ps limit. The limit stays, because the stall at reltol=1e-3 with a 10 ps limit
-# comes from the kit's devices and the buffer, not from this deck. A Newton iterate on a divider
-# clock edge turns to NaN, the OSDI devices start every retry from it, and the step collapses
+# toward its 5 ps limit. At reltol=1e-3 with a 10 ps limit a Newton iterate turns to NaN on an
+# edge of the buffer's divider clock, the OSDI devices start every retry from it, and the step
+# collapses. That starts in the buffer and not in this deck, so the tolerance and limit stay
 TEN_SOLVER = ".option reltol=2e-4"
 
 

@@ -290,7 +290,7 @@ Time step too small at the reference edges
    With ngspice's default charge tolerance the runs stalled on the first reference edge after a
    long quiet interval, and with ``chgtol=1e-17`` the same bench took ten times as many points.
    The configuration sets ``chgtol=1e-16``, and the runs limit their step to 50 ps (sequence),
-   200 ps (settling run) and 5 ps (ten-cycle run).
+   100 ps (settling runs) and 5 ps (ten-cycle run).
 
 Feedback edge after the divider reset
    The divide-by-P raises fb on the first clock edge after rst_n rises, about 0.1 ns after
@@ -336,9 +336,49 @@ Ring timed during its start
    is on the safe side for range_high and has not been changed.
 
 Ten-cycle decks stalled at ff_cold
-   At reltol=1e-3 the find pass at ff_cold stopped at 0.46 ns with "timestep too small" in the
-   PFD. It ran at 1e-4 (1,731 points over 3 ns), at 2e-4 (1,343) and with gear at 1e-3 (1,029).
-   The ten-cycle decks use reltol=2e-4.
+   At reltol=1e-3 the find pass at ff_cold stopped at 0.46 ns with "timestep too small", naming a
+   node of the PFD. It ran at 1e-4 (1,731 points over 3 ns), at 2e-4 (1,343) and with gear at
+   1e-3 (1,029). The ten-cycle decks use reltol=2e-4.
+
+Ten-cycle stall traced to a NaN
+   The stall was reproduced at tt on the find pass at reltol=1e-3 with a 10 ps limit. It stopped at
+   1.497 ns with "timestep too small", a last step of 1.25e-23 s and "trouble with node ref". With
+   ``set ngdebug`` ngspice reports that the solution holds a NaN. The node it names is the first row
+   that it checks and not the cause: with a resistor in place of the reference driver, or with a
+   capacitor on fb, the same stall names xpfd.upckb. At 1.497 ns the reference idles high and the
+   PFD is parked, while ckdiv rises. Without the dividers the deck still stops (1.37 ns), and so it
+   does when the PFD or the buffer's tile-clock chain is also taken out. When the buffer's
+   divider-clock chain is taken out it runs through. A deck of the ring and that chain alone, Vctrl
+   from a source, stops at 0.63 ns, and runs through with a 5 ps limit. In the deck without
+   dividers, 1 fF more on b1, b2 or ckdiv lets it run through, and 1 fF on b0 does not. ngspice's
+   OSDI load (src/osdi/osdiload.c) evaluates each device from the last Newton iterate, so once that
+   iterate holds a NaN every retry fails, and the step is cut eightfold until it falls below 1e-11
+   of the limit. The kit's BSIM-CMG source has no limiting of its own. The NaN therefore starts on
+   the buffer's divider-clock chain and not in the decks. Whether a device or the linear solve first
+   gives it was not found, and a DC sweep of nmos_lvt and pmos_lvt over -40 to 40 V on drain and
+   gate gives none. Nothing has been mended. The decks keep reltol=2e-4 and the 5 ps limit. At 2e-4
+   a 10 ps limit runs through at tt but saves nothing (36.5 s against 35.8 s for the find pass).
+
+Settling step of 200 ps revisited
+   The stall of "Settling run stalled on a reference edge" did not come back. At tt a 200 ps limit
+   runs through with the present blocks and fit (172 s against 176 s at 100 ps), and also with the
+   PFD, pump and bias as they stood before commit 5ea97df and the present fit (36,301 points,
+   163 s). At ff_cold it runs through in 193 s against 205 s. The fit of that time was not kept, so
+   the stall could not be reproduced. The node it named, ref, is the first row that ngspice checks,
+   as in the ten-cycle stall, so it may have been the same NaN, which has not been shown. The
+   100 ps limit stays.
+
+Settling run at N = 8
+   The 2 GHz end of the range had been judged on the model alone. The loop bench now repeats the
+   settling run at N = 8, on the band nearest 2 GHz at 0.35 V (band 6 at tt, 10 at ss_hot and 0 at
+   ff_cold) and its lock point, with the same 100 ps step. It runs for 400 ns in place of 500 ns,
+   because it feeds no cycle-by-cycle comparison. The static phase error from 400 ns read 2.50 ps at
+   tt and 2.494 ps at ff_cold, against 2.48 and 2.492 ps from 500 ns. The error still decays in the
+   last 100 ns at ss_hot, so there a shorter run reads high: the N = 16 run gives 1.89 ps over 300
+   to 400 ns against 1.74 ps over 400 to 500 ns, and 2.64 ps over 200 to 300 ns, which is why the
+   run is not cut to 300 ns. The run adds 136 s of CPU time at tt, 126 s at ss_hot and 163 s at
+   ff_cold, and the whole loop bench took 800, 677 and 897 s (cpu_s). The ten-cycle run stays at N =
+   16, because another one at N = 8 would add about 300 s a corner to the longest bench of CI.
 
 Ring band frequencies in the loop bench
    Sixteen 9 ns runs to find the loop's band took about five minutes. The bench searches the bands
