@@ -8,6 +8,7 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 import measure  # noqa: E402
+import ring  # noqa: E402
 import spicerun  # noqa: E402
 
 RELEASE = 1.5e-9              # rst_n rises here, once the ring runs
@@ -171,7 +172,7 @@ def deck(corner, schedule, stop, step, name, dividers=True):
         "Cw2 halfb 0 {wire_cap}",
         "Cw3 fb 0 {wire_cap}",
         # the run starts from the ring's initial state with every other node at zero
-        ".ic v(xring.p1)=0 v(xring.n1)={vdd} v(xring.p2)={vdd} v(xring.n2)=0",
+        ".ic v(xring.p1)=0 v(xring.n1)={vdd} v(xring.p2)={vdd} v(xring.n2)=0 " + ring.bias_state(corner, vdd, vdd),
         f".tran {step:.3g} {stop:.4g} 0 {step:.3g} uic",
         ".control",
         "run",

@@ -24,6 +24,7 @@ for folder in ("benches", "model"):
         sys.path.insert(0, str(ROOT / folder))
 import divider  # noqa: E402
 import measure  # noqa: E402
+import ring  # noqa: E402
 import spicerun  # noqa: E402
 import trajectory  # noqa: E402
 from spicerun import BenchError  # noqa: E402
@@ -176,7 +177,7 @@ def deck(corner, step, stop):
         "Cw2 halfb 0 {wire_cap}",
         "Cw3 fb 0 {wire_cap}",
         "Cw4 fbin 0 {wire_cap}",
-        ".ic v(xring.p1)=0 v(xring.n1)={vdd} v(xring.p2)={vdd} v(xring.n2)=0",
+        ".ic v(xring.p1)=0 v(xring.n1)={vdd} v(xring.p2)={vdd} v(xring.n2)=0 " + ring.bias_state(corner, vdd, vdd),
         f".tran {step:.3g} {stop:.4g} 0 {step:.3g} uic",
         ".control",
         # the A devices would drop trtol to 1 and triple the time points of a chain that the

@@ -179,17 +179,62 @@ def band_levels(band, vdd):
     return [vdd if (band >> bit) & 1 else 0 for bit in range(4)]
 
 
+OP_LINE = re.compile(r"^xring\.([a-z]\w*)\s*=\s*(\S+)\s*$", re.IGNORECASE | re.MULTILINE)
+OWN_NODES = {"p1", "p2", "p3", "n1", "n2", "n3"}
+BANK_NODE = re.compile(r"b[pn]\d\d$", re.IGNORECASE)
+
+
+def bias_levels(text):
+    """Node voltages of tavlok_ring's bias in the printout of an operating point: every node of
+    the instance xring except the ring's own nodes and the bank's."""
+    levels = {}
+    for name, value in OP_LINE.findall(text):
+        name = name.lower()
+        if name in OWN_NODES or BANK_NODE.match(name):
+            continue
+        try:
+            levels[f"xring.{name}"] = float(value)
+        except ValueError as exc:
+            raise measure.MeasureError(f"unreadable level of xring.{name}: {value}") from exc
+    if "xring.vtop" not in levels:
+        raise measure.MeasureError("the operating point gives no level for xring.vtop")
+    return levels
+
+
+def bias_state(corner, vctrl, vdd, name="ring_bias"):
+    """.ic entries for a uic run: the supply and the ring's bias at the operating point of the
+    ring alone. The bias's RC-filtered gates take microseconds to settle, and a uic run would
+    otherwise start them at vdd through their capacitors."""
+    deck = "\n".join([
+        "* operating point of the ring alone, to start the bias of a uic run",
+        corner.preamble(),
+        f"Vdd vdd 0 {vdd}",
+        f"Vctrl vctrl 0 {vctrl}",
+        "Xring vctrl vdd vdd vdd vdd outp outn vdd 0 tavlok_ring",
+        ".control",
+        "op",
+        "print all",
+        f'echo "{name}_done = 1"',
+        ".endc",
+        ".end",
+    ]) + "\n"
+    _, output, _ = spicerun.run(deck, corner.folder, name, expect=(f"{name}_done",))
+    levels = bias_levels(output)
+    return " ".join([f"v(vdd)={vdd}"] + [f"v({node})={level:.6f}" for node, level in levels.items()])
+
+
 def check_divider(corner):
     if not re.search(r"^\s*\.subckt\s+tavlok_div2\b", corner.netlist.read_text(), re.IGNORECASE | re.MULTILINE):
         raise spicerun.BenchError("netlist lacks tavlok_div2 (list it among the ring bench's cells)")
 
 
-def deck(corner, initial, runs, divider=False):
+def deck(corner, initial, runs, divider=False, bias=""):
     """One session: ring and buffer with their loads, one transient for each entry of runs.
 
     runs holds (name, vctrl, band, vdd, stop, step), with a temperature as a seventh entry where
     the run leaves the corner's own. The buffer and the divider have their own supplies, so i(Vdd)
-    is the ring's current alone."""
+    is the ring's current alone. bias holds further .ic entries, for the runs that skip the
+    operating point."""
     if divider:
         check_divider(corner)
     ic = " ".join(f"v({node})={level * corner.vdd}" for node, level in initial.items())
@@ -219,6 +264,8 @@ def deck(corner, initial, runs, divider=False):
         ]
     else:
         lines.append("Cckdiv ckdiv 0 2f")
+    if bias:
+        ic += " " + bias
     lines += [
         f".ic {ic}",
         ".control",
@@ -248,20 +295,21 @@ def simulate(corner, initial, runs, name, divider=False):
     that stops again is repeated at a third of the step. The kit's models now and then fail to
     converge when a step spans a whole buffer edge."""
     before = os.times()
+    bias = bias_state(corner, runs[0][1], corner.vdd, f"{name}_bias") if divider else ""
     try:
-        spicerun.run(deck(corner, initial, runs, divider), corner.folder, name)
+        spicerun.run(deck(corner, initial, runs, divider, bias), corner.folder, name)
     except spicerun.BenchError as exc:
         if "timestep too small" not in str(exc).lower():
             raise
         for entry in runs:
             label, *_, step = entry[:6]
             try:
-                spicerun.run(deck(corner, initial, [entry], divider), corner.folder, f"{name}_{label}")
+                spicerun.run(deck(corner, initial, [entry], divider, bias), corner.folder, f"{name}_{label}")
             except spicerun.BenchError as again:
                 if "timestep too small" not in str(again).lower():
                     raise
                 finer = entry[:5] + (step / 3,) + entry[6:]
-                spicerun.run(deck(corner, initial, [finer], divider), corner.folder, f"{name}_{label}_fine")
+                spicerun.run(deck(corner, initial, [finer], divider, bias), corner.folder, f"{name}_{label}_fine")
     after = os.times()
     return (after.children_user - before.children_user) + (after.children_system - before.children_system)
 

@@ -351,3 +351,34 @@ def test_duty_runs_skip_the_operating_point(tmp_path):
     run = [("duty", 0.35, 8, 0.7, 1e-9, 1e-12)]
     assert " uic" in ring.deck(corner, {}, run, divider=True)
     assert " uic" not in ring.deck(corner, {}, run)
+
+
+OP_PRINT = """Doing analysis at TEMP = 25.000000 and TNOM = 27.000000
+n.xring.nfs0#di = 6.9999972941e-01
+xring.bp10 = 6.9999999892e-01
+xring.p1 = 1.9176161784e-01
+xring.vfil = 4.2352085488e-01
+xring.vtop = 3.9221578583e-01
+vdd = 7.0000000000e-01
+"""
+
+
+def test_bias_levels_keep_the_bias_nodes_only():
+    levels = ring.bias_levels(OP_PRINT)
+    assert levels == {"xring.vfil": pytest.approx(0.42352085488), "xring.vtop": pytest.approx(0.39221578583)}
+
+
+def test_bias_levels_fail_without_vtop_or_on_a_garbled_value():
+    with pytest.raises(measure.MeasureError, match="vtop"):
+        ring.bias_levels(OP_PRINT.replace("xring.vtop", "xring.vtip"))
+    with pytest.raises(measure.MeasureError, match="vfil"):
+        ring.bias_levels(OP_PRINT.replace("4.2352085488e-01", "4.23x"))
+
+
+def test_duty_runs_start_the_bias_from_the_given_levels(tmp_path):
+    corner = FakeCorner(tmp_path)
+    corner.netlist.write_text(".subckt tavlok_div2 ck ckb rst_n q qb vdd vss\n.ends\n")
+    run = [("duty", 0.35, 8, 0.7, 1e-9, 1e-12)]
+    text = ring.deck(corner, {"xring.p1": 0}, run, divider=True, bias="v(vdd)=0.7 v(xring.vfil)=0.423")
+    assert ".ic v(xring.p1)=0.0 v(vdd)=0.7 v(xring.vfil)=0.423" in text
+    assert "v(xring.vfil)" not in ring.deck(corner, {"xring.p1": 0}, run)
