@@ -31,7 +31,7 @@ Nfd0 fd1 vbf vdd vdd pmos_slvt nfin=16
 Nfd1 fd2 vbf fd1 vdd pmos_slvt nfin=16
 Nfd2 vbf vcas fd2 vdd pmos_slvt nfin=16
 Rfil vbf vfil {800k*res_scale}                      $ 40 kHz with Cfil: removes the reference's noise
-Cfil vdd vfil {5p*cap_scale}                        $ to vdd and with no discharge path, so it holds the gate through sleep
+Cfil vdd vfil {5p*cap_scale}                        $ to vdd; only Rfil and gate leakage discharge it, for sleep
 Nfs0 fs1 vfil vdd vdd pmos_slvt nfin=259            $ 1:16, weak inversion for headroom at 0.665 V
 Nfs1 fs2 vfil fs1 vdd pmos_slvt nfin=259
 Nfs2 vtop vcas fs2 vdd pmos_slvt nfin=259           $ cascode as wide as the source, so the stack keeps its drain voltage

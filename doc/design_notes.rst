@@ -263,6 +263,140 @@ Gain budget of 1.2 to 1.6 per V
    No attempt meets the budget, and the ring is as at c6e38d6. The budget item stands in the
    pending list with the figures of attempt 3.
 
+Ring bias
+---------
+
+The ring draws its current from vtop, which two cascoded PMOS sources feed in parallel. The
+V-to-I share comes from Nvi0 and Nvi1 (45 fins each) over Rvi (505 Ohm); its drain current runs
+the diode Ndio (106 fins) and is mirrored 1:2 into vtop by Nsrc (212 fins). The fixed share is
+the Vgs of the Nref stack over Rref (12 kOhm), carried by the follower Nfol into a diode of its
+own, Nfd (16 fins). That diode's gate reaches the fixed source Nfs (259 fins, 1:16) through Rfil
+(800 kOhm) and Cfil (5 pF to vdd), which puts the corner at 40 kHz at tt, 29 kHz at ss_hot and
+58 kHz at ff_cold. The cascode gates see the same kind of filter (Rcasf 1 MOhm, Ccasf 4 pF). The
+only paths that can discharge Cfil are Rfil and the gate leakage of Nfs, so a sleep switch in
+series with Rfil will hold the fixed source's gate while the bias is off. At 4 GHz and tt the
+ring takes 0.564 mW, bias included (ring bench, commit 32913fe).
+
+At power-up Cfil holds the fixed source off, and the gate settles with a time constant of
+4 us at tt and 5.5 us at ss_hot. The fixed share is within 0.1 % of its value after seven time
+constants, about 40 us, so calibration must not start earlier. Simulations that skip the
+operating point (the duty runs of the ring bench, the divider and divider_logic benches) start
+the bias from an operating point of the ring alone for the same reason.
+
+The sizes come from .noise runs of the bias alone, with vtop held at 0.375 V, Vctrl at 0.35 V,
+and the noise current into vtop referred to Vctrl through the gain from Vctrl. These runs were
+made with a deck outside the benches on the netlist of commit 32913fe; the first loop's bias
+(commit 1c04de3) was run the same way for comparison.
+
+.. list-table:: Bias noise at Vctrl (nV/sqrt(Hz)), Vctrl 0.35 V
+   :header-rows: 1
+
+   * - Corner
+     - 1 MHz
+     - 10 MHz
+     - 10 MHz, 1c04de3
+     - Gain from Vctrl (mS)
+   * - tt
+     - 15.1
+     - 8.3
+     - 37.5
+     - 1.84
+   * - ss_hot
+     - 13.9
+     - 9.8
+     - 45.5
+     - 1.42
+   * - ff_cold
+     - 18.3
+     - 7.5
+     - 33.1
+     - 2.35
+
+At 10 MHz and tt the largest terms are the mirror's diode (4.0 and 2.7 from its two devices),
+the fixed source (3.3 and 2.3), Rvi (2.9), the mirror's source (2.9 and 1.9) and the V-to-I
+devices (2.3 and 1.4). Below about 2 MHz Rfil leads (12.3 at 1 MHz), where the loop suppresses
+it. The devices run in weak inversion, so their current noise is close to shot noise. The
+mirror weighs six times the V-to-I's current and the fixed source once its own, and the noise
+at Vctrl falls only with the square root of the ring current. A stronger-inversion mirror or
+degeneration resistors would need the headroom that the V-to-I has at 0.665 V. The ring current
+was therefore raised in three steps, each run with the ring bench at every corner and the model
+bench at tt.
+
+.. list-table:: Ring current and jitter at tt (ps, 1 to 125 MHz at 4 GHz)
+   :header-rows: 1
+
+   * - Commit
+     - Current against 1c04de3
+     - Ring bias
+     - Ring devices
+     - Total
+     - Ring power (mW)
+     - Rows missed
+   * - ade3f2b
+     - 1.6
+     - 1.181
+     - 1.213
+     - 1.845
+     - not run
+     - ring_reach at ss_hot (-0.19 %)
+   * - 4f26100
+     - 1.84
+     - 1.092
+     - 1.115
+     - 1.730
+     - 0.457
+     - none
+   * - 32913fe
+     - 2.3
+     - 0.982
+     - 0.990
+     - 1.581
+     - 0.564
+     - none
+
+The model bench of 4f26100 ran with Rstart at 2 MOhm, before the change noted below. The whole
+loop at 4 GHz and tt takes 0.853 mW at 4f26100 and 0.961 mW at 32913fe (loop bench), against the
+1.0 mW row, so a larger ring current would leave no margin on power.
+
+Gate leakage of the fixed source
+   The gates of Nfs leak 0.19 nA at tt and 0.32 nA at ss_hot into the filtered node (operating
+   point of the ring alone, from the drop across Rfil). With Rfil opened, Cfil would drift toward
+   vdd by about 56 mV a millisecond at ss_hot, and 1 mV moves the fixed share by about 2 %, so a
+   held gate stays within that for about 20 us. A longer sleep needs a refresh of the gate or a
+   new calibration after wake-up.
+
+Fixed share followed the supply
+   With cascodes of half their stacks' fins and a 2-fin feed cascode, the fixed share moved
+   +4.0 % at tt and +5.4 % at ss_hot between vdd 0.665 and 0.735 V, against +1.7 % and +2.3 %
+   for the first loop's bias (dc runs of the bias alone, Vctrl 0.2 V). The narrow cascodes sat high
+   and left the source stacks too little drain voltage, and the feed's cascode ran near triode.
+   Each cascode now has as many fins as its stack, and the feed cascode has 4 fins.
+
+Operating point at ss, 0 C
+   With Rstart at 2 MOhm the operating point failed at ss, 0 C in band 0 (ring bench at ss_hot,
+   temperature run). Rstart is 1 MOhm, and the ring bench's supply shift at ss_hot is 1.49 %.
+
+Fixed source in stronger inversion
+   A 10-fin diode and a 112-fin source cut the fixed source's noise by a fifth, but the source
+   lost headroom at ss_hot, where the fixed share fell 8 % against tt (dc runs of the bias
+   alone). The source stays in weak inversion.
+
+Noise through the cascode gates
+   Unfiltered, the cascode gate line carried the reference's noise into vtop: 11.8 against
+   10.2 nV/sqrt(Hz) at 10 MHz and tt, from Nref, Ncas and Nfeed. vcas is now filtered.
+
+uic runs with the filtered gates
+   The duty runs start with uic, which charged Cfil and Ccasf from zero and started both gates at
+   vdd. The sources were off, and the duty runs found no clk edge. Runs that skip the operating
+   point now set the supply and every bias node of the ring from an operating point of the ring
+   alone (``ring.bias_state``).
+
+Reach at ss_hot with a wider bank
+   The bank ratio was raised for fmax at ss_hot and fmin at ff_cold, and the top step at ss_hot
+   grew to 20.3 %. The reach margin read -0.19 % (ring bench at ss_hot, ade3f2b). A 6.4 fF
+   unit with 16.5 fF of fixed load gives a top step of 19.5 % and a margin of 0.61 %, with fmax
+   4.753 GHz at ss_hot and fmin 1.668 GHz at ff_cold (ring bench, 32913fe).
+
 Phase detector and dividers
 ---------------------------
 
