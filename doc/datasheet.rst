@@ -27,7 +27,7 @@ Loop
                                                                      │ fb
 
 The PFD compares ref with fb and drives a current-steering pump of about 53 uA into a passive
-R-C1-C2 filter (3 kOhm, 20 pF, 1 pF). The pump's dummy branch is held at the C1 node by a buffer,
+R-C1-C2 filter (3.5 kOhm, 25 pF, 0.4 pF). The pump's dummy branch is held at the C1 node by a buffer,
 so each switch sees the same drain voltage whichever way it steers. The ring runs from Vctrl
 through a linear V-to-I stage added to a fixed current. Its output is buffered to the tile clock
 and to a TSPC divide-by-2, followed by a static divide by P = 4 to 8, so N = 2P.
@@ -260,28 +260,29 @@ Blocks
        reset width of 44 to 71 ps over the corners. Each wide flag samples its pulse, delayed
        by four inverters, as the pulse ends.
    * - tavlok_pump
-     - 155
-     - Steering pump, UP source 182 slvt fins by 12 in series, DN source 100 lvt fins by 16,
+     - 173
+     - Steering pump, UP source 228 slvt fins by 15 in series, DN source 125 lvt fins by 20,
        32-fin steering pairs driven over about 0.4 V between stacked rvt rail diodes, a replica
        branch held at v(c1) for Vbp and a two-stage dummy buffer. Each pair turns its dummy
        switch off before its output switch on. Every device carries a mismatch draw behind
        ``mismatch=0``.
    * - tavlok_filter
      - 6
-     - R 3 kOhm, C1 20 pF, C2 1 pF, and an rvt transmission gate of 40 fin pairs per line for the
-       preset (625 Ohm at ss_hot).
+     - R 3.5 kOhm, C1 25 pF, C2 0.4 pF (zero at 1.8 MHz, pole at 116 MHz), and an rvt
+       transmission gate of 40 fin pairs per line for the preset (625 Ohm at ss_hot).
    * - tavlok_bias
      - 53
      - Constant-gm core at 10 uA with start-up and enable, a 1:1 copy into ibias, and a 70 kOhm
        ladder into a two-stage vpre buffer with a 96-fin lvt output device.
    * - tavlok_ring
-     - 83
-     - Eight slvt inverters at the minimum length in a pseudo-differential loop, with
-       cross-coupling at three quarters of the main path, all fed from one cascoded PMOS source
-       through a 1:8 mirror. The starving current is a degenerated V-to-I device on Vctrl added
-       to a fixed share set by a threshold over a resistor, so it depends on Vctrl and that
-       reference and not on vdd. A binary bank of 2.6 fF units and 8 fF of fixed load on each
-       of the eight stage nodes set the band.
+     - 89
+     - Eight 55-fin slvt inverters at the minimum length in a pseudo-differential loop, with
+       cross-coupling at three quarters of the main path, fed at vtop by two cascoded PMOS
+       sources. The V-to-I share, a degenerated device on Vctrl, reaches vtop through a 1:2
+       mirror. The fixed share, a threshold over a resistor, has a source of its own whose gate
+       is filtered by 800 kOhm and 5 pF (40 kHz at tt), and the cascode gates are filtered too.
+       The current therefore depends on Vctrl and that reference and not on vdd. A binary bank
+       of 6.4 fF units and 16.5 fF of fixed load on each of the eight stage nodes set the band.
    * - tavlok_buffer
      - 12
      - Two chains of three lvt inverters: 3, 6 and 16 fins to the tile clock, 3, 2 and 3 fins to
@@ -753,7 +754,7 @@ What 0.7 V forced out
 
 The published steering pump assumes 1.8 V with cascoded sources. At 0.7 V a source, a switch and
 a cascode cannot all stay saturated over 0.25 to 0.45 V of Vctrl, so the sources are long fin
-stacks (182 fins by 12 in series for UP, 100 by 16 for DN) whose output resistance comes from
+stacks (228 fins by 15 in series for UP, 125 by 20 for DN) whose output resistance comes from
 length and whose matching comes from area, with no servo and no trim. The switch gates swing
 about 0.4 V between rvt diode rails, so an on switch also acts as a cascode. The dummy
 buffer needs two stages to hold 50 uA, where the published form uses a single-stage OTA. The bias
@@ -763,7 +764,9 @@ branch noise), which warns that a starved bias branch leaves Vbp and Vbn noisy. 
 branch costs about 2 uA more than a 1:6 branch would and lowers the bias noise further. The DN mirror reference has the area of its
 source, and the ratio is set by length. The UP source was widened from 130 to 182 fins so that
 the replica amplifier keeps Vbp above its floor at ss with the resistors low, and the UP
-mirror reference kept its 130 fins. The preset switch needs complementary gate drive at
+mirror reference kept its 130 fins. The UP, DN and replica stacks were then grown at the same
+W/L to about 1.57 times their area, so that the 20-seed mismatch run keeps its margin, with
+every bias voltage where it was. The preset switch needs complementary gate drive at
 Vctrl near mid-rail, so the filter takes vdd as well as the planned ports.
 
 Open items

@@ -388,15 +388,20 @@ def supply_pushing(f0, nodes):
     return -f0 * total
 
 
-def pushing_agrees(pushing, shift, step, f0, tolerance=0.2):
-    """Fails unless the dc pushing (Hz/V) and a ring run's shift of ln f over a supply step (V)
-    have one sign and lie within the tolerance of each other. Returns the ratio."""
+def pushing_ratio(pushing, shift, step, f0):
+    """The dc pushing (Hz/V) over the pushing of a ring run's shift of ln f over a supply step (V)."""
     _positive("f0", f0)
     for name, value in (("pushing", pushing), ("supply shift", shift), ("supply step", step)):
         if not (isinstance(value, (int, float, np.floating)) and math.isfinite(value) and value != 0):
             raise MeasureError(f"the {name} must be a number other than zero, not {value!r}")
-    measured = f0 * math.expm1(shift) / step
-    ratio = pushing / measured
+    return pushing / (f0 * math.expm1(shift) / step)
+
+
+def pushing_agrees(pushing, shift, step, f0, tolerance=0.2):
+    """Fails unless the dc pushing (Hz/V) and a ring run's shift of ln f over a supply step (V)
+    have one sign and lie within the tolerance of each other. Returns the ratio."""
+    ratio = pushing_ratio(pushing, shift, step, f0)
+    measured = pushing / ratio
     if not (1 - tolerance <= ratio <= 1 + tolerance):
         raise MeasureError(f"the supply pushing at dc, {pushing / 1e6:.4g} MHz/V, does not agree with the ring"
                            f" run's {measured / 1e6:.4g} MHz/V")

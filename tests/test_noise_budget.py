@@ -603,3 +603,11 @@ def test_budget_with_a_source_left_out_prints_no_jitter(tmp_path, monkeypatch, c
     with pytest.raises(BenchError, match="lacks pfd"):
         noise.budget(Corner(), {}, [{"n": 16}], None)
     assert "jitter" not in capsys.readouterr().out
+
+
+def test_pushing_ratio_known_answer_and_sign():
+    measured = F0 * math.expm1(-0.0057) / -0.035
+    assert noise_budget.pushing_ratio(1.25 * measured, -0.0057, -0.035, F0) == pytest.approx(1.25)
+    assert noise_budget.pushing_ratio(-measured, -0.0057, -0.035, F0) == pytest.approx(-1.0)
+    with pytest.raises(MeasureError):
+        noise_budget.pushing_ratio(measured, -0.0057, float("nan"), F0)
