@@ -76,14 +76,20 @@ def node_name(node):
     return node if node in PORTS else f"xring.{node}"
 
 
-def subckt_elements(netlist, name):
-    """(element, terminals) of every transistor and resistor of one subcircuit, in lower case."""
+def joined_lines(netlist):
+    """Lines of a netlist with each continuation joined to the line it continues."""
     lines = []
     for line in Path(netlist).read_text().splitlines():
         if line.startswith("+") and lines:
             lines[-1] += " " + line[1:]
         else:
             lines.append(line)
+    return lines
+
+
+def subckt_elements(netlist, name):
+    """(element, terminals) of every transistor and resistor of one subcircuit, in lower case."""
+    lines = joined_lines(netlist)
     found, inside = [], False
     for line in lines:
         words = line.split("$")[0].split()
@@ -359,12 +365,7 @@ def run(corner, deck, folder, name, expect, cpu, label="noise"):
 
 def subckt_nodes(netlist, name):
     """Ports and internal nodes of one subcircuit, in lower case."""
-    lines = []
-    for line in Path(netlist).read_text().splitlines():
-        if line.startswith("+") and lines:
-            lines[-1] += " " + line[1:]
-        else:
-            lines.append(line)
+    lines = joined_lines(netlist)
     ports, nodes, inside = None, set(), False
     for line in lines:
         words = line.split("$")[0].split()
