@@ -205,7 +205,7 @@ is constrained at 800 ps rather than its 4 ns in lock, because a calibration tri
 any band, up to 0.95 GHz at ff_cold. Paths between the two clocks are bounded at one fb period
 with no hold check, because the Gray count is sampled through two flip-flops.
 
-.. list-table:: Routed tavlok_ctrl, flow bench, clean-clone CI run of commit 1c04de3
+.. list-table:: Routed tavlok_ctrl, flow bench, clean-clone CI run of commit f1f2704
    :header-rows: 1
 
    * - Figure
@@ -229,14 +229,14 @@ with no hold check, because the Gray count is sampled through two flip-flops.
    * - Cell area (um^2)
      - 207.3
      -
-   * - Flip-flops
+   * - Flip-flops (clean-clone CI run of 1c04de3, from the same RTL, not printed by the flow bench)
      - 198
      -
    * - Power at the typical corner (uW)
      - 191.6
      -
    * - Flow CPU time (s)
-     - 361
+     - 382
      - 600
 
 The power is OpenSTA's vectorless estimate on the routed netlist with its extracted parasitics,
@@ -301,15 +301,16 @@ Blocks
 Results
 -------
 
-The figures are from one run of ``.ci/run`` on a clean clone of commit 1c04de3, which runs
+The figures are from one run of ``.ci/run`` on a clean clone of commit f1f2704, which runs
 ``signoff run signoff/tavlok.toml`` at tt (0.70 V, 25 °C), ss_hot (0.665 V, 100 °C, resistors
 +20 %, capacitors +15 %) and ff_cold (0.735 V, 0 °C, resistors -20 %, capacitors -15 %). Every
 figure is from a schematic with estimated wire loads of 0.15 fF a net, and none is from an
-extracted layout.
+extracted layout. Limits in brackets are the project's own rows beyond the specification.
 
-The loop bench closes the loop on transistors at N = 16. Its settling run uses the transistor
-PFD, pump, filter and bias with the Verilog-A oscillator fitted to the ring at that corner, and
-its ten-cycle run uses all 595 transistors of tavlok_pll, started in lock with a 25 ps lag. The
+The loop bench closes the loop on transistors at N = 16 and N = 8. Its settling runs use the
+transistor PFD, pump, filter and bias with the Verilog-A oscillator fitted to the ring at that
+corner, on the band that calibration would store for 4 GHz and for 2 GHz, and its ten-cycle run
+uses all 619 transistors of tavlok_pll at N = 16, started in lock with a 25 ps lag. The
 model bench measures the blocks at the corner (the ring's 16 bands and gain, the shifts to the
 other temperature and supply ends, the pump's currents and in-lock ripple, R, C1 and C2 from an
 AC run of the filter, the PFD's reset width and the hold switch). It then runs the behavioural
@@ -318,7 +319,7 @@ ordered DVFS steps, and a cold start at the other temperature end and at the oth
 followed by five steps each. Bandwidth and phase margin come from the open-loop gain with the
 fitted block figures at each N's lock point, including the Tref/2 sampling lag, and the
 predicted overshoot of a 100 ps phase step at N = 16 agrees with the behavioural loop's own
-(16.5 % against 16.6 % at tt).
+(9.72 % against 9.64 % at tt).
 
 .. list-table::
    :header-rows: 1
@@ -329,77 +330,83 @@ predicted overshoot of a 100 ps phase step at N = 16 agrees with the behavioural
      - ss_hot
      - ff_cold
      - Run
-   * - Locked at N = 16
+   * - Locked at N = 16 and N = 8
      - 1
-     - 1
-     - 1
-     - 1
+     - 1, 1
+     - 1, 1
+     - 1, 1
      - loop bench
-   * - Static phase error (ps)
+   * - Static phase error at N = 16 (ps)
      - ≤ 20
-     - 2.19
-     - 1.74
-     - 2.53
+     - 2.83
+     - 2.72
+     - 2.47
+     - loop bench, settling run
+   * - Static phase error at N = 8 (ps)
+     - [≤ 20]
+     - 3.03
+     - 2.91
+     - 2.63
      - loop bench, settling run
    * - Power at 4 GHz (mW)
-     - ≤ 12 at tt
-     - 0.640
-     - 0.557
-     - 0.776
+     - ≤ 12 at tt [≤ 1.0 at tt]
+     - 0.961
+     - 0.767
+     - 1.272
      - loop bench, ten-cycle run
    * - Model against transistors, 100 ps step (% of step)
      - ≤ 20
-     - 2.25
-     - 1.86
-     - 2.28
+     - 2.16
+     - 1.95
+     - 2.16
      - loop bench
    * - Noise budget's loop against transistors (% of step)
      - ≤ 20
-     - 2.04
-     - 1.50
-     - 2.10
+     - 1.81
+     - 1.74
+     - 1.97
      - loop bench
    * - Loop bandwidth over the five N (MHz)
      - 6 to 20
-     - 10.4 to 11.3
-     - 10.3 to 12.2
-     - 11.0 to 12.0
+     - 13.2 to 13.7
+     - 13.7 to 14.5
+     - 13.0 to 13.9
      - model bench
    * - Phase margin, worst N (deg)
-     - ≥ 50
-     - 57.2
-     - 55.5
-     - 54.9
+     - ≥ 50 [≥ 57.5]
+     - 65.8
+     - 64.6
+     - 64.4
      - model bench
    * - Reference spur at 4 GHz (dBc)
      - ≤ -32
-     - -76.7
-     - -86.2
-     - -72.8
+     - -63.3
+     - -65.7
+     - -63.0
      - model bench
    * - Relock, worst of 20 DVFS steps (us)
      - ≤ 1
-     - 0.255
-     - 0.359
-     - 0.195
+     - 0.343
+     - 0.403
+     - 0.259
      - model bench
    * - Relock after 0 to 100 C drift (us)
      - ≤ 1
-     - 0.251
-     - 0.359
-     - 0.195
+     - 0.339
+     - 0.403
+     - 0.259
      - model bench
    * - Relock from codes stored at the other supply end (us)
      - ≤ 1
-     - 0.251
-     - 0.359
-     - 0.195
+     - 0.339
+     - 0.403
+     - 0.259
      - model bench
    * - Lock asserted after n_req (us)
      - ≤ 1
-     - 0.720
-     - 0.780
-     - 0.684
+     - 0.740
+     - 0.744
+     - 0.708
      - model bench
    * - Calibration misses
      - 0
@@ -408,62 +415,68 @@ predicted overshoot of a 100 ps phase step at N = 16 agrees with the behavioural
      - 0
      - model bench
    * - Random jitter, 1 to 125 MHz, estimate (ps)
-     - ≤ 5 at tt
-     - 4.42
-     - 4.77
-     - 3.96
+     - ≤ 5 at tt [≤ 2.0 at tt, ≤ 2.5]
+     - 1.39
+     - 1.63
+     - 1.22
      - model bench, noise budget
+   * - Figure of merit (dB)
+     - [≤ -234 at tt]
+     - -237.3
+     - -236.9
+     - -237.2
+     - model and loop benches
    * - Lowest frequency, band 0 (GHz)
-     - ≤ 2
-     - 1.18
-     - 0.865
-     - 1.68
+     - ≤ 2 [≤ 1.7 at ff_cold]
+     - 1.16
+     - 0.852
+     - 1.67
      - ring bench
    * - Highest frequency, band 15 (GHz)
-     - ≥ 4
-     - 5.74
-     - 4.29
-     - 7.62
+     - ≥ 4 [≥ 4.6 at ss_hot]
+     - 6.39
+     - 4.75
+     - 8.44
      - ring bench
    * - Band overlap (% of a step)
      - ≥ 20
-     - 139.9
-     - 99.0
-     - 179.0
+     - 100.6
+     - 65.5
+     - 131.4
      - ring bench
    * - Ring gain kv (per V)
      - 0.8 to 2.2
-     - 1.44 to 1.99
-     - 1.24 to 1.80
-     - 1.48 to 2.06
+     - 1.45 to 1.93
+     - 1.24 to 1.72
+     - 1.49 to 2.01
      - ring bench
    * - Ring shift, 0.665 to 0.735 V (%)
      - ≤ 2
-     - 1.17
-     - 1.50
-     - 1.10
+     - 1.13
+     - 1.49
+     - 0.958
      - ring bench
    * - Ring shift, 0 to 100 C (%)
      - ≤ 3
-     - 1.21
-     - 1.62
-     - 1.33
+     - 1.64
+     - 1.54
+     - 1.90
      - ring bench
    * - Reach margin each side of 0.35 V (%)
      - ≥ 0
-     - 5.49
-     - 2.09
-     - 6.78
+     - 3.28
+     - 0.608
+     - 4.72
      - ring bench
    * - Ring power at 4 GHz (mW)
      - ≤ 2.5 at tt
-     - 0.246
-     -  
-     -  
+     - 0.564
+     - 
+     - 
      - ring bench
    * - clk duty cycle (%)
      - 45 to 55
-     - 50.2 to 50.6
+     - 50.3 to 50.6
      - 50.2 to 50.4
      - 50.1 to 50.6
      - ring bench
@@ -487,27 +500,27 @@ predicted overshoot of a 100 ps phase step at N = 16 agrees with the behavioural
      - buffer bench
    * - UP/DN mismatch, 0.25 to 0.45 V (%)
      - ≤ 5
-     - 0.017
-     - 0.03
-     - 0.007
+     - 0.016
+     - 0.031
+     - 0.006
      - pump bench
    * - UP/DN mismatch, worst of 20 seeds (%)
-     - ≤ 5
-     - 4.30
-     -  
-     -  
+     - ≤ 5 [≤ 4.25]
+     - 2.97
+     - 
+     - 
      - pump_mismatch bench
    * - Pump over bias current
      - ≤ 8
-     - 5.47
-     - 5.27
+     - 5.48
+     - 5.28
      - 5.66
      - pump bench
    * - Static phase offset, 0.25 to 0.45 V (ps)
      - ≤ 10
-     - 1.87
-     - 2.29
-     - 1.75
+     - 2.19
+     - 2.88
+     - 1.91
      - offset bench
    * - PFD reset width (ps)
      - 40 to 80
@@ -517,21 +530,21 @@ predicted overshoot of a 100 ps phase step at N = 16 agrees with the behavioural
      - pfd bench
    * - vpre error sinking 50 uA (mV)
      - ≤ 5
-     - 1.71
-     - 2.38
-     - 1.22
+     - 1.67
+     - 2.30
+     - 1.21
      - bias bench
    * - vpre error sourcing 50 uA (mV)
      - ≤ 5
-     - 0.662
-     - 1.05
-     - 0.434
+     - 0.663
+     - 0.948
+     - 0.433
      - bias bench
    * - Bias settling after en (ns)
      - ≤ 256
-     - 90.8
-     - 141.7
-     - 60.1
+     - 87.9
+     - 133.5
+     - 61.1
      - bias bench
    * - Bias power (mW)
      - ≤ 0.2
@@ -541,27 +554,27 @@ predicted overshoot of a 100 ps phase step at N = 16 agrees with the behavioural
      - bias bench
    * - Preset error after 16 cycles, from 0.45 V (mV)
      - ≤ 5
-     - 0.054
-     - 0.622
-     - 0.0032
+     - 0.195
+     - 1.76
+     - 0.010
      - filter bench
    * - Vctrl to vpre at release (mV)
      - ≤ 5
-     - 0.267
-     - 0.529
-     - 0.029
+     - 0.163
+     - 0.968
+     - 0.001
      - sequence bench
    * - Vctrl drift over a trial (mV)
      - ≤ 2
-     - 0.189
-     - 0.158
-     - 0.234
+     - 0.463
+     - 0.390
+     - 0.559
      - sequence bench
    * - Start-up, en to Vctrl on vpre (ns)
      - ≤ 256
-     - 64.0
-     - 96.2
-     - 41.6
+     - 61.8
+     - 93.3
+     - 39.2
      - sequence bench
    * - Divider miscounts, band 15, Vctrl at vdd
      - 0
@@ -578,23 +591,41 @@ predicted overshoot of a 100 ps phase step at N = 16 agrees with the behavioural
    * - Logic bench failures
      - 0
      - 0
-     -  
-     -  
+     - 
+     - 
      - logic bench
    * - Unknown outputs after reset
      - 0
      - 0
-     -  
-     -  
+     - 
+     - 
      - logic bench
+   * - Route violations of tavlok_ctrl
+     - 0
+     - 0
+     - 
+     - 
+     - flow bench
+   * - Setup slack, slow and fast corners (ns)
+     - ≥ 0
+     - 0.160
+     - 
+     - 
+     - flow bench
+   * - Hold slack, slow and fast corners (ns)
+     - ≥ 0
+     - 0.019
+     - 
+     - 
+     - flow bench
 
-In the same run the loop bench took 654 to 865 CPU seconds a corner and the model bench 356 to
-494 s. The divider_logic bench drives the transistor ring,
+In the same run the loop bench took 910 to 1,182 CPU seconds a corner and the model bench 624 to
+705 s. The divider_logic bench drives the transistor ring,
 buffer and dividers with p and div_rst_n from tavlok_ctrl in d_cosim through the 20 ordered DVFS
 steps, with the ring at band 15 and Vctrl at vdd. Its stored codes come from a calibration of
 the same RTL in Icarus alone, loaded by a backdoor, and the logic's reference runs at 16 GHz in
 that run so that each 16-cycle hold costs 1 ns of ring time. It counted no wrong feedback period
-(478 to 617 CPU seconds a corner). The routed logic's figures
+(473 to 641 CPU seconds a corner). The routed logic's figures
 are under Implementation of the logic.
 
 Every row at each corner
@@ -623,10 +654,11 @@ and lock asserts after two clean count windows.
 Power by block
 --------------
 
-At 4 GHz and tt the loop draws 0.640 mW in the ten-cycle transistor run of the loop bench, and
-the control logic adds 0.192 mW, so the IP takes 0.832 mW against the specification's 12 mW.
+At 4 GHz and tt the loop draws 0.961 mW in the ten-cycle transistor run of the loop bench, within
+the project's 1.0 mW row, and the control logic adds 0.192 mW, so the IP takes 1.153 mW against
+the specification's 12 mW.
 Each analog figure below is from the block's own bench with the block on its own supply, which
-is why they add up to 0.636 mW and not to the loop's figure exactly.
+is why they add up to 0.954 mW and not to the loop's figure exactly.
 
 .. list-table:: Power at tt, 0.70 V, 25 °C
    :header-rows: 1
@@ -636,45 +668,46 @@ is why they add up to 0.636 mW and not to the loop's figure exactly.
      - Budget (uW)
      - Run
    * - tavlok_ring at the 4 GHz lock point
-     - 246.5
+     - 564.2
      - 2500
-     - ring bench, clean-clone run of 1c04de3
+     - ring bench, clean-clone run of f1f2704
    * - tavlok_pump with its dummy buffer and replica amplifier, pulsing as in lock
-     - 208.3
+     - 208.4
      - 300
-     - pump bench, clean-clone run of 1c04de3
+     - pump bench, clean-clone run of f1f2704
    * - tavlok_bias, core and vpre buffer
      - 110.8
      - 200
-     - bias bench, clean-clone run of 1c04de3
+     - bias bench, clean-clone run of f1f2704
    * - tavlok_buffer into 20 fF and the divider
      - 57.4
      - 1000
-     - buffer bench, clean-clone run of 1c04de3
+     - buffer bench, clean-clone run of f1f2704
    * - tavlok_div2 and tavlok_divp, N = 16
      - 8.5
      - 1000
-     - divider bench, clean-clone run of 1c04de3, 15.3 uW at 7.22 GHz scaled to 4 GHz
+     - divider bench, clean-clone run of f1f2704, 16.1 uW at 7.58 GHz scaled to 4 GHz
    * - tavlok_pfd in lock
      - 4.6
      - 100
-     - pfd bench, clean-clone run of 1c04de3
+     - pfd bench, clean-clone run of f1f2704
    * - tavlok_pll, all blocks
-     - 640
-     - 
-     - loop bench, ten-cycle run, clean-clone run of 1c04de3
+     - 961
+     - 1000
+     - loop bench, ten-cycle run, clean-clone run of f1f2704
    * - tavlok_ctrl, routed
      - 191.6
      - 
-     - flow bench, clean-clone run of 1c04de3, vectorless
+     - flow bench, clean-clone run of f1f2704, vectorless
    * - Total
-     - 832
+     - 1153
      - 12000
      - 
 
 The divider bench clocks the dividers from the ring at band 15 with Vctrl at vdd, so its row
-holds the 15.3 uW at 7.22 GHz, and the 4 GHz figure is that one scaled by frequency without a
-leakage term. The logic is 23 % of the total, and its clock tree and flip-flops take 62 % of the
+holds the 16.1 uW at 7.58 GHz, and the 4 GHz figure is that one scaled by frequency without a
+leakage term. The ring takes 2.3 times its first current for the jitter (Phase noise and jitter).
+The logic is 17 % of the total, and its clock tree and flip-flops take 62 % of the
 logic's share.
 
 Phase noise and jitter
@@ -687,12 +720,16 @@ voltage of the corner, from 20 charge kicks of 0.2 fC over one cycle on each of 
 and vtop. The ring is then held at 16 points of its cycle, and ``.noise`` gives each device's
 thermal and flicker current into the node it drives. The ring's bias, the filter's R and the
 hold switches enter as noise at Vctrl through kvco, and the pump and its bias as current into the
-filter, scaled by the on-time of the switches in lock. Each source is shaped by the sampled loop
-with the fitted block figures at N = 16 (pump current, R, C1, C2 and kvco). The PFD, the
-dividers and the reference are not included. Jitter is the phase noise at 4 GHz integrated from
-1 to 125 MHz.
+filter, scaled by the on-time of the switches in lock. The PFD and the feedback path (the
+buffer's divider chain, the divide-by-2 and the divide-by-P's retiming flip-flop) are held at each
+stage's crossing in a transient in lock, and ``.noise`` with the stage's charging current and
+slope gives its timing noise, sampled once a reference period. The reference is a white floor of
+-150 dBc/Hz at the ref pin from 100 kHz to 125 MHz, which the IP requires of its 250 MHz
+reference. Each source is shaped by the sampled loop with the fitted block figures at N = 16
+(pump current, R, C1, C2 and kvco). Jitter is the phase noise at 4 GHz integrated from 1 to
+125 MHz.
 
-.. list-table:: Random jitter by source, ps rms, 1 to 125 MHz at 4 GHz (model bench)
+.. list-table:: Random jitter by source, ps rms, 1 to 125 MHz at 4 GHz (model bench, clean-clone run of f1f2704)
    :header-rows: 1
 
    * - Source
@@ -700,39 +737,92 @@ dividers and the reference are not included. Jitter is the phase noise at 4 GHz 
      - ss_hot
      - ff_cold
    * - Ring devices
-     - 1.52
-     - 1.93
-     - 1.25
-   * - Ring bias (V-to-I, reference and 1:8 mirror)
-     - 4.09
-     - 4.30
-     - 3.70
+     - 0.83
+     - 1.10
+     - 0.70
+   * - Ring bias (V-to-I, its 1:2 mirror, the filtered fixed source)
+     - 0.83
+     - 0.87
+     - 0.75
    * - Filter R
      - 0.71
-     - 0.73
-     - 0.63
+     - 0.76
+     - 0.62
    * - Pump
-     - 0.16
-     - 0.18
+     - 0.17
+     - 0.19
      - 0.14
+   * - Reference floor
+     - 0.14
+     - 0.14
+     - 0.14
+   * - Dividers and the buffer's divider chain
+     - 0.12
+     - 0.19
+     - 0.10
+   * - PFD
+     - 0.08
+     - 0.13
+     - 0.06
    * - Bias block and hold switches
      - 0.003
      - 0.003
      - 0.002
    * - Total
-     - 4.42
-     - 4.77
-     - 3.96
+     - 1.39
+     - 1.63
+     - 1.22
    * - Phase noise at 1 MHz (dBc/Hz)
-     - -103.4
-     - -100.7
+     - -109.1
      - -107.5
+     - -111.1
+   * - Figure of merit (dB)
+     - -237.3
+     - -236.9
+     - -237.2
 
-The row (at most 5 ps at tt) is met, and the stretch row (4 ps) is not. The ring's bias sets the
-jitter at every corner, chiefly the mirror's diode, Rref and Rvi. With 0.640 mW at tt the figure
-of merit 10 log10((jitter / 1 s)^2 x power / 1 mW) is -229.0 dB.
+The rows jitter_quiet (at most 2.0 ps at tt) and jitter_corners (at most 2.5 ps) are met, and so
+are the specification's row and its stretch row. The ring's devices, its bias and R now share the
+jitter nearly equally. The figure of merit is 10 log10((jitter / 1 s)^2 x power / 1 mW) with the
+loop bench's power at the same corner (0.961, 0.767 and 1.272 mW), against the project's
+-234 dB at tt.
 
 .. image:: plots/phase_noise_tt.png
+
+The supply is not a source of random jitter and is given apart. The ring, held at the same 16
+points, takes an AC source on vdd from 10 kHz to 200 MHz, and the current that vdd drives into
+p1, n1 and vtop, folded with their impulse sensitivity, gives the pushing. The loop's 1 - H
+carries it to the output. The gate filters of the ring's fixed source and cascodes cut the
+pushing above their 29 to 58 kHz corners.
+
+.. list-table:: Supply pushing at 4 GHz (model bench, clean-clone run of f1f2704)
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss_hot
+     - ff_cold
+   * - Pushing at 10 kHz, held ring (MHz/V)
+     - 639
+     - 1085
+     - 404
+   * - Its gap to ring runs 5 mV either side of the supply (%)
+     - 11.2
+     - 9.0
+     - 25.4
+   * - Jitter from 1 mV rms of white supply noise, 1 to 125 MHz (ps)
+     - 0.27
+     - 0.46
+     - 0.25
+   * - Spur at 4 GHz from a 5 mV tone at its worst frequency (dBc)
+     - -28.3 at 5.6 MHz
+     - -24.9 at 8.9 MHz
+     - -29.2 at 6.3 MHz
+
+The tile's supply near the loop bandwidth must be held well under a millivolt for the clock to
+stay clean, because a 5 mV tone there makes a spur above -30 dBc. The gap to the ring runs at
+ff_cold is over the project's 20 % (row supply_agreement, pending), so the ff_cold column
+carries that doubt.
 
 Model against the transistors
 -----------------------------
@@ -772,9 +862,9 @@ Vctrl near mid-rail, so the filter takes vdd as well as the planned ports.
 Open items
 ----------
 
-Two items in ``signoff/pending`` are shown out of reach by analysis and three attempts recorded in
-the design notes. Neither is a row of the specification's own, and every row of the specification
-is met at every corner.
+Every row of the specification is met at every corner. Two items in ``signoff/pending`` are shown
+out of reach by analysis and three attempts recorded in the design notes, and four more are open
+for the rebuilt ring. None is a row of the specification's own.
 
 .. list-table::
    :header-rows: 1
@@ -784,7 +874,8 @@ is met at every corner.
      - Target
      - Reason
    * - ring_gain, the ring gain budget
-     - kv 1.235 to 2.057 per V (as built), 1.318 to 2.022 in the best attempt
+     - kv 1.238 to 2.010 per V with the rebuilt ring (1.235 to 2.057 on the first ring), 1.318 to
+       2.022 in the best attempt
      - 1.2 to 1.6 per V at every band and corner, spread at most 1.3
      - kv at ff_cold is 14 to 20 % above ss_hot, mostly from temperature, and the reach and
        temperature rows leave no room to trim it. The rows ring_gain_low and ring_gain_high
@@ -797,7 +888,25 @@ is met at every corner.
      - The fixed share of the ring current is a threshold over Rref, so it follows R, and the
        cascoded mirror has no headroom left at 0.665 V. These pairings are outside the corners.
 
-The stretch row on jitter (4 ps) is missed, at 4.42 ps at tt. The noise budget leaves out the
-PFD, the dividers and the reference. Every figure is from a schematic with estimated wire loads,
-because the analog blocks have no layout. A second, narrower bandwidth is not built, because in
-this loop it raises the jitter (design notes, Later work).
+.. list-table:: Open for the rebuilt ring
+   :header-rows: 1
+
+   * - Item
+     - Figure
+     - Reason
+   * - supply_agreement, the supply figures' own check
+     - 25.4 % at ff_cold against 20 % (11.2 % at tt, 9.0 % at ss_hot)
+     - The held ring's pushing and ring runs 5 mV either side of the supply disagree, and the
+       cause is not found.
+   * - ring_powerup, settling of the ring's filtered fixed source
+     - time constant 4 us at tt and 5.5 us at ss_hot, about 40 us to 0.1 %
+     - The sequencer's 64-cycle start wait does not cover it, so after power-up rst_n must be held
+       low for at least 50 us until a power-up wait or a pre-charge is built.
+   * - crossings_quiet and wires_quiet
+     - not run
+     - ``make crossings`` and ``make wires`` have not been rerun for the rebuilt ring, pump and
+       filter, so doc/crossings.rst and doc/wire_margins.rst still hold the first ring's tables.
+
+Every figure is from a schematic with estimated wire loads, because the analog blocks have no
+layout. A second, narrower bandwidth is not built, because in this loop it raises the jitter
+(design notes, Later work).

@@ -293,3 +293,60 @@ circuit simulation.
        the wide mode, and random mismatch grows by up to 1.41.
      - Pump rows at the narrow current. Not built.
      - None, as LW-1.
+
+Review of the specification as built
+------------------------------------
+
+The design as it met every binding row (commit d9d2c03) was reviewed from its netlists, benches,
+datasheet and a clean-clone CI run, and the plan for a quieter ring was reviewed from worked
+cases. The findings that this stage of the design closes are below. The figures are from the
+clean-clone CI run of f1f2704 unless another run is named.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 8 30 30 26
+
+   * - ID
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - R5-1
+     - serious
+     - On a fresh machine ``make test`` and ``make loop`` stopped at the first import, because
+       only the CI script installed the Python packages.
+     - ``requirements.txt`` pins the packages, and ``make test``, ``make loop`` and every other
+       target that runs Python install them into the Python that runs make.
+     - ``.ci/run`` makes a fresh virtual environment and runs ``make test`` in it, and signoff
+       runs the benches with the same environment.
+   * - R5-2
+     - serious
+     - The noise budget left out the PFD, the dividers and the reference.
+     - The PFD and the feedback path from the ring through the buffer and both dividers are held
+       at each stage's crossing of a transient in lock and taken with ``.noise``. The reference
+       is a white floor of -150 dBc/Hz at the ref pin, stated as the IP's requirement on its
+       reference.
+     - Model bench ``jitter_pfd_ps``, ``jitter_dividers_ps`` and ``jitter_reference_ps`` at every
+       corner, in the jitter table and the phase noise plot. The budget stops with one line when
+       a table is missing (tests/test_noise_budget.py).
+   * - R5-3
+     - serious
+     - The ring's supply pushing was known only at dc, and a 5 mV tone near the loop bandwidth
+       could make a large spur.
+     - The ring held at 16 points of its cycle takes an AC source on vdd from 10 kHz to 200 MHz,
+       folded with the impulse sensitivity of the nodes it drives, and carried to the output
+       through 1 - H. The rebuilt ring's filtered bias gates cut the pushing above their corner.
+     - Model bench ``supply_jitter_ps_per_mv``, ``supply_spur_dbc`` and ``supply_spur_mhz`` at
+       every corner (figures, not rows), and row supply_agreement against ring runs 5 mV either
+       side of the supply, which is pending at ff_cold (25 %).
+   * - LR-5
+     - major
+     - A 1:4 mirror with a stacked diode would leave 1.45 to 1.95 ps of bias jitter at 1.6 times
+       the ring current, and the stacked diode takes the V-to-I's headroom at 0.665 V.
+     - The fixed share has its own source into vtop with a gate filtered at 29 to 58 kHz, only
+       the V-to-I share is mirrored, at 1:2, and the ring current is 2.3 times the first loop's,
+       sized from ``.noise`` of the branch (design notes, Ring bias).
+     - Model bench ``jitter_ring_bias_ps`` and ``jitter_ps`` at every corner (rows jitter_quiet
+       and jitter_corners), every ring row at every corner, and fault_ring_filter. The crossings
+       and doubled wire loads are not rerun for the new ring (pending crossings_quiet and
+       wires_quiet).

@@ -25,54 +25,57 @@ hand-written SPICE on the kit's transistors. This is a pre-layout design on pred
 ## Results
 
 Every figure is from a schematic simulation with estimated wire loads (0.15 fF on each local
-net), made by one run of `.ci/run` on a clean clone of commit 1c04de3, which runs
+net), made by one run of `.ci/run` on a clean clone of commit f1f2704, which runs
 `signoff run signoff/tavlok.toml` at tt (0.70 V, 25 °C), ss_hot (0.665 V, 100 °C) and ff_cold
-(0.735 V, 0 °C). The loop bench closes the loop on transistors at N = 16. The model bench
-measures the blocks at the corner, fits the behavioural loop to them, and runs it around the
-control logic's own RTL through every calibration and DVFS step. Power at ss_hot and ff_cold is
-printed by the same runs but judged at tt only.
+(0.735 V, 0 °C). The loop bench closes the loop on transistors at N = 16 and N = 8. The model
+bench measures the blocks at the corner, fits the behavioural loop to them, and runs it around
+the control logic's own RTL through every calibration and DVFS step. Power at ss_hot and ff_cold
+is printed by the same runs but judged at tt only. Limits in brackets are the project's own rows
+beyond the specification.
 
 | Figure | Limit | tt | ss_hot | ff_cold | Run |
 |---|---|---|---|---|---|
-| Locked at N = 16 | 1 | 1 | 1 | 1 | loop bench |
-| Static phase error (ps) | ≤ 20 | 2.19 | 1.74 | 2.53 | loop bench, settling run |
-| Power at 4 GHz (mW) | ≤ 12 at tt | 0.640 | 0.557 | 0.776 | loop bench, ten-cycle run |
-| Model against transistors, 100 ps step (% of step) | ≤ 20 | 2.25 | 1.86 | 2.28 | loop bench |
-| Noise budget's loop against transistors (% of step) | ≤ 20 | 2.04 | 1.50 | 2.10 | loop bench |
-| Loop bandwidth over the five N (MHz) | 6 to 20 | 10.4 to 11.3 | 10.3 to 12.2 | 11.0 to 12.0 | model bench |
-| Phase margin, worst N (deg) | ≥ 50 | 57.2 | 55.5 | 54.9 | model bench |
-| Reference spur at 4 GHz (dBc) | ≤ -32 | -76.7 | -86.2 | -72.8 | model bench |
-| Relock, worst of 20 DVFS steps (us) | ≤ 1 | 0.255 | 0.359 | 0.195 | model bench |
-| Relock after 0 to 100 C drift (us) | ≤ 1 | 0.251 | 0.359 | 0.195 | model bench |
-| Relock from codes stored at the other supply end (us) | ≤ 1 | 0.251 | 0.359 | 0.195 | model bench |
-| Lock asserted after n_req (us) | ≤ 1 | 0.720 | 0.780 | 0.684 | model bench |
+| Locked at N = 16 and N = 8 | 1 | 1, 1 | 1, 1 | 1, 1 | loop bench |
+| Static phase error at N = 16 (ps) | ≤ 20 | 2.83 | 2.72 | 2.47 | loop bench, settling run |
+| Static phase error at N = 8 (ps) | [≤ 20] | 3.03 | 2.91 | 2.63 | loop bench, settling run |
+| Power at 4 GHz (mW) | ≤ 12 at tt [≤ 1.0 at tt] | 0.961 | 0.767 | 1.272 | loop bench, ten-cycle run |
+| Model against transistors, 100 ps step (% of step) | ≤ 20 | 2.16 | 1.95 | 2.16 | loop bench |
+| Noise budget's loop against transistors (% of step) | ≤ 20 | 1.81 | 1.74 | 1.97 | loop bench |
+| Loop bandwidth over the five N (MHz) | 6 to 20 | 13.2 to 13.7 | 13.7 to 14.5 | 13.0 to 13.9 | model bench |
+| Phase margin, worst N (deg) | ≥ 50 [≥ 57.5] | 65.8 | 64.6 | 64.4 | model bench |
+| Reference spur at 4 GHz (dBc) | ≤ -32 | -63.3 | -65.7 | -63.0 | model bench |
+| Relock, worst of 20 DVFS steps (us) | ≤ 1 | 0.343 | 0.403 | 0.259 | model bench |
+| Relock after 0 to 100 C drift (us) | ≤ 1 | 0.339 | 0.403 | 0.259 | model bench |
+| Relock from codes stored at the other supply end (us) | ≤ 1 | 0.339 | 0.403 | 0.259 | model bench |
+| Lock asserted after n_req (us) | ≤ 1 | 0.740 | 0.744 | 0.708 | model bench |
 | Calibration misses | 0 | 0 | 0 | 0 | model bench |
-| Random jitter, 1 to 125 MHz, estimate (ps) | ≤ 5 at tt | 4.42 | 4.77 | 3.96 | model bench, noise budget |
-| Lowest frequency, band 0 (GHz) | ≤ 2 | 1.18 | 0.865 | 1.68 | ring bench |
-| Highest frequency, band 15 (GHz) | ≥ 4 | 5.74 | 4.29 | 7.62 | ring bench |
-| Band overlap (% of a step) | ≥ 20 | 139.9 | 99.0 | 179.0 | ring bench |
-| Ring gain kv (per V) | 0.8 to 2.2 | 1.44 to 1.99 | 1.24 to 1.80 | 1.48 to 2.06 | ring bench |
-| Ring shift, 0.665 to 0.735 V (%) | ≤ 2 | 1.17 | 1.50 | 1.10 | ring bench |
-| Ring shift, 0 to 100 C (%) | ≤ 3 | 1.21 | 1.62 | 1.33 | ring bench |
-| Reach margin each side of 0.35 V (%) | ≥ 0 | 5.49 | 2.09 | 6.78 | ring bench |
-| Ring power at 4 GHz (mW) | ≤ 2.5 at tt | 0.246 |  |  | ring bench |
-| clk duty cycle (%) | 45 to 55 | 50.2 to 50.6 | 50.2 to 50.4 | 50.1 to 50.6 | ring bench |
+| Random jitter, 1 to 125 MHz, estimate (ps) | ≤ 5 at tt [≤ 2.0 at tt, ≤ 2.5] | 1.39 | 1.63 | 1.22 | model bench, noise budget |
+| Figure of merit (dB) | [≤ -234 at tt] | -237.3 | -236.9 | -237.2 | model and loop benches |
+| Lowest frequency, band 0 (GHz) | ≤ 2 [≤ 1.7 at ff_cold] | 1.16 | 0.852 | 1.67 | ring bench |
+| Highest frequency, band 15 (GHz) | ≥ 4 [≥ 4.6 at ss_hot] | 6.39 | 4.75 | 8.44 | ring bench |
+| Band overlap (% of a step) | ≥ 20 | 100.6 | 65.5 | 131.4 | ring bench |
+| Ring gain kv (per V) | 0.8 to 2.2 | 1.45 to 1.93 | 1.24 to 1.72 | 1.49 to 2.01 | ring bench |
+| Ring shift, 0.665 to 0.735 V (%) | ≤ 2 | 1.13 | 1.49 | 0.958 | ring bench |
+| Ring shift, 0 to 100 C (%) | ≤ 3 | 1.64 | 1.54 | 1.90 | ring bench |
+| Reach margin each side of 0.35 V (%) | ≥ 0 | 3.28 | 0.608 | 4.72 | ring bench |
+| Ring power at 4 GHz (mW) | ≤ 2.5 at tt | 0.564 |  |  | ring bench |
+| clk duty cycle (%) | 45 to 55 | 50.3 to 50.6 | 50.2 to 50.4 | 50.1 to 50.6 | ring bench |
 | Buffer power at 4 GHz (uW) | ≤ 1000 | 57.4 | 50.3 | 67.8 | buffer bench |
 | Ring to ckdiv delay (ps) | ≤ 100 | 11.2 | 15.4 | 8.12 | buffer bench |
 | clk edge, 20 to 80 % (ps) | ≤ 25 | 13.8 | 20.4 | 10.1 | buffer bench |
-| UP/DN mismatch, 0.25 to 0.45 V (%) | ≤ 5 | 0.017 | 0.03 | 0.007 | pump bench |
-| UP/DN mismatch, worst of 20 seeds (%) | ≤ 5 | 4.30 |  |  | pump_mismatch bench |
-| Pump over bias current | ≤ 8 | 5.47 | 5.27 | 5.66 | pump bench |
-| Static phase offset, 0.25 to 0.45 V (ps) | ≤ 10 | 1.87 | 2.29 | 1.75 | offset bench |
+| UP/DN mismatch, 0.25 to 0.45 V (%) | ≤ 5 | 0.016 | 0.031 | 0.006 | pump bench |
+| UP/DN mismatch, worst of 20 seeds (%) | ≤ 5 [≤ 4.25] | 2.97 |  |  | pump_mismatch bench |
+| Pump over bias current | ≤ 8 | 5.48 | 5.28 | 5.66 | pump bench |
+| Static phase offset, 0.25 to 0.45 V (ps) | ≤ 10 | 2.19 | 2.88 | 1.91 | offset bench |
 | PFD reset width (ps) | 40 to 80 | 53.1 | 70.8 | 43.6 | pfd bench |
-| vpre error sinking 50 uA (mV) | ≤ 5 | 1.71 | 2.38 | 1.22 | bias bench |
-| vpre error sourcing 50 uA (mV) | ≤ 5 | 0.662 | 1.05 | 0.434 | bias bench |
-| Bias settling after en (ns) | ≤ 256 | 90.8 | 141.7 | 60.1 | bias bench |
+| vpre error sinking 50 uA (mV) | ≤ 5 | 1.67 | 2.30 | 1.21 | bias bench |
+| vpre error sourcing 50 uA (mV) | ≤ 5 | 0.663 | 0.948 | 0.433 | bias bench |
+| Bias settling after en (ns) | ≤ 256 | 87.9 | 133.5 | 61.1 | bias bench |
 | Bias power (mW) | ≤ 0.2 | 0.111 | 0.102 | 0.143 | bias bench |
-| Preset error after 16 cycles, from 0.45 V (mV) | ≤ 5 | 0.054 | 0.622 | 0.0032 | filter bench |
-| Vctrl to vpre at release (mV) | ≤ 5 | 0.267 | 0.529 | 0.029 | sequence bench |
-| Vctrl drift over a trial (mV) | ≤ 2 | 0.189 | 0.158 | 0.234 | sequence bench |
-| Start-up, en to Vctrl on vpre (ns) | ≤ 256 | 64.0 | 96.2 | 41.6 | sequence bench |
+| Preset error after 16 cycles, from 0.45 V (mV) | ≤ 5 | 0.195 | 1.76 | 0.010 | filter bench |
+| Vctrl to vpre at release (mV) | ≤ 5 | 0.163 | 0.968 | 0.001 | sequence bench |
+| Vctrl drift over a trial (mV) | ≤ 2 | 0.463 | 0.390 | 0.559 | sequence bench |
+| Start-up, en to Vctrl on vpre (ns) | ≤ 256 | 61.8 | 93.3 | 39.2 | sequence bench |
 | Divider miscounts, band 15, Vctrl at vdd | 0 | 0 | 0 | 0 | divider bench |
 | Divider miscounts on the logic's own codes, 20 DVFS steps | 0 | 0 | 0 | 0 | divider_logic bench |
 | Logic bench failures | 0 | 0 |  |  | logic bench |
@@ -81,23 +84,25 @@ printed by the same runs but judged at tt only.
 | Setup slack, slow and fast corners (ns) | ≥ 0 | 0.160 |  |  | flow bench |
 | Hold slack, slow and fast corners (ns) | ≥ 0 | 0.019 |  |  | flow bench |
 
-The loop bench took 654 to 865 CPU seconds a corner and the model bench 356 to 494 s in that
+The loop bench took 910 to 1,182 CPU seconds a corner and the model bench 624 to 705 s in that
 run. Random jitter is an estimate from the ring's simulated impulse sensitivity and the devices'
-.noise spectra, because ngspice devices are silent in transient. It is judged at tt and printed
-at the other corners. The tuning curves, the lock transient, the slowest DVFS step and the phase
-noise by source at tt are in `doc/plots/`, drawn from the same run by `make plots`.
+.noise spectra, because ngspice devices are silent in transient. It now counts the PFD, the
+dividers and the reference (a floor of -150 dBc/Hz that the IP requires of its reference). The
+ring's supply pushing gives 0.27 ps of jitter per mV rms of white supply noise from 1 to 125 MHz
+at tt, and a 5 mV tone at 5.6 MHz makes a -28.3 dBc spur at 4 GHz (-24.9 dBc at ss_hot). The
+tuning curves, the lock transient, the slowest DVFS step and the phase noise by source at tt are
+in `doc/plots/`, drawn from the same run by `make plots`.
 
 `make crossings` runs each block's shortest bench at slow and cold, fast and hot at 0.665 V and
 with the resistors and capacitors against the transistors (doc/crossings.rst), and `make wires`
-runs every bench at doubled wire loads (doc/wire_margins.rst). The flow bench takes the control
-logic through the stock asap7 OpenROAD flow and times it at the slow and fast corners with a 5 %
-derate.
+runs every bench at doubled wire loads (doc/wire_margins.rst). Neither has been rerun for the
+rebuilt ring, pump and filter, so their tables are those of commit 1c04de3. The flow bench takes
+the control logic through the stock asap7 OpenROAD flow and times it at the slow and fast
+corners with a 5 % derate.
 
-The run of 1c04de3 ended SIGNOFF PASS after 35 minutes on this machine, against the 30 minutes
-that CI aims at, with every binding row met at every corner and all four planted faults caught. The
-datasheet gives every row with its margin at each corner. The two items that stand in
-`signoff/pending`, which CI prints, are budgets of the ring shown out of reach by three recorded
-attempts (doc/datasheet.rst, Open items).
+The run of f1f2704 ended SIGNOFF OPEN: every binding row is met at every corner, and the only row
+missed is supply_agreement at ff_cold, the project's check of the supply figures, which stands in
+`signoff/pending` with the other open items (doc/datasheet.rst, Open items). CI prints that list.
 
 ## Running
 
