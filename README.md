@@ -100,9 +100,13 @@ rebuilt ring, pump and filter, so their tables are those of commit 1c04de3. The 
 the control logic through the stock asap7 OpenROAD flow and times it at the slow and fast
 corners with a 5 % derate.
 
-The run of f1f2704 ended SIGNOFF OPEN: every binding row is met at every corner, and the only row
-missed is supply_agreement at ff_cold, the project's check of the supply figures, which stands in
+The run of f1f2704 ended SIGNOFF OPEN after 54 minutes on this machine: 411 tests passed, every
+binding row is met at every corner, all five planted faults are caught, and the only row missed
+is supply_agreement at ff_cold, the project's check of the supply figures, which stands in
 `signoff/pending` with the other open items (doc/datasheet.rst, Open items). CI prints that list.
+The run is over the 45 minutes that CI aims at. The spec stage took 1,366 s, set by the loop
+bench at ff_cold, and the faults stage 1,808 s, set by fault_filter, which reruns the model bench
+at the three corners in turn.
 
 ## Running
 
