@@ -55,7 +55,9 @@ DIVIDER_CODE = 0
 DIVIDER_SETTLE = 3e-9
 # a white floor at the ref pin that the integrator's 250 MHz reference must meet from 100 kHz to 125 MHz
 REFERENCE_FLOOR_DBC = -150.0
-SUPPLY_SWEEP = "dec 10 1e4 2e8"
+# from 10 Hz, well below the 29 to 58 kHz corners of the gate filters in the ring's bias, so that
+# the sweep's first point is the dc pushing
+SUPPLY_SWEEP = "dec 10 10 2e8"
 SUPPLY_RMS = 1e-3
 SUPPLY_TONE = 5e-3
 TONES = np.logspace(5, 8, 61)
@@ -64,6 +66,11 @@ SUPPLY_GRID = np.logspace(6, math.log10(noise_budget.JITTER_BAND[1]), 161)
 # ring's supply 5 mV either side of the corner's at the lock point, not across the range
 PUSH_STEP = 5e-3
 PUSH_SETTLE = 4e-9
+# a bank switch that is on passes its capacitor through a resistance set by its gate drive, the
+# supply, and a held node carries no current through it: ring runs with the gates of the bits that
+# are low moved 20 mV either side give that share, flat over the modulation band, since the
+# switch follows the supply at once
+BANK_STEP = 20e-3
 PUMP_GROUPS = (
     ("up", r"nup\d+|nupo|nupd"),
     ("dn", r"ndn\d+|ndno|ndnd"),
@@ -654,7 +661,9 @@ def supply_deck(corner, band, vctrl, points):
     vdd = corner.vdd
     holds = "".join(f"Vhold_{node} {node_name(node)} 0 {points[0][node]:.6f}\n" for node in RING_NODES)
     holds += f"Vhold_vtop xring.vtop 0 {points[0]['vtop']:.6f}\n"
-    bands = "".join(f"Vband{bit} band{bit} 0 {level}\n" for bit, level in enumerate(ring.band_levels(band, vdd)))
+    # the logic that drives a high band bit runs from vdd, so its gate follows the supply
+    bands = "".join(f"Vband{bit} band{bit} 0 {level}" + (" ac 1\n" if level else "\n")
+                    for bit, level in enumerate(ring.band_levels(band, vdd)))
     currents = " ".join(f"vhold_{node}#branch" for node in SUPPLY_NODES)
     control = []
     for index, point in enumerate(points):
@@ -700,18 +709,26 @@ def supply_figures(corner, folder, blocks, row, loop, sensitivities, phases, poi
         "noise_supply")
     freq, currents = read_supply(folder, len(points))
     nodes = {node: (*sensitivities[node], phases, currents[node], count) for node, count in SUPPLY_NODES.items()}
-    pushing = noise_budget.supply_pushing(f0, nodes)
+    held = noise_budget.supply_pushing(f0, nodes)
 
-    # dc check against ring runs either side of the corner's supply; the buffer keeps the corner's
-    # own, because it loads the ring and the held ring has no buffer
+    # the bank's share, and the dc check against ring runs either side of the corner's supply; the
+    # buffer keeps the corner's own, because it loads the ring and the held ring has no buffer
     ring_fit = blocks["ring"]
     stop, limit = ring.window(0.9 * f0, 1.1 * f0)
+    levels = ring.band_levels(row["band"], corner.vdd)
+    low = [bit for bit, level in enumerate(levels) if not level]
     runs = [(f"push{index}", row["vctrl"], row["band"], corner.vdd + sign * PUSH_STEP, PUSH_SETTLE + stop, limit)
             for index, sign in enumerate((-1, 1))]
+    # a gate BANK_STEP below ground drives its switch as a supply BANK_STEP higher would
+    runs += [(f"bank{index}", row["vctrl"],
+              tuple(-sign * BANK_STEP if bit in low else level for bit, level in enumerate(levels)),
+              corner.vdd, PUSH_SETTLE + stop, limit) for index, sign in enumerate((-1, 1)) if low]
     deck = re.sub(r"^alter Vbuf dc = .*$", f"alter Vbuf dc = {corner.vdd}", ring.deck(corner, START, runs), flags=re.M)
     run(corner, deck, folder, "push", (), cpu, "noise_supply")
-    found = [ring.read_run(folder, name, supply, after=PUSH_SETTLE)[0] for name, _, _, supply, _, _ in runs]
-    shift = math.log(found[1] / found[0])
+    found = {name: ring.read_run(folder, name, supply, after=PUSH_SETTLE)[0] for name, _, _, supply, _, _ in runs}
+    bank = noise_budget.run_pushing(found["bank0"], found["bank1"], 2 * BANK_STEP, f0) if low else 0.0
+    pushing = held + bank
+    shift = math.log(found["push1"] / found["push0"])
     # the gap is a figure with a row of its own, so a miss leaves the budget's other figures standing
     ratio = noise_budget.pushing_ratio(float(pushing[0].real), shift, 2 * PUSH_STEP, f0)
     range_step = ring_fit["supply"] - corner.vdd
@@ -727,7 +744,8 @@ def supply_figures(corner, folder, blocks, row, loop, sensitivities, phases, poi
     tone, spur = noise_budget.worst_tone(TONES, levels)
     at = {frequency: float(noise_budget.on_offsets(freq, np.abs(pushing), np.array([frequency]))[0])
           for frequency in (1e6, 1e7, 1e8)}
-    return {"pushing_dc": float(pushing[0].real), "pushing_at": at, "ratio": ratio,
+    return {"pushing_dc": float(pushing[0].real), "held_dc": float(held[0].real), "bank": bank,
+            "bank_bits": low, "pushing_at": at, "ratio": ratio,
             "range_step": range_step, "range_pushing": range_pushing, "jitter_per_mv": jitter, "spur_dbc": spur,
             "spur_hz": tone, "low": freq[0]}
 
@@ -739,17 +757,39 @@ def budget_at(corner, blocks, row, cpu):
     netlist = corner.netlist
     nodes, ring_bias = ring_groups(netlist)
 
-    # impulse sensitivity and bias points
+    # the runs: the kick run gives the bias points that the frozen ring and the held supply runs
+    # take, and the pump, filter, detector and divider runs need none of it, so they go alongside
     times = kick_times(target)
-    run(corner, isf_deck(corner, row["band"], row["vctrl"], target, times), folder, "isf", "isf_done", cpu)
-    sensitivities, period, phases, points = read_isf(folder, times, target)
-
-    # ring device noise at the bias points
-    run(corner, frozen_deck(corner, row["band"], row["vctrl"], points, nodes, ring_bias), folder, "frozen",
-        "frozen_done", cpu)
-    freq, node_noise, ring_vctrl, ring_gain = read_frozen(folder, nodes, ring_bias, len(points))
     f0 = DIVIDE * REFERENCE
     offsets = noise_budget.OFFSETS
+    pump = [element for element, _ in subckt_elements(netlist, "tavlok_pump") if element[0] == "n"]
+    bias = [element for element, _ in subckt_elements(netlist, "tavlok_bias")]
+    filter_elements = [element for element, _ in subckt_elements(netlist, "tavlok_filter")]
+
+    def ring_side():
+        run(corner, isf_deck(corner, row["band"], row["vctrl"], target, times), folder, "isf", "isf_done", cpu)
+        found = read_isf(folder, times, target)
+        sensitivities, _, phases, points = found
+        filter_fit = blocks["filter"]
+        loop = dict(icp=row["icp"], r=filter_fit["r"], c1=filter_fit["c1"], c2=filter_fit["c2"], kvco=row["kvco"],
+                    n=DIVIDE, tref=TREF)
+        _, supply = spicerun.together(
+            lambda: run(corner, frozen_deck(corner, row["band"], row["vctrl"], points, nodes, ring_bias), folder,
+                        "frozen", "frozen_done", cpu),
+            lambda: supply_figures(corner, folder, blocks, row, loop, sensitivities, phases, points, f0, cpu))
+        return (*found, loop, supply)
+
+    ring_found, _, _, (pfd_paths, pfd_edges), (divider_paths, divider_edges) = spicerun.together(
+        ring_side,
+        lambda: run(corner, pump_deck(corner, row["vctrl"], pump, bias), folder, "pump_noise", "pump_noise_done", cpu),
+        lambda: run(corner, filter_deck(corner, row["vctrl"], filter_elements), folder, "filter_noise",
+                    "filter_noise_done", cpu),
+        lambda: pfd_noise(corner, folder, row["vctrl"], cpu),
+        lambda: divider_noise(corner, folder, row["band"], row["vctrl"], cpu))
+    sensitivities, period, phases, points, loop, supply = ring_found
+
+    # ring device noise at the bias points
+    freq, node_noise, ring_vctrl, ring_gain = read_frozen(folder, nodes, ring_bias, len(points))
     devices = {}
     for node in NOISY:
         total, flicker = node_noise[node]
@@ -765,9 +805,6 @@ def budget_at(corner, blocks, row, cpu):
     vtop_expected = -row["kvco"] / (ring_gain * f0)
 
     # pump and bias in lock, filter
-    pump = [element for element, _ in subckt_elements(netlist, "tavlok_pump") if element[0] == "n"]
-    bias = [element for element, _ in subckt_elements(netlist, "tavlok_bias")]
-    run(corner, pump_deck(corner, row["vctrl"], pump, bias), folder, "pump_noise", "pump_noise_done", cpu)
     names = [f"{instance}.{element}{part}" for instance, devices in (("xpump", pump), ("xbias", bias))
              for element in devices for part in ("", "_1overf")]
     pump_freq, pump_table = noise_budget.read_noise_table(folder / "pump_noise.txt", names)
@@ -786,22 +823,15 @@ def budget_at(corner, blocks, row, cpu):
             groups[group] = groups.get(group, 0) + noise_budget.sampled_current(
                 offsets, pump_freq, np.clip(total - slow, 0, None), slow, share, REFERENCE)
 
-    filter_elements = [element for element, _ in subckt_elements(netlist, "tavlok_filter")]
-    run(corner, filter_deck(corner, row["vctrl"], filter_elements), folder, "filter_noise", "filter_noise_done", cpu)
     filter_freq, filter_table = noise_budget.read_noise_table(folder / "filter_noise.txt", filter_elements)
     resistor = sum(filter_table[element] for element in filter_elements if element[0] == "r")
     switches = sum(filter_table[element] for element in filter_elements if element[0] == "n")
 
     # detector and dividers at their switching points, and the reference's floor
-    pfd_paths, pfd_edges = pfd_noise(corner, folder, row["vctrl"], cpu)
-    divider_paths, divider_edges = divider_noise(corner, folder, row["band"], row["vctrl"], cpu)
     timing = {"pfd": pfd_paths["up"] + pfd_paths["dn"], "dividers": divider_paths["fb"],
               "reference": noise_budget.reference_timing(offsets, REFERENCE_FLOOR_DBC, REFERENCE)}
 
     # closed loop
-    filter_fit = blocks["filter"]
-    loop = dict(icp=row["icp"], r=filter_fit["r"], c1=filter_fit["c1"], c2=filter_fit["c2"], kvco=row["kvco"],
-                n=DIVIDE, tref=TREF)
     pump_sources = {f"pump_{name}": groups[name] for name in ("up", "dn", "replica", "mirror", "switching")
                     if name in groups}
     sources = noise_budget.closed_loop(
@@ -813,9 +843,6 @@ def budget_at(corner, blocks, row, cpu):
     pump_groups = {name: sources.pop(name) for name in pump_sources}
     sources["pump"] = sum(pump_groups.values())
     driver = noise_budget.closed_loop(offsets, loop, {}, {}, {}, {"driver": pfd_paths["driver"]})["driver"]
-
-    # supply
-    supply = supply_figures(corner, folder, blocks, row, loop, sensitivities, phases, points, f0, cpu)
     return {"row": row, "period": period, "sensitivities": sensitivities, "free_ring": free_ring,
             "sources": sources, "pump_groups": pump_groups, "offsets": offsets, "f0": f0, "duty": duty,
             "vtop_mean": vtop_mean, "vtop_expected": vtop_expected, "pfd_edges": pfd_edges,
@@ -888,8 +915,11 @@ def budget(corner, blocks, rows, cpu):
               + ", ".join(f"{node.split('.')[-1]} {jitter * 1e15:.1f} fs {capacitance * 1e15:.2f} fF"
                           for node, (jitter, capacitance) in result[f"{name}_edges"].items()))
     supply = result["supply"]
-    print(f"supply pushing: {supply['pushing_dc'] / 1e6:.1f} MHz/V at {supply['low'] / 1e3:.0f} kHz from the held"
-          f" ring, {supply['pushing_dc'] / supply['ratio'] / 1e6:.1f} MHz/V from ring runs"
+    bits = ", ".join(str(bit) for bit in supply["bank_bits"]) or "none"
+    print(f"supply pushing: {supply['pushing_dc'] / 1e6:.1f} MHz/V at {supply['low']:.0f} Hz, of which"
+          f" {supply['held_dc'] / 1e6:.1f} MHz/V from the held ring and {supply['bank'] / 1e6:.1f} MHz/V from the"
+          f" gate drive of the bank's switches that are on (bits {bits}, ring runs {BANK_STEP * 1e3:.0f} mV either"
+          f" side); {supply['pushing_dc'] / supply['ratio'] / 1e6:.1f} MHz/V from ring runs"
           f" {PUSH_STEP * 1e3:.0f} mV either side at the lock point, {supply['range_pushing'] / 1e6:.1f} MHz/V"
           f" from the ring run at {corner.vdd + supply['range_step']:.3f} V and 0.35 V; "
           + ", ".join(f"{value / 1e6:.1f} MHz/V at {frequency / 1e6:.0f} MHz"

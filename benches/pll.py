@@ -1,8 +1,10 @@
 #!/usr/bin/env python3
 """Model and loop benches: block runs at the corner, then the behavioural loop or the transistor decks."""
+import functools
 import math
 import subprocess
 import sys
+import threading
 from pathlib import Path
 
 import numpy as np
@@ -33,6 +35,8 @@ SUPPLY_ENDS = (0.665, 0.735)
 RIPPLE_POINTS = (0.27, 0.35, 0.43)
 RIPPLE_CYCLES = 6
 RING_CYCLES = 4
+# the gain runs of the bands in use, shared out over sessions that run together
+GAIN_SESSIONS = 4
 # the ring's bias takes nanoseconds to settle from the forced start, and reads about 1 % slow
 # in its first two cycles, so each run is timed after this
 RING_SETTLE = 4e-9
@@ -45,9 +49,11 @@ FILTER_BAND = (1e5, 1e9)
 class Cpu:
     def __init__(self):
         self.seconds = {}
+        self.lock = threading.Lock()
 
     def add(self, name, seconds):
-        self.seconds[name] = self.seconds.get(name, 0.0) + seconds
+        with self.lock:
+            self.seconds[name] = self.seconds.get(name, 0.0) + seconds
 
     def total(self):
         return sum(self.seconds.values())
@@ -97,20 +103,26 @@ def ring_runs(corner, cpu):
     for band in in_use:
         runs.append((f"gain{band}_0", TAPS[0], band, vdd, 0.75 * middle[band], middle[band]))
         runs.append((f"gain{band}_1", TAPS[2], band, vdd, middle[band], 1.3 * middle[band]))
-    found = ring_session(corner, runs, "ring_gain", cpu)
+
+    # shift to the other temperature end and the other supply end, on three bands; these sessions
+    # and the gain runs, split in GAIN_SESSIONS, go together
+    few = sorted({in_use[0], in_use[len(in_use) // 2], in_use[-1]})
+    temperature = other_end(corner.temp, TEMPERATURE_ENDS)
+    supply = other_end(vdd, SUPPLY_ENDS)
+    temp_runs = [(f"temp{band}", fits.V_MID, band, vdd, 0.85 * middle[band], 1.15 * middle[band]) for band in few]
+    supply_runs = [(f"supply{band}", fits.V_MID, band, supply, 0.85 * middle[band], 1.15 * middle[band])
+                   for band in few]
+    parts = [runs[index::GAIN_SESSIONS] for index in range(GAIN_SESSIONS) if runs[index::GAIN_SESSIONS]]
+    *gains, found_temp, found_supply = spicerun.together(
+        *[functools.partial(ring_session, corner, part, f"ring_gain{index}", cpu) for index, part in enumerate(parts)],
+        lambda: ring_session(corner, temp_runs, "ring_temp", cpu, temperature=temperature),
+        lambda: ring_session(corner, supply_runs, "ring_supply", cpu))
+    found = {label: value for part in gains for label, value in part.items()}
     laws = {}
     for band in in_use:
         frequencies = [found[f"gain{band}_0"], middle[band], found[f"gain{band}_1"]]
         laws[band] = fits.tuning_law([TAPS[0], fits.V_MID, TAPS[2]], frequencies)
 
-    # shift to the other temperature end and the other supply end, on three bands
-    few = sorted({in_use[0], in_use[len(in_use) // 2], in_use[-1]})
-    temperature = other_end(corner.temp, TEMPERATURE_ENDS)
-    supply = other_end(vdd, SUPPLY_ENDS)
-    runs = [(f"temp{band}", fits.V_MID, band, vdd, 0.85 * middle[band], 1.15 * middle[band]) for band in few]
-    found_temp = ring_session(corner, runs, "ring_temp", cpu, temperature=temperature)
-    runs = [(f"supply{band}", fits.V_MID, band, supply, 0.85 * middle[band], 1.15 * middle[band]) for band in few]
-    found_supply = ring_session(corner, runs, "ring_supply", cpu)
     shift_temp = {band: math.log(found_temp[f"temp{band}"] / middle[band]) for band in few}
     shift_supply = {band: math.log(found_supply[f"supply{band}"] / middle[band]) for band in few}
 
@@ -257,11 +269,15 @@ def pulse_width(time, wave, vdd, start):
 
 def ripple_runs(corner, cpu, c1, c2):
     vdd = corner.vdd
-    points = []
-    for vctrl in RIPPLE_POINTS:
-        name = f"ripple_{int(round(vctrl * 1000))}"
+    names = [f"ripple_{int(round(vctrl * 1000))}" for vctrl in RIPPLE_POINTS]
+
+    def one(vctrl, name):
         _, _, seconds = spicerun.run(ripple_deck(corner, vctrl), corner.folder, name, expect=("ripple_done",))
         cpu.add("ripple", seconds)
+
+    spicerun.together(*[functools.partial(one, vctrl, name) for vctrl, name in zip(RIPPLE_POINTS, names)])
+    points = []
+    for vctrl, name in zip(RIPPLE_POINTS, names):
         time, (out, node_c1, up, down) = spicerun.read_table(corner.folder / f"{name}.txt", 4)
 
         # widths and charge over the last whole cycles, after the first comparison has settled
@@ -278,9 +294,13 @@ def ripple_runs(corner, cpu, c1, c2):
 
 
 def block_runs(corner, cpu):
-    blocks = {"ring": ring_runs(corner, cpu), "pump": pump_runs(corner, cpu), "filter": filter_runs(corner, cpu)}
-    blocks["ripple"] = ripple_runs(corner, cpu, blocks["filter"]["c1"], blocks["filter"]["c2"])
-    return blocks
+    def others():
+        found = {"pump": pump_runs(corner, cpu), "filter": filter_runs(corner, cpu)}
+        found["ripple"] = ripple_runs(corner, cpu, found["filter"]["c1"], found["filter"]["c2"])
+        return found
+
+    ring_fit, blocks = spicerun.together(lambda: ring_runs(corner, cpu), others)
+    return {"ring": ring_fit, **blocks}
 
 
 # behavioural loop
@@ -624,22 +644,23 @@ def model_mode(corner, blocks, cpu):
     print(f"lock_us = {trajectory.worst([lock for _, _, lock in steps], window) * 1e6:.4f}")
     print(f"calibration_misses = {len(missing) + len(unsettled)}")
 
-    # cold start at the other temperature end, then at the other supply end: the fit moves back to
-    # the corner's own and five steps follow
-    for name, shift, figure in (("drift", ring_fit["shift_temp"], "drift_relock_us"),
-                                ("supply", ring_fit["shift_supply"], "supply_relock_us")):
-        _, _, other_steps = run_steps(corner, blocks, name, 1, shift, 1, cpu)
+    # cold starts at the other temperature end and at the other supply end, where the fit moves
+    # back to the corner's own and five steps follow, and the loop's own phase step against the
+    # prediction: these run while the noise budget at the N = 16 lock point runs and prints, and
+    # print after it
+    others = (("drift", ring_fit["shift_temp"], "drift_relock_us"),
+              ("supply", ring_fit["shift_supply"], "supply_relock_us"))
+    top = min((row for row in rows if row["n"] == 16), key=lambda row: row["phase_margin_deg"])
+    _, *found = spicerun.together(
+        lambda: noise.budget(corner, blocks, rows, cpu),
+        *[functools.partial(run_steps, corner, blocks, name, 1, shift, 1, cpu) for name, shift, _ in others],
+        lambda: phase_step_overshoot(corner, blocks, top, cpu))
+    for (name, _, figure), (_, _, other_steps) in zip(others, found):
         for request, relock, lock in other_steps:
             print(f"{name} step at {request * 1e6:.3f} us: relock {relock * 1e6:.3f} us, lock {lock * 1e6:.3f} us")
         print(f"{figure} = {trajectory.worst([relock for _, relock, _ in other_steps], window) * 1e6:.4f}")
-
-    # the loop's own phase step against the prediction
-    top = min((row for row in rows if row["n"] == 16), key=lambda row: row["phase_margin_deg"])
     print(f"predicted_overshoot_pct = {top['overshoot_pct']:.2f}")
-    print(f"phase_step_overshoot_pct = {phase_step_overshoot(corner, blocks, top, cpu):.2f}")
-
-    # phase noise and jitter at the N = 16 lock point
-    noise.budget(corner, blocks, rows, cpu)
+    print(f"phase_step_overshoot_pct = {found[-1]:.2f}")
 
 
 def settle_point(blocks, n):

@@ -277,7 +277,9 @@ def deck(corner, initial, runs, divider=False, bias=""):
         for source in ("Vdd", "Vbuf") + (("Vdiv", "Vrst") if divider else ()):
             lines.append(f"alter {source} dc = {vdd}")
         lines.append(f"alter Vctrl dc = {vctrl}")
-        for bit, level in enumerate(band_levels(band, vdd)):
+        # a band given as four levels drives the bank's gates at those voltages
+        levels = band if isinstance(band, tuple) else band_levels(band, vdd)
+        for bit, level in enumerate(levels):
             lines.append(f"alter Vband{bit} dc = {level}")
         # with the divide-by-2 attached the operating point can fail to converge, so these runs start
         # from the forced ring state with every other node at zero

@@ -3,9 +3,16 @@ import os
 import re
 import subprocess
 import sys
+import threading
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
+# ngspice runs at once within one bench at one corner, each on one thread: signoff runs each
+# fault's benches one corner at a time, and the independent runs of the long benches fill the
+# cores that leaves
+WORKERS = 4
+RUNNING = threading.BoundedSemaphore(WORKERS)
 FIGURE = re.compile(r"^\s*([A-Za-z_][\w.]*)\s*=\s*([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)(?:\s|$)")
 FATAL = [re.compile(pattern, re.IGNORECASE) for pattern in (
     r"^\s*error\b",
@@ -99,28 +106,57 @@ def run(deck, folder, name, expect=(), osdi=(), timeout=1800):
         loads = "".join(f"pre_osdi {Path(item).resolve()}\n" for item in osdi)
         lines.insert(1, ".control\n" + loads + ".endc")
     path.write_text("\n".join(lines) + "\n")
-    before = os.times()
-    try:
-        done = subprocess.run(["ngspice", "-b", path.name], cwd=folder, capture_output=True,
-                              text=True, timeout=timeout)
-    except FileNotFoundError as exc:
-        raise BenchError("ngspice not found") from exc
-    except subprocess.TimeoutExpired as exc:
-        raise BenchError(f"{name}: ngspice ran past {timeout} s") from exc
-    after = os.times()
-    cpu = (after.children_user - before.children_user) + (after.children_system - before.children_system)
-    output = done.stdout + "\n" + done.stderr
+    stdout_path, stderr_path = folder / f"{name}.stdout", folder / f"{name}.stderr"
+    killed = threading.Event()
+    with RUNNING, open(stdout_path, "w") as stdout, open(stderr_path, "w") as stderr:
+        try:
+            process = subprocess.Popen(["ngspice", "-b", path.name], cwd=folder, stdout=stdout, stderr=stderr)
+        except FileNotFoundError as exc:
+            raise BenchError("ngspice not found") from exc
+
+        def kill():
+            killed.set()
+            process.kill()
+
+        timer = threading.Timer(timeout, kill)
+        timer.start()
+        try:
+            # the child's own usage, so that runs on other threads are not counted in this one
+            _, status, usage = os.wait4(process.pid, 0)
+        finally:
+            timer.cancel()
+        process.returncode = os.waitstatus_to_exitcode(status)
+    cpu = usage.ru_utime + usage.ru_stime
+    text, errors = stdout_path.read_text(errors="replace"), stderr_path.read_text(errors="replace")
+    stdout_path.unlink()
+    stderr_path.unlink()
+    output = text + "\n" + errors
     (folder / f"{name}.log").write_text(output)
-    if done.returncode != 0:
-        raise BenchError(f"{name}: ngspice exited {done.returncode} (see {folder / name}.log)")
+    if killed.is_set():
+        raise BenchError(f"{name}: ngspice ran past {timeout} s")
+    if process.returncode != 0:
+        raise BenchError(f"{name}: ngspice exited {process.returncode} (see {folder / name}.log)")
     bad = fatal_lines(output)
     if bad:
         raise BenchError(f"{name}: {bad[0]}")
-    found = figures(done.stdout)
+    found = figures(text)
     missing = [key for key in expect if key.lower() not in found]
     if missing:
         raise BenchError(f"{name}: no figure {', '.join(missing)} (run aborted?)")
     return found, output, cpu
+
+
+def together(*calls):
+    """The results of calls (functions of no arguments), run together and returned in their order;
+    the first exception raised, in that order, is raised here once all have ended. Calls may
+    nest: run() lets WORKERS ngspice runs go at once, whichever call started them."""
+    with ThreadPoolExecutor(max_workers=max(1, len(calls))) as pool:
+        futures = [pool.submit(call) for call in calls]
+        errors = [future.exception() for future in futures]
+    for error in errors:
+        if error is not None:
+            raise error
+    return [future.result() for future in futures]
 
 
 def load_data(path, width, rows=2):

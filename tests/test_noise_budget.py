@@ -611,3 +611,16 @@ def test_pushing_ratio_known_answer_and_sign():
     assert noise_budget.pushing_ratio(-measured, -0.0057, -0.035, F0) == pytest.approx(-1.0)
     with pytest.raises(MeasureError):
         noise_budget.pushing_ratio(measured, -0.0057, float("nan"), F0)
+
+
+def test_run_pushing_known_answer():
+    # 4.000 GHz and 4.004 GHz at gates 40 mV apart: 1 MHz over 10 mV, 100 MHz/V at f0
+    assert noise_budget.run_pushing(4.000e9, 4.004e9, 0.04, F0) == pytest.approx(F0 * 1e-3 / 0.04)
+    # the runs swapped give the sign of a switch that slows the ring as its drive rises
+    assert noise_budget.run_pushing(4.004e9, 4.000e9, 0.04, F0) < 0
+    # a step of half the size doubles the pushing
+    assert noise_budget.run_pushing(4.000e9, 4.004e9, 0.02, F0) == pytest.approx(
+        2 * noise_budget.run_pushing(4.000e9, 4.004e9, 0.04, F0))
+    for bad in ((0.0, 4e9, 0.04), (4e9, float("nan"), 0.04), (4e9, 4e9, -0.04), (4e9, 4e9, "x")):
+        with pytest.raises(MeasureError):
+            noise_budget.run_pushing(*bad, F0)

@@ -77,3 +77,35 @@ def test_run_reads_a_figure(tmp_path):
 def test_figure_names_with_error_are_not_fatal():
     assert spicerun.fatal_lines("period_error_ps = 3.2\nstatic_phase_error_ps = 1\n") == []
     assert spicerun.fatal_lines("ERROR: no convergence\n") == ["ERROR: no convergence"]
+
+
+def test_together_keeps_order_and_raises_after_all_end():
+    import threading
+    import time
+
+    ended = []
+
+    def slow(value):
+        time.sleep(0.05)
+        ended.append(value)
+        return value
+
+    assert spicerun.together(lambda: slow(1), lambda: 2, lambda: slow(3)) == [1, 2, 3]
+
+    def broken():
+        raise spicerun.BenchError("first")
+
+    ended.clear()
+    with pytest.raises(spicerun.BenchError, match="first"):
+        spicerun.together(broken, lambda: slow(4), lambda: (_ for _ in ()).throw(ValueError("second")))
+    assert ended == [4]
+    assert spicerun.RUNNING._value == spicerun.WORKERS and threading.active_count() >= 1
+
+
+def test_run_counts_only_its_own_cpu(tmp_path):
+    deck = "* count\nV1 a 0 1\nR1 a 0 1k\n.control\nop\necho \"done = 1\"\n.endc\n.end\n"
+    runs = spicerun.together(*[lambda index=index: spicerun.run(deck, tmp_path / str(index), "count",
+                                                                   expect=("done",)) for index in range(3)])
+    for found, _, seconds in runs:
+        assert found["done"] == 1.0
+        assert 0 <= seconds < 5
