@@ -37,6 +37,8 @@ RIPPLE_CYCLES = 6
 RING_CYCLES = 4
 # the gain runs of the bands in use, shared out over sessions that run together
 GAIN_SESSIONS = 4
+# band 15 at 0.35 V lies well inside these (4.2 to 7.2 GHz at the corners, clean-clone CI run of f1f2704)
+TOP_BAND = (2.4e9, 12e9)
 # the ring's bias takes nanoseconds to settle from the forced start, and reads about 1 % slow
 # in its first two cycles, so each run is timed after this
 RING_SETTLE = 4e-9
@@ -85,14 +87,27 @@ def ring_session(corner, runs, name, cpu, temperature=None):
 def ring_runs(corner, cpu):
     vdd = corner.vdd
 
-    # bands at 0.35 V, each timed from the one below
-    middle = []
-    slowest, fastest = ring.FIRST_BAND
-    for band in range(16):
-        found = ring_session(corner, [(f"mid{band}", fits.V_MID, band, vdd, slowest, fastest)], f"ring_mid{band}",
-                             cpu)
-        middle.append(found[f"mid{band}"])
-        slowest, fastest = middle[-1], 1.25 * middle[-1]
+    # bands at 0.35 V: the two ends first, then the others together, each timed from the period
+    # that a bank capacitance linear in the band code gives between the ends; a band found outside
+    # its window, or with too few edges in it, runs again in a window about what it found
+    def middle_run(band, slowest, fastest):
+        def once(low, high):
+            return ring_session(corner, [(f"mid{band}", fits.V_MID, band, vdd, low, high)], f"ring_mid{band}",
+                                cpu)[f"mid{band}"]
+
+        try:
+            found = once(slowest, fastest)
+        except measure.MeasureError:
+            found = once(ring.FIRST_BAND[0], TOP_BAND[1])
+        if not slowest <= found <= fastest:
+            found = once(0.9 * found, 1.1 * found)
+        return found
+
+    low, high = spicerun.together(lambda: middle_run(0, *ring.FIRST_BAND), lambda: middle_run(15, *TOP_BAND))
+    step = (1 / low - 1 / high) / 15
+    middle = [low] + spicerun.together(*[
+        functools.partial(middle_run, band, 0.9 / (1 / high + step * (15 - band)),
+                          1.15 / (1 / high + step * (15 - band))) for band in range(1, 15)]) + [high]
     middle = np.array(middle)
     if np.any(np.diff(middle) <= 0):
         raise BenchError("ring: band frequencies at 0.35 V do not rise with the band")

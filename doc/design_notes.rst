@@ -562,11 +562,24 @@ Operating point at ff_cold with the rebuilt ring
 Supply pushing against the ring runs at ff_cold
    With the rebuilt ring the held ring's pushing at 10 kHz read 403.8 MHz/V at ff_cold against
    322 MHz/V from the ring runs 5 mV either side, 25 % apart, and the budget stopped the model
-   bench (tt 11 %, ss_hot 9 %, model bench runs of the merged tree). The gap is now the row
-   supply_agreement (at most 20 %), so a miss no longer hides the jitter and loop figures, and
-   the row is pending at ff_cold. The gate filters of the fixed share and the cascodes have their
-   corners at 29 to 58 kHz, so the held ring's 10 kHz point is not quite dc, but that accounts
-   for a few percent at most, and the cause is not found.
+   bench (tt 11 %, ss_hot 9 %, model bench runs of the merged tree). The gap became the row
+   supply_agreement (at most 20 %), so that a miss no longer hides the jitter and loop figures.
+
+   The ring runs were not the cause: the same two runs at a 1 ps step over 24 ns read 324.9 MHz/V,
+   and 20 mV either side 328.8 MHz/V (ngspice runs of the CI run's push deck at ff_cold, commit
+   f1f2704). The gap follows the bank: ss_hot locks on band 15 with every capacitor out and reads
+   low by 9 %, tt on band 13 with 12.8 fF a node in reads high by 11 %, and ff_cold on band 10
+   with 32 fF in reads high by 25 %. A bank switch that is on puts its capacitor in through a
+   resistance set by its gate drive, which is the supply, so a higher supply slows the ring. A
+   held node carries no current through a capacitor at dc, so the held ring cannot see it. Ring
+   runs with only the gates of the bits that are low moved 20 mV either side read -44.7 MHz/V at
+   ff_cold. The budget now adds that share, flat over the modulation band because the switch
+   follows the supply at once, and drives the high band bits from vdd in the held run, as the
+   logic does. Its sweep starts at 10 Hz, below the gate filters' corners, where the held ring
+   reads 403.0 MHz/V. At ff_cold the sum, 357.6 MHz/V, is 11.05 % above the ring runs (model
+   bench at ff_cold, commit f857d2e), within the row. The rest of the gap, about 10 % at each
+   corner and of either sign, is not explained; a dependence of the ring devices' capacitances
+   on vdd through their body terminal is one candidate, and it has not been tested.
 
 Ring band frequencies in the loop bench
    Sixteen 9 ns runs to find the loop's band took about five minutes. The bench searches the bands
@@ -788,6 +801,10 @@ Supply pushing
    spread over 1 to 125 MHz, and the largest spur at 4 GHz from a 5 mV peak tone between 100 kHz
    and 100 MHz, with its frequency. These are not random jitter from devices and stay out of
    jitter_ps.
+
+   The sweep now starts at 10 Hz, and the switches of the bank that are on add a share of their
+   own, measured by ring runs and flat over the band (see "Supply pushing against the ring runs
+   at ff_cold").
 
    Nearly all of the pushing is the current that vdd drives into vtop through the ring's cascoded
    mirror (83 uA/V at tt, model bench at tt, commit 4affddb). The bank capacitors switched to vdd
