@@ -1012,6 +1012,18 @@ Divider bench at ss, 0 °C
    no error at ss, 0 °C or at the corners (commits 1e62080 and 30d7343). divider_count_cold keeps
    the case.
 
+Pump and offset decks at ss, 0 °C
+   With the rebuilt pump (source stacks at 1.57 times the area) the pump bench's ripple deck and
+   the offset bench's deck at 0.30 V found no operating point at ss, 0.665 V, 0 °C: the first
+   iterations ran every node to NaN, and gmin and source stepping started from there and failed
+   (make crossings at commit d03269b). Skipping the first iterations (noopiter) mended the
+   ripple deck and not the offset deck. 1 TOhm from each node to ground (rshunt) mends both; it
+   draws at most 0.7 pA a node. Both decks now carry it. At tt it leaves every pump figure as it
+   was and moves the offsets by 0.008 ps at most (pump and offset benches at tt, commit
+   e3846d3 with the change). pump_mismatch_cold and static_offset_cold keep the case. The loop
+   bench's ten-cycle operating point, which also ran to NaN, still fails with noopiter in place
+   of its tolerances (its deck at ff_cold from the CI run of f1f2704).
+
 Pump at ss with R low
    The constant-gm bias gives a current that follows T/R, so at ss, 100 °C with R at 0.8 the pump
    runs at 74 uA against 53 uA at ss_hot. The replica amplifier then held vbp at 0.278 V, its
