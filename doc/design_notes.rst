@@ -1086,6 +1086,11 @@ Ring at ss with R and C low
    that does not follow R, or more headroom in the source than the cascoded mirror has at 0.665 V,
    and the case stands in the pending list.
 
+   The rebuilt ring (its own fixed source, the 1:2 V-to-I mirror, 2.3 times the current) moves
+   4.21 % over the supply and 3.02 % over temperature here and falls 5.37 % short of its reach
+   (make crossings, commit d03269b). Its fixed share is still a threshold over Rref, so the cause
+   above stands, and the case stays in the pending list.
+
 Ring at ff with R and C high
    At ff, 0.735 V, 0 °C with R at 1.2 and C at 1.15 kv reaches 2.55 per V and the ring moves
    3.29 % between 0 and 100 °C (ring bench, commit 30d7343). The threshold over Rref falls with R
@@ -1093,6 +1098,8 @@ Ring at ff with R and C high
    0.25 to 0.30 V d ln I/dVctrl is 3.33 per V at R 1.2 against 2.84 at R 0.8. kv at this crossing
    and at ss with R low spans a ratio of 3.0, while the rows allow 0.8 to 2.2 (2.75), so no
    scaling of the V-to-I meets both. No change was made, and the case stands in the pending list.
+   With the rebuilt ring kv reaches 2.59 per V here and the temperature move is within its row
+   (make crossings, commit d03269b).
 
 Dividers on the logic's codes
 -----------------------------
