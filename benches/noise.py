@@ -1,5 +1,6 @@
 """Noise budget runs of the model bench: the ring's impulse sensitivity at the N = 16 lock point,
 .noise of the ring frozen at points of its cycle, of the pump and bias in lock, and of the filter."""
+import functools
 import math
 import re
 import sys
@@ -148,11 +149,11 @@ def ring_groups(netlist):
 # impulse sensitivity
 
 def kick_times(period):
-    """Kicks on each kicked node in turn, SPACING periods apart, each a share 1/KICKS of the period
-    later in the cycle than the one before."""
-    count = np.arange(len(KICKED) * KICKS)
+    """Kicks on each kicked node, SPACING periods apart, each a share 1/KICKS of the period later in
+    the cycle than the one before. Each node has a run of its own, so the runs can go together."""
+    count = np.arange(KICKS)
     times = SETTLE + (count + 1) * SPACING * period + count * period / KICKS
-    return {node: times[index * KICKS:(index + 1) * KICKS] for index, node in enumerate(KICKED)}
+    return {node: times.copy() for node in KICKED}
 
 
 def kick_source(name, node, times):
@@ -163,16 +164,17 @@ def kick_source(name, node, times):
     return f"I{name} 0 {node_name(node)} pwl({' '.join(points)})\n"
 
 
-def isf_deck(corner, band, vctrl, period, times):
+def isf_deck(corner, band, vctrl, period, times, node):
+    """The ring and buffer with kicks on one node; its waves go to isf_NODE.txt."""
     vdd = corner.vdd
-    stop = max(times[node][-1] for node in KICKED) + SPACING * period
+    stop = times[node][-1] + SPACING * period
     step = period / STEPS
     sources = "".join(f"Vband{bit} bandsrc{bit} 0 {level}\nRband{bit} bandsrc{bit} band{bit} 1k\n"
                       f"Cband{bit} band{bit} 0 100f\n" for bit, level in enumerate(ring.band_levels(band, vdd)))
-    kicks = "".join(kick_source(f"kick{node}", node, times[node]) for node in KICKED)
-    ic = " ".join(f"v({node})={level * vdd}" for node, level in START.items())
-    waves = " ".join(f"v({node_name(node)})" for node in RING_NODES) + " v(xring.vtop)"
-    return f"""* ring and buffer kicked with small charges over the cycle, for the impulse sensitivity
+    kicks = kick_source(f"kick{node}", node, times[node])
+    ic = " ".join(f"v({name})={level * vdd}" for name, level in START.items())
+    waves = " ".join(f"v({node_name(name)})" for name in RING_NODES) + " v(xring.vtop)"
+    return f"""* ring and buffer kicked with small charges on {node} over the cycle, for its impulse sensitivity
 {corner.preamble()}
 Vdd vdd 0 {vdd}
 Vbuf vbuf 0 {vdd}
@@ -185,7 +187,7 @@ Cckdiv ckdiv 0 2f
 .control
 save {waves}
 tran {step:.4g} {stop:.6e} 0 {step:.4g}
-wrdata isf.txt {waves}
+wrdata isf_{node}.txt {waves}
 echo "isf_done = 1"
 .endc
 .end
@@ -193,35 +195,36 @@ echo "isf_done = 1"
 
 
 def read_isf(folder, times, period_guess):
-    """Sensitivity of each kicked node, the ring's period and its node voltages at the bias points."""
-    time, waves = spicerun.read_table(Path(folder) / "isf.txt", len(RING_NODES) + 1)
-    levels = dict(zip(RING_NODES + ("vtop",), waves))
-    differential = levels["outp"] - levels["outn"]
-    late = time > SETTLE / 2
-    rising = noise_budget.edge_times(time[late], differential[late], rising=True)
-    falling = noise_budget.edge_times(time[late], differential[late], rising=False)
-    first = min(times[node][0] for node in KICKED)
-    clean = rising[rising < first]
-    if clean.size < 4:
-        raise BenchError(f"kick run: {clean.size} ring edges before the first kick")
-    period = float(np.median(np.diff(clean)))
-    if abs(period / period_guess - 1) > 0.05:
-        raise BenchError(f"kick run: the ring runs at {1 / period / 1e9:.4f} GHz, not near"
-                         f" {1 / period_guess / 1e9:.4f} GHz")
+    """Sensitivity of each kicked node from its own run, the ring's period and its node voltages at
+    the bias points, from the run of the first kicked node."""
+    sensitivities, first_run = {}, None
+    for node in KICKED:
+        time, waves = spicerun.read_table(Path(folder) / f"isf_{node}.txt", len(RING_NODES) + 1)
+        levels = dict(zip(RING_NODES + ("vtop",), waves))
+        differential = levels["outp"] - levels["outn"]
+        late = time > SETTLE / 2
+        rising = noise_budget.edge_times(time[late], differential[late], rising=True)
+        falling = noise_budget.edge_times(time[late], differential[late], rising=False)
+        first = times[node][0]
+        clean = rising[rising < first]
+        if clean.size < 4:
+            raise BenchError(f"kick run on {node}: {clean.size} ring edges before the first kick")
+        period = float(np.median(np.diff(clean)))
+        if abs(period / period_guess - 1) > 0.05:
+            raise BenchError(f"kick run on {node}: the ring runs at {1 / period / 1e9:.4f} GHz, not near"
+                             f" {1 / period_guess / 1e9:.4f} GHz")
 
-    # every kick bounds the windows of its neighbours, whichever node it struck
-    centres = np.concatenate([times[node] for node in KICKED]) + KICK_WIDTH / 2
-    order = np.argsort(centres)
-    steps = np.empty(centres.size)
-    steps[order] = (noise_budget.kick_steps(rising, centres[order], period)
-                    + noise_budget.kick_steps(falling, centres[order], period)) / 2
-    phases = noise_budget.kick_phases(rising, centres, period)
-    sensitivities = {}
-    for index, node in enumerate(KICKED):
-        share = slice(index * KICKS, (index + 1) * KICKS)
-        sensitivities[node] = noise_budget.sensitivity(phases[share], steps[share], KICK_CHARGE)
+        # every kick bounds the windows of its neighbours
+        centres = times[node] + KICK_WIDTH / 2
+        steps = (noise_budget.kick_steps(rising, centres, period)
+                 + noise_budget.kick_steps(falling, centres, period)) / 2
+        phases = noise_budget.kick_phases(rising, centres, period)
+        sensitivities[node] = noise_budget.sensitivity(phases, steps, KICK_CHARGE)
+        if first_run is None:
+            first_run = (time, levels, clean, period, first)
 
     # bias points over the last whole cycle before the first kick
+    time, levels, clean, period, first = first_run
     start = clean[-1] - period if clean[-1] + period > first - KICK_WIDTH else clean[-1]
     phases = np.arange(BIAS_POINTS) / BIAS_POINTS
     points = [{node: float(np.interp(start + phase * period, time, levels[node])) for node in levels}
@@ -767,7 +770,9 @@ def budget_at(corner, blocks, row, cpu):
     filter_elements = [element for element, _ in subckt_elements(netlist, "tavlok_filter")]
 
     def ring_side():
-        run(corner, isf_deck(corner, row["band"], row["vctrl"], target, times), folder, "isf", "isf_done", cpu)
+        spicerun.together(*[functools.partial(run, corner, isf_deck(corner, row["band"], row["vctrl"], target, times,
+                                                                    node), folder, f"isf_{node}", "isf_done", cpu)
+                            for node in KICKED])
         found = read_isf(folder, times, target)
         sensitivities, _, phases, points = found
         filter_fit = blocks["filter"]

@@ -736,6 +736,13 @@ Neighbouring kicks inside a fit window
    phase keeps advancing from one node to the next, so no two kicks are less than five periods
    apart.
 
+   Each kicked node now has a run of its own, so that the three runs can go together: at
+   ff_cold the one run of 60 kicks took 143 s, the longest stretch of the model bench (clean-clone
+   CI run of f1f2704). In each run the kicks are five periods apart as before, and the window of
+   each is bounded by its neighbours on the same node. The jitter at tt moved from 1.3947 to
+   1.3929 ps and the vtop sensitivity from -981.1 to -986 s/C (model bench at tt, with the change
+   on commit b8b9ba3).
+
 Ring pmos noise taken from vtop
    The first budget put the noise of each ring pmos into its drain node alone and read 2.58 ps
    for the ring at tt. A pmos takes its noise charge from vtop, and vtop's sensitivity is flat
