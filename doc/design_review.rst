@@ -333,12 +333,14 @@ clean-clone CI run of f1f2704 unless another run is named.
      - serious
      - The ring's supply pushing was known only at dc, and a 5 mV tone near the loop bandwidth
        could make a large spur.
-     - The ring held at 16 points of its cycle takes an AC source on vdd from 10 kHz to 200 MHz,
-       folded with the impulse sensitivity of the nodes it drives, and carried to the output
-       through 1 - H. The rebuilt ring's filtered bias gates cut the pushing above their corner.
+     - The ring held at 16 points of its cycle takes an AC source on vdd from 10 Hz to 200 MHz,
+       folded with the impulse sensitivity of the nodes it drives, and the bank switches that
+       are on add the share of their gate drive, from ring runs; the sum is carried to the
+       output through 1 - H. The rebuilt ring's filtered bias gates cut the pushing above their
+       corner.
      - Model bench ``supply_jitter_ps_per_mv``, ``supply_spur_dbc`` and ``supply_spur_mhz`` at
        every corner (figures, not rows), and row supply_agreement against ring runs 5 mV either
-       side of the supply, which is pending at ff_cold (25 %).
+       side of the supply at every corner.
    * - LR-5
      - major
      - A 1:4 mirror with a stacked diode would leave 1.45 to 1.95 ps of bias jitter at 1.6 times
@@ -348,5 +350,5 @@ clean-clone CI run of f1f2704 unless another run is named.
        sized from ``.noise`` of the branch (design notes, Ring bias).
      - Model bench ``jitter_ring_bias_ps`` and ``jitter_ps`` at every corner (rows jitter_quiet
        and jitter_corners), every ring row at every corner, and fault_ring_filter. The crossings
-       and doubled wire loads are not rerun for the new ring (pending crossings_quiet and
-       wires_quiet).
+       (doc/crossings.rst) and doubled wire loads (doc/wire_margins.rst) are rerun for the new
+       ring.
