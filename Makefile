@@ -2,8 +2,8 @@ PYTHON ?= python3
 SIGNOFF ?= signoff
 CONFIG := signoff/tavlok.toml
 CORNER ?= tt
-WIRES_REFERENCE ?= build/ci-1c04de3/values.csv
-WIRES_COMMIT ?= 1c04de3
+WIRES_REFERENCE ?= build/ci-f1f2704/values.csv
+WIRES_COMMIT ?= f1f2704
 WIRES_JOBS ?= 3
 RUN_BUILD ?= build/signoff
 RUN_NAME ?= $(error name the run that made $(RUN_BUILD), as RUN_NAME="...")

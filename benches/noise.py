@@ -920,11 +920,12 @@ def budget(corner, blocks, rows, cpu):
               + ", ".join(f"{node.split('.')[-1]} {jitter * 1e15:.1f} fs {capacitance * 1e15:.2f} fF"
                           for node, (jitter, capacitance) in result[f"{name}_edges"].items()))
     supply = result["supply"]
-    bits = ", ".join(str(bit) for bit in supply["bank_bits"]) or "none"
+    bits = ", ".join(str(bit) for bit in supply["bank_bits"])
+    bank = (f"{supply['bank'] / 1e6:.1f} MHz/V from the gate drive of the bank's switches that are on (bits {bits},"
+            f" ring runs {BANK_STEP * 1e3:.0f} mV either side)" if bits else "none from the bank, whose switches are off")
     print(f"supply pushing: {supply['pushing_dc'] / 1e6:.1f} MHz/V at {supply['low']:.0f} Hz, of which"
-          f" {supply['held_dc'] / 1e6:.1f} MHz/V from the held ring and {supply['bank'] / 1e6:.1f} MHz/V from the"
-          f" gate drive of the bank's switches that are on (bits {bits}, ring runs {BANK_STEP * 1e3:.0f} mV either"
-          f" side); {supply['pushing_dc'] / supply['ratio'] / 1e6:.1f} MHz/V from ring runs"
+          f" {supply['held_dc'] / 1e6:.1f} MHz/V from the held ring and {bank};"
+          f" {supply['pushing_dc'] / supply['ratio'] / 1e6:.1f} MHz/V from ring runs"
           f" {PUSH_STEP * 1e3:.0f} mV either side at the lock point, {supply['range_pushing'] / 1e6:.1f} MHz/V"
           f" from the ring run at {corner.vdd + supply['range_step']:.3f} V and 0.35 V; "
           + ", ".join(f"{value / 1e6:.1f} MHz/V at {frequency / 1e6:.0f} MHz"

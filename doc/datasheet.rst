@@ -205,7 +205,7 @@ is constrained at 800 ps rather than its 4 ns in lock, because a calibration tri
 any band, up to 0.95 GHz at ff_cold. Paths between the two clocks are bounded at one fb period
 with no hold check, because the Gray count is sampled through two flip-flops.
 
-.. list-table:: Routed tavlok_ctrl, flow bench, clean-clone CI run of commit f1f2704
+.. list-table:: Routed tavlok_ctrl, flow bench, clean-clone CI run of commit 12df3b5
    :header-rows: 1
 
    * - Figure
@@ -301,7 +301,7 @@ Blocks
 Results
 -------
 
-The figures are from one run of ``.ci/run`` on a clean clone of commit f1f2704, which runs
+The figures are from one run of ``.ci/run`` on a clean clone of commit 12df3b5, which runs
 ``signoff run signoff/tavlok.toml`` at tt (0.70 V, 25 °C), ss_hot (0.665 V, 100 °C, resistors
 +20 %, capacitors +15 %) and ff_cold (0.735 V, 0 °C, resistors -20 %, capacitors -15 %). Every
 figure is from a schematic with estimated wire loads of 0.15 fF a net, and none is from an
@@ -339,7 +339,7 @@ predicted overshoot of a 100 ps phase step at N = 16 agrees with the behavioural
    * - Static phase error at N = 16 (ps)
      - ≤ 20
      - 2.83
-     - 2.72
+     - 2.74
      - 2.47
      - loop bench, settling run
    * - Static phase error at N = 8 (ps)
@@ -356,14 +356,14 @@ predicted overshoot of a 100 ps phase step at N = 16 agrees with the behavioural
      - loop bench, ten-cycle run
    * - Model against transistors, 100 ps step (% of step)
      - ≤ 20
-     - 2.16
-     - 1.95
+     - 2.14
+     - 2.14
      - 2.16
      - loop bench
    * - Noise budget's loop against transistors (% of step)
      - ≤ 20
-     - 1.81
-     - 1.74
+     - 1.79
+     - 1.75
      - 1.97
      - loop bench
    * - Loop bandwidth over the five N (MHz)
@@ -381,13 +381,13 @@ predicted overshoot of a 100 ps phase step at N = 16 agrees with the behavioural
    * - Reference spur at 4 GHz (dBc)
      - ≤ -32
      - -63.3
-     - -65.7
+     - -65.6
      - -63.0
      - model bench
    * - Relock, worst of 20 DVFS steps (us)
      - ≤ 1
      - 0.343
-     - 0.403
+     - 0.407
      - 0.259
      - model bench
    * - Relock after 0 to 100 C drift (us)
@@ -405,7 +405,7 @@ predicted overshoot of a 100 ps phase step at N = 16 agrees with the behavioural
    * - Lock asserted after n_req (us)
      - ≤ 1
      - 0.740
-     - 0.744
+     - 0.748
      - 0.708
      - model bench
    * - Calibration misses
@@ -670,35 +670,35 @@ is why they add up to 0.954 mW and not to the loop's figure exactly.
    * - tavlok_ring at the 4 GHz lock point
      - 564.2
      - 2500
-     - ring bench, clean-clone run of f1f2704
+     - ring bench, clean-clone run of 12df3b5
    * - tavlok_pump with its dummy buffer and replica amplifier, pulsing as in lock
      - 208.4
      - 300
-     - pump bench, clean-clone run of f1f2704
+     - pump bench, clean-clone run of 12df3b5
    * - tavlok_bias, core and vpre buffer
      - 110.8
      - 200
-     - bias bench, clean-clone run of f1f2704
+     - bias bench, clean-clone run of 12df3b5
    * - tavlok_buffer into 20 fF and the divider
      - 57.4
      - 1000
-     - buffer bench, clean-clone run of f1f2704
+     - buffer bench, clean-clone run of 12df3b5
    * - tavlok_div2 and tavlok_divp, N = 16
      - 8.5
      - 1000
-     - divider bench, clean-clone run of f1f2704, 16.1 uW at 7.58 GHz scaled to 4 GHz
+     - divider bench, clean-clone run of 12df3b5, 16.1 uW at 7.58 GHz scaled to 4 GHz
    * - tavlok_pfd in lock
      - 4.6
      - 100
-     - pfd bench, clean-clone run of f1f2704
+     - pfd bench, clean-clone run of 12df3b5
    * - tavlok_pll, all blocks
      - 961
      - 1000
-     - loop bench, ten-cycle run, clean-clone run of f1f2704
+     - loop bench, ten-cycle run, clean-clone run of 12df3b5
    * - tavlok_ctrl, routed
      - 191.6
      - 
-     - flow bench, clean-clone run of f1f2704, vectorless
+     - flow bench, clean-clone run of 12df3b5, vectorless
    * - Total
      - 1153
      - 12000
@@ -715,9 +715,9 @@ Phase noise and jitter
 
 Random jitter and phase noise are estimates from simulated sensitivities and device noise,
 because ngspice has no periodic noise analysis and its devices are silent in transient. The
-model bench measures the ring's impulse sensitivity in one transient at the N = 16 band and lock
-voltage of the corner, from 20 charge kicks of 0.2 fC over one cycle on each of p1, its pair n1
-and vtop. The ring is then held at 16 points of its cycle, and ``.noise`` gives each device's
+model bench measures the ring's impulse sensitivity at the N = 16 band and lock voltage of the
+corner from 20 charge kicks of 0.2 fC over one cycle, in one transient for each of p1, its pair
+n1 and vtop. The ring is then held at 16 points of its cycle, and ``.noise`` gives each device's
 thermal and flicker current into the node it drives. The ring's bias, the filter's R and the
 hold switches enter as noise at Vctrl through kvco, and the pump and its bias as current into the
 filter, scaled by the on-time of the switches in lock. The PFD and the feedback path (the
@@ -729,7 +729,7 @@ reference. Each source is shaped by the sampled loop with the fitted block figur
 (pump current, R, C1, C2 and kvco). Jitter is the phase noise at 4 GHz integrated from 1 to
 125 MHz.
 
-.. list-table:: Random jitter by source, ps rms, 1 to 125 MHz at 4 GHz (model bench, clean-clone run of f1f2704)
+.. list-table:: Random jitter by source, ps rms, 1 to 125 MHz at 4 GHz (model bench, clean-clone run of 12df3b5)
    :header-rows: 1
 
    * - Source
@@ -738,11 +738,11 @@ reference. Each source is shaped by the sampled loop with the fitted block figur
      - ff_cold
    * - Ring devices
      - 0.83
-     - 1.10
-     - 0.70
+     - 1.09
+     - 0.69
    * - Ring bias (V-to-I, its 1:2 mirror, the filtered fixed source)
      - 0.83
-     - 0.87
+     - 0.88
      - 0.75
    * - Filter R
      - 0.71
@@ -779,7 +779,7 @@ reference. Each source is shaped by the sampled loop with the fitted block figur
    * - Figure of merit (dB)
      - -237.3
      - -236.9
-     - -237.2
+     - -237.3
 
 The rows jitter_quiet (at most 2.0 ps at tt) and jitter_corners (at most 2.5 ps) are met, and so
 are the specification's row and its stretch row. The ring's devices, its bias and R now share the
@@ -790,49 +790,65 @@ loop bench's power at the same corner (0.961, 0.767 and 1.272 mW), against the p
 .. image:: plots/phase_noise_tt.png
 
 The supply is not a source of random jitter and is given apart. The ring, held at the same 16
-points, takes an AC source on vdd from 10 kHz to 200 MHz, and the current that vdd drives into
-p1, n1 and vtop, folded with their impulse sensitivity, gives the pushing. The loop's 1 - H
-carries it to the output. The gate filters of the ring's fixed source and cascodes cut the
-pushing above their 29 to 58 kHz corners.
+points, takes an AC source on vdd from 10 Hz to 200 MHz, with the high band bits following vdd
+as the logic drives them, and the current that vdd drives into p1, n1 and vtop, folded with their
+impulse sensitivity, gives the held ring's pushing. A bank switch that is on puts its capacitor
+in through a resistance that the supply sets, which a held node cannot see, so ring runs with
+the gates of those switches 20 mV either side give that share, flat over the band. The loop's
+1 - H carries the sum to the output. The gate filters of the ring's fixed source and cascodes
+cut the pushing above their 29 to 58 kHz corners.
 
-.. list-table:: Supply pushing at 4 GHz (model bench, clean-clone run of f1f2704)
+.. list-table:: Supply pushing at 4 GHz (model bench, clean-clone run of 12df3b5)
    :header-rows: 1
 
    * - Figure
      - tt
      - ss_hot
      - ff_cold
-   * - Pushing at 10 kHz, held ring (MHz/V)
-     - 639
-     - 1085
-     - 404
-   * - Its gap to ring runs 5 mV either side of the supply (%)
-     - 11.2
-     - 9.0
-     - 25.4
+   * - Pushing at 10 Hz, held ring (MHz/V)
+     - 646
+     - 1128
+     - 403
+   * - Bank switches that are on (MHz/V)
+     - -63 (bit 1)
+     - none on (band 15)
+     - -45 (bits 0 and 2)
+   * - Pushing at dc, the sum (MHz/V)
+     - 583
+     - 1128
+     - 357
+   * - Its gap to ring runs 5 mV either side of the supply (%, row supply_agreement, at most 20)
+     - 1.4
+     - 4.4
+     - 10.9
+   * - Pushing at 1 and 10 MHz (MHz/V)
+     - 153, 153
+     - 290, 357
+     - 152, 151
    * - Jitter from 1 mV rms of white supply noise, 1 to 125 MHz (ps)
-     - 0.27
+     - 0.20
      - 0.46
-     - 0.25
+     - 0.20
    * - Spur at 4 GHz from a 5 mV tone at its worst frequency (dBc)
-     - -28.3 at 5.6 MHz
+     - -31.2 at 5.6 MHz
      - -24.9 at 8.9 MHz
-     - -29.2 at 6.3 MHz
+     - -31.5 at 6.3 MHz
 
 The tile's supply near the loop bandwidth must be held well under a millivolt for the clock to
-stay clean, because a 5 mV tone there makes a spur above -30 dBc. The gap to the ring runs at
-ff_cold is over the project's 20 % (row supply_agreement, pending), so the ff_cold column
-carries that doubt.
+stay clean, because a 5 mV tone there makes a spur of -25 to -32 dBc. The remaining gap to the
+ring runs, up to 10.9 % at ff_cold, is not explained (design notes, "Supply pushing against the
+ring runs at ff_cold"), so the supply figures carry about 10 % of doubt.
 
 Model against the transistors
 -----------------------------
 
 The loop bench runs the behavioural loop of ``model/loop.sp`` and the noise budget's sampled loop
 with the block figures that it measured at the corner, from the same 100 ps phase step at N = 16
-as its transistor settling run. The largest gap at any reference cycle is 2.3 % of the step for
-the model and 2.1 % for the budget's loop (rows model_agreement and budget_agreement, at most
-20 %). The continuous loop with a lag of half a reference period misses by 20.5 to 21.4 %, largest
-two cycles after the step, so the budget shapes its sources with the sampled loop. The phase
+as its transistor settling run. The largest gap at any reference cycle is at most 2.16 % of the
+step for the model and 1.97 % for the budget's loop over the corners (rows model_agreement and
+budget_agreement, at most 20 %; clean-clone CI run of 12df3b5). The continuous loop with a lag of
+half a reference period misses by 24.4 to 26.5 %, so the budget shapes its sources with the
+sampled loop. The phase
 margin row keeps the lag, which reads about 6 degrees lower at the crossover.
 
 .. include:: crossings.rst
@@ -863,8 +879,9 @@ Open items
 ----------
 
 Every row of the specification is met at every corner. Two items in ``signoff/pending`` are shown
-out of reach by analysis and three attempts recorded in the design notes, and four more are open
-for the rebuilt ring. None is a row of the specification's own.
+out of reach by analysis and three attempts recorded in the design notes, and one more is open
+until the ring's enable of the sleep work gives it a port. None is a row of the specification's
+own.
 
 .. list-table::
    :header-rows: 1
@@ -881,31 +898,24 @@ for the rebuilt ring. None is a row of the specification's own.
        temperature rows leave no room to trim it. The rows ring_gain_low and ring_gain_high
        (0.8 to 2.2 per V), the bandwidth and the phase margin are met.
    * - ring_passives, the ring with R and C against the transistors
-     - at ss, 0.665 V, 100 °C with R 0.8 and C 0.85: supply move 3.36 %, temperature move
-       4.33 %, reach margin -5.84 %. At ff, 0.735 V, 0 °C with R 1.2 and C 1.15: temperature move
-       3.29 %, kv 2.55 per V
+     - at ss, 0.665 V, 100 °C with R 0.8 and C 0.85: supply move 4.21 %, temperature move
+       3.02 %, reach margin -5.37 %. At ff, 0.735 V, 0 °C with R 1.2 and C 1.15: kv 2.59 per V
+       (make crossings, commit d03269b)
      - the ring rows at the corners (2 %, 3 %, 0 %, 2.2 per V)
      - The fixed share of the ring current is a threshold over Rref, so it follows R, and the
        cascoded mirror has no headroom left at 0.665 V. These pairings are outside the corners.
 
-.. list-table:: Open for the rebuilt ring
+.. list-table:: Open until the ring has an enable
    :header-rows: 1
 
    * - Item
      - Figure
      - Reason
-   * - supply_agreement, the supply figures' own check
-     - 25.4 % at ff_cold against 20 % (11.2 % at tt, 9.0 % at ss_hot)
-     - The held ring's pushing and ring runs 5 mV either side of the supply disagree, and the
-       cause is not found.
    * - ring_powerup, settling of the ring's filtered fixed source
      - time constant 4 us at tt and 5.5 us at ss_hot, about 40 us to 0.1 %
      - The sequencer's 64-cycle start wait does not cover it, so after power-up rst_n must be held
-       low for at least 50 us until a power-up wait or a pre-charge is built.
-   * - crossings_quiet and wires_quiet
-     - not run
-     - ``make crossings`` and ``make wires`` have not been rerun for the rebuilt ring, pump and
-       filter, so doc/crossings.rst and doc/wire_margins.rst still hold the first ring's tables.
+       low for at least 50 us. A pre-charge of the filter during the start wait needs a port on
+       tavlok_ring, which the ring's enable for sleep adds.
 
 Every figure is from a schematic with estimated wire loads, because the analog blocks have no
 layout. A second, narrower bandwidth is not built, because in this loop it raises the jitter

@@ -300,7 +300,7 @@ Review of the specification as built
 The design as it met every binding row (commit d9d2c03) was reviewed from its netlists, benches,
 datasheet and a clean-clone CI run, and the plan for a quieter ring was reviewed from worked
 cases. The findings that this stage of the design closes are below. The figures are from the
-clean-clone CI run of f1f2704 unless another run is named.
+clean-clone CI run of 12df3b5 unless another run is named.
 
 .. list-table::
    :header-rows: 1

@@ -25,7 +25,7 @@ hand-written SPICE on the kit's transistors. This is a pre-layout design on pred
 ## Results
 
 Every figure is from a schematic simulation with estimated wire loads (0.15 fF on each local
-net), made by one run of `.ci/run` on a clean clone of commit f1f2704, which runs
+net), made by one run of `.ci/run` on a clean clone of commit 12df3b5, which runs
 `signoff run signoff/tavlok.toml` at tt (0.70 V, 25 °C), ss_hot (0.665 V, 100 °C) and ff_cold
 (0.735 V, 0 °C). The loop bench closes the loop on transistors at N = 16 and N = 8. The model
 bench measures the blocks at the corner, fits the behavioural loop to them, and runs it around
@@ -36,18 +36,18 @@ beyond the specification.
 | Figure | Limit | tt | ss_hot | ff_cold | Run |
 |---|---|---|---|---|---|
 | Locked at N = 16 and N = 8 | 1 | 1, 1 | 1, 1 | 1, 1 | loop bench |
-| Static phase error at N = 16 (ps) | ≤ 20 | 2.83 | 2.72 | 2.47 | loop bench, settling run |
+| Static phase error at N = 16 (ps) | ≤ 20 | 2.83 | 2.74 | 2.47 | loop bench, settling run |
 | Static phase error at N = 8 (ps) | [≤ 20] | 3.03 | 2.91 | 2.63 | loop bench, settling run |
 | Power at 4 GHz (mW) | ≤ 12 at tt [≤ 1.0 at tt] | 0.961 | 0.767 | 1.272 | loop bench, ten-cycle run |
-| Model against transistors, 100 ps step (% of step) | ≤ 20 | 2.16 | 1.95 | 2.16 | loop bench |
-| Noise budget's loop against transistors (% of step) | ≤ 20 | 1.81 | 1.74 | 1.97 | loop bench |
+| Model against transistors, 100 ps step (% of step) | ≤ 20 | 2.14 | 2.14 | 2.16 | loop bench |
+| Noise budget's loop against transistors (% of step) | ≤ 20 | 1.79 | 1.75 | 1.97 | loop bench |
 | Loop bandwidth over the five N (MHz) | 6 to 20 | 13.2 to 13.7 | 13.7 to 14.5 | 13.0 to 13.9 | model bench |
 | Phase margin, worst N (deg) | ≥ 50 [≥ 57.5] | 65.8 | 64.6 | 64.4 | model bench |
-| Reference spur at 4 GHz (dBc) | ≤ -32 | -63.3 | -65.7 | -63.0 | model bench |
-| Relock, worst of 20 DVFS steps (us) | ≤ 1 | 0.343 | 0.403 | 0.259 | model bench |
+| Reference spur at 4 GHz (dBc) | ≤ -32 | -63.3 | -65.6 | -63.0 | model bench |
+| Relock, worst of 20 DVFS steps (us) | ≤ 1 | 0.343 | 0.407 | 0.259 | model bench |
 | Relock after 0 to 100 C drift (us) | ≤ 1 | 0.339 | 0.403 | 0.259 | model bench |
 | Relock from codes stored at the other supply end (us) | ≤ 1 | 0.339 | 0.403 | 0.259 | model bench |
-| Lock asserted after n_req (us) | ≤ 1 | 0.740 | 0.744 | 0.708 | model bench |
+| Lock asserted after n_req (us) | ≤ 1 | 0.740 | 0.748 | 0.708 | model bench |
 | Calibration misses | 0 | 0 | 0 | 0 | model bench |
 | Random jitter, 1 to 125 MHz, estimate (ps) | ≤ 5 at tt [≤ 2.0 at tt, ≤ 2.5] | 1.39 | 1.63 | 1.22 | model bench, noise budget |
 | Figure of merit (dB) | [≤ -234 at tt] | -237.3 | -236.9 | -237.2 | model and loop benches |
@@ -84,29 +84,31 @@ beyond the specification.
 | Setup slack, slow and fast corners (ns) | ≥ 0 | 0.160 |  |  | flow bench |
 | Hold slack, slow and fast corners (ns) | ≥ 0 | 0.019 |  |  | flow bench |
 
-The loop bench took 910 to 1,182 CPU seconds a corner and the model bench 624 to 705 s in that
-run. Random jitter is an estimate from the ring's simulated impulse sensitivity and the devices'
-.noise spectra, because ngspice devices are silent in transient. It now counts the PFD, the
-dividers and the reference (a floor of -150 dBc/Hz that the IP requires of its reference). The
-ring's supply pushing gives 0.27 ps of jitter per mV rms of white supply noise from 1 to 125 MHz
-at tt, and a 5 mV tone at 5.6 MHz makes a -28.3 dBc spur at 4 GHz (-24.9 dBc at ss_hot). The
-tuning curves, the lock transient, the slowest DVFS step and the phase noise by source at tt are
-in `doc/plots/`, drawn from the same run by `make plots`.
+The loop bench took 1,004 to 1,251 CPU seconds a corner and the model bench 514 to 759 s in that
+run; both run their independent ngspice runs four at a time. Random jitter is an estimate from
+the ring's simulated impulse sensitivity and the devices' .noise spectra, because ngspice devices
+are silent in transient. It counts the PFD, the dividers and the reference (a floor of
+-150 dBc/Hz that the IP requires of its reference). The ring's supply pushing, from the held
+ring and the gate drive of the bank's switches, gives 0.20 ps of jitter per mV rms of white
+supply noise from 1 to 125 MHz at tt (0.46 ps at ss_hot), and a 5 mV tone at 5.6 MHz makes a
+-31.2 dBc spur at 4 GHz (-24.9 dBc at 8.9 MHz at ss_hot). The tuning curves, the lock transient,
+the slowest DVFS step and the phase noise by source at tt are in `doc/plots/`, drawn from the
+same run by `make plots`.
 
 `make crossings` runs each block's shortest bench at slow and cold, fast and hot at 0.665 V and
-with the resistors and capacitors against the transistors (doc/crossings.rst), and `make wires`
-runs every bench at doubled wire loads (doc/wire_margins.rst). Neither has been rerun for the
-rebuilt ring, pump and filter, so their tables are those of commit 1c04de3. The flow bench takes
-the control logic through the stock asap7 OpenROAD flow and times it at the slow and fast
-corners with a 5 % derate.
+with the resistors and capacitors against the transistors (doc/crossings.rst, rerun at d03269b,
+with the pump and offset benches at f343ad8). 139 of its 143 rows are met; the four misses are
+the ring's with R and C against the transistors, which stand in `signoff/pending` as
+ring_passives. `make wires` runs every bench at doubled wire loads (doc/wire_margins.rst, at
+f857d2e against the clean-clone CI run of f1f2704): all 175 rows are met, and power_quiet at tt
+keeps the least margin, 0.982 mW against 1.0 mW. The flow bench takes the control logic through
+the stock asap7 OpenROAD flow and times it at the slow and fast corners with a 5 % derate.
 
-The run of f1f2704 ended SIGNOFF OPEN after 54 minutes on this machine: 411 tests passed, every
-binding row is met at every corner, all five planted faults are caught, and the only row missed
-is supply_agreement at ff_cold, the project's check of the supply figures, which stands in
-`signoff/pending` with the other open items (doc/datasheet.rst, Open items). CI prints that list.
-The run is over the 45 minutes that CI aims at. The spec stage took 1,366 s, set by the loop
-bench at ff_cold, and the faults stage 1,808 s, set by fault_filter, which reruns the model bench
-at the three corners in turn.
+The run of 12df3b5 ended SIGNOFF PASS after 38 minutes on this machine, within the 45 minutes
+that CI aims at: 414 tests passed, all 76 rows are met at every corner, including the project's
+own rows beyond the specification, and all five planted faults are caught. The spec stage took
+1,462 s and the faults stage 746 s. The project's own open items, which are not rows, stand in
+`signoff/pending` (doc/datasheet.rst, Open items), and CI prints that list.
 
 ## Running
 
