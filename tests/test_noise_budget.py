@@ -624,3 +624,35 @@ def test_run_pushing_known_answer():
     for bad in ((0.0, 4e9, 0.04), (4e9, float("nan"), 0.04), (4e9, 4e9, -0.04), (4e9, 4e9, "x")):
         with pytest.raises(MeasureError):
             noise_budget.run_pushing(*bad, F0)
+
+
+def test_budget_prints_the_supply_split_with_and_without_bank_switches(tmp_path, monkeypatch, capsys):
+    offsets = noise_budget.OFFSETS
+    sources = {name: np.full(offsets.size, 1e-14) for name in noise.SOURCES}
+    phases = np.arange(noise.KICKS) / noise.KICKS
+
+    class Corner:
+        folder = tmp_path
+        vdd = 0.7
+
+    def result(bits, bank):
+        supply = {"pushing_dc": 583e6, "held_dc": 583e6 - bank, "bank": bank, "bank_bits": bits,
+                  "pushing_at": {1e6: 153e6}, "ratio": 1.0143, "range_step": -0.035, "range_pushing": 706e6,
+                  "jitter_per_mv": 0.2e-12, "spur_dbc": -31.2, "spur_hz": 5.6e6, "low": 10.0}
+        return {"row": {"band": 13, "vctrl": 0.35}, "period": 250e-12,
+                "sensitivities": {"p1": (phases, np.full(phases.size, 1e3))}, "free_ring": sources["ring"],
+                "sources": dict(sources), "pump_groups": {"pump_up": sources["pump"]}, "offsets": offsets,
+                "f0": F0, "duty": {"up": 0.01, "dn": 0.01}, "vtop_mean": -980.0, "vtop_expected": -970.0,
+                "pfd_edges": {"xpfd.ups": (1e-15, 1e-15)}, "divider_edges": {"fb": (1e-15, 1e-15)},
+                "driver": sources["pfd"], "supply": supply}
+
+    monkeypatch.setattr(noise, "budget_at", lambda *args: result([1], -63e6))
+    noise.budget(Corner(), {}, [{"n": 16}], None)
+    out = capsys.readouterr().out
+    assert "646.0 MHz/V from the held ring and -63.0 MHz/V from the gate drive of the bank's switches that are on" \
+           " (bits 1," in out
+    assert "supply_agreement_pct = 1.43" in out
+    monkeypatch.setattr(noise, "budget_at", lambda *args: result([], 0.0))
+    noise.budget(Corner(), {}, [{"n": 16}], None)
+    out = capsys.readouterr().out
+    assert "583.0 MHz/V from the held ring and none from the bank, whose switches are off;" in out
