@@ -760,8 +760,8 @@ def budget_at(corner, blocks, row, cpu):
     netlist = corner.netlist
     nodes, ring_bias = ring_groups(netlist)
 
-    # the runs: the kick run gives the bias points that the frozen ring and the held supply runs
-    # take, and the pump, filter, detector and divider runs need none of it, so they go alongside
+    # the runs: the kick runs give the bias points that the frozen ring and the held supply runs
+    # take, and the pump, filter, detector and divider runs need none of them, so they go alongside
     times = kick_times(target)
     f0 = DIVIDE * REFERENCE
     offsets = noise_budget.OFFSETS

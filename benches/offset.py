@@ -19,12 +19,6 @@ FIRST_RISE = 3e-9
 EDGE = 20e-12
 
 
-# at ss, 0 C, a pairing that no corner covers, the operating point of the offset deck's detector,
-# bias and pump found none: its first iterations ran to NaN. 1 TOhm from each node to ground
-# draws at most 0.7 pA a node, eight decades under the pump's current, and lets it converge
-SOLVER = ".option rshunt=1e12"
-
-
 def deck(corner, vctrl, skews=SKEWS):
     """One run per skew at one Vctrl, the filter preset there and the pump in lock at the 0.35 V tap."""
     vdd = corner.vdd
@@ -44,7 +38,7 @@ def deck(corner, vctrl, skews=SKEWS):
     runs = "\n".join(runs)
     # ref and fb idle high, as in the loop, and rise at FIRST_RISE and every period after
     return f"""* pfd and pump offset at vctrl {vctrl}
-{corner.preamble()}{SOLVER}
+{corner.preamble()}{spicerun.SHUNT}
 Vdd vdd 0 {vdd}
 Vdrive vdrive 0 {vdd}
 Vrefin refin 0 pulse({pulse(0)})

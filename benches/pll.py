@@ -35,6 +35,8 @@ SUPPLY_ENDS = (0.665, 0.735)
 RIPPLE_POINTS = (0.27, 0.35, 0.43)
 RIPPLE_CYCLES = 6
 RING_CYCLES = 4
+# the loop bench's settling runs, at the bands nearest these N's targets
+SETTLE_NS = (16, 8)
 # the gain runs of the bands in use, shared out over sessions that run together
 GAIN_SESSIONS = 4
 # band 15 at 0.35 V lies well inside these (4.2 to 7.2 GHz at the corners, clean-clone CI run of f1f2704)
@@ -84,7 +86,15 @@ def ring_session(corner, runs, name, cpu, temperature=None):
             for label, _, _, vdd, _, _ in entries}
 
 
-def ring_runs(corner, cpu):
+def nearest_band(middle, n):
+    """The band whose 0.35 V frequency lies nearest N times the reference."""
+    return int(np.argmin(np.abs(np.log(np.asarray(middle) / (n * REFERENCE)))))
+
+
+def ring_runs(corner, cpu, settle_ns=None):
+    """Band frequencies at 0.35 V and tuning laws with shifts to the other temperature and supply
+    ends, for the model bench; for the loop bench (settle_ns given) only the laws of the bands
+    nearest each N's target, which are all that its settling runs take."""
     vdd = corner.vdd
 
     # bands at 0.35 V: the two ends first, then the others together, each timed from the period
@@ -112,8 +122,11 @@ def ring_runs(corner, cpu):
     if np.any(np.diff(middle) <= 0):
         raise BenchError("ring: band frequencies at 0.35 V do not rise with the band")
 
-    # gain on the bands that calibration can pick
-    in_use = sorted({band for code in CODES for band in fits.bracketing_bands(middle, CODES[code] * REFERENCE)})
+    # gain on the bands that calibration can pick, or on those that the settling runs take
+    if settle_ns is None:
+        in_use = sorted({band for code in CODES for band in fits.bracketing_bands(middle, CODES[code] * REFERENCE)})
+    else:
+        in_use = sorted({nearest_band(middle, n) for n in settle_ns})
     runs = []
     for band in in_use:
         runs.append((f"gain{band}_0", TAPS[0], band, vdd, 0.75 * middle[band], middle[band]))
@@ -121,18 +134,20 @@ def ring_runs(corner, cpu):
 
     # shift to the other temperature end and the other supply end, on three bands; these sessions
     # and the gain runs, split in GAIN_SESSIONS, go together
-    few = sorted({in_use[0], in_use[len(in_use) // 2], in_use[-1]})
+    few = sorted({in_use[0], in_use[len(in_use) // 2], in_use[-1]}) if settle_ns is None else []
     temperature = other_end(corner.temp, TEMPERATURE_ENDS)
     supply = other_end(vdd, SUPPLY_ENDS)
     temp_runs = [(f"temp{band}", fits.V_MID, band, vdd, 0.85 * middle[band], 1.15 * middle[band]) for band in few]
     supply_runs = [(f"supply{band}", fits.V_MID, band, supply, 0.85 * middle[band], 1.15 * middle[band])
                    for band in few]
     parts = [runs[index::GAIN_SESSIONS] for index in range(GAIN_SESSIONS) if runs[index::GAIN_SESSIONS]]
-    *gains, found_temp, found_supply = spicerun.together(
+    shifts = [lambda: ring_session(corner, temp_runs, "ring_temp", cpu, temperature=temperature),
+              lambda: ring_session(corner, supply_runs, "ring_supply", cpu)] if few else []
+    found = spicerun.together(
         *[functools.partial(ring_session, corner, part, f"ring_gain{index}", cpu) for index, part in enumerate(parts)],
-        lambda: ring_session(corner, temp_runs, "ring_temp", cpu, temperature=temperature),
-        lambda: ring_session(corner, supply_runs, "ring_supply", cpu))
-    found = {label: value for part in gains for label, value in part.items()}
+        *shifts)
+    found_temp, found_supply = found[len(parts):] if few else ({}, {})
+    found = {label: value for part in found[:len(parts)] for label, value in part.items()}
     laws = {}
     for band in in_use:
         frequencies = [found[f"gain{band}_0"], middle[band], found[f"gain{band}_1"]]
@@ -141,19 +156,19 @@ def ring_runs(corner, cpu):
     shift_temp = {band: math.log(found_temp[f"temp{band}"] / middle[band]) for band in few}
     shift_supply = {band: math.log(found_supply[f"supply{band}"] / middle[band]) for band in few}
 
-    return {
+    fit = {
         "middle": middle,
         "in_use": in_use,
         "ln_f0": [float(math.log(value)) for value in middle],
         "kv": fits.spread_over_bands({band: laws[band][1] for band in in_use}),
         "kv2": fits.spread_over_bands({band: laws[band][2] for band in in_use}),
         "laws": laws,
-        "temperature": temperature,
-        "supply": supply,
-        "shift_temp": fits.spread_over_bands(shift_temp),
-        "shift_supply": fits.spread_over_bands(shift_supply),
         "few": few,
     }
+    if few:
+        fit.update(temperature=temperature, supply=supply, shift_temp=fits.spread_over_bands(shift_temp),
+                   shift_supply=fits.spread_over_bands(shift_supply))
+    return fit
 
 
 # pump currents
@@ -308,13 +323,13 @@ def ripple_runs(corner, cpu, c1, c2):
     return points
 
 
-def block_runs(corner, cpu):
+def block_runs(corner, cpu, settle_ns=None):
     def others():
         found = {"pump": pump_runs(corner, cpu), "filter": filter_runs(corner, cpu)}
         found["ripple"] = ripple_runs(corner, cpu, found["filter"]["c1"], found["filter"]["c2"])
         return found
 
-    ring_fit, blocks = spicerun.together(lambda: ring_runs(corner, cpu), others)
+    ring_fit, blocks = spicerun.together(lambda: ring_runs(corner, cpu, settle_ns), others)
     return {"ring": ring_fit, **blocks}
 
 
@@ -681,7 +696,7 @@ def model_mode(corner, blocks, cpu):
 def settle_point(blocks, n):
     """Band nearest N times the reference at 0.35 V, its fitted law and lock voltage."""
     ring_fit = blocks["ring"]
-    band = int(np.argmin(np.abs(np.log(ring_fit["middle"] / (n * REFERENCE)))))
+    band = nearest_band(ring_fit["middle"], n)
     vctrl, _, _ = lock_point(blocks, band, n)
     ln_f0, kv, kv2 = ring_fit["laws"][band]
     return band, math.exp(ln_f0), kv, kv2, vctrl
@@ -718,13 +733,13 @@ def main(argv):
     cpu = Cpu()
     try:
         corner = spicerun.Corner()
-        blocks = block_runs(corner, cpu)
+        blocks = block_runs(corner, cpu, None if argv[0] == "model" else SETTLE_NS)
         print_blocks(blocks)
         if argv[0] == "model":
             model_mode(corner, blocks, cpu)
         else:
             # the bands nearest 4 GHz and 2 GHz at 0.35 V, as calibration would store them for N = 16 and 8
-            points = {n: settle_point(blocks, n) for n in (16, 8)}
+            points = {n: settle_point(blocks, n) for n in SETTLE_NS}
             for n, (band, f0, kv, kv2, vctrl) in points.items():
                 print(f"settling run at N {n}: band {band}, f0 {f0 / 1e9:.4f} GHz, kv {kv:.3f} /V,"
                       f" kv2 {kv2:.3f} /V^2, lock point {vctrl:.4f} V")

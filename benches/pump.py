@@ -74,12 +74,6 @@ wrdata up.txt i(vout)
 """
 
 
-# at ss, 0 C, a pairing that no corner covers, the operating point of the ripple deck's bias and
-# pump found none: its first iterations ran to NaN. 1 TOhm from each node to ground draws at most
-# 0.7 pA a node, eight decades under the pump's current, and lets it converge
-SOLVER = ".option rshunt=1e12"
-
-
 def ripple_deck(corner):
     vdd = corner.vdd
     width = 80e-12
@@ -87,7 +81,7 @@ def ripple_deck(corner):
     stop = RIPPLE_CYCLES * REFERENCE_PERIOD
     pulse = f"{edge} {edge} {width} {REFERENCE_PERIOD}"
     return f"""* pump ripple with equal up and dn pulses
-{corner.preamble()}{SOLVER}
+{corner.preamble()}{spicerun.SHUNT}
 Vdd vdd 0 {{vdd}}
 Vpump vpump 0 {{vdd}}
 Ven en0 0 {{vdd}}

@@ -13,6 +13,11 @@ ROOT = Path(__file__).resolve().parent.parent
 # cores that leaves
 WORKERS = 4
 RUNNING = threading.BoundedSemaphore(WORKERS)
+# at ss, 0 C, a pairing that no corner covers, the operating point of the bias and pump in the
+# pump's ripple deck and in the offset deck found none: its first iterations ran to NaN. 1 TOhm
+# from each node to ground draws at most 0.7 pA a node, eight decades under the pump's current,
+# and lets it converge
+SHUNT = ".option rshunt=1e12"
 FIGURE = re.compile(r"^\s*([A-Za-z_][\w.]*)\s*=\s*([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)(?:\s|$)")
 FATAL = [re.compile(pattern, re.IGNORECASE) for pattern in (
     r"^\s*error\b",

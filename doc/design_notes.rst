@@ -587,6 +587,14 @@ Ring band frequencies in the loop bench
    model bench's block runs, which measure all 16 bands in five-cycle runs, and takes the band
    nearest 4 GHz from them.
 
+   Those block runs also measured the gain of all twelve bands that calibration can pick and the
+   shifts to the other temperature and supply ends, which only the model bench uses; the loop
+   bench's settling runs take the laws of two bands. The loop bench now measures the gain of the
+   bands nearest 4 GHz and 2 GHz alone and no shifts. At tt it picks the same bands with the same
+   laws, its ring runs take 139 CPU s in place of 251, and model_error_pct and budget_error_pct
+   move by 0.014 % of the step (loop bench at tt on b3fc52e with the change, against the
+   clean-clone CI run of 12df3b5).
+
 Trial drift at ss_hot, attempt 1
    The sequence bench reads 2.015 mV of drift over the 64-cycle trial at ss_hot, against the
    project's 2 mV row. The waveform shows a step of about 0.8 mV within 50 ns of hold opening,

@@ -390,12 +390,12 @@ def supply_pushing(f0, nodes):
 
 def run_pushing(low, high, step, f0):
     """Pushing (Hz/V at f0) from two ring runs a step (V) apart, low and high their frequencies:
-    f0 (high / low - 1) / step, the form that pushing_ratio compares against."""
+    f0 (high / low - 1) / step."""
     _positive("f0", f0)
     for name, value in (("low frequency", low), ("high frequency", high), ("step", step)):
         if not (isinstance(value, (int, float, np.floating)) and math.isfinite(value) and value > 0):
             raise MeasureError(f"the {name} must be a positive number, not {value!r}")
-    return f0 * math.expm1(math.log(high / low)) / step
+    return f0 * (high / low - 1) / step
 
 
 def pushing_ratio(pushing, shift, step, f0):
