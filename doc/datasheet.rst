@@ -881,7 +881,8 @@ Open items
 Every row of the specification is met at every corner. Two items in ``signoff/pending`` are shown
 out of reach by analysis and three attempts recorded in the design notes, and one more is open
 until the ring's enable of the sleep work gives it a port. None is a row of the specification's
-own.
+own. The DVFS modes (the vpre ladder, tavlok_vcomp, tavlok_clkgate, step_mode and tracking), sleep
+and the area estimate are not built yet and stand in the same list.
 
 .. list-table::
    :header-rows: 1
