@@ -7,8 +7,10 @@ WIRES_COMMIT ?= f1f2704
 WIRES_JOBS ?= 3
 RUN_BUILD ?= build/signoff
 RUN_NAME ?= $(error name the run that made $(RUN_BUILD), as RUN_NAME="...")
+CTRL_AREA ?= 423.9
+CTRL_RUN ?= flow bench on commit 85cbdbe
 
-.PHONY: all model requirements test loop ring pump bench crossings signoff tables plots results bandwidth wires flow clean
+.PHONY: all model requirements test loop ring pump bench crossings signoff tables area plots results bandwidth wires flow clean
 
 all: model
 
@@ -42,6 +44,10 @@ signoff: model requirements
 
 tables: requirements
 	$(PYTHON) benches/kit_tables.py
+
+# FLOW_LOG=build/.../command.log takes tavlok_ctrl's cell area from a flow bench log instead
+area:
+	$(PYTHON) benches/area.py $(if $(FLOW_LOG),--flow-log $(FLOW_LOG),--ctrl-area $(CTRL_AREA)) --ctrl-run "$(CTRL_RUN)"
 
 plots: requirements
 	$(PYTHON) doc/plots/make_plots.py --build $(RUN_BUILD) --run "$(RUN_NAME)"

@@ -15,7 +15,7 @@ Rsn innb inn 2k
 Cwp inp 0 {wire_cap}
 Cwn inn 0 {wire_cap}
 
-Xbuf inp inn clk ckdiv vdd vss tavlok_buffer
+Xbuf inp inn clk ckdiv gate_en gate_ck vdd vss tavlok_buffer
 Cclk clk 0 20f
 Vdiv vdiv 0 pwl(0 0 200p {vdd})
 Vrst rst_n 0 pwl(0 0 200p {vdd})
@@ -23,11 +23,64 @@ Xdiv2 ckdiv clk rst_n half halfb vdiv vss tavlok_div2
 Chalf half 0 0.5f
 Chalfb halfb 0 0.5f
 
+* the gate open, its enable from tavlok_clkgate as in the loop
+Vclken clk_en 0 pwl(0 0 200p {vdd})
+Xgate clk_en rst_n ckdiv gate_ck gate_en vdd vss tavlok_clkgate
+
+* the chain as it was before the gate, on drivers, loads and a supply of its own, as the reference for gate_delay
+Vdref vdref 0 pwl(0 0 200p {vdd})
+Xrdrvp vss vring srcp rinpb INVx2_ASAP7_75t_R
+Xrdrvn vss vring srcn rinnb INVx2_ASAP7_75t_R
+Rrsp rinpb rinp 2k
+Rrsn rinnb rinn 2k
+Crwp rinp 0 {wire_cap}
+Crwn rinn 0 {wire_cap}
+Xref rinp rinn rclk rckdiv vdref vss reference_buffer
+Crclk rclk 0 20f
+Xrdiv2 rckdiv rclk rst_n rhalf rhalfb vdiv vss tavlok_div2
+Crhalf rhalf 0 0.5f
+Crhalfb rhalfb 0 0.5f
+
+.subckt reference_buffer inp inn clk ckdiv vdd vss
+
+* tile clock
+Cina inp a0 {6f*cap_scale}
+Rfba a1 a0 {150k*res_scale}
+Nan1 a1 a0 vss vss nmos_lvt nfin=3
+Nap1 a1 a0 vdd vdd pmos_lvt nfin=3
+Nan2 a2 a1 vss vss nmos_lvt nfin=8
+Nap2 a2 a1 vdd vdd pmos_lvt nfin=8
+Nan3 clk a2 vss vss nmos_lvt nfin=20
+Nap3 clk a2 vdd vdd pmos_lvt nfin=24
+
+* divider clock
+Cinb inn b0 {6f*cap_scale}
+Rfbb b1 b0 {150k*res_scale}
+Nbn1 b1 b0 vss vss nmos_lvt nfin=3
+Nbp1 b1 b0 vdd vdd pmos_lvt nfin=3
+Nbn2 b2 b1 vss vss nmos_lvt nfin=2
+Nbp2 b2 b1 vdd vdd pmos_lvt nfin=2
+Nbn3 ckdiv b2 vss vss nmos_lvt nfin=3
+Nbp3 ckdiv b2 vdd vdd pmos_lvt nfin=3
+
+* wiring
+Cwa0 a0 vss {wire_cap}
+Cwa1 a1 vss {wire_cap}
+Cwa2 a2 vss {wire_cap}
+Cwb0 b0 vss {wire_cap}
+Cwb1 b1 vss {wire_cap}
+Cwb2 b2 vss {wire_cap}
+.ends
+
 * the ac coupling settles within about 5 ns, so edges are taken in the cycle that starts at 8.05 ns
 .tran 0.5p 10n
 .meas tran div_fall_s trig v(inn) val=0.2 rise=1 td=8.04n targ v(ckdiv) val={vdd/2} fall=1 td=8.04n
 .meas tran div_rise_s trig v(inn) val=0.2 fall=1 td=8.17n targ v(ckdiv) val={vdd/2} rise=1 td=8.17n
 .meas tran clk_fall_s trig v(inp) val=0.2 rise=1 td=8.17n targ v(clk) val={vdd/2} fall=1 td=8.17n
+.meas tran clk_up_s trig v(inp) val=0.2 fall=1 td=8.04n targ v(clk) val={vdd/2} rise=1 td=8.04n
+.meas tran ref_fall_s trig v(rinp) val=0.2 rise=1 td=8.17n targ v(rclk) val={vdd/2} fall=1 td=8.17n
+.meas tran ref_up_s trig v(rinp) val=0.2 fall=1 td=8.04n targ v(rclk) val={vdd/2} rise=1 td=8.04n
+.meas tran gate_en_v find v(gate_en) at=8n
 .meas tran clk_rise_s trig v(clk) val={0.2*vdd} rise=1 td=8.04n targ v(clk) val={0.8*vdd} rise=1 td=8.04n
 .meas tran clk_drop_s trig v(clk) val={0.8*vdd} fall=1 td=8.17n targ v(clk) val={0.2*vdd} fall=1 td=8.17n
 .meas tran supply_a avg i(vdd) from=8n to=10n
@@ -35,6 +88,8 @@ Chalfb halfb 0 0.5f
 .meas tran clk_delay_ps param='clk_fall_s*1e12'
 .meas tran clk_edge_ps param='max(clk_rise_s,clk_drop_s)*1e12'
 .meas tran power_uw param='-supply_a*vdd*1e6'
+.meas tran gate_delay_ps param='((clk_fall_s+clk_up_s)-(ref_fall_s+ref_up_s))/2*1e12'
+.meas tran gate_en_pct param='gate_en_v/vdd*100'
 
 * passive scales of the run, printed to show that a crossing's values reach the cells
 .meas tran res_scale_run param='res_scale'

@@ -55,7 +55,7 @@ Vgp gp 0 {vdd}
 dc Vgn 0 {vdd} 0.01 
 wrdata gmid_n.txt -i(Vdn)
 alter Vgn 0
-dc Vgp {vdd} 0 -0.01
+dc Vgp 0 {vdd} 0.01
 wrdata gmid_p.txt i(Vdp)
 .endc
 .end
@@ -110,6 +110,10 @@ def main():
                         overdrive = gate if polarity == "n" else vdd - gate
                         order = np.argsort(overdrive)
                         overdrive, current = overdrive[order], current[order]
+                        # a falling sweep of the stacked lvt pmos at tt gave a current linear in the gate voltage
+                        if np.any(np.diff(current[overdrive >= 0.1 - 1e-9]) <= 0):
+                            spicerun.fail(f"{polarity}mos_{flavour} stack of {count} at {corner}: drain current "
+                                          "does not rise with overdrive")
                         gm = np.gradient(current, overdrive)
                         for vgs, drain, slope in zip(overdrive, current, gm):
                             if round(vgs * 100) % 5 or vgs < 0.1:

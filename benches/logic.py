@@ -14,16 +14,20 @@ BENCHES = {
     "logic_tb": ("tavlok_ctrl_tb", ["benches/tavlok_ctrl_tb.sv", "benches/tavlok_loop_model.sv"], "failures"),
     "reset_tb": ("tavlok_ctrl_reset_tb", ["benches/tavlok_ctrl_reset_tb.sv"], "reset_unknowns"),
 }
+# figures that a testbench prints besides its summary count
+EXTRA = {"logic_tb": ("calibration_cycles", "tap_error")}
 CHECK = re.compile(r"^(PASS|FAIL) ([a-z][a-z0-9_]*)(?:: (.*))?$")
 SUMMARY = re.compile(r"^([a-z_]+) = (\d+)$")
 
 
-def parse_log(text, summary):
+def parse_log(text, summary, extra=None):
     """Check results and the summary count of one testbench log.
 
-    Returns (results, count), results mapping each check name to True when it passed."""
+    Returns (results, count), results mapping each check name to True when it passed. Lines of the
+    figures named in extra, a dict of name to None, fill it; each must appear exactly once."""
     results = {}
     count = None
+    extra = {} if extra is None else extra
     for number, line in enumerate(text.splitlines(), 1):
         line = line.rstrip()
         if not line:
@@ -41,11 +45,19 @@ def parse_log(text, summary):
                 raise BenchError(f"line {number}: second {summary} line")
             count = int(total.group(2))
             continue
+        if total and total.group(1) in extra:
+            if extra[total.group(1)] is not None:
+                raise BenchError(f"line {number}: second {total.group(1)} line")
+            extra[total.group(1)] = int(total.group(2))
+            continue
         raise BenchError(f"line {number} not understood: {line[:80]}")
     if count is None:
         raise BenchError(f"no {summary} line (testbench ended early?)")
     if not results:
         raise BenchError("no checks in the log")
+    missing = [name for name, value in extra.items() if value is None]
+    if missing:
+        raise BenchError(f"no {missing[0]} line")
     failed = sum(1 for passed in results.values() if not passed)
     if (summary == "failures" and count != failed) or (summary != "failures" and (count > 0) != (failed > 0)):
         raise BenchError(f"{summary} = {count} disagrees with {failed} failed checks")
@@ -87,11 +99,13 @@ def main():
     figures = {}
     checks = 0
     for name, (_, _, summary) in BENCHES.items():
+        extra = {figure: None for figure in EXTRA.get(name, ())}
         try:
-            results, count = parse_log(simulate(name, folder), summary)
+            results, count = parse_log(simulate(name, folder), summary, extra)
         except BenchError as exc:
             raise BenchError(f"{name}: {exc}") from exc
         figures[summary] = count
+        figures.update(extra)
         checks += len(results)
         for check, passed in results.items():
             if not passed:

@@ -19,7 +19,7 @@ TARGET = REFERENCE * DIVIDE
 # is covered by its own settling run
 CODE = 4                      # p = P - 4, so 100 selects P = 8
 BLOCKS = ["tavlok_pfd", "tavlok_pump", "tavlok_filter", "tavlok_bias", "tavlok_ring", "tavlok_buffer",
-          "tavlok_div2", "tavlok_divp"]
+          "tavlok_clkgate", "tavlok_div2", "tavlok_divp"]
 SETTLE_TIME = 500e-9
 # the N = 8 run feeds no cycle-by-cycle comparison, so it is 100 ns shorter than the N = 16 run.
 # At tt its static error read 2.50 ps against 2.48 ps from a 500 ns run
@@ -83,11 +83,11 @@ def settle_deck(corner, f0, kv, kv2, vlock, first_rise, divide=DIVIDE, name="set
 {corner.preamble()}
 Vdd vdd 0 {vdd}
 {reference(corner, first_rise)}
-{logic_sources(vdd, en=1, vsel0=1, vsel1=0, hold=0, park=0)}
+{logic_sources(vdd, en=1, vsel0=1, vsel1=1, vsel2=1, vsel3=1, vsel4=0, hold=0, park=0)}
 Xpfd ref fb park up upb dn dnb up_wide dn_wide vdd 0 tavlok_pfd
 Xpump up upb dn dnb vctrl c1 ibias vdd 0 tavlok_pump
 Xfilter vctrl c1 hold vpre vdd 0 tavlok_filter
-Xbias en vsel0 vsel1 ibias vpre vdd 0 tavlok_bias
+Xbias en vsel0 vsel1 vsel2 vsel3 vsel4 ibias vpre vdd 0 tavlok_bias
 Nvco vctrl fb tavlok_vco_fit
 .model tavlok_vco_fit tavlok_vco f0={f0:.6e} v0=0.35 kv={kv:.6f} kv2={kv2:.6f} ndiv={divide} vhigh={vdd} phase0={phase:.6f}
 .ic v(vctrl)={vlock} v(c1)={vlock}
@@ -134,8 +134,9 @@ def ten_deck(corner, band, vlock, delay, park_until, stop):
     vdd = corner.vdd
     band_levels = bits(band, 4)
     code = bits(CODE, 3)
-    sources = logic_sources(vdd, en=1, vsel0=1, vsel1=0, hold=0, band0=band_levels[0], band1=band_levels[1],
-                            band2=band_levels[2], band3=band_levels[3], p0=code[0], p1=code[1], p2=code[2])
+    sources = logic_sources(vdd, en=1, vsel0=1, vsel1=1, vsel2=1, vsel3=1, vsel4=0, hold=0, clk_en=1,
+                            comp_clk=0, band0=band_levels[0], band1=band_levels[1], band2=band_levels[2],
+                            band3=band_levels[3], p0=code[0], p1=code[1], p2=code[2])
     waves = " ".join(TEN_WAVES)
     return f"""* ten reference cycles on transistors
 {corner.preamble()}{TEN_SOLVER}
@@ -145,10 +146,12 @@ Vdd vdd 0 {vdd}
 {sources}
 Vpark park 0 pwl(0 {vdd} {park_until} {vdd} {park_until + 20e-12} 0)
 Vrst rst_n 0 pwl(0 0 {RELEASE} 0 {RELEASE + 20e-12} {vdd})
-Xpll ref clk fb vctrl en vsel0 vsel1 hold park rst_n band0 band1 band2 band3 p0 p1 p2 up_wide dn_wide vdd 0
+Xpll ref clk fb vctrl en vsel0 vsel1 vsel2 vsel3 vsel4 hold park rst_n clk_en band0 band1 band2 band3 p0 p1 p2
++ up_wide dn_wide comp_clk comp_out vdd 0
 + tavlok_pll
 Cclk clk 0 20f
 .ic v(vctrl)={vlock} v(xpll.c1)={vlock} v(xpll.outp)=0 v(xpll.outn)={vdd}
++ v(xpll.xbuffer.a0)=0 v(xpll.xbuffer.b0)=0
 .save {waves}
 .tran 5p {stop} 0 5p
 .control
@@ -338,29 +341,38 @@ def transistor_runs(corner, band, f0, kv, kv2, vlock, low=None):
     print(f"ten-cycle run: every block of tavlok_pll, {sum(counts.values())} transistors, at N = 16")
     cpu = {}
 
-    # settling runs, N = 16 and then N = 8
-    errors, edges, settle, static, settled, cpu["settle"] = settle_run(corner, DIVIDE, f0, kv, kv2, vlock, "settle",
-                                                                      SETTLE_TIME)
+    # the settling runs at N = 16 and N = 8 and the find and ten-cycle runs share nothing, so the
+    # three go together
+    def high():
+        return settle_run(corner, DIVIDE, f0, kv, kv2, vlock, "settle", SETTLE_TIME)
+
+    def low_run():
+        _, low_f0, low_kv, low_kv2, low_vlock = low
+        return settle_run(corner, LOW_DIVIDE, low_f0, low_kv, low_kv2, low_vlock, "settle_n8", LOW_SETTLE_TIME)
+
+    def ten_chain():
+        # find pass, parked, for the first feedback edge after the divider's release
+        find = ten_deck(corner, band, vlock, 100e-9, 100e-9, RELEASE + FIND)
+        _, _, find_seconds = spicerun.run(find, folder, "find", expect=("ten_done",))
+        time, waves = spicerun.read_table(folder / "ten.txt", len(TEN_WAVES))
+        edge = first_feedback_edge(time, waves[1], vdd)
+
+        # ten-cycle run, the reference placed so that the PFD sees the feedback LAG late
+        start = edge - LAG - DRIVER
+        stop = start + CYCLES / REFERENCE
+        _, _, ten_seconds = spicerun.run(ten_deck(corner, band, vlock, start, start - 0.5e-9, stop), folder, "ten",
+                                         expect=("ten_done",))
+        time, waves = spicerun.read_table(folder / "ten.txt", len(TEN_WAVES))
+        return ten_figures(time, waves, vdd, start, stop), find_seconds, ten_seconds
+
+    runs = [high, ten_chain] + ([low_run] if low is not None else [])
+    results = spicerun.together(*runs)
+    errors, edges, settle, static, settled, cpu["settle"] = results[0]
+    ten, cpu["find"], cpu["ten"] = results[1]
+    if low is not None:
+        _, _, low_settle, low_static, low_settled, cpu["settle_n8"] = results[2]
     np.savetxt(folder / "settle_phase.csv", np.column_stack([edges, errors[:edges.size]]), delimiter=",",
                header="ref_edge_s,phase_error_s", comments="")
-    if low is not None:
-        _, low_f0, low_kv, low_kv2, low_vlock = low
-        _, _, low_settle, low_static, low_settled, cpu["settle_n8"] = settle_run(
-            corner, LOW_DIVIDE, low_f0, low_kv, low_kv2, low_vlock, "settle_n8", LOW_SETTLE_TIME)
-
-    # find pass, parked, for the first feedback edge after the divider's release
-    find = ten_deck(corner, band, vlock, 100e-9, 100e-9, RELEASE + FIND)
-    _, _, cpu["find"] = spicerun.run(find, folder, "find", expect=("ten_done",))
-    time, waves = spicerun.read_table(folder / "ten.txt", len(TEN_WAVES))
-    edge = first_feedback_edge(time, waves[1], vdd)
-
-    # ten-cycle run, the reference placed so that the PFD sees the feedback LAG late
-    start = edge - LAG - DRIVER
-    stop = start + CYCLES / REFERENCE
-    _, _, cpu["ten"] = spicerun.run(ten_deck(corner, band, vlock, start, start - 0.5e-9, stop), folder, "ten",
-                                    expect=("ten_done",))
-    time, waves = spicerun.read_table(folder / "ten.txt", len(TEN_WAVES))
-    ten = ten_figures(time, waves, vdd, start, stop)
 
     figures = {"settle_ns": settle * 1e9, "settle_first_error_ps": errors[0] * 1e12}
     figures.update((name, value) for name, value in ten.items() if name not in ("exact", "power_mw"))

@@ -77,3 +77,17 @@ def mismatch_pct(up, down):
     if np.any(mean <= 0):
         raise MeasureError("a pump current of zero")
     return float(np.max(np.abs(up - down) / mean) * 100)
+
+
+def own_draws(draws, names):
+    """Fails unless every named instance drew its own nonzero offset in every seed, and seeds differ."""
+    values = np.array([[seed_draws[name] for name in names] for seed_draws in draws], dtype=float)
+    if values.size == 0 or not np.all(np.isfinite(values)):
+        raise MeasureError("no delvtrand read back")
+    if np.any(values == 0):
+        raise MeasureError("an instance drew no offset, so mismatch is off")
+    for row in values:
+        if np.unique(row).size != row.size:
+            raise MeasureError("two instances share one draw")
+    if values.shape[0] > 1 and np.unique(values[:, 0]).size != values.shape[0]:
+        raise MeasureError("two seeds gave the same draw")

@@ -75,7 +75,7 @@ BANK_STEP = 20e-3
 PUMP_GROUPS = (
     ("up", r"nup\d+|nupo|nupd"),
     ("dn", r"ndn\d+|ndno|ndnd"),
-    ("replica", r"nr[pn]\d+|nr[pn][od]|nra|nrb|nrla|nrlb|nrt"),
+    ("replica", r"nr[pn]\d+|nr[pn][od]|nr[ab]\d*|nrla|nrlb|nrt"),
     ("mirror", r"nref\d+|nmir\d+|nbn\d+"),
 )
 
@@ -180,7 +180,7 @@ Vdd vdd 0 {vdd}
 Vbuf vbuf 0 {vdd}
 Vctrl vctrl 0 {vctrl:.6f}
 {sources}Xring vctrl band0 band1 band2 band3 outp outn vdd 0 tavlok_ring
-Xbuffer outp outn clk ckdiv vbuf 0 tavlok_buffer
+Xbuffer outp outn clk ckdiv vbuf gate_ck vbuf 0 tavlok_buffer
 Cclk clk 0 20f
 Cckdiv ckdiv 0 2f
 {kicks}.ic {ic}
@@ -312,14 +312,17 @@ def pump_deck(corner, vctrl, pump, bias):
 Vdd vdd 0 {vdd}
 Ven en 0 {vdd}
 Vsel0 vsel0 0 {vdd}
-Vsel1 vsel1 0 0
+Vsel1 vsel1 0 {vdd}
+Vsel2 vsel2 0 {vdd}
+Vsel3 vsel3 0 {vdd}
+Vsel4 vsel4 0 0
 Vup up 0 {vdd}
 Vupb upb 0 0
 Vdn dn 0 {vdd}
 Vdnb dnb 0 0
 Vout out 0 dc {vctrl:.6f} ac 1
 Vc1 c1 0 {vctrl:.6f}
-Xbias en vsel0 vsel1 ibias vpre vdd 0 tavlok_bias
+Xbias en vsel0 vsel1 vsel2 vsel3 vsel4 ibias vpre vdd 0 tavlok_bias
 Xpump up upb dn dnb out c1 ibias vdd 0 tavlok_pump
 Hsense sense 0 Vout 1
 .control
@@ -541,13 +544,16 @@ Vrefin refin 0 {clock}
 Vfbin fbin 0 {clock}
 {spicerun.driver("ref", "refin")}{spicerun.driver("fb", "fbin")}Ven en 0 {vdd}
 Vsel0 vsel0 0 {vdd}
-Vsel1 vsel1 0 0
+Vsel1 vsel1 0 {vdd}
+Vsel2 vsel2 0 {vdd}
+Vsel3 vsel3 0 {vdd}
+Vsel4 vsel4 0 0
 Vhold hold 0 0
 Vpark park 0 pwl(0 {vdd} {PFD_PARK:.3e} {vdd} {PFD_PARK + 20e-12:.4e} 0)
 Xpfd ref fb park up upb dn dnb up_wide dn_wide vdd 0 tavlok_pfd
 Xpump up upb dn dnb out c1 ibias vdd 0 tavlok_pump
 Xfilter out c1 hold vpre vdd 0 tavlok_filter
-Xbias en vsel0 vsel1 ibias vpre vdd 0 tavlok_bias
+Xbias en vsel0 vsel1 vsel2 vsel3 vsel4 ibias vpre vdd 0 tavlok_bias
 .ic v(out)={vctrl:.6f} v(c1)={vctrl:.6f}
 .control
 save {{saved}}
@@ -564,7 +570,7 @@ def pfd_instances():
 
 
 def divider_instances():
-    return [("xbuffer", "tavlok_buffer", ["outp", "outn", "clk", "ckdiv", "vdd", "0"]),
+    return [("xbuffer", "tavlok_buffer", ["outp", "outn", "clk", "ckdiv", "vdd", "gate_ck", "vdd", "0"]),
             ("xdiv2", "tavlok_div2", ["ckdiv", "clk", "rst_n", "half", "halfb", "vdd", "0"]),
             ("xdivp", "tavlok_divp", ["half", "p0", "p1", "p2", "rst_n", "fb", "vdd", "0"])]
 
@@ -585,7 +591,7 @@ Vdd vdd 0 {vdd}
 Vctrl vctrl 0 {vctrl:.6f}
 Vrst rst_n 0 {vdd}
 {bands}{codes}Xring vctrl band0 band1 band2 band3 outp outn vdd 0 tavlok_ring
-Xbuffer outp outn clk ckdiv vdd 0 tavlok_buffer
+Xbuffer outp outn clk ckdiv vdd gate_ck vdd 0 tavlok_buffer
 Xdiv2 ckdiv clk rst_n half halfb vdd 0 tavlok_div2
 Xdivp half p0 p1 p2 rst_n fb vdd 0 tavlok_divp
 Cclk clk 0 20f

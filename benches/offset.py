@@ -46,13 +46,16 @@ Vfbin fbin 0 pulse({pulse(0)})
 {spicerun.driver("ref", "refin")}{spicerun.driver("fb", "fbin")}
 Ven en 0 {vdd}
 Vsel0 vsel0 0 {vdd}
-Vsel1 vsel1 0 0
+Vsel1 vsel1 0 {vdd}
+Vsel2 vsel2 0 {vdd}
+Vsel3 vsel3 0 {vdd}
+Vsel4 vsel4 0 0
 Vhold hold 0 0
 Vpark park 0 0
 Xpfd ref fb park up upb dn dnb up_wide dn_wide vdd 0 tavlok_pfd
 Cupw up_wide 0 1f
 Cdnw dn_wide 0 1f
-Xbias en vsel0 vsel1 ibias vpre vdd 0 tavlok_bias
+Xbias en vsel0 vsel1 vsel2 vsel3 vsel4 ibias vpre vdd 0 tavlok_bias
 Xpump up upb dn dnb pout c1 ibias vdd 0 tavlok_pump
 Xfilter out c1 hold vfilter vdd 0 tavlok_filter
 

@@ -47,6 +47,7 @@ RING_SETTLE = 4e-9
 # a 25 ps step limit gives the charge and ripple of a 4 ps limit within 0.2 %, in 40 % of the time
 RIPPLE_STEP = 25e-12
 HOLD_CURRENT = 2e-6
+HOLD_TAPS = (3, 15, 27)         # 0.272, 0.35 and 0.428 V, the presets of the model
 FILTER_BAND = (1e5, 1e9)
 
 
@@ -207,9 +208,9 @@ def read_complex(path):
 
 def hold_deck(corner):
     alters = []
-    for code in range(3):
-        alters += [f"alter Vsel0 {corner.vdd if code & 1 else 0}", f"alter Vsel1 {corner.vdd if code & 2 else 0}",
-                   "op"]
+    for code, tap in enumerate(HOLD_TAPS):
+        alters += [f"alter Vsel{bit} {corner.vdd if tap >> bit & 1 else 0}" for bit in range(5)]
+        alters.append("op")
         for node in ("out", "c1", "vpre"):
             alters.append(f"echo \"hold_{node}_{code} = $&v({node})\"")
     body = "\n".join(alters)
@@ -222,7 +223,10 @@ Vhold hold0 0 {corner.vdd}
 Rhold hold0 hold 1k
 Vsel0 vsel0 0 0
 Vsel1 vsel1 0 0
-Xbias en vsel0 vsel1 ibias vpre vdd 0 tavlok_bias
+Vsel2 vsel2 0 0
+Vsel3 vsel3 0 0
+Vsel4 vsel4 0 0
+Xbias en vsel0 vsel1 vsel2 vsel3 vsel4 ibias vpre vdd 0 tavlok_bias
 Xpump 0 vdd 0 vdd out c1 ibias vdd 0 tavlok_pump
 Xfilter out c1 hold vpre vdd 0 tavlok_filter
 Iforce 0 out {HOLD_CURRENT}
@@ -267,13 +271,16 @@ Vrefin refin 0 {clock}
 Vfbin fbin 0 {clock}
 {spicerun.driver("ref", "refin")}{spicerun.driver("fb", "fbin")}Ven en 0 {vdd}
 Vsel0 vsel0 0 {vdd}
-Vsel1 vsel1 0 0
+Vsel1 vsel1 0 {vdd}
+Vsel2 vsel2 0 {vdd}
+Vsel3 vsel3 0 {vdd}
+Vsel4 vsel4 0 0
 Vhold hold 0 0
 Vpark park 0 0
 Xpfd ref fb park up upb dn dnb up_wide dn_wide vdd 0 tavlok_pfd
 Xpump up upb dn dnb out c1 ibias vdd 0 tavlok_pump
 Xfilter out c1 hold vpre vdd 0 tavlok_filter
-Xbias en vsel0 vsel1 ibias vpre vdd 0 tavlok_bias
+Xbias en vsel0 vsel1 vsel2 vsel3 vsel4 ibias vpre vdd 0 tavlok_bias
 .ic v(out)={vctrl} v(c1)={vctrl}
 .tran 2p {stop:.4e} 0 {RIPPLE_STEP:.3g}
 .control
@@ -342,13 +349,41 @@ GATE_DELAY = 1e-12
 WIDE_MARGIN = 100e-12
 REF_PHASE = 0.6
 RESET_CYCLES = 8
-CAL_ALLOW = 3600
+# band search, then a gated lock and a tap read for each N
+CAL_ALLOW = 7200
 LOCK_WAIT = 250
 SPACING = 300
-SETTLE = 250
+# each move of the moved run ramps over RAMP, and the steps start SETTLE cycles after the ramp began
+SETTLE = 1000
+RAMP = 2e-6
+# the running steps end with a quiet stretch at N = 16, where the kick spur is read, before the gated ones
+TAIL = 1024
+SPUR_CYCLES = 768
+COMPARE_CYCLES = 64
+STEPS = 20
+# each run ends with a wake to each N: asleep for ASLEEP cycles, the request for the N made while asleep,
+# then WAKE_WAIT cycles from the fall of sleep. The moved run flips the ring's fit between the
+# temperature ends during each sleep, over FLIP_RAMP.
+WAKES = 5
+ASLEEP = 32
+WAKE_WAIT = 420
+FLIP_RAMP = 40e-9
+# the wake written for the timing plot runs from this many cycles before sleep rises
+WAKE_LEAD = 40
+# kickback of tavlok_vcomp into vctrl at each decision: kick_charge_fc of the comparator bench, the
+# largest of its three corners (ff_cold, comparator of commit 15ddfb7)
+KICK_CHARGE = 0.0373e-15
+# taps are a fraction of the supply, tap k at (0.2525 + 0.0065 k) / 0.7 of vdd
+TAP_BASE = 0.2525
+TAP_STEP = 0.0065
+SAMPLE = 0.2e-9
 EVENTS = ("ref_d", "fb_d", "n_req", "lock", "lock_lost", "hold_d", "park", "done", "cal_busy", "cal_fail",
-          "bad_request", "fit_switch", "band3", "band2", "band1", "band0", "p2", "p1", "p0",
-          "valid4", "valid3", "valid2", "valid1", "valid0")
+          "bad_request", "supply_move", "drift_move", "band3", "band2", "band1", "band0", "p2", "p1", "p0",
+          "valid4", "valid3", "valid2", "valid1", "valid0", "vsel4", "vsel3", "vsel2", "vsel1", "vsel0",
+          "clk_en", "comp_clk", "comp_out", "code_edge", "sleep", "asleep", "drift_flip")
+VSEL = ("vsel4", "vsel3", "vsel2", "vsel1", "vsel0")
+BAND = ("band3", "band2", "band1", "band0")
+P_CODE = ("p2", "p1", "p0")
 
 
 def table(name, points, values):
@@ -356,8 +391,9 @@ def table(name, points, values):
     return f".func {name}(x) = pwl(x, {pairs})"
 
 
-def fit_lines(blocks, shift, fit_start):
-    """The .param and .func lines of fit.sp."""
+def fit_lines(blocks, shift, fit_start, drift=None, supply=(0.7, 0.7), kick=KICK_CHARGE):
+    """The .param and .func lines of fit.sp: shift is the supply's, taken from fit_start to nothing at the
+    supply move, and drift the temperature's, taken from nothing to all of it at the drift move."""
     ring_fit, pump_fit, filter_fit = blocks["ring"], blocks["pump"], blocks["filter"]
     ripple = blocks["ripple"]
     reset = float(np.mean([point["reset"] for point in ripple]))
@@ -372,24 +408,28 @@ def fit_lines(blocks, shift, fit_start):
         f" wide_delay={reset + WIDE_MARGIN:.4g}",
         f".param r_filter={filter_fit['r']:.6g} c1_filter={filter_fit['c1']:.6g} c2_filter={filter_fit['c2']:.6g}",
         f".param r_hold_out={filter_fit['r_hold_out']:.6g} r_hold_c1={filter_fit['r_hold_c1']:.6g}",
-        f".param fit_start={fit_start}",
+        f".param fit_start={fit_start} ramp={RAMP:.4g} flip_ramp={FLIP_RAMP:.4g}",
+        f".param vdd_start={supply[0]:.4g} vdd_end={supply[1]:.4g}",
+        f".param kick_charge={kick:.4g}",
         table("icp_up", volts, pump_fit["up"]),
         table("icp_dn", volts, pump_fit["down"]),
         table("offset_charge", [point["vctrl"] for point in ripple], extra),
-        table("tap", range(3), filter_fit["taps"]),
         table("ln_f0", bands, ring_fit["ln_f0"]),
         table("ln_shift", bands, shift),
+        table("drift_shift", bands, [0.0] * 16 if drift is None else drift),
         table("kv_band", bands, ring_fit["kv"]),
         table("kv2_band", bands, ring_fit["kv2"]),
     ]
     return "\n".join(lines) + "\n"
 
 
-def compile_logic(folder, mode):
+def compile_logic(folder, move, tail=0):
     sources = sorted(str(path) for path in (ROOT / "rtl").glob("*.sv"))
     if not sources:
         raise BenchError("no rtl/*.sv to compile")
-    settings = {"Mode": mode, "CalAllow": CAL_ALLOW, "LockWait": LOCK_WAIT, "Spacing": SPACING, "Settle": SETTLE}
+    settings = {"Move": move, "CalAllow": CAL_ALLOW, "LockWait": LOCK_WAIT,
+                "Spacing": SPACING, "Settle": SETTLE, "Tail": tail, "Wakes": WAKES, "Asleep": ASLEEP,
+                "WakeWait": WAKE_WAIT}
     command = ["iverilog", "-g2012", "-s", "tavlok_model_top", "-o", str(folder / "ctrl.vvp")]
     command += [f"-Ptavlok_model_top.{name}={value}" for name, value in settings.items()]
     command += [str(TOP)] + sources
@@ -402,31 +442,32 @@ def compile_logic(folder, mode):
         raise BenchError(f"iverilog: {(errors or done.stderr.splitlines() or ['failed'])[0]}")
 
 
-def run_length(mode):
-    """End of a run: reset, the calibration allowance, the first lock, the fit switch and the steps,
-    with a few cycles to spare."""
-    cycles = RESET_CYCLES + CAL_ALLOW + 12 + LOCK_WAIT + (SETTLE if mode else 0) + (20 if mode == 0 else 5) * (
-        SPACING + 2) + 16
+def run_length(move, tail=0):
+    """End of a run: reset, the calibration allowance, the first lock, the moves or the tail, two passes of
+    steps and the wakes, with a few cycles to spare."""
+    cycles = (RESET_CYCLES + CAL_ALLOW + 12 + LOCK_WAIT + (2 * SETTLE if move else tail) + 2 * STEPS * (SPACING + 2)
+              + WAKES * (ASLEEP + WAKE_WAIT + 2) + 16)
     return (cycles + 1) * TREF
 
 
-def behavioural_run(corner, blocks, name, mode, shift, fit_start, cpu):
+def behavioural_run(corner, blocks, name, setup, cpu):
     """One run of the behavioural loop; returns the event trace and the analog samples."""
     for path in OSDI:
         if not path.is_file():
             raise BenchError(f"missing {path.relative_to(ROOT)} (run make model)")
     folder = corner.folder / name
     folder.mkdir(parents=True, exist_ok=True)
-    (folder / "fit.sp").write_text(fit_lines(blocks, shift, fit_start))
-    compile_logic(folder, mode)
+    (folder / "fit.sp").write_text(fit_lines(blocks, setup["shift"], setup["fit_start"], setup["drift"],
+                                             setup["supply"]))
+    compile_logic(folder, setup["move"], setup["tail"])
     (folder / ".spiceinit").write_text("set num_threads=1\nset ng_nomodcheck\n")
     deck = MODEL.read_text() + f"""
 .control
-save v(out) v(c1) v(fit)
-tran 1n {run_length(mode):.6g} 0 0.5n
+save v(out) v(c1) v(fit) v(freq) v(supply)
+tran {SAMPLE:.3g} {run_length(setup["move"], setup["tail"]):.6g} 0 0.5n
 eprvcd {' '.join(EVENTS)} > events.vcd
-linearize v(out) v(c1) v(fit)
-wrdata analog.txt v(out) v(c1) v(fit)
+linearize v(out) v(c1) v(fit) v(freq) v(supply)
+wrdata analog.txt v(out) v(c1) v(fit) v(freq) v(supply)
 echo "model_done = 1"
 .endc
 .end
@@ -434,8 +475,8 @@ echo "model_done = 1"
     _, _, seconds = spicerun.run(deck, folder, "model", expect=("model_done",), osdi=OSDI)
     cpu.add("model", seconds)
     trace = trajectory.read_vcd(folder / "events.vcd")
-    time, (vctrl, node_c1, fit) = spicerun.read_table(folder / "analog.txt", 3)
-    return trace, {"time": time, "vctrl": vctrl, "c1": node_c1, "fit": fit}
+    time, (vctrl, node_c1, fit, freq, supply) = spicerun.read_table(folder / "analog.txt", 5)
+    return trace, {"time": time, "vctrl": vctrl, "c1": node_c1, "fit": fit, "freq": freq * 1e9, "supply": supply}
 
 
 def lock_point(blocks, band, n):
@@ -454,45 +495,158 @@ def lock_point(blocks, band, n):
 
 
 def stored_bands(trace, steps):
-    """Band and p loaded at each request, read half a hold after it."""
+    """Band and p loaded at each request, read once the preset has settled and a band held back for a
+    downward tap is in."""
     found = {}
     for request, _, _ in steps:
-        when = request + 8 * TREF
-        code = trajectory.bits_at(trace, ("p2", "p1", "p0"), when)
-        band = trajectory.bits_at(trace, ("band3", "band2", "band1", "band0"), when)
+        when = request + 24 * TREF
+        code = trajectory.bits_at(trace, P_CODE, when)
+        band = trajectory.bits_at(trace, BAND, when)
         if code not in CODES:
             raise BenchError(f"p = {code} after the request at {request * 1e6:.3f} us")
         found.setdefault(code, set()).add(band)
     return found
 
 
-def run_steps(corner, blocks, name, mode, shift, fit_start, cpu):
-    trace, analog = behavioural_run(corner, blocks, name, mode, shift, fit_start, cpu)
+def run_steps(corner, blocks, name, setup, cpu):
+    trace, analog = behavioural_run(corner, blocks, name, setup, cpu)
     finished = trajectory.rising(trace, "done")
     if finished.size == 0:
-        raise BenchError(f"{name}: the last step did not end within {run_length(mode) * 1e6:.2f} us"
+        raise BenchError(f"{name}: the last step did not end within"
+                         f" {run_length(setup['move'], setup['tail']) * 1e6:.2f} us"
                          " (calibration longer than its allowance?)")
-    steps = trajectory.step_times(trace, TREF, float(finished[0]))
-    expected = 20 if mode == 0 else 5
-    if len(steps) != expected:
-        raise BenchError(f"{name}: {len(steps)} requests seen, {expected} made")
-    return trace, analog, steps
+    sleeps = trajectory.rising(trace, "sleep")
+    if sleeps.size != WAKES:
+        raise BenchError(f"{name}: {sleeps.size} sleeps seen, {WAKES} made")
+    steps = trajectory.step_times(trace, TREF, float(finished[0]), SPACING * TREF, until=float(sleeps[0]))
+    if len(steps) != 2 * STEPS:
+        raise BenchError(f"{name}: {len(steps)} requests seen, {2 * STEPS} made")
+    return trace, analog, steps, float(finished[0])
 
 
-def write_step(path, trace, analog, request, stop):
-    """Trajectory of one DVFS step: Vctrl, hold, park, lock and the frequency error at each edge."""
-    ref = trajectory.rising(trace, "ref_d")
-    fb = trajectory.rising(trace, "fb_d")
-    edges = ref[(ref > request - 10 * TREF) & (ref < stop)]
-    phase, frequency = trajectory.edge_errors(edges, fb, TREF)
-    rows = ["time_s,vctrl_v,hold,park,lock,phase_error_s,frequency_error"]
-    for edge, error, offset in zip(edges, phase, frequency):
-        levels = [trajectory.level_at(trace, signal, edge) for signal in ("hold_d", "park", "lock")]
-        vctrl = np.interp(edge, analog["time"], analog["vctrl"])
-        rows.append(f"{edge:.6e},{vctrl:.6f}," + ",".join(f"{level:.0f}" for level in levels)
-                    + f",{error:.4e},{offset:.4e}")
+def step_codes(trace, steps):
+    """N before and after each request, the first taken from the lock ahead of the steps."""
+    after = [CODES[trajectory.bits_at(trace, P_CODE, request + 24 * TREF)] for request, _, _ in steps]
+    before = [CODES[trajectory.bits_at(trace, P_CODE, steps[0][0] - TREF)]] + after[:-1]
+    return before, after
+
+
+def mean_vctrl(analog, start, stop):
+    inside = (analog["time"] >= start) & (analog["time"] <= stop)
+    if not inside.any():
+        raise BenchError(f"no analog sample between {start * 1e6:.3f} and {stop * 1e6:.3f} us")
+    return float(np.mean(analog["vctrl"][inside])), float(np.mean(analog["supply"][inside]))
+
+
+def ideal_tap(vctrl, supply):
+    return (vctrl * 0.7 / supply - TAP_BASE) / TAP_STEP
+
+
+def nearest_tap(vctrl, supply):
+    """The ladder's tap nearest a voltage, at the ends of the ladder for a voltage beyond them."""
+    return min(max(int(round(ideal_tap(vctrl, supply))), 0), 31)
+
+
+def step_table(trace, analog, steps, end):
+    """For each request: N before and after, lock voltages before and after, the tap loaded, the tap
+    nearest the new lock voltage, and the peak per-cycle frequency from the request to lock."""
+    before, after = step_codes(trace, steps)
+    rows = []
+    for index, (request, relock, lock) in enumerate(steps):
+        stop = min(steps[index + 1][0] if index + 1 < len(steps) else end, request + SPACING * TREF)
+        old, _ = mean_vctrl(analog, request - 32 * TREF, request - TREF)
+        new, supply = mean_vctrl(analog, stop - 32 * TREF, stop - TREF)
+        loaded = trajectory.bits_at(trace, VSEL, request + 12 * TREF)
+        until = request + lock if np.isfinite(lock) else stop
+        peak = float(np.max(trajectory.period_frequency(analog["time"], analog["freq"], request,
+                                                        max(until, request + 2 * TREF), TREF)))
+        shortest = float(np.max(trajectory.cycle_frequency(analog["time"], analog["freq"], request, until)))
+        rows.append({"request": request, "relock": relock, "lock": lock, "n_old": before[index],
+                     "n_new": after[index], "v_old": old, "v_new": new, "tap": loaded,
+                     "ideal": ideal_tap(new, supply), "nearest": nearest_tap(new, supply), "peak": peak,
+                     "shortest": shortest})
+    return rows
+
+
+def write_step(path, trace, analog, request, stop, target):
+    """Frequency of one DVFS step over its target and clk_en, on the analog samples."""
+    inside = (analog["time"] >= request - 40 * TREF) & (analog["time"] <= stop)
+    rows = ["time_s,f_ratio,clk_en"]
+    for time, freq in zip(analog["time"][inside], analog["freq"][inside]):
+        rows.append(f"{time:.6e},{freq / target:.6f},{trajectory.level_at(trace, 'clk_en', time):.0f}")
     Path(path).parent.mkdir(parents=True, exist_ok=True)
     Path(path).write_text("\n".join(rows) + "\n")
+
+
+def wake_table(trace, end):
+    """For each wake: the fall of sleep, the time from it to lock, the N locked, the mode and whether
+    clk_en stayed low from the sleep gate until lock."""
+    rises = trajectory.rising(trace, "sleep")
+    clk_rises = trajectory.rising(trace, "clk_en")
+    rows = []
+    for index, (fall, lock) in enumerate(trajectory.wake_times(trace, end)):
+        start = float(rises[rises < fall][-1])
+        stop = fall + lock if np.isfinite(lock) else fall + WAKE_WAIT * TREF
+        n = CODES.get(trajectory.bits_at(trace, P_CODE, stop + TREF)) if np.isfinite(lock) else None
+        closed = trajectory.level_at(trace, "clk_en", start + 4 * TREF) == 0
+        closed &= not np.any((clk_rises > start) & (clk_rises < stop))
+        opened = bool(np.any((clk_rises >= stop) & (clk_rises <= stop + 2 * TREF)))
+        rows.append({"sleep": start, "wake": fall, "lock": lock, "n": n, "mode": "gated" if index % 2 else "running",
+                     "gate": bool(closed and opened)})
+    return rows
+
+
+def wake_errors(rows):
+    """Wakes that did not lock at the N requested while asleep (N = 8 first, then upward), or whose
+    clk_en was not low from the sleep gate until lock and high at it."""
+    return sum(row["n"] != CODES[index % len(CODES)] or not row["gate"] for index, row in enumerate(rows))
+
+
+def print_wakes(name, rows):
+    for row in rows:
+        lock = f"{row['lock'] * 1e6:.3f} us" if np.isfinite(row["lock"]) else "none"
+        print(f"{name} wake at {row['wake'] * 1e6:.3f} us, {row['mode']}, to N {row['n']}: lock {lock},"
+              f" clk_en closed until lock and opened at it {'yes' if row['gate'] else 'no'}")
+
+
+def write_wake(path, trace, analog, row):
+    """Mean frequency and Vctrl over each reference cycle of one sleep and wake, with clk_en, asleep and
+    lock at the cycle's end."""
+    start = row["sleep"] - WAKE_LEAD * TREF
+    stop = row["wake"] + (row["lock"] if np.isfinite(row["lock"]) else WAKE_WAIT * TREF) + WAKE_LEAD * TREF
+    # the phase is integrated from a cycle earlier, so that the first cycle starts on an interpolated sample
+    freq = trajectory.period_frequency(analog["time"], analog["freq"], start - TREF, stop, TREF)[1:]
+    rows = ["time_s,f_hz,vctrl_v,clk_en,asleep,lock"]
+    for index, value in enumerate(freq):
+        time = start + (index + 1) * TREF
+        inside = (analog["time"] >= time - TREF) & (analog["time"] <= time)
+        vctrl = float(np.mean(analog["vctrl"][inside])) if inside.any() else float(np.interp(time, analog["time"],
+                                                                                            analog["vctrl"]))
+        levels = [trajectory.level_at(trace, name, time) for name in ("clk_en", "asleep", "lock")]
+        rows.append(f"{time:.6e},{value:.6e},{vctrl:.5f}," + ",".join(f"{level:.0f}" for level in levels))
+    Path(path).parent.mkdir(parents=True, exist_ok=True)
+    Path(path).write_text("\n".join(rows) + "\n")
+
+
+def kick_spur(analog, kvco, end):
+    """Largest sideband at 4 GHz from Vctrl over the last SPUR_CYCLES before the end, at the harmonics of
+    the comparator clock that are not harmonics of the reference. Returns (dBc, harmonic)."""
+    count = int(round(SPUR_CYCLES * TREF / SAMPLE))
+    start = end - count * SAMPLE
+    times = start + SAMPLE * np.arange(count)
+    if times[0] < analog["time"][0] or times[-1] > analog["time"][-1]:
+        raise BenchError("the spur window lies outside the run")
+    values = np.interp(times, analog["time"], analog["vctrl"])
+    spectrum = 2 * np.abs(np.fft.rfft(values - values.mean())) / count
+    step = SPUR_CYCLES // COMPARE_CYCLES
+    found = []
+    for harmonic in range(1, COMPARE_CYCLES):
+        amplitude = float(spectrum[harmonic * step])
+        if amplitude > 0:
+            found.append((loop_gain.spur_dbc(amplitude, kvco, harmonic * REFERENCE / COMPARE_CYCLES), harmonic))
+    if not found:
+        raise BenchError("no comparator harmonic in Vctrl to read a spur from")
+    return max(found)
 
 
 def loop_figures(blocks, bands):
@@ -629,21 +783,74 @@ def step_agreement(corner, blocks, band, cpu):
     return gaps
 
 
+def run_setups(corner, blocks):
+    """The two behavioural runs: running then gated steps at the corner, and running steps after the supply
+    has moved from the other end to the corner's own, then after the ring has moved to the other
+    temperature end."""
+    ring_fit = blocks["ring"]
+    still = [0.0] * 16
+    return {
+        "steps": dict(move=0, tail=TAIL, shift=still, fit_start=0, drift=still, supply=(corner.vdd, corner.vdd)),
+        "moved": dict(move=1, tail=0, shift=ring_fit["shift_supply"], fit_start=1, drift=ring_fit["shift_temp"],
+                      supply=(other_end(corner.vdd, SUPPLY_ENDS), corner.vdd)),
+    }
+
+
+def print_steps(name, rows):
+    for row in rows:
+        print(f"{name} step at {row['request'] * 1e6:.3f} us, N {row['n_old']} to {row['n_new']}:"
+              f" relock {row['relock'] * 1e6:.3f} us, lock {row['lock'] * 1e6:.3f} us,"
+              f" Vctrl {row['v_old']:.4f} to {row['v_new']:.4f} V, tap {row['tap']} against {row['ideal']:.2f},"
+              f" peak f/f_new {row['peak'] / (row['n_new'] * REFERENCE):.4f},"
+              f" over the larger target {row['peak'] / (max(row['n_old'], row['n_new']) * REFERENCE):.4f},"
+              f" shortest period over it {row['shortest'] / (max(row['n_old'], row['n_new']) * REFERENCE):.4f}")
+
+
+def tap_errors(name, rows):
+    """Worst tap error of each N in a run, the loaded tap against the one nearest the lock voltage."""
+    worst = {}
+    for row in rows:
+        error = row["tap"] - row["nearest"]
+        if abs(error) >= abs(worst.get(row["n_new"], 0)):
+            worst[row["n_new"]] = error
+    for n, error in sorted(worst.items()):
+        print(f"{name} tap error at N {n}: {error:+d}")
+    return max(abs(error) for error in worst.values())
+
+
+def gated_open(trace, rows):
+    """Gated steps in which clk_en was high between two cycles after the request and lock, or did not
+    rise within four cycles of lock."""
+    rises = trajectory.rising(trace, "clk_en")
+    count = 0
+    for row in rows:
+        request, lock = row["request"], row["lock"]
+        if not np.isfinite(lock):
+            count += 1
+            continue
+        early = trajectory.level_at(trace, "clk_en", request + 2 * TREF) != 0
+        early |= bool(np.any((rises > request) & (rises < request + lock - TREF)))
+        late = not np.any((rises >= request + lock - TREF) & (rises <= request + lock + 4 * TREF))
+        count += int(early or late)
+    return count
+
+
 def model_mode(corner, blocks, cpu):
     """The behavioural runs, printing each figure as soon as it is known."""
-    ring_fit = blocks["ring"]
     window = (SPACING - 1) * TREF
-
-    # cold start at the corner and the twenty ordered steps
-    trace, analog, steps = run_steps(corner, blocks, "steps", 0, [0.0] * 16, 0, cpu)
-    valid = [trajectory.bits_at(trace, (f"valid{code}",), steps[0][0]) for code in CODES]
-    bands = stored_bands(trace, steps)
-    slowest = max(range(len(steps)), key=lambda index: np.nan_to_num(steps[index][1], nan=window))
-    stop = steps[slowest + 1][0] if slowest + 1 < len(steps) else steps[slowest][0] + window
-    write_step(corner.folder / "build" / "dvfs_step.csv", trace, analog, steps[slowest][0], stop)
+    setups = run_setups(corner, blocks)
+    found = dict(zip(setups, spicerun.together(*[
+        functools.partial(run_steps, corner, blocks, name, setup, cpu) for name, setup in setups.items()])))
+    tables = {}
+    for name, (trace, analog, steps, finished) in found.items():
+        table = step_table(trace, analog, steps, finished)
+        first, second = ("running", "gated") if name == "steps" else ("supply", "drift")
+        tables[first], tables[second] = table[:STEPS], table[STEPS:]
 
     # loop gain at each N's lock point
-    rows = loop_figures(blocks, bands)
+    trace, analog, steps, finished = found["steps"]
+    valid = [trajectory.bits_at(trace, (f"valid{code}",), steps[0][0]) for code in CODES]
+    rows = loop_figures(blocks, stored_bands(trace, steps))
     for row in rows:
         print(f"lock point at N {row['n']}: band {row['band']}, vctrl {row['vctrl']:.4f} V,"
               f" kvco {row['kvco'] / 1e9:.3f} GHz/V, icp {row['icp'] * 1e6:.2f} uA,"
@@ -656,41 +863,88 @@ def model_mode(corner, blocks, cpu):
     print(f"reach_bandwidth_max_mhz = {max(value for value, _ in reach) / 1e6:.4f}")
     print(f"reach_phase_margin_deg = {min(margin for _, margin in reach):.3f}")
 
-    # relock and lock over the twenty steps
-    unsettled = sorted({CODES[trajectory.bits_at(trace, ("p2", "p1", "p0"), request + 8 * TREF)]
-                        for request, relock, _ in steps if np.isnan(relock)})
+    # running steps: relock, lock and the frequency over the larger of the two targets
+    table = tables["running"]
+    print_steps("running", table)
+    unsettled = sorted({row["n_new"] for row in table if np.isnan(row["relock"])})
     missing = [CODES[code] for code in CODES if not valid[code]]
-    for request, relock, lock in steps:
-        code = trajectory.bits_at(trace, ("p2", "p1", "p0"), request + 8 * TREF)
-        print(f"step at {request * 1e6:.3f} us to N = {CODES[code]}: relock {relock * 1e6:.3f} us,"
-              f" lock {lock * 1e6:.3f} us")
     if missing:
         print("no stored code for N = " + ", ".join(str(n) for n in missing))
     if unsettled:
         print("steps that did not settle before the next request, to N = " + ", ".join(str(n) for n in unsettled))
     print(f"lock_lost_events = {trajectory.rising(trace, 'lock_lost').size}")
     print(f"bad_requests = {trajectory.rising(trace, 'bad_request').size}")
-    print(f"relock_us = {trajectory.worst([relock for _, relock, _ in steps], window) * 1e6:.4f}")
-    print(f"lock_us = {trajectory.worst([lock for _, _, lock in steps], window) * 1e6:.4f}")
+    print(f"relock_us = {trajectory.worst([row['relock'] for row in table], window) * 1e6:.4f}")
+    print(f"lock_us = {trajectory.worst([row['lock'] for row in table], window) * 1e6:.4f}")
     print(f"calibration_misses = {len(missing) + len(unsettled)}")
+    ratios = [row["peak"] / (max(row["n_old"], row["n_new"]) * REFERENCE) for row in table]
+    gap = max(range(len(table)), key=lambda index: abs(table[index]["v_new"] - table[index]["v_old"]))
+    print(f"largest lock voltage gap: step at {table[gap]['request'] * 1e6:.3f} us, N {table[gap]['n_old']} to"
+          f" {table[gap]['n_new']}, {(table[gap]['v_new'] - table[gap]['v_old']) * 1e3:+.1f} mV")
+    print(f"gap_step_overshoot = {ratios[gap]:.5f}")
+    print(f"step_overshoot = {max(ratios):.5f}")
+    shortest = [row["shortest"] / (max(row["n_old"], row["n_new"]) * REFERENCE) for row in table]
+    print(f"step_cycle_overshoot = {max(shortest):.5f}")
 
-    # cold starts at the other temperature end and at the other supply end, where the fit moves
-    # back to the corner's own and five steps follow, and the loop's own phase step against the
-    # prediction: these run while the noise budget at the N = 16 lock point runs and prints, and
-    # print after it
-    others = (("drift", ring_fit["shift_temp"], "drift_relock_us"),
-              ("supply", ring_fit["shift_supply"], "supply_relock_us"))
+    # kick spur at N = 16 over the tail, with tracking running
+    end = steps[STEPS][0] - TREF
+    _, kvco, _ = lock_point(blocks, trajectory.bits_at(trace, BAND, end), 16)
+    spur_found, harmonic = kick_spur(analog, kvco, end)
+    print(f"kick charge {KICK_CHARGE * 1e15:.4f} fC, largest sideband at {harmonic} x ref/{COMPARE_CYCLES}")
+    print(f"comp_clk_edges = {trajectory.rising(trace, 'comp_clk').size}")
+    print(f"kickback_spur_dbc = {spur_found:.3f}")
+
+    # gated steps
+    table = tables["gated"]
+    print_steps("gated", table)
+    print(f"relock_gated_us = {trajectory.worst([row['relock'] for row in table], window) * 1e6:.4f}")
+    print(f"lock_gated_us = {trajectory.worst([row['lock'] for row in table], window) * 1e6:.4f}")
+    print(f"gated_open_steps = {gated_open(trace, table)}")
+
+    # the step with the largest gap in both modes, for the plot
+    for name in ("running", "gated"):
+        row = tables[name][gap]
+        stop = row["request"] + (row["lock"] if np.isfinite(row["lock"]) else window) + 40 * TREF
+        write_step(corner.folder / "build" / f"dvfs_{name}.csv", trace, analog, row["request"], stop,
+                   row["n_new"] * REFERENCE)
+
+    # wakes at the corner, the first written for the timing plot
+    wake_window = WAKE_WAIT * TREF
+    wakes = wake_table(trace, finished)
+    print_wakes("wake", wakes)
+    write_wake(corner.folder / "build" / "sleep_wake.csv", trace, analog, wakes[0])
+    failures = wake_errors(wakes)
+    print(f"wake_lock_us = {trajectory.worst([row['lock'] for row in wakes], wake_window) * 1e6:.4f}")
+
+    # wakes after the ring's fit has moved between the temperature ends while asleep
+    moved_trace, _, moved_steps, moved_finished = found["moved"]
+    wakes = wake_table(moved_trace, moved_finished)
+    print_wakes("drift", wakes)
+    print(f"wake_lock_drift_us = {trajectory.worst([row['lock'] for row in wakes], wake_window) * 1e6:.4f}")
+    print(f"wake_errors = {failures + wake_errors(wakes)}")
+
+    # relock from the tracked taps at the other supply end and after drift
+    print(f"moved_lock_lost_events = {trajectory.rising(moved_trace, 'lock_lost').size}")
+    errors = []
+    for name, first in (("supply", 0), ("drift", STEPS)):
+        move = float(trajectory.rising(moved_trace, f"{name}_move")[0])
+        print(f"{name}: running tap {trajectory.bits_at(moved_trace, VSEL, move)} at the move,"
+              f" {trajectory.bits_at(moved_trace, VSEL, moved_steps[first][0] - TREF)} before the first step")
+        table = tables[name]
+        print_steps(name, table)
+        relock = trajectory.worst([row["relock"] for row in table], window) * 1e6
+        # the older rows of codes stored at the other end read these passes too
+        print(f"{name}_relock_us = {relock:.4f}")
+        print(f"{name}_relock_tracked_us = {relock:.4f}")
+        errors.append(tap_errors(name, table))
+    print(f"tap_error = {max(errors)}")
+
+    # noise budget at the N = 16 lock point, and the loop's own phase step against the prediction
     top = min((row for row in rows if row["n"] == 16), key=lambda row: row["phase_margin_deg"])
-    _, *found = spicerun.together(
-        lambda: noise.budget(corner, blocks, rows, cpu),
-        *[functools.partial(run_steps, corner, blocks, name, 1, shift, 1, cpu) for name, shift, _ in others],
-        lambda: phase_step_overshoot(corner, blocks, top, cpu))
-    for (name, _, figure), (_, _, other_steps) in zip(others, found):
-        for request, relock, lock in other_steps:
-            print(f"{name} step at {request * 1e6:.3f} us: relock {relock * 1e6:.3f} us, lock {lock * 1e6:.3f} us")
-        print(f"{figure} = {trajectory.worst([relock for _, relock, _ in other_steps], window) * 1e6:.4f}")
+    _, overshoot = spicerun.together(lambda: noise.budget(corner, blocks, rows, cpu),
+                                     lambda: phase_step_overshoot(corner, blocks, top, cpu))
     print(f"predicted_overshoot_pct = {top['overshoot_pct']:.2f}")
-    print(f"phase_step_overshoot_pct = {found[-1]:.2f}")
+    print(f"phase_step_overshoot_pct = {overshoot:.2f}")
 
 
 def settle_point(blocks, n):

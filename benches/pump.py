@@ -15,12 +15,18 @@ LOCK_POINT = 0.35
 BRANCH = "@n.xbias.ngm1[ids]"
 REFERENCE_PERIOD = 4e-9
 RIPPLE_CYCLES = 8
+TAP = 3                        # 0.272 V
 POWER_CYCLES = 4
 
 
 def states(vdd):
     """Source levels of up, upb, dn, dnb for the idle, UP-only and DN-only sweeps."""
     return {"idle": (0, vdd, 0, vdd), "up": (vdd, 0, 0, vdd), "dn": (0, vdd, vdd, 0)}
+
+
+def tap_resistors(tap):
+    """vsel4..vsel0 tied through 1 kOhm to the rails for one tap."""
+    return "\n".join(f"Rsel{bit} vsel{bit} {'vdd' if tap >> bit & 1 else 0} 1k" for bit in range(5))
 
 
 def dc_deck(corner, mismatch=0, seed=None, probes=None):
@@ -43,9 +49,8 @@ def dc_deck(corner, mismatch=0, seed=None, probes=None):
 Vdd vdd 0 {{vdd}}
 Ven en0 0 {{vdd}}
 Ren en0 en 1k
-Rsel0 vsel0 0 1k
-Rsel1 vsel1 0 1k
-Xbias en vsel0 vsel1 ibias vpre vdd 0 tavlok_bias mismatch={mismatch}
+{tap_resistors(TAP)}
+Xbias en vsel0 vsel1 vsel2 vsel3 vsel4 ibias vpre vdd 0 tavlok_bias mismatch={mismatch}
 Cpre vpre 0 {{21p*cap_scale}}
 
 * up and dn held through the source impedance of the pfd outputs
@@ -86,9 +91,8 @@ Vdd vdd 0 {{vdd}}
 Vpump vpump 0 {{vdd}}
 Ven en0 0 {{vdd}}
 Ren en0 en 1k
-Rsel0 vsel0 0 1k
-Rsel1 vsel1 0 1k
-Xbias en vsel0 vsel1 ibias vpre vdd 0 tavlok_bias
+{tap_resistors(TAP)}
+Xbias en vsel0 vsel1 vsel2 vsel3 vsel4 ibias vpre vdd 0 tavlok_bias
 
 * pfd reset pulses, both sides together
 Vup up0 0 pulse(0 {vdd} 1n {pulse})

@@ -22,17 +22,7 @@ PROBES = [
 
 
 def own_draws(draws):
-    """Fails unless every probed instance drew its own nonzero offset in every seed, and seeds differ."""
-    values = np.array([[seed_draws[name] for name, _ in PROBES] for seed_draws in draws], dtype=float)
-    if values.size == 0 or not np.all(np.isfinite(values)):
-        raise measure.MeasureError("no delvtrand read back")
-    if np.any(values == 0):
-        raise measure.MeasureError("an instance drew no offset, so mismatch is off")
-    for row in values:
-        if np.unique(row).size != row.size:
-            raise measure.MeasureError("two instances share one draw")
-    if values.shape[0] > 1 and np.unique(values[:, 0]).size != values.shape[0]:
-        raise measure.MeasureError("two seeds gave the same draw")
+    measure.own_draws(draws, [name for name, _ in PROBES])
 
 
 def worst(results):

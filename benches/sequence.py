@@ -20,6 +20,8 @@ ERROR = 50e-12                 # feedback lag at the first comparison after rele
 RAMP = 2e-9
 ENABLE = 3e-9
 STEP = 50e-12
+FIRST_TAP = 27                 # 0.428 V at 0.7 V
+LOCK_TAP = 15                  # 0.35 V
 
 
 def timeline():
@@ -40,9 +42,12 @@ def deck(corner, max_step=STEP):
     hold = pwl([(0, vdd), (trial, vdd), (trial + rise, 0), (step, 0), (step + rise, vdd), (release, vdd),
                 (release + rise, 0)])
     park = pwl([(0, vdd), (release + PERIOD / 2, vdd), (release + PERIOD / 2 + rise, 0)])
-    # tap 0.43 V until the DVFS step, then the 0.35 V lock tap
-    vsel0 = pwl([(0, 0), (step, 0), (step + rise, vdd)])
-    vsel1 = pwl([(0, vdd), (step, vdd), (step + rise, 0)])
+    # tap 27 (0.428 V) until the DVFS step, then the 0.35 V lock tap
+    vsel = []
+    for bit in range(5):
+        before, after = (vdd if FIRST_TAP >> bit & 1 else 0), (vdd if LOCK_TAP >> bit & 1 else 0)
+        vsel.append(f"Vsel{bit} vsel{bit} 0 {pwl([(0, before), (step, before), (step + rise, after)])}")
+    vsel = "\n".join(vsel)
     stop = release + 4 * PERIOD
     first_fb = release + PERIOD + ERROR
     # the bias finds no operating point with en low, so the run ramps the supplies from zero.
@@ -57,12 +62,11 @@ Vrefin refin 0 pulse(0 {vdd} {step - PERIOD / 2} {rise} {rise} {PERIOD / 2 - ris
 {spicerun.driver("fb", "fbin")}Ven en 0 pwl(0 0 {ENABLE} 0 {ENABLE + rise} {vdd})
 Vhold hold 0 {hold}
 Vpark park 0 {park}
-Vsel0 vsel0 0 {vsel0}
-Vsel1 vsel1 0 {vsel1}
+{vsel}
 Xpfd ref fb park up upb dn dnb up_wide dn_wide vdd 0 tavlok_pfd
 Xpump up upb dn dnb vctrl c1 ibias vdd 0 tavlok_pump
 Xfilter vctrl c1 hold vpre vdd 0 tavlok_filter
-Xbias en vsel0 vsel1 ibias vpre vdd 0 tavlok_bias
+Xbias en vsel0 vsel1 vsel2 vsel3 vsel4 ibias vpre vdd 0 tavlok_bias
 .tran 20p {stop} 0 {max_step:.4g} uic
 .control
 run

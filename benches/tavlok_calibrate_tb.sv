@@ -4,18 +4,19 @@
 module tavlok_calibrate_tb;
 
   localparam real RefNs     = 4.0;
-  localparam int  CalCycles = 6000;
+  localparam int  CalCycles = 9000;
 
   logic       ref_clk = 1'b0;
   logic       rst_n = 1'b0;
   logic [2:0] code_addr = 3'd0;
-  logic       fb, up, dn, up_wide, dn_wide;
+  logic       fb, up, dn, up_wide, dn_wide, comp_out;
   logic [3:0] band;
   logic [2:0] p;
   logic       hold, park, div_rst_n, bias_en;
-  logic [1:0] vsel;
+  logic [4:0] vsel;
   logic       lock, lock_lost, cal_busy, cal_fail, bad_request;
-  logic [4:0] code_rdata;
+  logic [9:0] code_rdata;
+  logic       comp_clk, clk_en, code_edge;
 
   always #(RefNs / 2) ref_clk = ~ref_clk;
 
@@ -40,7 +41,14 @@ module tavlok_calibrate_tb;
     .cal_busy    (cal_busy),
     .cal_fail    (cal_fail),
     .bad_request (bad_request),
-    .code_rdata  (code_rdata)
+    .step_mode   (1'b0),
+    .sleep       (1'b0),
+    .comp_out    (comp_out),
+    .code_rdata  (code_rdata),
+    .comp_clk    (comp_clk),
+    .clk_en      (clk_en),
+    .asleep      (),
+    .code_edge   (code_edge)
   );
 
   tavlok_loop_model u_model (
@@ -52,7 +60,9 @@ module tavlok_calibrate_tb;
     .div_rst_n (div_rst_n),
     .vsel      (vsel),
     .bias_en   (bias_en),
+    .comp_clk  (comp_clk),
     .fb        (fb),
+    .comp_out  (comp_out),
     .up        (up),
     .dn        (dn),
     .up_wide   (up_wide),
@@ -79,7 +89,7 @@ module tavlok_calibrate_tb;
     for (int address = 0; address < 5; address++) begin
       code_addr = 3'(address);
       #0.001;
-      $display("code %0d band %0d valid %0d", address, code_rdata[3:0], code_rdata[4]);
+      $display("code %0d band %0d valid %0d", address, code_rdata[3:0], code_rdata[9]);
     end
     $display("cal_fail = %0d", cal_fail);
     $display("calibration_cycles = %0d", cycles + 4);

@@ -25,8 +25,9 @@ module tavlok_divider_logic_top #(
   logic       rst_n;
   logic       n_req;
   logic       hold, park, lock, lock_lost, cal_busy, cal_fail, bias_en;
-  logic [1:0] vsel;
-  logic [4:0] code_rdata;
+  logic [4:0] vsel;
+  logic [9:0] code_rdata;
+  logic       comp_clk, clk_en, code_edge;
   int         fb_edges;
 
   tavlok_ctrl u_ctrl (
@@ -50,7 +51,14 @@ module tavlok_divider_logic_top #(
     .cal_busy    (cal_busy),
     .cal_fail    (cal_fail),
     .bad_request (bad_request),
-    .code_rdata  (code_rdata)
+    .step_mode   (1'b0),
+    .sleep       (1'b0),
+    .comp_out    (1'b0),
+    .code_rdata  (code_rdata),
+    .comp_clk    (comp_clk),
+    .clk_en      (clk_en),
+    .asleep      (),
+    .code_edge   (code_edge)
   );
 
   // ref stays inside Icarus, since as a port each of its edges would cut an analog time step

@@ -7,9 +7,11 @@ module tavlok_loop_model (
   input  logic       hold,
   input  logic       park,
   input  logic       div_rst_n,
-  input  logic [1:0] vsel,
+  input  logic [4:0] vsel,
   input  logic       bias_en,
+  input  logic       comp_clk,
   output logic       fb,
+  output logic       comp_out,
   output logic       up,
   output logic       dn,
   output logic       up_wide,
@@ -90,14 +92,20 @@ module tavlok_loop_model (
     return ghz;
   endfunction
 
+  // ladder taps as a fraction of vdd
+  function automatic real tap_of(input int code);
+    return Vdd * (0.2525 + 0.0065 * code) / 0.7;
+  endfunction
+
   function automatic real tap_volts();
     if (!bias_en) return 0.0;
-    case (vsel)
-      2'b00:   return 0.27;
-      2'b10:   return 0.43;
-      default: return 0.35;
-    endcase
+    return tap_of(vsel);
   endfunction
+
+  // clocked comparator of vctrl against vpre, latched until the next rising comp_clk
+  initial comp_out = 1'b0;
+
+  always @(posedge comp_clk) comp_out = vctrl > tap_volts();
 
   // net UP minus DN time since the last filter update
   function automatic void close_segment();

@@ -1,13 +1,15 @@
 * tavlok_buffer: inverter chains from the ring to the tile clock and the divider
-.subckt tavlok_buffer inp inn clk ckdiv vdd vss
+.subckt tavlok_buffer inp inn clk ckdiv gate_en gate_ck vdd vss
 
-* tile clock
+* tile clock, gated at its middle stage
 Cina inp a0 {6f*cap_scale}                 $ ac coupling: the ring swings only to vtop, near 0.4 V
-Rfba a1 a0 {150k*res_scale}                $ holds a0 at the first stage's own threshold, so clk stays near 50 %
-Nan1 a1 a0 vss vss nmos_lvt nfin=3
-Nap1 a1 a0 vdd vdd pmos_lvt nfin=3
-Nan2 a2 a1 vss vss nmos_lvt nfin=8
-Nap2 a2 a1 vdd vdd pmos_lvt nfin=8
+Rfba gate_ck a0 {150k*res_scale}           $ holds a0 at the first stage's own threshold, so clk stays near 50 %
+Nan1 gate_ck a0 vss vss nmos_lvt nfin=3
+Nap1 gate_ck a0 vdd vdd pmos_lvt nfin=3
+Nan2 a2 gate_ck ag vss nmos_lvt nfin=10    $ wider than the inverter it replaces, to make up for the series device
+Nag2 ag gate_en vss vss nmos_lvt nfin=24    $ static while the clock runs, so wide for a low series resistance
+Nap2 a2 gate_ck vdd vdd pmos_lvt nfin=8
+Npg2 a2 gate_en vdd vdd pmos_lvt nfin=1     $ only holds a2 high while gated, so no speed is needed
 Nan3 clk a2 vss vss nmos_lvt nfin=20       $ 20 fF of clock input plus wire within 25 ps at ss_hot
 Nap3 clk a2 vdd vdd pmos_lvt nfin=24
 
@@ -23,7 +25,8 @@ Nbp3 ckdiv b2 vdd vdd pmos_lvt nfin=3
 
 * wiring
 Cwa0 a0 vss {wire_cap}
-Cwa1 a1 vss {wire_cap}
+Cwa1 gate_ck vss {wire_cap}
+Cwag ag vss {wire_cap}
 Cwa2 a2 vss {wire_cap}
 Cwb0 b0 vss {wire_cap}
 Cwb1 b1 vss {wire_cap}

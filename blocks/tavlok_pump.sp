@@ -148,8 +148,14 @@ Nrno rep vnh srn vss nmos_lvt nfin=32 delvtrand={mismatch*agauss(0, 25m/sqrt(32)
 Nrnd dummy vnl srn vss nmos_lvt nfin=32 delvtrand={mismatch*agauss(0, 25m/sqrt(32), 1)}
 
 * replica amplifier
-Nra ra rep rt vss nmos_slvt nfin=8 delvtrand={mismatch*agauss(0, 25m/sqrt(8), 1)}        $ input pair works down to v(c1) = 0.25 V
-Nrb vbp c1 rt vss nmos_slvt nfin=8 delvtrand={mismatch*agauss(0, 25m/sqrt(8), 1)}
+Nra1 ra rep ra1 vss nmos_slvt nfin=8 delvtrand={mismatch*agauss(0, 25m/sqrt(8), 1)}  $ input pair works down to v(c1) = 0.25 V, stacked 4 high to cut its offset by half
+Nra2 ra1 rep ra2 vss nmos_slvt nfin=8 delvtrand={mismatch*agauss(0, 25m/sqrt(8), 1)}
+Nra3 ra2 rep ra3 vss nmos_slvt nfin=8 delvtrand={mismatch*agauss(0, 25m/sqrt(8), 1)}
+Nra4 ra3 rep rt vss nmos_slvt nfin=8 delvtrand={mismatch*agauss(0, 25m/sqrt(8), 1)}
+Nrb1 vbp c1 rb1 vss nmos_slvt nfin=8 delvtrand={mismatch*agauss(0, 25m/sqrt(8), 1)}
+Nrb2 rb1 c1 rb2 vss nmos_slvt nfin=8 delvtrand={mismatch*agauss(0, 25m/sqrt(8), 1)}
+Nrb3 rb2 c1 rb3 vss nmos_slvt nfin=8 delvtrand={mismatch*agauss(0, 25m/sqrt(8), 1)}
+Nrb4 rb3 c1 rt vss nmos_slvt nfin=8 delvtrand={mismatch*agauss(0, 25m/sqrt(8), 1)}
 Nrla ra ra vdd vdd pmos_lvt nfin=2 delvtrand={mismatch*agauss(0, 25m/sqrt(2), 1)}
 Nrlb vbp ra vdd vdd pmos_lvt nfin=2 delvtrand={mismatch*agauss(0, 25m/sqrt(2), 1)}
 Nrt rt vbn vss vss nmos_lvt nfin=1 delvtrand={mismatch*agauss(0, 25m/sqrt(1), 1)}
@@ -220,6 +226,12 @@ Cw_rep rep vss {wire_cap}
 Cw_vbp vbp vss {wire_cap}
 Cw_ra ra vss {wire_cap}
 Cw_rt rt vss {wire_cap}
+Cw_ra1 ra1 vss {wire_cap}
+Cw_ra2 ra2 vss {wire_cap}
+Cw_ra3 ra3 vss {wire_cap}
+Cw_rb1 rb1 vss {wire_cap}
+Cw_rb2 rb2 vss {wire_cap}
+Cw_rb3 rb3 vss {wire_cap}
 Cw_da da vss {wire_cap}
 Cw_db db vss {wire_cap}
 Cw_dt dt vss {wire_cap}

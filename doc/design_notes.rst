@@ -91,8 +91,106 @@ Single rvt rail diode
    With one rvt fin per rail diode the swing was 0.36 V, and the offset still read 11.2 ps at
    0.45 V at ff, 100 C, 0.665 V. Each diode is now two rvt fins in series.
 
+Mismatch run after the 32-tap ladder
+   The larger bias ladder changed the draws of the mismatch seeds, and the mismatch run read
+   4.581 % (seed 20) against the 4.25 % margin row (pump_mismatch bench, tt, commit c5a3c9a).
+   The replica amplifier's input pair is now stacked four high, 4 x 8 slvt fins a side, which
+   halves its offset, and the run reads 2.692 % (seed 20) at commit 73ae66e. The pump bench at
+   that commit reads 0.0102, 0.0737 and 0.0046 % mismatch at tt, ss_hot and ff_cold, and 0.817 %
+   at ss_hot with R low.
+
 Bias
 ----
+
+The vpre preset comes from a ladder of 32 taps between vdd and a footer on en. Tap k sits at
+vdd (0.2525 + 0.0065 k) / 0.7, which is 0.2525 to 0.454 V in steps of 6.5 mV at 0.7 V, and tap 15
+is 0.35 V. The old presets of 0.27, 0.35 and 0.43 V are now taps 3, 15 and 27, and every bench
+deck that holds one tap keeps the tap it had. The taps divide vdd on purpose. The control logic
+walks the running tap to Vctrl through the comparator while locked and shifts every stored tap
+by the same amount, so a supply move is carried in the stored taps as a temperature move is
+(design review, LR-6). The ladder draws 10 uA at 0.7 V.
+
+.. list-table:: Ladder and select tree
+   :header-rows: 1
+
+   * - Part
+     - Devices
+     - Reason
+   * - Rtop
+     - 24.6 kOhm
+     - 0.246 V above tap 31 at 0.7 V
+   * - Rtap1 to Rtap31
+     - 650 Ohm each
+     - one tap, 6.5 mV at 0.7 V
+   * - Rbottom
+     - 25.17 kOhm
+     - 0.2525 V below tap 0, less the footer's 83 Ohm at tt
+   * - Nfoot
+     - lvt, 64 fins, gate on en
+     - 83 Ohm at tt and 114 Ohm at ss_hot, and no ladder current with en low
+   * - select tree
+     - five levels of slvt pass pairs, 2 fins each side
+     - one level a vsel bit, from vsel0 at the taps to vsel4 at vref
+   * - select complements
+     - one lvt inverter a bit
+     - local to the tree
+
+The tree drives only the buffer's input gate and Cref, so it carries no dc current. A pair of
+one slvt fin a side measured 5 to 9 kOhm at 0.25 and 0.45 V with its gates at the corner's
+supply, at all three corners, in a deck outside the benches. The buffer is the two-stage
+follower of the three-tap design with its output PMOS at 240 fins and its diode loads at 12
+fins, so both run at about 0.42 uA a fin.
+
+The bias deck holds each tap for three 120 ns windows (no load, sinking 50 uA, sourcing 50 uA)
+and reads vpre at the end of each window. vsel counts up from tap 0, so every step is one tap.
+The run is 11.8 us on a 1 ns print step (14948 time points at tt) and takes about 65 s of CPU
+for each case at tt, against about 16 s for the three-tap deck (bias bench, tt, commits 73ae66e
+and 9961d37). Signoff runs the typical and the low passive case side by side. With vsel2 and
+vsel3 swapped at the bias instance, a copy of the deck read tap_select 16 and vpre_error
+27.1 mV at tt, so the two rows catch a select tree that reaches the wrong tap.
+
+.. list-table:: Bias deck at commit 73ae66e
+   :header-rows: 1
+
+   * - Row
+     - tt
+     - ss_hot
+     - ff_cold
+     - ss_hot, R 0.8, C 0.85
+   * - vpre_error (mV)
+     - 1.161
+     - 1.638
+     - 0.967
+     - 1.291
+   * - tap_select
+     - 0
+     - 0
+     - 0
+     - 0
+   * - vpre_sink (mV)
+     - 1.142
+     - 1.592
+     - 0.948
+     - 1.028
+   * - vpre_source (mV)
+     - 0.816
+     - 1.214
+     - 0.654
+     - 1.060
+   * - bias_settle (ns)
+     - 66.6
+     - 109.9
+     - 41.7
+     - 60.3
+   * - bias_power (mW)
+     - 0.110
+     - 0.102
+     - 0.143
+     - 0.154
+
+With en low, bias, pump and filter drew 0.06 uA at tt and 0.83 uA at ss_hot from the bias
+supply with the hold switch open, against 10.0 and 9.9 uA for the three-tap ladder. These
+figures come from a deck outside the benches on the netlists of commits c5a3c9a and 9961d37.
 
 Operating point with en low
    The operating point of bias, pump and filter did not converge with en low. Park devices were
@@ -120,6 +218,20 @@ vpre buffer offset
    diode loads at its current, which unbalanced the first stage. The output PMOS is now lvt with
    48 fins, and the worst error is 4.05 mV sinking and 3.53 mV sourcing at ss_hot. The bias deck
    presets through the real tavlok_filter in place of two 700 Ohm resistors.
+
+vpre error at ss_hot with R low
+   The first runs of the 32-tap deck, with the 96-fin output PMOS of the three-tap buffer, read
+   a worst vpre error of 3.30 mV against the 3 mV row at ss_hot with R at 0.8 and C at 0.85, and
+   two taps lay nearer a neighbour's target than their own. The error is the input step that
+   the first stage needs to move the output PMOS's current by 50 uA. The output PMOS is now 240
+   fins and the diode loads 12 fins, at one current density, and the same run read 1.30 mV. Both runs used
+   80 ns windows on the working tree before commit c5a3c9a.
+
+Load windows of 80 ns
+   With 80 ns windows the bias deck read the sink error 0.1 mV low, because vpre had not
+   settled from the 50 uA step through the filter preset path. At ss, 0.665 V, 100 C with R and
+   C at their typical values, windows of 80, 120 and 200 ns read 1.22, 1.33 and 1.32 mV. The
+   deck uses 120 ns windows.
 
 Ring oscillator
 ---------------
@@ -609,6 +721,13 @@ Trial drift at ss_hot, attempt 2
    switch rails of the offset repair the leakage is about 17 nA, and the drift reads 0.192 mV
    (tt), 0.160 mV (ss_hot) and 0.235 mV (ff_cold) on the sequence bench, so the row is met.
 
+Clock gate flops at mid-rail in the ten-cycle start
+   With tavlok_clkgate in the buffer, the ten-cycle deck's find pass stopped with no operating
+   point (NaN), because the gate's synchroniser flops and the NAND2 input chain start from ckdiv at
+   mid-rail and have no unique dc state. The start now sets the buffer's gate nodes a0 and b0 low
+   in its .ic, as the gate leaves them after reset, and the find pass reaches ten_done at tt (loop
+   bench at tt on commit fbd59d3).
+
 Control logic
 -------------
 
@@ -626,8 +745,9 @@ Loop model stuck at time zero
 Preset of 17 cycles between two values of N
    At the change to the next N during calibration, and at the load after calibration, hold rises
    one decision cycle before band and p change, so hold lasts 17 cycles there. The bench checks
-   that band, p and vsel are steady for at least 16 cycles before every release, and that every
-   DVFS step releases exactly 16 cycles after n_req.
+   that vsel is steady for at least 16 cycles and band and p for at least two before every
+   release, and that each DVFS step releases exactly 16 cycles after the accepting edge, or 18 for
+   a gated step and for a running step to a lower tap.
 
 Band-edge case too close to the reach
    A target 8.7 % above band 15's 0.35 V frequency left less than one count of reach at 0.43 V,
@@ -639,6 +759,61 @@ Band-0 cases tied to one ring table
    With the ring table retyped from the new ring, band 0 at 0.27 V came to 1.955 GHz, under the
    case's own set-up bound of 2.03 GHz, and low_edge_outside_sets_cal_fail failed. Both band-0
    cases now derive their scale from the table, as the band-15 cases do.
+
+Lock asserted for one cycle at the end of calibration
+   With the tap reads, the loop is locked on N = 16 when calibration ends. cal_busy fell in the
+   cycle that stored the last tap, while the lock detector still held that lock, so the lock port
+   rose for one cycle before the first load, and the testbench's wait for lock returned at once
+   (dr1_inside_locks and two other checks failed). cal_busy now falls with the first load, and the
+   lock port is also gated by the states in which the loop runs.
+
+First load took a held request
+   The request held over a tracking move shares the code address with n_sel. The first version
+   took the held address whenever no new request was present, so the load after calibration read
+   code 0 whatever n_sel was, and a cold start with n_sel at N = 16 locked on N = 8. The held
+   address is now used only while a held request is pending.
+
+Drift before tracking starts is not carried to the other codes
+   After each lock the running N's tap is read again, which takes the 128-cycle settle and five
+   decisions, about 450 cycles, before tracking starts. A ring drift in that time enters the
+   running tap through the read and is not applied to the other stored taps. The logic bench's 5 %
+   drift, ramped at 0.1 % every 64 cycles from the lock, left three codes one tap low for that
+   reason. The read is kept, so that a step never shifts the other codes by the error of the tap
+   it was preset from, and the bench now ramps its drift once tracking runs, where every tap
+   matches (logic bench, commit 730d646). Thermal drift over 1.8 us is far below one tap.
+
+Logic bench hung under fault_logic
+   With the band search reversed, no code is valid, the request made during a tracking move is never
+   accepted, and the testbench's wait for that acceptance never returned, so the bench reached the
+   900 s time-out it was started with instead of reporting its failures. The wait is now bounded by
+   a count of reference cycles, and a run past 1.5 ms of simulated time (about three times a normal
+   run) ends with a failed check. fault_logic now ends with 98 failed checks.
+
+Die fill with sleep
+   The sleep synchroniser, the three sleep states, the wake target and asleep take the synthesised
+   cell area from 380.7 to 393.8 um^2, and the 24 um die came to 87 % after global route. The flow
+   bench then ran out of its 20 minutes in detailed routing, in the second iteration with 71
+   violations left at 70 % (flow bench on b93e97c, with the machine shared). A 25 um die (79 % at
+   synthesis, 81 % after global route) routes with no violation in four iterations and keeps
+   83.7 ps of setup at the slow corner and 18.3 ps of hold at the fast corner, with 419.3 um^2 of
+   cells (flow bench on 8863478 with the 25 um die). The flow now uses the 28 um die of Detailed
+   route of the grown logic, which holds the sleep logic too.
+
+fault_flow on a die that routes
+   With the 25 um die the die-cut fault_flow no longer applied, and its cut had to go to about
+   91 % fill to miss setup. At 23.5 um (91 %) the flow bench ran out of its 20 minutes in detailed
+   routing, in the third iteration with 136 violations (flow bench on a copy of d9d3d4e), and a
+   run that times out is not a catch. fault_flow now keeps the die and carries the fb counter four
+   bits wider than the count it delivers. The count is the same, the cell area rises to 429.9 um^2,
+   and the longer ripple carry misses setup at the slow corner by 170.7 ps after routing, with no
+   route violation and hold met (flow bench on a copy of d9d3d4e with the patch).
+
+Calibration length after a reset while asleep
+   The first version of reset_while_asleep_recalibrates asked for the same calibration length as
+   the cold start (6,405 reference cycles) and failed at 6,402 (logic bench on the working tree
+   of b93e97c). The tap reads lock from the Vctrl that the previous case left in the loop model, so
+   their lock times differ by a few cycles between runs. The check now holds the recalibration to
+   the 7,000-cycle bound of calibration_length.
 
 Behavioural model
 -----------------
@@ -668,10 +843,10 @@ Array parameters in Icarus
 
 End of the behavioural run
    ngspice's ``stop when`` ends a batch run with "simulation interrupted", which the bench runner
-   takes as a failed run. The model driver waits fixed counts instead (3,600 reference cycles for
-   calibration, 250 for the first lock and 300 between requests), so the length of every run is
-   known before it starts. A calibration that outlasts its allowance pushes the last step past the
-   end, and the bench fails saying so.
+   takes as a failed run. The model driver waits fixed counts instead (7,200 reference cycles for
+   calibration with its tap reads, 250 for the first lock, 1,000 for a move of the fit and 300
+   between requests), so the length of every run is known before it starts. A calibration that
+   outlasts its allowance pushes the last step past the end, and the bench fails saying so.
 
 First feedback edge after release
    The held excess phase was first a fixed share of a reference period, so the first edge came
@@ -701,9 +876,222 @@ Relock from codes stored at the other end, attempt 1
    model reads this offset from the block runs at the corner and is not changed. The causes are
    the ring's drift (band 15 moves 10.3 % between 100 and 0 C) and the pump's offset charge.
 
+Runs of the DVFS modes
+   The running, gated, temperature and supply cases first ran as four runs of twenty steps, each
+   with its own calibration, and took 451 of the bench's 1,048 CPU seconds at tt. Calibration
+   with its tap reads takes about 6,450 reference cycles, half of each run. The cases now share two
+   runs of forty steps (running then gated, and supply then temperature), which take 262 to 359
+   CPU seconds of the bench's 712 to 759 at the three corners (model bench, commit e68641a).
+
+Relock read past the request spacing
+   The last running step and the last supply step read a relock of 5.087 us at tt (model bench,
+   commit 155836c), because their windows ran on through the tail at N = 16 and through the
+   temperature move, where the kicks of a 5 fC placeholder charge and the moving Vctrl took the
+   phase out of the 20 ps window. Each step's relock and lock are now read within the 300 cycles
+   after its request.
+
+Kick spur with the placeholder charge
+   With 5 fC a decision the kick spur read -29.8 dBc at tt (commit 155836c). The comparator
+   bench gives 0.0373 fC at its worst corner, and with it the model reads -63.2 dBc at tt,
+   -63.9 dBc at ss_hot and -64.5 dBc at ff_cold (commit e68641a). The same tt run with no kick
+   reads -79.5 dBc, the floor that the comparator's clocking and the tracking moves leave in the
+   model.
+
+Reset gate of the model's PFD
+   The AND that resets the model's PFD has a fall delay (1 ps) far shorter than its rise delay (the
+   reset width, about 50 ps), which was read as a possible glitch: a rise still pending when an
+   input falls could land after the fall and hold the flops in reset. A deck of the same d_and
+   with one input high for 20 ps inside the 50 ps rise delay gives no output pulse, because
+   XSPICE drops a pending output event once a later evaluation posts an earlier one. The delays
+   are kept, so the reset pulse stays as wide as the measured reset.
+
+Step overshoot at the first comparison after release, attempt 1
+   On every upward running step the per-cycle frequency peaks 1.4 to 2.3 % above the new target
+   about 3 ns after hold is released, and step_overshoot reads 1.01869 at tt (commit 155836c). The
+   preset itself lands within a tap below the lock voltage and the old band is kept on downward
+   taps, so the ring never leaves the hold above its target. The peak comes from the first
+   comparison after park falls. The model's divided output starts 100 ps after the release edge,
+   so the first feedback edge compared lags its reference edge by about 96 ps, and the 54 uA UP
+   pulse puts about 5 fC on C2 (0.4 pF), a 13 mV step of Vctrl that decays with R times C2
+   (1.4 ns, about six cycles at 4 GHz).
+
+Step overshoot at the first comparison after release, attempt 2
+   With the comparator's own kick charge nothing in the step changed: 1.01873 at tt, 1.01366 at
+   ss_hot and 1.02291 at ff_cold, where the pump gives 64.7 uA (model bench, commit e68641a). The
+   step with the largest gap between lock voltages is N 12 to 16 at tt (21.7 mV, 1.01836) and at
+   ss_hot (33.7 mV, 1.01255), and N 8 to 14 at ff_cold (38.0 mV, 1.02198). The row stays
+   missed. The spike scales with the first phase error and the pump current over C2, so it needs
+   a release whose first comparison lags by less than about 50 ps, or a preset on upward steps
+   one tap below the stored tap, so that the spike rides on a frequency 0.6 to 1.2 % below the
+   target. Both are changes to the
+   control logic. The 100 ps start of the model's divider is a model value, and the divider
+   bench's own schedule places the first feedback edge about two ring cycles after release.
+
+Step overshoot over each reference cycle
+   The first measure of step_overshoot took the frequency of single ring cycles, which is stricter
+   than the row, whose frequency is taken over each reference cycle. The bench now counts the
+   ring cycles in each reference cycle from n_req to lock, and prints the single-cycle peak apart
+   as step_cycle_overshoot. The 13 mV spike of the first comparison decays in about 1.4 ns, a third
+   of a reference cycle, so over a reference cycle it adds about a third of its single-cycle
+   peak. step_overshoot reads 1.00643 at tt, 1.00523 at ss_hot and 1.00565 at ff_cold, and the
+   row is met, while step_cycle_overshoot reads 1.01875, 1.01364 and 1.02293 (model bench at each
+   corner on commit 3682674). The step with the largest gap between lock voltages reads 0.95981
+   (N 16 to 12, 21.7 mV) at tt, 0.95026 (N 16 to 12, 33.7 mV) at ss_hot and 1.00201 (N 8 to 14,
+   38.1 mV) at ff_cold. The first comparison's lag is left as it is.
+
+Tap error after the moves
+   The tap loaded at each step is compared with the ladder tap nearest the lock voltage the step
+   settles at, taken at the supply of the moment. The worst error of each N is below (model
+   bench, commit e68641a). At ss_hot the taps stored at 0.735 V put N = 16 on a band that locks at
+   0.438 V at 0.665 V, beyond tap 31 (0.431 V there), where the running tap stops, and the
+   nearest tap there is taken as tap 31.
+
+   .. list-table:: Worst tap error of each N, supply move and temperature move
+      :header-rows: 1
+
+      * - Corner
+        - N = 8
+        - 10
+        - 12
+        - 14
+        - 16
+      * - tt
+        - -1, 0
+        - 0, 0
+        - -1, -1
+        - -1, -1
+        - 0, 0
+      * - ss_hot
+        - -2, -2
+        - -1, -1
+        - -1, -1
+        - -1, -1
+        - -1, 0
+      * - ff_cold
+        - +1, +1
+        - 0, 0
+        - 0, 0
+        - +1, +1
+        - 0, -1
+
+   The running tap is kept on the highest tap below Vctrl, so it reads 0 to 1 tap under the
+   nearest one by itself, and the other taps take the running tap's shift as a ratio of tap
+   voltages. At ss_hot N = 8 lands 1.5 taps under its lock voltage (tap 23 against 24.5 after the
+   supply move, 23 against 25.0 after the temperature move), so tap_error reads 2 there, and at
+   ff_cold the ratio shift leaves N = 8 and 14 up to 1.1 taps above theirs. Rounding the stored
+   taps to the nearest tap, and applying the shift of the other taps rounded rather than cut,
+   would take out the half tap that the rule adds. The row stays missed at ss_hot.
+
+Tap error after the moves, attempt 2
+   The code registers now load the tap nearest each stored position, with a tie going to the
+   lower tap, so a code just read still loads the tap its read found, and a position moved by
+   tracking is rounded rather than cut (commit 3682674). tap_error reads 1 at tt, ss_hot and
+   ff_cold, and the row is met (model bench at each corner on 3682674). The worst errors of each N
+   are below, and logic_tap_error stays at 1 (logic bench on the merge of that commit).
+
+   .. list-table:: Worst tap error of each N with the nearest tap loaded, supply move and
+      temperature move
+      :header-rows: 1
+
+      * - Corner
+        - N = 8
+        - 10
+        - 12
+        - 14
+        - 16
+      * - tt
+        - -1, 0
+        - +1, +1
+        - 0, 0
+        - -1, -1
+        - 0, 0
+      * - ss_hot
+        - -1, -1
+        - -1, -1
+        - 0, 0
+        - -1, -1
+        - -1, 0
+      * - ff_cold
+        - +1, +1
+        - 0, 0
+        - 0, 0
+        - +1, +1
+        - 0, -1
+
+Wakes in the behavioural runs
+   Each of the two behavioural runs ends with five wakes, one to each N from N = 8 up, each
+   requested while asleep and taken alternately in running and gated mode. Each sleep lasts 32
+   reference cycles. In the moved run the ring's fit moves between the corner's temperature and
+   the other end during each sleep, over 40 ns and with no tracking, so every wake starts from taps
+   tracked at the other temperature. The wakes add 2,270 reference cycles (9.1 us) to each run,
+   about 11 % of its length, and no calibration.
+
+   Asleep, the model's pump gives no current, hold is open, the dividers are in reset and the
+   ring's frequency reads zero. No leakage is applied, so Vctrl keeps its level on C1 and C2. A
+   wake from a drained filter was not run. The wake step presets Vctrl through the hold switch
+   for 64 ns, which from 0 V leaves about 1 mV at tt (hold_r_ohm 445, C1 25.0 pF) and about
+   10 mV at ss_hot (628 Ohm, 28.75 pF), one and a half taps.
+
+   About 0.33 us of each wake is fixed: the synchroniser, the 64-cycle bias wait and the 16-cycle
+   preset (two cycles more in gated mode). The rest is acquisition and the two exact windows of
+   the lock detector.
+
+   .. list-table:: Wake to lock from the fall of sleep, worst of five (model bench, commit 8863478)
+      :header-rows: 1
+
+      * - Corner
+        - wake_lock_us
+        - wake_lock_drift_us
+        - cpu_model_s
+        - cpu_s
+      * - tt
+        - 0.904
+        - 0.940
+        - 259.1
+        - 930.0
+      * - ss_hot
+        - 0.876
+        - 0.940
+        - 288.4
+        - 743.9
+      * - ff_cold
+        - 0.896
+        - 0.912
+        - 320.5
+        - 1074.8
+
+   A second tt run on 4d81435, the same model and logic, gave the same wake figures with 340.5 and
+   1,019.7 CPU seconds, so the CPU figures move by up to a third with the load of the shared
+   machine.
+
 
 Benches
 -------
+
+Falling gate sweep of the stacked lvt pmos
+   In the gm/ID table the stack of four lvt pmos at tt read currents of up to 3e8 uA a fin and
+   negative gm/ID, because the falling dc sweep of its gate gave a current linear in the gate
+   voltage, while an operating point at the same bias reads 0.92 uA. The gate is now swept upward
+   for both polarities, and the table generator stops when the drain current does not rise with
+   overdrive over the rows it writes. The regenerated table adds 36 rows that the falling sweep's
+   rounding had dropped (benches/kit_tables.py).
+
+Loop bench past its time-out in CI
+   In the clean-clone CI run of 561bc9f the loop bench at tt had not finished after its
+   30 minutes, with every bench of the configuration running at once. Alone at tt it took 25.6
+   minutes of wall time (1,654 CPU seconds, on fbd59d3), because the settling runs at N = 16 and
+   N = 8 (413 and 311 s), the find pass (100 s) and the ten-cycle run (625 s, 796 transistors) ran
+   one after another. The three chains share no result, so they now run together, and the
+   bench's time-out is 45 minutes.
+
+fault_filter at ss_hot after the wakes
+   With C2 drawn equal to C1 the model bench reads 13.4 to 14.8 degrees of phase margin at tt and
+   ff_cold, so phase_margin fails there. At ss_hot the slower loop takes the moved run past its
+   95.35 us, which is the calibration allowance of 7,200 cycles plus the moves, the steps and the
+   five wakes, and the bench stops with an error, so signoff reads the row at ss_hot as having no
+   value and does not count the fault as caught (clean-clone CI run of 23d4e33). The bench should
+   report an unfinished run as failing figures rather than stop. Until it does, fault_filter stands
+   in signoff/pending.
 
 Stacked rvt inverter chains
    The kit tables' stacked rvt chains found no dc operating point. Those runs start from zero and
@@ -1204,6 +1592,573 @@ No die is both placeable and too small to route
    the 24 um die meets it with 160 ps to spare. A die too small to route therefore stops at
    placement, where flow_routing has no figure at all. The config keeps the platform's density,
    the 17 um die is the fault, and it is aimed at flow_setup, which measures it.
+
+Die fill with the tap reads and tracking
+   The tap reads, the comparator sequencing and the stored tap positions with their shared
+   multiplier take the cell area from 207.3 um^2 (datasheet) to 399.4 um^2, so the 24 um die is 83 %
+   full after routing. It still routes with no violation, and the fb counter's carry chain
+   (binary_q[0] to binary_q[9]) keeps 70 ps of setup slack at the slow corner against 150 ps before,
+   with hold at 18 ps (flow bench on the logic of commit f94f0a9). The 17 um die of fault_flow no
+   longer places, and a 22.5 um die stopped at placement (GPL-0301, 103.4 % with the pin density
+   adjustment). fault_flow now cuts the die to 23 um, 92 % full, which routes with no violation and
+   misses setup on the same carry chain by 263 ps (flow bench on a copy of the same logic with the
+   patch applied).
+
+Detailed route of the grown logic
+   With the DVFS modes the cells take 408.8 um^2, and the 24 um die held them at 83 % of the core.
+   The detailed route then took 15.5 minutes and the flow 1,194 CPU seconds, next to the bench's
+   20-minute time-out, and setup kept 6.7 ps at the slow corner (flow bench on 20a1f0b). The die
+   is now 28 um square, 58 % full, and the router runs four threads. Setup keeps 82.5 ps and hold
+   18.6 ps, with the same figures on one, two and four threads (flow bench on 10ba45e with the new
+   die, and on cbc150f), and the detailed route takes 4 minutes on four threads. The time-out of the flow bench is 30 minutes, because under a full
+   machine a two-thread run took 20 minutes of wall time. A cut of the die from 28 to 23 um still
+   routed with no violation and missed setup by 130 ps at the slow corner (flow bench on a copy of
+   cbc150f with the cut, two threads), but with the sleep logic a die cut no longer routes within
+   the time-out (fault_flow on a die that routes), so fault_flow is the wider fb counter.
+   With the sleep logic on the 28 um die the cells take 423.9 um^2, setup keeps 84.5 ps and hold
+   19.6 ps, and the wider fb counter of fault_flow misses setup by 58.8 ps with no route violation
+   (flow bench on 85cbdbe, and on a copy with the patch applied, four threads).
+
+Comparator
+----------
+
+tavlok_vcomp has two static preamplifiers (an rvt PMOS pair of 16,000 fins a side into 70 kOhm,
+then an slvt NMOS pair of 3,200 fins into 100 kOhm), a StrongARM latch on a buffered clock, and a
+NOR SR latch behind inverters. A first-edge flag clears the SR latch until clk has been high once,
+so out starts low without an initial condition. The flag node armed is charged through a 2-fin
+pmos_sram switch while clk is high, held on 30 fF, and pulled towards vss by the leak of an off
+8-fin nmos_lvt keeper. The vcomp bench gave the figures below (commit db386df).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss_hot
+     - ff_cold
+   * - Three sigma of 20 seeds, mV
+     - 0.975
+     - 1.057
+     - 0.953
+   * - Three times the worst seed, mV
+     - 2.379
+     - 2.449
+     - 2.309
+   * - Kickback on Vctrl, mV
+     - 0.0332
+     - 0.0159
+     - 0.0661
+   * - Kick charge a decision, fC
+     - 0.0214
+     - 0.0112
+     - 0.0374
+   * - Wrong decisions at 1 mV
+     - 0
+     - 0
+     - 0
+   * - Supply power at ref/64, uW
+     - 5.51
+     - 5.75
+     - 7.11
+   * - Bench CPU, s
+     - 254
+     - 234
+     - 416
+
+The input pair loads Vctrl with 564 fF at tt (526 fF at ss_hot, 643 fF at ff_cold), from an ac run
+at 0.35 V with clk low at a62535e, which is more than the filter's C2. The kickback deck carries
+it. Its gate current is 22 pA at tt and 169 pA at ss_hot. The kickback deck at ff_cold read 0.0660
+mV with reltol 1e-5 against 0.0661 mV at the project's 1e-4 (a62535e).
+
+Bias mirrors in weak inversion
+   The first draft took its tail currents from a 2-fin diode through 4- and 12-fin mirrors, all
+   in weak inversion. Under mismatch the tail current came out about twice its design value
+   (seed 3 at tt), and the first stage's loads dropped 0.39 V where 0.15 V was meant. In weak
+   inversion a 25 mV/sqrt(nfin) threshold step moves the current by about 4 % a mV, so every
+   mirror device is now a stack of four with 250 to 2,000 fins a device, about 3 % of current at
+   one sigma (vcomp bench at tt, draft before 7b5f43e).
+
+NMOS input pair out of headroom at 0.45 V
+   With an rvt NMOS first stage and resistor loads to vdd, the tail sat at 0.41 V with the inputs
+   at 0.45 V at ss_hot, and the input devices had 52 mV across them. The first stage is now an
+   rvt PMOS pair with its loads to vss, and the second an slvt NMOS pair whose sources sit above
+   its 0.15 V gates. With 100 kOhm loads the PMOS pair had only 35 mV across it at 0.25 V at
+   ss_hot, so the loads were cut to 70 kOhm (operating points at the three corners, draft before
+   7b5f43e).
+
+Kickback from the latch tail
+   With the preamplifiers biased for the whole period, the clock still pulled 1 fC through the
+   latch's 64-fin input pair when its tail fell. The second stage's outputs dipped 47 mV, the
+   first stage's 14 mV, and Vctrl on C2 moved 2.56 mV (vcomp bench at tt, draft before
+   7b5f43e). The second stage now runs at four times the current into 100 kOhm, and both stages'
+   outputs carry capacitors. With 250 fF on the second stage kickback read 0.121 mV at ff_cold
+   (vcomp bench, draft between 5b5bdf8 and 619e887), so it carries 500 fF and the first stage
+   600 fF.
+
+Supply power from a start-up leak
+   An on rvt stack from the SR latch's output to vss, meant to pull out low before the first
+   edge, drew several uA whenever out was high, and the supply power read 10.2 uW at tt (draft
+   before 7b5f43e). It was removed, and the first-edge flag sets the start state.
+
+Output undefined at the operating point
+   With sizes alone holding the SR latch low, seed 5 at ff_cold found an operating point with out
+   at 0.696 V, and its offset runs stalled 14 ps into every transient (vcomp bench at 5b5bdf8).
+   The flag node armed is now charged while clk is high and held on 10 fF, and 100 MOhm to vss
+   holds it low before the first edge, where it clears the SR latch. A stacked pair of switches
+   onto armed left a node between two off devices, and the operating point failed at ff_cold
+   (draft before 619e887), so the switch is a single device. With 40 fF on armed, out stayed low
+   for the whole 1 ns after the first edge at ss_hot (seed 13, vcomp bench, draft after 4572cdb). With 10 fF out
+   followed the first decision within 0.3 ns for seeds 1, 5, 13 and 17 at ss_hot (15ddfb7). With
+   clk held low armed falls after about 0.7 us, and out then reads low until the next edge.
+
+Flag resistor as a device
+   Priced as a metal meander, Rarm (100 MOhm) took 18,328 um^2, 78 % of the IP (benches/area.py
+   on 730e5c0). It is now an off nmos_lvt keeper of 8 fins, and the switch Narm is a 2-fin
+   pmos_sram device in place of one rvt fin. The keeper must leak more than the off switch at every
+   corner, so that armed has its one operating point near vss, and little enough that Carm still
+   holds armed through the low half of the clock. At 100 C an off nmos_lvt fin with 0.1 V across
+   it leaks 6.3 (ss) to 8.6 (ff, 0.735 V) times as much as an off pmos_sram fin with the rest of
+   the supply across it, against 1.8 to 2.3 times over a pmos_rvt fin. The keeper then holds its
+   margin at under a third of the leak that an slvt keeper would need over a 2-fin rvt switch, and
+   Carm stays small enough for the switch to charge at once. A deck outside
+   the benches on the netlist of db386df gave the figures below. With both devices 3 sigma adverse,
+   armed sits at 20 mV at ss_hot, and at the end of the low half it stays at 0.52 V at ff, 100 C.
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Figure
+        - tt
+        - ss_hot
+        - ff_cold
+        - ff, 0.735 V, 100 C
+      * - armed at the operating point, mV
+        - 0.33
+        - 1.37
+        - 0.19
+        - 1.03
+      * - armb low after the first clock edge, ns
+        - 0.28
+        - 0.47
+        - 0.17
+        - 0.19
+      * - armed at the end of the low half, V
+        - 0.696
+        - 0.636
+        - 0.733
+        - 0.638
+      * - out low after clk stops, us
+        - 13.3
+        - 1.66
+        - 23.3
+        - 0.56
+
+   The vcomp bench at ff, 0.735 V, 100 C (ff_cold with temp = 100) read 2.449 mV for three times
+   the worst seed, 0.0521 mV of kickback and no wrong decision (db386df). Against the figures of
+   a62535e, three times the worst seed moved from 2.402 to 2.449 mV at ss_hot, one step of the
+   narrow search on seed 6 at 0.25 V, and the kickback did not change.
+
+Bias resistor kept
+   Rb (880 kOhm, 161 um^2) stays a resistor, because the load drops of both preamplifiers follow
+   its ratio to R1 and R2. A stack of 24 one-fin nmos_sram devices with their gates at vdd gave the
+   same 0.5 uA at tt, but the drop across R1a then ran from 0.058 V at ss, 0 C to 0.228 V at ff,
+   100 C (0.094 to 0.183 V with Rb), which left the input pair 27 mV at 0.25 V, and the operating
+   point failed at ff_cold (deck outside the benches on the netlist of 10ba45e). The preamplifier
+   loads stay resistors as well, because a transistor load adds its threshold mismatch to the
+   offset.
+
+Stall as the flag decays
+   A deck outside the benches that holds clk low after one edge stopped with "timestep too small"
+   at node clk as armb rose and cleared the SR latch, at 0.92 us with Rarm (10ba45e) and at 13.5
+   us with the keeper (db386df), both at tt with gear and the project's reltol of 1e-4. Both ran
+   through with reltol 1e-6, and out then fell as the table gives. No bench holds clk low that
+   long, since the vcomp decks clock it every 256 ns and the ten-cycle run of tavlok_pll lasts
+   about 42 ns.
+
+Solver stalls at the clock edge
+   The offset bisection stopped with "timestep too small" at node clk, 40 ps after the rising
+   edge, for an input within a few uV of the offset (seed 1 at tt with trapezoidal steps, draft
+   before 7b5f43e), and the decision deck did the same at ff_cold (draft before 619e887). Every
+   deck was moved to gear, after which seed 19 at tt stalled the same way (15ddfb7). Each stall
+   was repeatable at its input, and a 1 ps step or reltol 1e-5 also ran it through. The latch's
+   tail pulls on its gate as it regenerates, and with the latch driven straight from the clk pin
+   that moved the pin itself. The latch now takes its clock from an inverter pair inside the
+   block. With a buffer in place seed 19's input ran with gear and with trapezoidal steps (draft
+   after 15ddfb7), and the runs at a62535e met no stall at any corner. The kickback deck stalled
+   at 21 ns while its hold switch (1 Ohm) still held Vctrl, because C2 and the input gates made a
+   1 ps pole (vcomp bench at tt, draft after 7b5f43e), so the switch has 10 kOhm on.
+
+Systematic offset from the SR latch
+   With the NAND SR latch on la and lb, the side that had to flip the latch saw its Miller load,
+   and the offset with no mismatch read 0.15 mV (offset deck at tt, draft after 15ddfb7). The
+   latch outputs now drive equal inverters into a NOR SR latch, and the offset with no mismatch
+   reads -0.01 mV (a62535e).
+
+Offset search window
+   The outer levels are searched in a window around the offset at 0.35 V. At ss_hot the offset at
+   0.25 V lies up to 0.22 mV from it, because the first stage has only about 90 mV across its
+   pair there, and a 0.12 mV window failed (4572cdb), so the window is 0.5 mV.
+
+Offset against the worst of 20 seeds
+   The vcomp_offset row reads the worst seed as one sigma, so three times the worst offset must
+   stay within 3 mV. The figure moves by a few tenths of a mV whenever a device is added, because
+   the seeds then hand out other draws.
+
+   Attempt 1: 8,000-fin input devices. Three sigma of the seeds read 1.615 mV and three times
+   the worst seed 3.305 mV (vcomp bench at tt, 7b5f43e).
+
+   Attempt 2: 16,000-fin input devices, with 600 fF on the first stage so that kickback holds.
+   Three times the worst seed read 2.789 mV at tt (5b5bdf8), and with the present latch 2.379 mV
+   (tt), 2.402 mV (ss_hot) and 2.309 mV (ff_cold) at a62535e.
+
+Comparator on vctrl
+   The first tavlok_pll deck took the comparator's input from vctrl. Its input pair loads a node
+   with about 0.56 pF (ac run of the comparator bench at tt), more than C2 (0.4 pF), so on vctrl
+   it would move the loop's high pole to about 40 % of its place and take phase margin. The
+   comparator now reads the C1 node, where the same load adds about 2 % to C1. In lock no net
+   current flows through R, so the mean of vctrl is the voltage of C1 and the tap read is the
+   same.
+
+Clock gate
+----------
+
+tavlok_clkgate takes clk_en from the logic through two flip-flops on the falling edge of ckdiv and
+then through a latch that is transparent while gate_ck is low. gate_ck is the output of the first
+stage of the clk chain, and the latch drives gate_en into the NAND2 that replaced the chain's
+middle inverter. While gate_ck is low the NAND2's output is high whatever gate_en does, so gate_en
+can only change between clk pulses and the tile sees a whole pulse or none. ckdiv falls two stages
+after gate_ck rises, so the synchroniser's output moves while the latch is closed. rst_n low clears
+both flip-flops and the latch, so gate_en stays low through reset with or without a clock.
+
+The buffer bench compares the gated chain, with tavlok_clkgate holding gate_en high, against a
+copy of the former chain of three inverters in the same deck. The gated bench runs the ring, the
+buffer and tavlok_clkgate on transistors with band, p, hold, vsel and clk_en from tavlok_ctrl
+through d_cosim, around an ideal loop, through one gated step from N = 8 to 16. The reference runs
+at its real 4 ns period from the request until two cycles after the step's change and 64 times
+faster elsewhere, and the run keeps six clk cycles after each lock at 40 time steps a cycle of the
+fastest ring frequency. At 70 steps a cycle the tt run gave the same figures, with the clk pulses
+after lock within 0.01 ps of the 40-step run and the gate's closing 4 ps earlier (gated bench, tt,
+2cfbf58 with 70 steps, 168.7 CPU-s). A downward step from 16 to 8, run by hand with ``--step 16:8``
+at tt on 2cfbf58, also read 0 gated and 0 short pulses, with the gate closed 7.57 ns ahead of the
+change. The ring bench at tt on 4a07d73 read a clk duty cycle of 50.38
+to 50.74 %, and the buffer's supply, gate included, reads 60.3, 52.8 and 71.4 uW at tt, ss_hot and
+ff_cold (buffer bench, a4c85aa).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss_hot
+     - ff_cold
+   * - gate_delay, ps (buffer, a4c85aa)
+     - 2.22
+     - 2.67
+     - 1.91
+   * - gated_pulses (gated bench, tt and ss_hot on 3bb7953 and ff_cold on d77f11e)
+     - 0
+     - 0
+     - 0
+   * - gated_short_pulses (gated, same runs)
+     - 0
+     - 0
+     - 0
+   * - pulses_after_request (gated, same runs)
+     - 2
+     - 3
+     - 2
+   * - gate closed ahead of the change, ns (gated, same runs)
+     - 6.87
+     - 6.70
+     - 6.99
+   * - CPU of the gated bench, s (same runs)
+     - 153.7
+     - 114.8
+     - 174.4
+
+Clock ran through the step with the logic's ports alone
+   With the logic of the ports-only change (clk_en high from the end of calibration and never
+   dropped at a request), the gated bench at tt counted 121 clk pulses between the step's change
+   of band, p and hold and lock, because the settings changed at the accepting edge with the gate
+   open. The logic now drops clk_en at an accepted gated request and changes the settings two
+   reference cycles later, and the gate closes 6.87 ns ahead of the change at tt.
+
+Logic lines shorted to the ring's band pins
+   The first gated deck gave the logic's digital band lines and the ring's analog band pins the
+   same names, and the event trace showed the lines undefined around each change. The ring's pins
+   are now separate nodes, driven from the lines through kit inverters as a flip-flop of the logic
+   would drive them.
+
+Latch open while gate_ck is high
+   This is the fault of fault_clkgate, run at tt on 3bb7953 and on f567b7f with the patch applied
+   to a copy. With the latch's clocks swapped, gate_en moves half a cycle early, in the middle of a
+   clk pulse. The first pulse after each opening read 198.6 ps at 2 GHz and 68.9 ps at 4 GHz, and
+   the last pulse before the closing 98.3 ps, so gated_short_pulses read 2 on both runs.
+
+Capacitors and area
+-------------------
+
+Every capacitor of the blocks is a metal finger (MOM) capacitor, so the ideal elements of the
+netlists stand for them as drawn and no bench carries a leakage element for them. Every resistor
+is a metal meander, because the kit has no resistor device, its model cards carry no resistor
+and its DRM defines no resistor layer. ``make area`` (benches/area.py) reads every block, expands
+the tavlok_* instances of tavlok_pll and writes doc/tables/area.csv under the rules below.
+tavlok_ctrl enters with the flow bench's cell area and the die of flow/config.mk (28 x 28 um).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 18 50 32
+
+   * - Element
+     - Rule
+     - Source
+   * - Transistor
+     - ceil(nfin/3) x nf fingers, plus two gate pitches of diffusion break, each pitch 54 x 135 nm
+       (half a 270 nm row), then divided by 0.7 for routing, taps and dummies
+     - DRM FIN.S.1 (27 nm) and GATE.S.1 (54 nm). The library's 7.5-track row is ten fin
+       pitches, holds fingers of at most 3 fins (asap7sc7p5t_28_R.sp), and INVx1 is 3 gate
+       pitches wide. 0.7 is the routed tavlok_ctrl's fill, 399.4 of 576 um^2
+   * - MOM capacitor
+     - 13.59 fF/um^2: fingers at minimum width and pitch on M1 to M7, each layer's lateral
+       coupling only
+     - coupling per length in $FLOW_HOME/platforms/asap7/rcx_patterns.rules, widths and pitches
+       of the DRM (table below)
+   * - Resistor
+     - 5.456 kOhm/um^2: meanders in series on M1 to M7 at minimum width and pitch
+     - per-layer resistance in $FLOW_HOME/platforms/asap7/setRC.tcl (kOhm/um)
+   * - Wire capacitor ({wire_cap})
+     - no area, because it stands for the routing itself
+     -
+
+The DRM under $PDK_ROOT (asap7_drm_201207a.pdf) gives the widths, spacings and track pitches of
+the metals but no thickness or dielectric, and the Calibre extraction deck that the kit's install
+notes name is not installed here. The OpenRCX rules of the asap7 platform were extracted from the
+kit's stack, so their coupling figures carry its thickness and dielectric, and the density rests
+on them. The tables used are those of a line between full layers above and below (Metal N OVER
+N-1 UNDER N+1, and Metal 1 UNDER 2), at the spacing of the minimum pitch. M6 and M7 run at 32 nm
+spacing, between the rules' 24 and 48 nm rows, and are interpolated on a log-log line. The
+crossings of the orthogonal layers and the diagonal coupling are left out, so the density is a
+floor. M8 and M9 are left to the tile's power grid. The rules give capacitance in pF/um, as the
+platform's setRC.tcl confirms: a minimum M2 line between two neighbours sums to 0.195 fF/um in the
+rules and 0.185 fF/um there. Every transistor gets its own two breaks, also inside a series stack
+where a layout would share the diffusion, so the stacked mirrors of the pump are overstated.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Layer
+     - Width, pitch (nm)
+     - Coupling at minimum spacing (aF/um)
+     - MOM density (fF/um^2)
+     - Resistance (Ohm/um)
+     - Resistor density (kOhm/um^2)
+   * - M1
+     - 18, 36
+     - 87.9
+     - 2.442
+     - 70.4
+     - 1.956
+   * - M2
+     - 18, 36
+     - 81.3
+     - 2.257
+     - 46.2
+     - 1.284
+   * - M3
+     - 18, 36
+     - 81.3
+     - 2.258
+     - 36.3
+     - 1.009
+   * - M4
+     - 24, 48
+     - 92.9
+     - 1.936
+     - 20.3
+     - 0.423
+   * - M5
+     - 24, 48
+     - 95.3
+     - 1.986
+     - 19.3
+     - 0.402
+   * - M6
+     - 32, 64
+     - 80.0
+     - 1.250
+     - 11.9
+     - 0.185
+   * - M7
+     - 32, 64
+     - 93.6
+     - 1.462
+     - 12.5
+     - 0.196
+
+.. list-table:: Kind of every capacitor
+   :header-rows: 1
+   :widths: 22 14 14 18 32
+
+   * - Capacitor
+     - Cell
+     - Value
+     - Between
+     - Why not a device
+   * - C1
+     - tavlok_filter
+     - 25 pF
+     - c1, vss
+     - leaks 7 to 126 nA and varies 1.6 times over the Vctrl range (below)
+   * - C2
+     - tavlok_filter
+     - 0.4 pF
+     - out, vss
+     - its leak is the loop's, as for C1
+   * - Cbp10 to Cbn43 (32)
+     - tavlok_ring
+     - 6.4 to 51.2 fF
+     - ring node, bank switch
+     - the binary steps need a capacitor that stays linear over the swing, with a plate that
+       floats while the switch is off
+   * - Cfixp1 to Cfixoutn (8)
+     - tavlok_ring
+     - 16.5 fF
+     - ring node, vss
+     - a fixed load that must stay linear over the swing
+   * - Ccasf, Cfil
+     - tavlok_ring
+     - 4 pF, 5 pF
+     - vdd, vcas and vfil
+     - behind 1 MOhm and 800 kOhm, where a PMOS device's 0.5 to 1 pA a fin (67,000 to 84,000 fins)
+       would move the bias by tens of mV, and only Rfil may discharge Cfil asleep
+   * - Cdec
+     - tavlok_ring
+     - 460 fF
+     - vtop, vss
+     - would serve as a device (about 2 nA against the ring's current)
+   * - Cina, Cinb
+     - tavlok_buffer
+     - 6 fF
+     - ring output, a0 and b0
+     - a series coupler with signal on both plates
+   * - Cbn, Cbp, Cpre
+     - tavlok_bias
+     - 1, 1 and 2 pF
+     - vbn, vbp, vpre
+     - would serve as devices (diode and buffer outputs)
+   * - Cref
+     - tavlok_bias
+     - 0.2 pF
+     - vref, vss
+     - fed through the select tree, where a leak is an error of vpre
+   * - Cc
+     - tavlok_bias
+     - 1 pF
+     - ib, vpre
+     - compensation with signal on both plates
+   * - Cbp0, Cbn
+     - tavlok_pump
+     - 1 pF each
+     - ibias, vbn
+     - would serve as devices (diode nodes)
+   * - Cm, Cc
+     - tavlok_pump
+     - 0.5, 0.3 pF
+     - vbp and rep, db and dummy
+     - compensation with signal on both plates
+   * - Cdum
+     - tavlok_pump
+     - 1 pF
+     - dummy, vss
+     - the dummy tracks c1, and its leak would add to the pump's mismatch
+   * - Cph, Cpl, Cnh, Cnl
+     - tavlok_pump
+     - 0.2 pF
+     - switch levels, vss
+     - the levels come from stacks of a few uA or less
+   * - C1a, C1b, C2a, C2b
+     - tavlok_vcomp
+     - 600, 500 fF
+     - preamplifier outputs, vss
+     - a leak mismatch between the sides is an input offset
+   * - Carm
+     - tavlok_vcomp
+     - 30 fF
+     - armed, vss
+     - it holds armed against the keeper's leak of a few nA, so its own leak must stay far under that
+   * - Cupw1 to Cdnw3 (6)
+     - tavlok_pfd
+     - 1 fF
+     - flag delay nodes
+     - a delay load, too small to matter
+
+The capacitors that would serve as devices (Cdec, Cbn, Cbp, Cpre, Cbp0 and the pump's Cbn, 6.46 pF)
+take 475 um^2 as MOM and about 210 um^2 as thin-oxide devices. Each would then have to be a
+transistor in its netlist, so that its leakage runs in every bench, and the saving does not pay
+for that today.
+
+C1 as a kit device
+   benches/moscap_leak.sp, run by hand with ngspice on 730e5c0, measures a thin-oxide capacitor
+   of 1000 fins with its gate on the c1 side and its channel at vss (n) or vdd (p) at ff, 0.735 V
+   and 100 C, with igcmod = 1 as the kit sets it. Sized for 25 pF at the lowest Vctrl (0.25 V),
+   the best flavour is nmos_lvt:
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Flavour
+        - aF a fin, 0.25 to 0.45 V
+        - Fins for 25 pF
+        - Leak at 0.35 V (nA)
+        - Leak at 0.45 V (nA)
+        - Area, table rule, dense (um^2)
+      * - nmos_lvt
+        - 45.1 to 71.7
+        - 554,158
+        - 44.4
+        - 126.0
+        - 1924, 808
+      * - nmos_rvt
+        - 31.7 to 66.0
+        - 789,448
+        - 26.5
+        - 111.9
+        - 2741, 1151
+      * - nmos_slvt
+        - 56.5 to 75.6
+        - 442,543
+        - 59.5
+        - 145.1
+        - 1536, 645
+      * - pmos_lvt (to vdd)
+        - 76.7 to 59.3
+        - 421,365
+        - 418.7
+        - 219.6
+        - 1463, 614
+
+   The dense figure packs one fin a fin pitch under every gate pitch (1.458e-3 um^2 a fin) with
+   no break or routing. As MOM, C1 takes 1839 um^2. In the loop, a leak I from c1 must be made up
+   by the pump each reference cycle. The static phase error grows by I/Icp x Tref, and the pump's
+   pulses put a ripple of 2 I times the filter's impedance at 250 MHz (1445 Ohm) on Vctrl. With
+   the pump bench's 64.7 uA at ff_cold and kv 2.01 per V at 4 GHz (ring bench, ff_cold), the
+   nmos_lvt C1 adds 2.75 ps of static phase error at 0.35 V and 7.79 ps at 0.45 V, against the
+   plan's 5 ps budget for the PFD, the pump and switch leakage. Taken as narrowband FM from the
+   ripple's first harmonic, the spur comes to -53.7 and -44.6 dBc, against -63.0 dBc at ff_cold
+   today and the -32 dBc row. Its capacitance also rises to 39.7 pF at 0.45 V, which moves the
+   loop's zero from 1.8 to 1.1 MHz. The device saves at most 1031 um^2, and nothing under the
+   table's own device rule, so C1 stays a MOM capacitor.
+
+Resistors as metal
+   The metal meanders give 5.456 kOhm/um^2, so the megohm resistors dominate the table
+   (benches/area.py on 730e5c0). Rarm (100 MOhm, tavlok_vcomp) alone took 18,328 um^2, 78 %
+   of the IP, and is now an off transistor (Comparator, Flag resistor as a device). The
+   ring's Rstart, Rcasf, Rfil and Rcas (3.2 MOhm) take 589 um^2. Rfba and
+   Rfbb (150 kOhm, tavlok_buffer) are each 764 um of M1 in metal, with about 11.6 fF to the
+   substrate (Metal 1 OVER 0 at 18 nm spacing in the OpenRCX rules), twice the 6 fF capacitor
+   that couples the ring into a0 and b0, and no bench has that load. These resistors need a
+   device in place of the ideal element, such as a long transistor biased in triode or an off
+   one, which the table does not price.
 
 Later work
 ----------

@@ -341,6 +341,62 @@ clean-clone CI run of 12df3b5 unless another run is named.
      - Model bench ``supply_jitter_ps_per_mv``, ``supply_spur_dbc`` and ``supply_spur_mhz`` at
        every corner (figures, not rows), and row supply_agreement against ring runs 5 mV either
        side of the supply at every corner.
+   * - R5-4
+     - serious
+     - The datasheet was silent on the tile clock during a DVFS step. A step preset Vctrl at
+       0.35 V with the stored band, so the clock left the hold up to a band's reach from its
+       target, several percent above it for part of the relock, and there was no gated mode.
+     - The DVFS modes: a running mode whose clock never runs above the larger of its old and new
+       targets by more than 1 %, and a gated mode in which no pulse reaches the tile from the
+       request to lock. Each step presets Vctrl at the stored tap of its N, read at calibration
+       and tracked in lock (LR-1 to LR-3, LR-6).
+     - The rows of LR-1 to LR-3 and LR-6 below, and the datasheet's section on the DVFS modes.
+   * - R5-5
+     - minor
+     - C1, C2, the bank and the coupling capacitors were ideal elements of no stated kind, and no
+       area was given.
+     - Every capacitor is a metal finger capacitor on M1 to M7, so none leaks and the ideal
+       elements stand for them. C1 as a thin-oxide device would leak 44 to 126 nA at ff, 100 C,
+       adding up to 7.8 ps of static phase error, for no saving in area. ``make area``
+       (benches/area.py) estimates every cell from its fins, the kit's gate and fin pitch, and the
+       capacitors and resistors at densities from the asap7 platform's extraction rules, and the
+       comparator's 100 MOhm keeper became an off transistor.
+     - doc/tables/area.csv and the datasheet's area table, tests/test_area.py on small netlists
+       and on the blocks themselves, and the design notes (Capacitors and area).
+   * - LR-1
+     - fatal
+     - On an upward step whose new lock voltage lies 0.1 V below the old one, the new band would
+       run at the old Vctrl, 1.15 to 1.23 times its target, until vpre had moved the filter.
+     - Where the new tap lies below the running tap, a running step presets Vctrl with the old
+       band kept, loads the new band 16 cycles later, and releases two cycles after that.
+     - Model bench ``step_overshoot`` at every corner, the peak over each reference cycle of the
+       twenty ordered running steps, with the step of the largest gap between lock voltages
+       printed apart (``gap_step_overshoot``) and the single ring period printed as
+       ``step_cycle_overshoot``. The logic bench runs both modes through the twenty steps.
+   * - LR-2
+     - major
+     - A tap interpolated from 64-cycle counts would be up to 1.56 % off, and stored taps go
+       stale with temperature and supply, so a step would start up to 4.7 % above its target.
+     - Calibration ends by locking each N once with clk gated and reading its tap by
+       successive approximation through tavlok_vcomp. In lock the running tap follows the C1
+       node through the comparator, and every stored tap takes the same shift. The ladder has 32
+       taps, 6.5 mV apart, and the comparator's offset is at most 3 mV at 3 sigma.
+     - Model bench ``tap_error``, ``drift_relock_tracked`` and ``supply_relock_tracked`` at every
+       corner, bias bench ``vpre_error`` and ``tap_select``, comparator bench ``vcomp_offset``
+       (tt, 20 seeds), ``vcomp_kickback`` and ``vcomp_decisions``, model bench
+       ``kickback_spur``, and logic bench ``logic_tap_error``.
+   * - LR-3
+     - fatal
+     - A gate whose enable passed a synchroniser after band and hold had changed would let the
+       step's transient pulses reach the tile, and a gate after the buffer would add two stages.
+     - In gated mode clk_en falls at the request, and band, p, hold and vsel change two reference
+       cycles later. clk_en resets low. tavlok_clkgate synchronises clk_en on ckdiv and holds it
+       in a latch transparent while the clock chain's input is low, and its enable drives a NAND2
+       that replaces the middle inverter of the clk chain.
+     - Gated bench on transistors at every corner (``gated_pulses`` and
+       ``gated_short_pulses``), buffer bench ``gate_delay`` and the ring bench's duty rows, the
+       planted fault fault_clkgate (a latch transparent while the clock is high, caught by
+       ``gated_short_pulses``), and the logic bench's reset and gated-step cases.
    * - LR-5
      - major
      - A 1:4 mirror with a stacked diode would leave 1.45 to 1.95 ps of bias jitter at 1.6 times
@@ -352,3 +408,12 @@ clean-clone CI run of 12df3b5 unless another run is named.
        and jitter_corners), every ring row at every corner, and fault_ring_filter. The crossings
        (doc/crossings.rst) and doubled wire loads (doc/wire_margins.rst) are rerun for the new
        ring.
+   * - LR-6
+     - major
+     - The vpre taps divide vdd, so ±5 % moves the 0.35 V tap by ±17.5 mV, 2.7 taps, and a tap
+       stored at one supply end would start a step 3 to 5 % off at the other.
+     - The taps stay a fraction of vdd, and tracking covers the supply as it covers temperature.
+       The ring's lock voltages move with the supply by nearly the same ratio as the taps, and
+       every stored tap takes the running tap's shift (design notes, Tap error after the moves).
+     - Model bench ``tap_error`` and ``supply_relock_tracked`` after the supply has moved from
+       the other end of its range, at every corner.

@@ -15,9 +15,9 @@ export CORNERS        = slow fast
 export SLOW_LIB_FILES = $(WC_NLDM_LIB_FILES)
 export FAST_LIB_FILES = $(BC_NLDM_LIB_FILES)
 
-# floorplan, at about 45 % utilization
-export DIE_AREA  = 0 0 24 24
-export CORE_AREA = 1 1 23 23
+# floorplan, at about 58 % utilization; at 83 % the detailed route took 15 minutes
+export DIE_AREA  = 0 0 28 28
+export CORE_AREA = 1 1 27 27
 
 export HOLD_SLACK_MARGIN = 20
 

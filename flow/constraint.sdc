@@ -22,8 +22,8 @@ set_max_delay $fb_period -ignore_clock_latency -from [get_clocks ref_clk] -to [g
 set_false_path -hold -from [get_clocks ref_clk] -to [get_clocks fb_clk]
 
 # tile and pll ports
-set async_inputs [get_ports {rst_n up_wide dn_wide}]
-set tile_inputs [get_ports {n_sel* n_req code_addr*}]
+set async_inputs [get_ports {rst_n up_wide dn_wide sleep comp_out}]
+set tile_inputs [get_ports {n_sel* n_req code_addr* step_mode}]
 
 set_driving_cell -lib_cell BUFx2_ASAP7_75t_R -pin Y [all_inputs]
 set_load 4 [all_outputs]
@@ -33,8 +33,9 @@ set_input_delay -min 0 -clock ref_clk $tile_inputs
 set_output_delay -max [expr 0.2 * $ref_period] -clock ref_clk [all_outputs]
 set_output_delay -min 0 -clock ref_clk [all_outputs]
 
-# the reset and the pfd flags reach two-flip-flop synchronisers at any phase of ref, so they get
-# a route bound of a quarter period instead of an input delay, and no hold check
+# the reset, the pfd flags, sleep and the comparator decision reach two-flip-flop synchronisers at
+# any phase of ref, so they get a route bound of a quarter period instead of an input delay, and
+# no hold check
 set_input_delay 0 -clock ref_clk $async_inputs
 set_max_delay [expr 0.25 * $ref_period] -ignore_clock_latency -from $async_inputs
 set_false_path -hold -from $async_inputs

@@ -128,7 +128,7 @@ def make(work, target, log, extra=()):
     if not home or not (Path(home) / "Makefile").is_file():
         raise FlowError("FLOW_HOME is not set to OpenROAD-flow-scripts' flow folder")
     command = ["make", "-f", str(Path(home) / "Makefile"), f"DESIGN_CONFIG={FLOW / 'config.mk'}",
-               "WORK_HOME=.", "NUM_CORES=1", target, *extra]
+               "WORK_HOME=.", "NUM_CORES=4", target, *extra]
     # yosys-abc can hang with a long TMPDIR
     environment = dict(os.environ, TMPDIR="/tmp")
     with open(log, "w") as output:

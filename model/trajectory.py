@@ -62,6 +62,15 @@ def rising(trace, name):
     return times[(values == 1) & (previous == 0)]
 
 
+def falling(trace, name):
+    """Times at which a signal goes from 1 to 0."""
+    if name not in trace:
+        raise MeasureError(f"the trace has no signal {name}")
+    times, values = trace[name]
+    previous = np.concatenate(([np.nan], values[:-1]))
+    return times[(values == 0) & (previous == 1)]
+
+
 def level_at(trace, name, time):
     """Value of a signal just after the given time."""
     if name not in trace:
@@ -124,12 +133,16 @@ def settle_time(ref, fb, period, start, stop):
     return float(window[first] - start)
 
 
-def step_times(trace, period, end):
-    """Relock and lock times of every request in the trace: a list of (request time, relock, lock).
+def step_times(trace, period, end, spacing=None, until=None):
+    """Relock and lock times of every request in the trace (those before until, when given): a list of
+    (request time, relock, lock).
 
     A request whose loop has not settled, or has not locked, by the next request (or the end of the
-    run) gets nan."""
+    run, or spacing after the request when given) gets nan."""
     requests = rising(trace, "n_req")
+    if until is not None:
+        requests = requests[requests < until]
+        end = min(end, until)
     if requests.size == 0:
         raise MeasureError("the trace holds no request")
     ref = rising(trace, "ref_d")
@@ -138,10 +151,29 @@ def step_times(trace, period, end):
     results = []
     for index, request in enumerate(requests):
         stop = requests[index + 1] if index + 1 < requests.size else end
+        if spacing is not None:
+            stop = min(stop, request + spacing)
         relock = settle_time(ref, fb, period, request, stop)
         later = locks[(locks > request) & (locks < stop)]
         lock = float(later[0] - request) if later.size else float("nan")
         results.append((float(request), relock, lock))
+    return results
+
+
+def wake_times(trace, end):
+    """For each fall of sleep: (time, lock), lock the time to the first rise of lock after it, nan
+    when none comes before the next rise of sleep or the end."""
+    falls = falling(trace, "sleep")
+    rises = rising(trace, "sleep")
+    if falls.size == 0:
+        raise MeasureError("the trace holds no wake")
+    locks = rising(trace, "lock")
+    results = []
+    for fall in falls:
+        later = rises[rises > fall]
+        stop = min(float(later[0]), end) if later.size else end
+        found = locks[(locks > fall) & (locks < stop)]
+        results.append((float(fall), float(found[0] - fall) if found.size else float("nan")))
     return results
 
 
@@ -151,3 +183,36 @@ def worst(values, window):
     if values.size == 0:
         raise MeasureError("no value to take the worst of")
     return float(np.max(np.where(np.isnan(values), window, values)))
+
+
+def cycle_frequency(time, freq, start, stop):
+    """Frequency of each whole oscillator cycle between start and stop, from samples of its
+    instantaneous frequency: the phase is their integral, and a cycle ends at each whole turn."""
+    time = np.asarray(time, dtype=float)
+    freq = np.asarray(freq, dtype=float)
+    inside = (time >= start) & (time <= stop)
+    if inside.sum() < 2 or not np.isfinite(freq[inside]).all():
+        raise MeasureError("too few finite frequency samples between start and stop")
+    time, freq = time[inside], freq[inside]
+    phase = np.concatenate(([0.0], np.cumsum(np.diff(time) * (freq[1:] + freq[:-1]) / 2)))
+    turns = np.arange(1, np.floor(phase[-1]) + 1)
+    if turns.size < 2:
+        raise MeasureError("fewer than two whole cycles between start and stop")
+    ends = np.interp(turns, phase, time)
+    return 1 / np.diff(ends)
+
+
+def period_frequency(time, freq, start, stop, period):
+    """Mean frequency over each whole period from start to stop (the cycles counted in each
+    reference cycle over its length), from samples of the instantaneous frequency."""
+    time = np.asarray(time, dtype=float)
+    freq = np.asarray(freq, dtype=float)
+    inside = (time >= start) & (time <= stop)
+    if inside.sum() < 2 or not np.isfinite(freq[inside]).all():
+        raise MeasureError("too few finite frequency samples between start and stop")
+    time, freq = time[inside], freq[inside]
+    phase = np.concatenate(([0.0], np.cumsum(np.diff(time) * (freq[1:] + freq[:-1]) / 2)))
+    edges = start + period * np.arange(int(np.floor((time[-1] - start) / period + 1e-9)) + 1)
+    if edges.size < 2:
+        raise MeasureError("no whole period between start and stop")
+    return np.diff(np.interp(edges, time, phase)) / period

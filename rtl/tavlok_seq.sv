@@ -7,22 +7,41 @@ module tavlok_seq #(
   input  logic                  rst_ni,
   input  logic [2:0]            n_sel_i,
   input  logic                  n_req_i,
+  input  logic                  step_mode_i,
+  input  logic                  sleep_i,
+  input  logic                  lock_i,
   input  logic [CountWidth-1:0] fb_count_i,
   output logic [2:0]            step_addr_o,
-  input  logic [4:0]            step_code_i,
+  input  logic [9:0]            step_code_i,
   output logic                  write_o,
   output logic [2:0]            write_addr_o,
   output logic [3:0]            write_band_o,
+  output logic                  tap_write_o,
+  output logic                  tap_clear_o,
+  output logic [2:0]            tap_addr_o,
+  input  logic                  shift_busy_i,
+  output logic                  read_o,
+  output logic                  track_o,
+  output logic                  abort_o,
+  input  logic                  read_done_i,
+  output logic                  load_o,
+  output logic [4:0]            load_tap_o,
+  input  logic [4:0]            tap_i,
+  input  logic                  probe_set_i,
+  input  logic [4:0]            probe_i,
   output logic [3:0]            band_o,
   output logic [2:0]            p_o,
   output logic                  hold_o,
   output logic                  park_o,
   output logic                  div_rst_no,
-  output logic [1:0]            vsel_o,
+  output logic [4:0]            vsel_o,
   output logic                  bias_en_o,
   output logic                  cal_busy_o,
   output logic                  cal_fail_o,
   output logic                  bad_request_o,
+  output logic                  clk_en_o,
+  output logic                  asleep_o,
+  output logic                  sleep_gate_o,
   output logic                  run_o,
   output logic                  accept_o
 );
@@ -32,36 +51,64 @@ module tavlok_seq #(
   localparam int unsigned Window     = 64;
   localparam int unsigned NumCodes   = 5;
   localparam int unsigned Bands      = 16;
+  localparam int unsigned Gate       = 2;
+  localparam int unsigned Reload     = 2;
+  localparam int unsigned LockLimit  = 1024;
+  localparam int unsigned Settle     = 128;
+  localparam int unsigned TimerWidth = 11;
   localparam logic [CountWidth-1:0] Target = CountWidth'(Window);
 
-  localparam logic [1:0] TapLow    = 2'b00;
-  localparam logic [1:0] TapMiddle = 2'b01;
-  localparam logic [1:0] TapHigh   = 2'b10;
+  localparam logic [4:0] TapLow    = 5'd3;
+  localparam logic [4:0] TapMiddle = 5'd15;
+  localparam logic [4:0] TapHigh   = 5'd27;
 
-  typedef enum logic [2:0] {
+  typedef enum logic [4:0] {
     StWait,
     StTrialHold,
     StTrialCount,
     StCalDecide,
-    StLoad,
-    StStepHold,
+    StReadHold,
     StRun,
-    StIdle
+    StSettle,
+    StRead,
+    StTrack,
+    StLoad,
+    StIdle,
+    StGate,
+    StStepHold,
+    StKeep,
+    StKeepLoad,
+    StSleepGate,
+    StAsleep,
+    StWake
   } state_e;
 
   state_e state_q, state_d;
 
-  logic [6:0]            timer_q, timer_d;
+  logic [TimerWidth-1:0] timer_q, timer_d;
   logic [3:0]            band_q, band_d;
   logic [2:0]            p_q, p_d;
   logic                  hold_q, hold_d;
   logic                  park_q, park_d;
   logic                  div_rst_nq, div_rst_nd;
-  logic [1:0]            vsel_q, vsel_d;
+  logic [4:0]            vsel_q, vsel_d;
   logic                  bias_en_q, bias_en_d;
   logic                  cal_busy_q, cal_busy_d;
   logic                  cal_fail_q, cal_fail_d;
   logic                  bad_request_q, bad_request_d;
+  logic                  clk_en_q, clk_en_d;
+  logic                  asleep_q, asleep_d;
+
+  // step in progress and a request held over a tracking move
+  logic [3:0]            next_band_q, next_band_d;
+  logic [2:0]            next_p_q, next_p_d;
+  logic [4:0]            next_tap_q, next_tap_d;
+  logic                  pending_q, pending_d;
+  logic [2:0]            pending_sel_q, pending_sel_d;
+
+  // N of the last accepted request, or of a valid request while asleep, taken at wake
+  logic                  wake_valid_q, wake_valid_d;
+  logic [2:0]            wake_sel_q, wake_sel_d;
 
   // band search
   logic [2:0]            cal_n_q, cal_n_d;
@@ -78,6 +125,12 @@ module tavlok_seq #(
   logic [4:0]            next_low, next_high;
   logic [3:0]            next_middle;
   logic [3:0]            upper_code, lower_code, request_band;
+  logic [4:0]            request_tap;
+  logic                  code_valid;
+  logic [2:0]            request_sel;
+  logic                  request;
+  logic                  requests_open;
+  logic                  loop_runs;
   logic                  has_upper;
   logic [4:0]            upper_band;
   logic [1:0]            candidate_valid;
@@ -85,10 +138,30 @@ module tavlok_seq #(
   logic [1:0][CountWidth-1:0] margin;
   logic                  choice;
   logic                  request_valid;
+  logic                  sleeping;
+  logic                  sleep_take;
+  logic                  wake_take;
 
   assign trial_count = fb_count_i - start_q;
-  assign step_addr_o = n_sel_i;
-  assign request_valid = (n_sel_i < 3'(NumCodes)) && step_code_i[4];
+  assign sleeping    = (state_q == StSleepGate) || (state_q == StAsleep) || (state_q == StWake);
+  assign wake_take   = (state_q == StWake) && (timer_q == TimerWidth'(StartWait - 1)) && !n_req_i &&
+                       !sleep_i;
+  assign request     = n_req_i | pending_q | wake_take;
+  assign request_sel = wake_take ? wake_sel_q : ((pending_q && !n_req_i) ? pending_sel_q : n_sel_i);
+  assign step_addr_o = (cal_busy_q && state_q != StLoad) ? cal_n_q : request_sel;
+  assign request_valid = (request_sel < 3'(NumCodes)) && step_code_i[9] && (wake_valid_q || !wake_take);
+  assign request_tap   = step_code_i[8:4];
+  assign code_valid    = step_code_i[9];
+  assign loop_runs     = (state_q == StRun) || (state_q == StSettle) || (state_q == StRead) ||
+                         (state_q == StTrack);
+  assign requests_open = !cal_busy_q && (loop_runs || state_q == StIdle || state_q == StGate ||
+                                         state_q == StStepHold || state_q == StKeep ||
+                                         state_q == StKeepLoad || wake_take);
+
+  // sleep waits for the end of calibration, so that a full set of codes exists at wake, and
+  // otherwise interrupts any state, a step included
+  assign sleep_take = sleep_i && !cal_busy_q && state_q != StWait && state_q != StSleepGate &&
+                      state_q != StAsleep;
 
   // the bracketing bands are the lowest band that counts at least the target (upper_band) and
   // the band below it, and only one exists when every band is fast (0) or every band is slow (16)
@@ -127,6 +200,15 @@ module tavlok_seq #(
     cal_busy_d    = cal_busy_q;
     cal_fail_d    = cal_fail_q;
     bad_request_d = bad_request_q;
+    clk_en_d      = clk_en_q;
+    asleep_d      = asleep_q;
+    wake_valid_d  = wake_valid_q;
+    wake_sel_d    = wake_sel_q;
+    next_band_d   = next_band_q;
+    next_p_d      = next_p_q;
+    next_tap_d    = next_tap_q;
+    pending_d     = pending_q;
+    pending_sel_d = pending_sel_q;
     cal_n_d       = cal_n_q;
     search_d      = search_q;
     low_d         = low_q;
@@ -139,7 +221,17 @@ module tavlok_seq #(
     write_o       = 1'b0;
     write_addr_o  = cal_n_q;
     write_band_o  = choice ? upper_code : lower_code;
+    tap_write_o   = 1'b0;
+    tap_clear_o   = 1'b0;
+    tap_addr_o    = cal_busy_q ? cal_n_q : p_q;
+    read_o        = 1'b0;
+    abort_o       = 1'b0;
+    load_o        = 1'b0;
+    load_tap_o    = next_tap_q;
     accept_o      = 1'b0;
+
+    // comparator probe taps while a read or tracking runs
+    if (probe_set_i) vsel_d = probe_i;
 
     case (state_q)
       // bias enable and power-up wait
@@ -148,7 +240,7 @@ module tavlok_seq #(
         cal_busy_d = 1'b1;
         if (bias_en_q) begin
           timer_d = timer_q + 1'b1;
-          if (timer_q == 7'(StartWait - 1)) begin
+          if (timer_q == TimerWidth'(StartWait - 1)) begin
             state_d  = StTrialHold;
             timer_d  = '0;
             cal_n_d  = '0;
@@ -165,7 +257,7 @@ module tavlok_seq #(
       // Vctrl preset on the tap, dividers in reset
       StTrialHold: begin
         timer_d = timer_q + 1'b1;
-        if (timer_q == 7'(Preset - 1)) begin
+        if (timer_q == TimerWidth'(Preset - 1)) begin
           state_d    = StTrialCount;
           timer_d    = '0;
           hold_d     = 1'b0;
@@ -177,10 +269,10 @@ module tavlok_seq #(
       // divider restart falls before it whatever the divider's start-up delay
       StTrialCount: begin
         timer_d = timer_q + 1'b1;
-        if (timer_q == 7'd1) begin
+        if (timer_q == TimerWidth'(1)) begin
           start_d = fb_count_i;
         end
-        if (timer_q == 7'(Window + 1)) begin
+        if (timer_q == TimerWidth'(Window + 1)) begin
           state_d    = StTrialHold;
           timer_d    = '0;
           hold_d     = 1'b1;
@@ -223,9 +315,9 @@ module tavlok_seq #(
           cal_fail_d = 1'b1;
         end
         if (cal_n_q == 3'(NumCodes - 1)) begin
-          cal_busy_d = 1'b0;
-          vsel_d     = TapMiddle;
-          state_d    = StLoad;
+          state_d = StReadHold;
+          timer_d = '0;
+          cal_n_d = '0;
         end else begin
           state_d  = StTrialHold;
           cal_n_d  = cal_n_q + 1'b1;
@@ -238,10 +330,25 @@ module tavlok_seq #(
         end
       end
 
-      // DVFS preset, released on a rising edge
-      StStepHold: begin
+      // each stored band locked once, with the clock gated, and its tap read
+      StReadHold: begin
         timer_d = timer_q + 1'b1;
-        if (timer_q == 7'(Preset - 1)) begin
+        if (timer_q == '0) begin
+          band_d     = request_band;
+          p_d        = cal_n_q;
+          vsel_d     = TapMiddle;
+          hold_d     = 1'b1;
+          park_d     = 1'b1;
+          div_rst_nd = 1'b0;
+          if (!code_valid) begin
+            timer_d = '0;
+            if (cal_n_q == 3'(NumCodes - 1)) begin
+              state_d = StLoad;
+            end else begin
+              cal_n_d = cal_n_q + 1'b1;
+            end
+          end
+        end else if (timer_q == TimerWidth'(Preset)) begin
           state_d    = StRun;
           timer_d    = '0;
           hold_d     = 1'b0;
@@ -250,30 +357,214 @@ module tavlok_seq #(
         end
       end
 
-      StLoad: state_d = StIdle;
+      // lock after a release, bounded during calibration only
+      StRun: begin
+        timer_d = timer_q + 1'b1;
+        if (lock_i) begin
+          state_d = StSettle;
+          timer_d = '0;
+          if (!cal_busy_q) clk_en_d = 1'b1;
+        end else if (cal_busy_q && timer_q == TimerWidth'(LockLimit - 1)) begin
+          tap_clear_o = 1'b1;
+          cal_fail_d  = 1'b1;
+          timer_d     = '0;
+          if (cal_n_q == 3'(NumCodes - 1)) begin
+            state_d = StLoad;
+          end else begin
+            state_d = StReadHold;
+            cal_n_d = cal_n_q + 1'b1;
+          end
+        end
+      end
 
-      StRun, StIdle: ;
+      StSettle: begin
+        timer_d = timer_q + 1'b1;
+        if (timer_q == TimerWidth'(Settle - 1)) begin
+          state_d = StRead;
+          timer_d = '0;
+          read_o  = 1'b1;
+        end
+      end
+
+      // the read's tap is stored with no shift of the other codes, and tracking starts from it
+      StRead: begin
+        if (read_done_i) begin
+          tap_write_o = 1'b1;
+          if (!cal_busy_q) begin
+            state_d = StTrack;
+          end else if (cal_n_q == 3'(NumCodes - 1)) begin
+            state_d = StLoad;
+          end else begin
+            state_d = StReadHold;
+            timer_d = '0;
+            cal_n_d = cal_n_q + 1'b1;
+          end
+        end
+      end
+
+      // a lost lock stops the read or the tracking until lock is back
+      StTrack: ;
+
+      // gated step: the settings follow clk_en's fall by two cycles
+      StGate: begin
+        timer_d = timer_q + 1'b1;
+        if (timer_q == TimerWidth'(Gate - 1)) begin
+          state_d    = StStepHold;
+          timer_d    = '0;
+          band_d     = next_band_q;
+          p_d        = next_p_q;
+          vsel_d     = next_tap_q;
+          hold_d     = 1'b1;
+          park_d     = 1'b1;
+          div_rst_nd = 1'b0;
+          load_o     = 1'b1;
+        end
+      end
+
+      // DVFS preset, released on a rising edge
+      StStepHold: begin
+        timer_d = timer_q + 1'b1;
+        if (timer_q == TimerWidth'(Preset - 1)) begin
+          state_d    = StRun;
+          timer_d    = '0;
+          hold_d     = 1'b0;
+          park_d     = 1'b0;
+          div_rst_nd = 1'b1;
+        end
+      end
+
+      // running step to a lower tap: Vctrl falls on the old band first, because the new band at the
+      // old Vctrl would run the clock above both targets until the preset had moved the filter
+      StKeep: begin
+        timer_d = timer_q + 1'b1;
+        if (timer_q == TimerWidth'(Preset - 1)) begin
+          state_d = StKeepLoad;
+          timer_d = '0;
+          band_d  = next_band_q;
+          p_d     = next_p_q;
+          load_o  = 1'b1;
+        end
+      end
+
+      StKeepLoad: begin
+        timer_d = timer_q + 1'b1;
+        if (timer_q == TimerWidth'(Reload - 1)) begin
+          state_d    = StRun;
+          timer_d    = '0;
+          hold_d     = 1'b0;
+          park_d     = 1'b0;
+          div_rst_nd = 1'b1;
+        end
+      end
+
+      // cal_busy falls with the first load, after the last read's lock has been dropped
+      StLoad: cal_busy_d = 1'b0;
+
+      StIdle: ;
+
+      // clock gated first, then bias off, dividers in reset and hold open, so that Vctrl stays on
+      // the filter with the pump parked
+      StSleepGate: begin
+        timer_d = timer_q + 1'b1;
+        if (timer_q == TimerWidth'(Gate - 1)) begin
+          state_d    = StAsleep;
+          timer_d    = '0;
+          asleep_d   = 1'b1;
+          bias_en_d  = 1'b0;
+          hold_d     = 1'b0;
+          park_d     = 1'b1;
+          div_rst_nd = 1'b0;
+        end
+      end
+
+      StAsleep: begin
+        if (!sleep_i) begin
+          state_d   = StWake;
+          timer_d   = '0;
+          asleep_d  = 1'b0;
+          bias_en_d = 1'b1;
+        end
+      end
+
+      // bias settle as after reset, then a step to the wake target in the mode on the pins
+      StWake: begin
+        if (timer_q != TimerWidth'(StartWait - 1)) timer_d = timer_q + 1'b1;
+      end
 
       default: state_d = StIdle;
     endcase
 
+    if (!cal_busy_q && !lock_i && (state_q == StSettle || state_q == StRead || state_q == StTrack)) begin
+      state_d = StRun;
+      timer_d = '0;
+      abort_o = 1'b1;
+    end
+
     // requests are ignored during calibration, and n_sel is loaded once the last code is stored
-    if ((n_req_i && (state_q == StRun || state_q == StIdle || state_q == StStepHold)) ||
-        state_q == StLoad) begin
-      if (request_valid) begin
+    if ((request && requests_open) || state_q == StLoad) begin
+      // a request that comes while a tracking move is applied to the stored taps waits for the
+      // move, at most five cycles, so that its preset tap includes it
+      if (shift_busy_i) begin
+        pending_d     = 1'b1;
+        pending_sel_d = request_sel;
+      end else if (request_valid) begin
         accept_o      = 1'b1;
+        abort_o       = 1'b1;
         bad_request_d = 1'b0;
-        state_d       = StStepHold;
+        pending_d     = 1'b0;
+        wake_valid_d  = 1'b1;
+        wake_sel_d    = request_sel;
         timer_d       = '0;
-        p_d           = n_sel_i;
-        band_d        = request_band;
-        vsel_d        = TapMiddle;
-        hold_d        = 1'b1;
-        park_d        = 1'b1;
-        div_rst_nd    = 1'b0;
+        next_band_d   = request_band;
+        next_p_d      = request_sel;
+        next_tap_d    = request_tap;
+        load_tap_o    = request_tap;
+        if (step_mode_i) begin
+          // gated, also when a step is in progress: the clock stops at once
+          state_d  = StGate;
+          clk_en_d = 1'b0;
+        end else if (clk_en_q && request_tap < tap_i) begin
+          state_d    = StKeep;
+          vsel_d     = request_tap;
+          hold_d     = 1'b1;
+          park_d     = 1'b1;
+          div_rst_nd = 1'b0;
+        end else begin
+          // running step to a tap at or above the running one, and every step while the clock is
+          // stopped by a gated step or by calibration, whose gate then opens at lock
+          state_d    = StStepHold;
+          band_d     = request_band;
+          p_d        = request_sel;
+          vsel_d     = request_tap;
+          hold_d     = 1'b1;
+          park_d     = 1'b1;
+          div_rst_nd = 1'b0;
+          load_o     = 1'b1;
+        end
+      end else begin
+        bad_request_d = 1'b1;
+        pending_d     = 1'b0;
+        if (state_q == StLoad || wake_take) state_d = StIdle;
+      end
+    end
+
+    // requests while asleep only move the wake target, and one for an N without a code leaves it
+    if (request && sleeping && !wake_take) begin
+      pending_d = 1'b0;
+      if (request_valid) begin
+        bad_request_d = 1'b0;
+        wake_valid_d  = 1'b1;
+        wake_sel_d    = request_sel;
       end else begin
         bad_request_d = 1'b1;
       end
+    end
+
+    if (sleep_take) begin
+      state_d  = StSleepGate;
+      timer_d  = '0;
+      clk_en_d = 1'b0;
+      abort_o  = 1'b1;
     end
   end
 
@@ -291,6 +582,15 @@ module tavlok_seq #(
       cal_busy_q    <= 1'b0;
       cal_fail_q    <= 1'b0;
       bad_request_q <= 1'b0;
+      clk_en_q      <= 1'b0;
+      asleep_q      <= 1'b0;
+      wake_valid_q  <= 1'b0;
+      wake_sel_q    <= '0;
+      next_band_q   <= '0;
+      next_p_q      <= '0;
+      next_tap_q    <= TapMiddle;
+      pending_q     <= 1'b0;
+      pending_sel_q <= '0;
       cal_n_q       <= '0;
       search_q      <= 1'b1;
       low_q         <= '0;
@@ -313,6 +613,15 @@ module tavlok_seq #(
       cal_busy_q    <= cal_busy_d;
       cal_fail_q    <= cal_fail_d;
       bad_request_q <= bad_request_d;
+      clk_en_q      <= clk_en_d;
+      asleep_q      <= asleep_d;
+      wake_valid_q  <= wake_valid_d;
+      wake_sel_q    <= wake_sel_d;
+      next_band_q   <= next_band_d;
+      next_p_q      <= next_p_d;
+      next_tap_q    <= next_tap_d;
+      pending_q     <= pending_d;
+      pending_sel_q <= pending_sel_d;
       cal_n_q       <= cal_n_d;
       search_q      <= search_d;
       low_q         <= low_d;
@@ -335,6 +644,10 @@ module tavlok_seq #(
   assign cal_busy_o    = cal_busy_q;
   assign cal_fail_o    = cal_fail_q;
   assign bad_request_o = bad_request_q;
-  assign run_o         = (state_q == StRun);
+  assign clk_en_o      = clk_en_q;
+  assign asleep_o      = asleep_q;
+  assign sleep_gate_o  = (state_q == StSleepGate);
+  assign run_o         = loop_runs;
+  assign track_o       = (state_q == StTrack) && lock_i;
 
 endmodule

@@ -74,3 +74,21 @@ def test_script_exits_nonzero_on_error(tmp_path):
                           text=True, env={"PATH": str(tmp_path), "SIGNOFF_DIR": str(tmp_path)})
     assert done.returncode != 0
     assert done.stderr.strip().splitlines() == ["error: logic: logic_tb: iverilog not found"]
+
+
+def test_extra_figures_read_once():
+    extra = {"calibration_cycles": None, "tap_error": None}
+    text = KNOWN + "calibration_cycles = 6405\ntap_error = 0\n"
+    _, count = logic.parse_log(text, "failures", extra)
+    assert count == 2
+    assert extra == {"calibration_cycles": 6405, "tap_error": 0}
+
+
+@pytest.mark.parametrize("text", [
+    KNOWN + "calibration_cycles = 6405\n",
+    KNOWN + "calibration_cycles = 6405\ntap_error = 0\ntap_error = 1\n",
+    KNOWN + "calibration_cycles = -1\ntap_error = 0\n",
+])
+def test_extra_figures_missing_or_repeated_fail(text):
+    with pytest.raises(BenchError):
+        logic.parse_log(text, "failures", {"calibration_cycles": None, "tap_error": None})

@@ -228,7 +228,8 @@ def test_transistor_runs_returns_the_figures(offset, locked, tmp_path, monkeypat
 
     monkeypatch.setattr(loop.spicerun, "run", run)
     figures = loop.transistor_runs(corner, 12, 4.2e9, 1.5, -2.6, 0.315)
-    assert decks == ["settle", "find", "ten"]
+    # the settling run goes together with the find and ten-cycle runs, which keep their order
+    assert sorted(decks) == ["find", "settle", "ten"] and decks.index("find") < decks.index("ten")
     assert figures["locked"] == locked
     assert figures["static_phase_error_ps"] == pytest.approx(abs(offset) * 1e12, abs=0.5)
     assert figures["first_error_ps"] == pytest.approx(25, abs=1)
@@ -295,9 +296,11 @@ def test_transistor_runs_at_n8(high, low, locked, tmp_path, monkeypatch):
     decks = []
     monkeypatch.setattr(loop.spicerun, "run", fake_runs({"settle": high, "settle_n8": low}, decks))
     figures = loop.transistor_runs(corner, 12, 4.2e9, 1.5, -2.6, 0.315, low=LOW)
-    assert [name for name, _ in decks] == ["settle", "settle_n8", "find", "ten"]
-    assert "ndiv=8 " in decks[1][1] and "f0=2.000000e+09" in decks[1][1] and "v(vctrl)=0.35 " in decks[1][1]
-    assert f".tran 20p {loop.LOW_SETTLE_TIME} " in decks[1][1] and f".tran 20p {loop.SETTLE_TIME} " in decks[0][1]
+    names = [name for name, _ in decks]
+    assert sorted(names) == ["find", "settle", "settle_n8", "ten"] and names.index("find") < names.index("ten")
+    text = dict(decks)
+    assert "ndiv=8 " in text["settle_n8"] and "f0=2.000000e+09" in text["settle_n8"] and "v(vctrl)=0.35 " in text["settle_n8"]
+    assert f".tran 20p {loop.LOW_SETTLE_TIME} " in text["settle_n8"] and f".tran 20p {loop.SETTLE_TIME} " in text["settle"]
     assert figures["locked_n8"] == locked
     assert figures["locked"] == 1
     assert figures["static_phase_error_n8_ps"] == pytest.approx(abs(low) * 1e12, abs=0.5)

@@ -1,13 +1,21 @@
+import importlib.util
+import math
 import sys
 from pathlib import Path
 
 import numpy as np
 import pytest
 
-sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "model"))
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT / "model"))
 import check_vco  # noqa: E402
 import run_loop  # noqa: E402
+import trajectory  # noqa: E402
 from run_loop import measure, spicerun  # noqa: E402
+
+spec = importlib.util.spec_from_file_location("pll", ROOT / "benches" / "pll.py")
+pll = importlib.util.module_from_spec(spec)
+spec.loader.exec_module(pll)
 
 TREF = 4e-9
 TJUMP = 20.6e-9
@@ -179,7 +187,7 @@ def test_edge_errors_missing_or_garbled_fail():
 DIVIDED_DECK = """* divided-phase oscillator held in reset, then released
 .options method=trap reltol=1e-4
 Vctrl vctrl 0 {vctrl}
-Vlnf lnf 0 {lnf}
+Vlnf lnf 0 pwl(0 {lnf} {switch} {lnf} {switch_end} {lnf_after})
 Vkv kv 0 1.4
 Vkv2 kv2 0 0
 Vn ndiv 0 {ndiv}
@@ -196,6 +204,9 @@ wrdata divided.txt v(out)
 
 
 def divided_edges(**values):
+    values.setdefault("lnf_after", values["lnf"])
+    values.setdefault("switch", 50e-9)
+    values.setdefault("switch_end", 50.01e-9)
     osdi = run_loop.BUILD / "tavlok_divphase.osdi"
     if not osdi.is_file():
         pytest.fail("build/model/tavlok_divphase.osdi is missing (run make model)")
@@ -218,3 +229,88 @@ def test_divided_phase_follows_vctrl_and_n():
     _, _, edges = divided_edges(vctrl=0.35 + np.log(2) / 1.4, lnf=np.log(2e9), ndiv=16, release=18.99e-9,
                                 release_end=19e-9)
     assert np.mean(np.diff(edges)) == pytest.approx(4e-9, rel=1e-4)
+
+
+def test_divided_phase_follows_a_band_switch_at_once():
+    # ln f0 steps from 2.8 to 3.5 GHz at 40 ns, as a band switch does at a fixed Vctrl
+    _, _, edges = divided_edges(vctrl=0.35, lnf=np.log(2.8e9), lnf_after=np.log(3.5e9), ndiv=14, switch=40e-9,
+                                switch_end=40.01e-9, release=18.99e-9, release_end=19e-9)
+    before = edges[edges < 40e-9]
+    after = edges[edges > 40e-9]
+    assert np.diff(before) == pytest.approx(np.full(before.size - 1, 5e-9), abs=1e-12)
+    # the cycle across the switch runs at the old rate up to it and at the new one after it
+    crossing = before[-1] + 2.8e9 / 3.5e9 * 5e-9 + (1 - 2.8e9 / 3.5e9) * (40e-9 - before[-1])
+    assert after[0] == pytest.approx(crossing, abs=2e-12)
+    assert np.diff(after) == pytest.approx(np.full(after.size - 1, 4e-9), abs=1e-12)
+
+
+def test_cycle_frequency_of_a_constant_and_a_step():
+    time = np.arange(0, 20e-9, 0.2e-9)
+    assert trajectory.cycle_frequency(time, np.full(time.size, 4e9), 0, 20e-9) == pytest.approx(4e9)
+    freq = np.where(time < 10e-9, 4e9, 4.04e9)
+    found = trajectory.cycle_frequency(time, freq, 0, 20e-9)
+    assert found.max() == pytest.approx(4.04e9, rel=1e-6)
+    assert found.min() == pytest.approx(4e9, rel=1e-6)
+    with pytest.raises(measure.MeasureError):
+        trajectory.cycle_frequency(time, freq, 0, 0.3e-9)
+
+
+def test_period_frequency_counts_cycles_in_each_period():
+    time = np.arange(0, 20e-9, 0.1e-9)
+    freq = np.where((time >= 5e-9) & (time < 6e-9), 4.4e9, 4e9)
+    found = trajectory.period_frequency(time, freq, 0, 19.95e-9, 4e-9)
+    assert found.size == 4
+    # a 1 ns burst 10 % fast lifts its 4 ns period by 2.5 %
+    assert found[1] == pytest.approx(4.1e9, rel=2e-3)
+    assert found[[0, 2, 3]] == pytest.approx(np.full(3, 4e9), rel=1e-9)
+    with pytest.raises(measure.MeasureError):
+        trajectory.period_frequency(time, freq, 0, 3e-9, 4e-9)
+
+
+def test_ideal_tap_follows_the_supply():
+    assert pll.ideal_tap(0.35, 0.7) == pytest.approx(15)
+    assert pll.ideal_tap(0.2525, 0.7) == pytest.approx(0)
+    # a tap is a fraction of the supply, so 5 % less supply puts the same Vctrl 2.7 taps higher
+    assert pll.ideal_tap(0.35, 0.665) - 15 == pytest.approx(0.35 * 0.05 / 0.95 / 0.0065, rel=1e-6)
+    assert pll.nearest_tap(0.35 + 0.0065 * 0.6, 0.7) == 16
+    # beyond the ladder the end tap is the nearest there is
+    assert pll.nearest_tap(0.46, 0.665) == 31
+    assert pll.nearest_tap(0.2, 0.7) == 0
+
+
+def test_kick_spur_reads_a_known_sideband():
+    time = np.arange(0, 10e-6, pll.SAMPLE)
+    amplitude = 1e-6
+    kvco = 7e9
+    for harmonic in (1, 5):
+        frequency = harmonic * pll.REFERENCE / pll.COMPARE_CYCLES
+        analog = {"time": time, "vctrl": 0.35 + amplitude * np.sin(2 * np.pi * frequency * time)}
+        found, at = pll.kick_spur(analog, kvco, 9e-6)
+        assert at == harmonic
+        assert found == pytest.approx(20 * math.log10(kvco * amplitude / frequency / 2), abs=0.05)
+    with pytest.raises(spicerun.BenchError):
+        pll.kick_spur(analog, kvco, 1e-6)
+
+
+def test_tap_errors_keep_the_worst_of_each_n(capsys):
+    rows = [{"n_new": 8, "tap": 14, "nearest": 15}, {"n_new": 8, "tap": 17, "nearest": 15},
+            {"n_new": 16, "tap": 20, "nearest": 20}]
+    assert pll.tap_errors("drift", rows) == 2
+    assert "drift tap error at N 8: +2" in capsys.readouterr().out
+
+
+def test_step_times_stop_at_the_spacing():
+    period = 4e-9
+    ref = period * np.arange(1, 200)
+    # locked after the first request, then 60 ps off from 0.5 us on
+    fb = ref + np.where(ref > 0.5e-6, 60e-12, 0.0)
+    times = np.array([0.0, 0.1e-6, 0.7e-6])
+    trace = {"n_req": (times, np.array([0.0, 1.0, 0.0])), "ref_d": (ref, np.ones(ref.size)),
+             "fb_d": (fb, np.ones(fb.size)), "lock": (np.array([0.0, 0.2e-6]), np.array([0.0, 1.0]))}
+    trace["ref_d"] = (np.repeat(ref, 2) + np.tile([0, period / 2], ref.size), np.tile([1.0, 0.0], ref.size))
+    trace["fb_d"] = (np.repeat(fb, 2) + np.tile([0, period / 2], fb.size), np.tile([1.0, 0.0], fb.size))
+    (request, relock, lock), = trajectory.step_times(trace, period, 0.79e-6)
+    assert np.isnan(relock)
+    (request, relock, lock), = trajectory.step_times(trace, period, 0.79e-6, spacing=0.3e-6)
+    assert relock < 10e-9
+    assert lock == pytest.approx(0.1e-6)

@@ -77,11 +77,12 @@ def test_logic_and_driver_compile(tmp_path):
 
 
 def test_run_length_covers_every_step():
-    twenty = pll.run_length(0)
-    five = pll.run_length(1)
-    assert twenty > (pll.CAL_ALLOW + 20 * pll.SPACING) * pll.TREF
-    assert five > (pll.CAL_ALLOW + pll.SETTLE + 5 * pll.SPACING) * pll.TREF
-    assert twenty < 60e-6 and five < 40e-6
+    still = pll.run_length(0)
+    moved = pll.run_length(1)
+    steps = 2 * pll.STEPS * pll.SPACING
+    assert still > (pll.CAL_ALLOW + pll.LOCK_WAIT + steps) * pll.TREF
+    assert moved > (pll.CAL_ALLOW + pll.LOCK_WAIT + 2 * pll.SETTLE + steps) * pll.TREF
+    assert still < 100e-6 and moved < 100e-6
 
 
 def test_stored_bands_read_p_and_band_after_each_request():
@@ -133,3 +134,45 @@ def test_settle_point_takes_the_band_nearest_each_target():
     del blocks["ring"]["laws"][4]
     with pytest.raises(spicerun.BenchError):
         pll.settle_point(blocks, 8)
+
+
+def wake_trace(lock_at=1.2e-6, opened_at=1.204e-6, code=0.0):
+    """One sleep from 0.3 to 0.4 us, clk_en low from 0.31 us, lock at lock_at and clk_en back at opened_at."""
+    def signal(*changes):
+        return (np.array([time for time, _ in changes]), np.array([value for _, value in changes]))
+
+    return {"sleep": signal((0.0, 0.0), (0.3e-6, 1.0), (0.4e-6, 0.0)),
+            "clk_en": signal((0.0, 1.0), (0.31e-6, 0.0), (opened_at, 1.0)),
+            "lock": signal((0.0, 1.0), (0.32e-6, 0.0), (lock_at, 1.0)),
+            "asleep": signal((0.0, 0.0), (0.32e-6, 1.0), (0.41e-6, 0.0)),
+            "p2": signal((0.0, 0.0)), "p1": signal((0.0, 0.0)), "p0": signal((0.0, code))}
+
+
+def test_wake_table_reads_lock_n_and_gate():
+    (row,) = pll.wake_table(wake_trace(), 3e-6)
+    assert row["lock"] == pytest.approx(0.8e-6)
+    assert row["n"] == 8 and row["gate"] and row["mode"] == "running"
+    assert pll.wake_errors([row]) == 0
+    (row,) = pll.wake_table(wake_trace(code=1.0), 3e-6)
+    assert row["n"] == 10 and pll.wake_errors([row]) == 1
+    (row,) = pll.wake_table(wake_trace(opened_at=0.7e-6), 3e-6)
+    assert not row["gate"] and pll.wake_errors([row]) == 1
+    (row,) = pll.wake_table(wake_trace(lock_at=4e-6, opened_at=4.004e-6), 3e-6)
+    assert np.isnan(row["lock"]) and row["n"] is None and pll.wake_errors([row]) == 1
+
+
+def test_wake_csv_has_a_row_each_reference_cycle(tmp_path):
+    trace = wake_trace()
+    (row,) = pll.wake_table(trace, 3e-6)
+    time = np.linspace(0, 2e-6, 20001)
+    freq = np.where((time > 0.32e-6) & (time < 0.41e-6), 0.0, 2e9)
+    analog = {"time": time, "freq": freq, "vctrl": np.full(time.size, 0.35)}
+    path = tmp_path / "build" / "sleep_wake.csv"
+    pll.write_wake(path, trace, analog, row)
+    lines = path.read_text().splitlines()
+    assert lines[0] == "time_s,f_hz,vctrl_v,clk_en,asleep,lock"
+    cycles = (row["wake"] + row["lock"] - row["sleep"]) / pll.TREF + 2 * pll.WAKE_LEAD
+    assert len(lines) - 1 == pytest.approx(cycles, abs=1)
+    values = [line.split(",") for line in lines[1:]]
+    assert any(float(value[1]) == 0.0 and value[4] == "1" for value in values)
+    assert float(values[0][1]) == pytest.approx(2e9, rel=1e-3)

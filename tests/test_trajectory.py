@@ -115,3 +115,32 @@ def test_bits_at_reads_the_most_significant_first():
     trace["b0"] = (times, np.array([0.0, np.nan]))
     with pytest.raises(MeasureError, match="b0 is unknown"):
         trajectory.bits_at(trace, ("b1", "b0"), 1.5e-6)
+
+
+def test_wake_times_from_each_fall_of_sleep():
+    signals = {"sleep": [(0, 0), (1000, 1), (5000, 0), (20000, 1), (24000, 0)],
+               "lock": [(0, 0), (9000, 1), (19000, 0), (40000, 1)]}
+    trace = trajectory.parse_vcd(vcd(signals))
+    assert trajectory.falling(trace, "sleep") == pytest.approx([5e-9, 24e-9])
+    first, second = trajectory.wake_times(trace, 30e-9)
+    assert first == pytest.approx((5e-9, 4e-9))
+    assert second[0] == pytest.approx(24e-9) and math.isnan(second[1])
+    _, second = trajectory.wake_times(trace, 50e-9)
+    assert second[1] == pytest.approx(16e-9)
+
+
+def test_wake_times_need_a_wake():
+    trace = trajectory.parse_vcd(vcd({"sleep": [(0, 0)], "lock": [(0, 0), (10, 1)]}))
+    with pytest.raises(MeasureError):
+        trajectory.wake_times(trace, 1e-6)
+
+
+def test_step_times_leave_out_requests_from_until():
+    errors = [0] * 11 + [None] * 5 + [2] * 40
+    trace, ref = made_up_run(errors, lock_at=40)
+    end = ref[-1] * 1e-12 + 1e-9
+    assert len(trajectory.step_times(trace, TREF, end)) == 1
+    with pytest.raises(MeasureError):
+        trajectory.step_times(trace, TREF, end, until=(ref[10] + 100) * 1e-12)
+    (_, _, lock), = trajectory.step_times(trace, TREF, end, until=ref[30] * 1e-12)
+    assert math.isnan(lock)

@@ -2,8 +2,8 @@
 """Draws the datasheet's plots from the run folders that signoff leaves, each marked with the run that made it.
 
 The ring plots read ring.csv of the ring bench at the three corners, the lock plot settle.txt of the loop bench, and
-the DVFS and phase noise plots build/dvfs_step.csv and build/phase_noise.csv of the model bench,
-all at tt."""
+the DVFS and phase noise plots build/dvfs_running.csv, build/dvfs_gated.csv and build/phase_noise.csv of the model
+bench, all at tt."""
 import argparse
 import sys
 from pathlib import Path
@@ -68,24 +68,24 @@ def lock(folder, out, run):
 
 
 def dvfs(folder, out, run):
-    path = folder / "build" / "dvfs_step.csv"
-    if not path.is_file():
-        spicerun.fail(f"missing {path}")
-    step = np.genfromtxt(path, delimiter=",", names=True)
-    time = (step["time_s"] - step["time_s"][0]) * 1e9
-    figure, (upper, middle, lower) = plt.subplots(3, 1, figsize=(5, 5), dpi=100, sharex=True)
-    upper.plot(time, step["vctrl_v"] * 1e3, linewidth=1)
-    upper.set_ylabel("Vctrl (mV)")
-    upper.set_title("Slowest of the 20 DVFS steps, tt (model bench)", fontsize=10)
-    middle.plot(time, step["phase_error_s"] * 1e12, marker=".", markersize=2, linewidth=0.8)
-    middle.axhspan(-20, 20, color="0.9", zorder=0)
-    middle.set_ylabel("phase error (ps)")
-    for offset, name in enumerate(("hold", "park", "lock")):
-        lower.step(time, step[name] * 0.8 + 1.2 * (2 - offset), where="post", linewidth=1, label=name)
-    lower.set_yticks([2.8, 1.6, 0.4], ["hold", "park", "lock"])
-    lower.set_xlabel("time from the step's first edge (ns)")
-    for axes in (upper, middle, lower):
+    figure, panels = plt.subplots(2, 1, figsize=(5, 4.2), dpi=100, sharex=True)
+    for axes, mode in zip(panels, ("running", "gated")):
+        path = folder / "build" / f"dvfs_{mode}.csv"
+        if not path.is_file():
+            spicerun.fail(f"missing {path}")
+        step = np.genfromtxt(path, delimiter=",", names=True)
+        time = (step["time_s"] - step["time_s"][0]) * 1e9
+        axes.plot(time, step["f_ratio"], linewidth=0.8)
+        axes.axhline(1.01, color="0.5", linestyle="--", linewidth=0.8)
+        # the clock reaches the tile only while clk_en is high
+        axes.fill_between(time, 0, 1, where=step["clk_en"] < 0.5, step="post", color="0.85",
+                          transform=axes.get_xaxis_transform(), label="clk_en low")
+        axes.set_ylabel("f / f_target")
+        axes.set_title(f"{mode.capitalize()} mode", fontsize=9)
         axes.grid(alpha=0.3)
+    panels[1].legend(fontsize=7, loc="lower right")
+    panels[-1].set_xlabel("time from 40 reference cycles before the request (ns)")
+    figure.suptitle("DVFS step with the largest lock voltage gap, tt (model bench)", fontsize=10)
     save(figure, out / "dvfs_tt.png", run)
 
 

@@ -7,6 +7,12 @@ The loop is an integer-N charge-pump PLL whose pump steers fixed UP and DN curre
 loop filter and a dummy branch held at the C1 node by a unity-gain buffer. Every analog block is
 hand-written SPICE on the kit's transistors. This is a pre-layout design on predictive models.
 
+A DVFS step presets Vctrl at the tap of a 32-tap ladder that calibration read for the new N
+through a clocked comparator, and tracking keeps every stored tap on its lock voltage as
+temperature and supply move. In running mode the tile clock runs through the step and stays
+within 1 % of the larger of its old and new frequencies over each reference cycle. In gated mode
+a clock gate in the buffer's clk chain stops the tile clock from the request until lock.
+
 ```
             up, upb                 vctrl                 clk
  ref ──►┌─────┐────►┌──────────┐──────────►┌───────────┐─────►┌────────┐──► tile clock
@@ -25,75 +31,86 @@ hand-written SPICE on the kit's transistors. This is a pre-layout design on pred
 ## Results
 
 Every figure is from a schematic simulation with estimated wire loads (0.15 fF on each local
-net), made by one run of `.ci/run` on a clean clone of commit 12df3b5, which runs
+net), made by one run of `.ci/run` on a clean clone of commit 23d4e33, which runs
 `signoff run signoff/tavlok.toml` at tt (0.70 V, 25 °C), ss_hot (0.665 V, 100 °C) and ff_cold
 (0.735 V, 0 °C). The loop bench closes the loop on transistors at N = 16 and N = 8. The model
 bench measures the blocks at the corner, fits the behavioural loop to them, and runs it around
-the control logic's own RTL through every calibration and DVFS step. Power at ss_hot and ff_cold
-is printed by the same runs but judged at tt only. Limits in brackets are the project's own rows
-beyond the specification.
+the control logic's own RTL through every calibration, DVFS step in both modes and wake. Power
+is judged at tt only. Limits in brackets are the project's own rows beyond the specification.
 
 | Figure | Limit | tt | ss_hot | ff_cold | Run |
 |---|---|---|---|---|---|
 | Locked at N = 16 and N = 8 | 1 | 1, 1 | 1, 1 | 1, 1 | loop bench |
-| Static phase error at N = 16 (ps) | ≤ 20 | 2.83 | 2.74 | 2.47 | loop bench, settling run |
-| Static phase error at N = 8 (ps) | [≤ 20] | 3.03 | 2.91 | 2.63 | loop bench, settling run |
-| Power at 4 GHz (mW) | ≤ 12 at tt [≤ 1.0 at tt] | 0.961 | 0.767 | 1.272 | loop bench, ten-cycle run |
-| Model against transistors, 100 ps step (% of step) | ≤ 20 | 2.14 | 2.14 | 2.16 | loop bench |
-| Noise budget's loop against transistors (% of step) | ≤ 20 | 1.79 | 1.75 | 1.97 | loop bench |
+| Static phase error at N = 16 (ps) | ≤ 20 | 2.82 | 2.74 | 2.48 | loop bench, settling run |
+| Static phase error at N = 8 (ps) | [≤ 20] | 3.03 | 2.92 | 2.63 | loop bench, settling run |
+| Power at 4 GHz (mW) | ≤ 12 at tt [≤ 1.0 at tt] | 0.969 |  |  | loop bench, ten-cycle run |
+| Model against transistors, 100 ps step (% of step) | ≤ 20 | 2.04 | 2.14 | 2.27 | loop bench |
+| Noise budget's loop against transistors (% of step) | ≤ 20 | 1.81 | 1.75 | 1.95 | loop bench |
 | Loop bandwidth over the five N (MHz) | 6 to 20 | 13.2 to 13.7 | 13.7 to 14.5 | 13.0 to 13.9 | model bench |
-| Phase margin, worst N (deg) | ≥ 50 [≥ 57.5] | 65.8 | 64.6 | 64.4 | model bench |
-| Reference spur at 4 GHz (dBc) | ≤ -32 | -63.3 | -65.6 | -63.0 | model bench |
-| Relock, worst of 20 DVFS steps (us) | ≤ 1 | 0.343 | 0.407 | 0.259 | model bench |
-| Relock after 0 to 100 C drift (us) | ≤ 1 | 0.339 | 0.403 | 0.259 | model bench |
-| Relock from codes stored at the other supply end (us) | ≤ 1 | 0.339 | 0.403 | 0.259 | model bench |
-| Lock asserted after n_req (us) | ≤ 1 | 0.740 | 0.748 | 0.708 | model bench |
+| Phase margin, worst N (deg) | ≥ 50 [≥ 57.5] | 65.8 | 64.5 | 64.4 | model bench |
+| Reference spur at 4 GHz (dBc) | ≤ -32 | -63.3 | -65.7 | -63.0 | model bench |
+| Relock, worst of 20 DVFS steps (us) | ≤ 1 | 0.235 | 0.255 | 0.187 | model bench |
+| Relock after 0 to 100 C drift (us) | ≤ 1 | 0.275 | 0.323 | 0.203 | model bench |
+| Relock from codes stored at the other supply end (us) | ≤ 1 | 0.263 | 0.355 | 0.199 | model bench |
+| Lock asserted after n_req, running and gated mode (us) | ≤ 1 [≤ 1] | 0.640, 0.640 | 0.612, 0.620 | 0.640, 0.640 | model bench |
+| Peak f over each reference cycle over the larger target, running steps | [≤ 1.01] | 1.00643 | 1.00523 | 1.00565 | model bench |
+| Relock from the tracked taps after drift and after a supply move (us) | [≤ 0.5] | 0.275, 0.263 | 0.323, 0.355 | 0.203, 0.199 | model bench |
+| Stored tap against the nearest tap after both moves (taps) | [≤ 1] | 1 | 1 | 1 | model bench |
+| Sideband from the comparator's kickback at 4 GHz (dBc) | [≤ -60] | -64.4 | -64.3 | -64.8 | model bench |
+| Wake to lock, and after 0 to 100 C drift asleep (us) | [≤ 1.5] | 0.904, 0.940 | 0.876, 0.940 | 0.896, 0.912 | model bench |
 | Calibration misses | 0 | 0 | 0 | 0 | model bench |
-| Random jitter, 1 to 125 MHz, estimate (ps) | ≤ 5 at tt [≤ 2.0 at tt, ≤ 2.5] | 1.39 | 1.63 | 1.22 | model bench, noise budget |
-| Figure of merit (dB) | [≤ -234 at tt] | -237.3 | -236.9 | -237.2 | model and loop benches |
+| Random jitter, 1 to 125 MHz, estimate (ps) | ≤ 5 at tt [≤ 2.0 at tt, ≤ 2.5] | 1.39 | 1.63 | 1.21 | model bench, noise budget |
+| Figure of merit, jitter and the loop's power (dB) | [≤ -234 at tt] | -237.2 |  |  | model and loop benches |
 | Lowest frequency, band 0 (GHz) | ≤ 2 [≤ 1.7 at ff_cold] | 1.16 | 0.852 | 1.67 | ring bench |
-| Highest frequency, band 15 (GHz) | ≥ 4 [≥ 4.6 at ss_hot] | 6.39 | 4.75 | 8.44 | ring bench |
-| Band overlap (% of a step) | ≥ 20 | 100.6 | 65.5 | 131.4 | ring bench |
+| Highest frequency, band 15 (GHz) | ≥ 4 [≥ 4.6 at ss_hot] | 6.38 | 4.75 | 8.44 | ring bench |
+| Band overlap (% of a step) | ≥ 20 | 100 | 65.5 | 131 | ring bench |
 | Ring gain kv (per V) | 0.8 to 2.2 | 1.45 to 1.93 | 1.24 to 1.72 | 1.49 to 2.01 | ring bench |
-| Ring shift, 0.665 to 0.735 V (%) | ≤ 2 | 1.13 | 1.49 | 0.958 | ring bench |
-| Ring shift, 0 to 100 C (%) | ≤ 3 | 1.64 | 1.54 | 1.90 | ring bench |
-| Reach margin each side of 0.35 V (%) | ≥ 0 | 3.28 | 0.608 | 4.72 | ring bench |
+| Ring shift, 0.665 to 0.735 V (%) | ≤ 2 | 1.13 | 1.49 | 0.960 | ring bench |
+| Ring shift, 0 to 100 C (%) | ≤ 3 | 1.64 | 1.53 | 1.90 | ring bench |
+| Reach margin each side of 0.35 V (%) | ≥ 0 | 3.27 | 0.604 | 4.71 | ring bench |
 | Ring power at 4 GHz (mW) | ≤ 2.5 at tt | 0.564 |  |  | ring bench |
-| clk duty cycle (%) | 45 to 55 | 50.3 to 50.6 | 50.2 to 50.4 | 50.1 to 50.6 | ring bench |
-| Buffer power at 4 GHz (uW) | ≤ 1000 | 57.4 | 50.3 | 67.8 | buffer bench |
-| Ring to ckdiv delay (ps) | ≤ 100 | 11.2 | 15.4 | 8.12 | buffer bench |
-| clk edge, 20 to 80 % (ps) | ≤ 25 | 13.8 | 20.4 | 10.1 | buffer bench |
-| UP/DN mismatch, 0.25 to 0.45 V (%) | ≤ 5 | 0.016 | 0.031 | 0.006 | pump bench |
-| UP/DN mismatch, worst of 20 seeds (%) | ≤ 5 [≤ 4.25] | 2.97 |  |  | pump_mismatch bench |
-| Pump over bias current | ≤ 8 | 5.48 | 5.28 | 5.66 | pump bench |
-| Static phase offset, 0.25 to 0.45 V (ps) | ≤ 10 | 2.19 | 2.88 | 1.91 | offset bench |
-| PFD reset width (ps) | 40 to 80 | 53.1 | 70.8 | 43.6 | pfd bench |
-| vpre error sinking 50 uA (mV) | ≤ 5 | 1.67 | 2.30 | 1.21 | bias bench |
-| vpre error sourcing 50 uA (mV) | ≤ 5 | 0.663 | 0.948 | 0.433 | bias bench |
-| Bias settling after en (ns) | ≤ 256 | 87.9 | 133.5 | 61.1 | bias bench |
-| Bias power (mW) | ≤ 0.2 | 0.111 | 0.102 | 0.143 | bias bench |
-| Preset error after 16 cycles, from 0.45 V (mV) | ≤ 5 | 0.195 | 1.76 | 0.010 | filter bench |
-| Vctrl to vpre at release (mV) | ≤ 5 | 0.163 | 0.968 | 0.001 | sequence bench |
-| Vctrl drift over a trial (mV) | ≤ 2 | 0.463 | 0.390 | 0.559 | sequence bench |
-| Start-up, en to Vctrl on vpre (ns) | ≤ 256 | 61.8 | 93.3 | 39.2 | sequence bench |
+| clk duty cycle (%) | 45 to 55 | 50.4 to 50.7 | 50.3 to 50.6 | 50.2 to 50.8 | ring bench |
+| Buffer power at 4 GHz (uW) | ≤ 1000 | 60.3 | 52.8 | 71.4 | buffer bench |
+| Ring to ckdiv delay (ps) | ≤ 100 | 12.6 | 17.1 | 9.24 | buffer bench |
+| clk edge, 20 to 80 % (ps) | ≤ 25 | 14.0 | 20.6 | 10.2 | buffer bench |
+| Delay added by the clock gate (ps) | [≤ 10] | 2.22 | 2.67 | 1.91 | buffer bench |
+| clk pulses in a gated step, and short pulses after lock | [0 and 0] | 0, 0 | 0, 0 | 0, 0 | gated bench |
+| UP/DN mismatch, 0.25 to 0.45 V (%) | ≤ 5 | 0.0102 | 0.0737 | 0.00458 | pump bench |
+| UP/DN mismatch, worst of 20 seeds (%) | ≤ 5 [≤ 4.25] | 2.69 |  |  | pump_mismatch bench |
+| Pump over bias current | ≤ 8 | 5.47 | 5.28 | 5.66 | pump bench |
+| Static phase offset, 0.25 to 0.45 V (ps) | ≤ 10 | 2.19 | 2.83 | 1.93 | offset bench |
+| PFD reset width (ps) | 40 to 80 | 53.1 to 53.1 | 70.8 to 70.8 | 43.6 to 43.6 | pfd bench |
+| vpre error sinking 50 uA (mV) | ≤ 5 | 1.14 | 1.59 | 0.948 | bias bench |
+| vpre error sourcing 50 uA (mV) | ≤ 5 | 0.816 | 1.21 | 0.654 | bias bench |
+| vpre error over the 32 taps, with no load and under 50 uA (mV) | [≤ 3] | 1.16 | 1.64 | 0.967 | bias bench |
+| Taps of vsel that miss their own tap | [0] | 0 | 0 | 0 | bias bench |
+| Bias settling after en (ns) | ≤ 256 | 66.6 | 110 | 41.7 | bias bench |
+| Bias power (mW) | ≤ 0.2 | 0.110 | 0.102 | 0.143 | bias bench |
+| Comparator offset, 3 x worst of 20 seeds (mV) | [≤ 3 at tt] | 2.38 |  |  | vcomp bench |
+| Comparator kickback into vctrl (mV) | [≤ 0.1] | 0.0332 | 0.0159 | 0.0661 | vcomp bench |
+| Preset error after 16 cycles, from 0.45 V (mV) | ≤ 5 | 0.195 | 1.76 | 0.0104 | filter bench |
+| Vctrl to vpre at release (mV) | ≤ 5 | 0.144 | 1.02 | 0.00100 | sequence bench |
+| Vctrl drift over a trial (mV) | ≤ 2 | 0.466 | 0.390 | 0.562 | sequence bench |
+| Start-up, en to Vctrl on vpre (ns) | ≤ 256 | 51.7 | 58.9 | 37.0 | sequence bench |
 | Divider miscounts, band 15, Vctrl at vdd | 0 | 0 | 0 | 0 | divider bench |
 | Divider miscounts on the logic's own codes, 20 DVFS steps | 0 | 0 | 0 | 0 | divider_logic bench |
 | Logic bench failures | 0 | 0 |  |  | logic bench |
 | Unknown outputs after reset | 0 | 0 |  |  | logic bench |
 | Route violations of tavlok_ctrl | 0 | 0 |  |  | flow bench |
-| Setup slack, slow and fast corners (ns) | ≥ 0 | 0.160 |  |  | flow bench |
-| Hold slack, slow and fast corners (ns) | ≥ 0 | 0.019 |  |  | flow bench |
+| Setup slack, slow and fast corners (ns) | ≥ 0 | 0.0845 |  |  | flow bench |
+| Hold slack, slow and fast corners (ns) | ≥ 0 | 0.0196 |  |  | flow bench |
 
-The loop bench took 1,004 to 1,251 CPU seconds a corner and the model bench 514 to 759 s in that
+The loop bench took 1,379 to 1,727 CPU seconds a corner and the model bench 725 to 985 s in that
 run; both run their independent ngspice runs four at a time. Random jitter is an estimate from
 the ring's simulated impulse sensitivity and the devices' .noise spectra, because ngspice devices
 are silent in transient. It counts the PFD, the dividers and the reference (a floor of
 -150 dBc/Hz that the IP requires of its reference). The ring's supply pushing, from the held
 ring and the gate drive of the bank's switches, gives 0.20 ps of jitter per mV rms of white
 supply noise from 1 to 125 MHz at tt (0.46 ps at ss_hot), and a 5 mV tone at 5.6 MHz makes a
--31.2 dBc spur at 4 GHz (-24.9 dBc at 8.9 MHz at ss_hot). The tuning curves, the lock transient,
-the slowest DVFS step and the phase noise by source at tt are in `doc/plots/`, drawn from the
-same run by `make plots`.
+-31.4 dBc spur at 4 GHz (-24.9 dBc at 8.9 MHz at ss_hot). The tuning curves, the lock transient
+and the phase noise by source at tt in `doc/plots/` are drawn by `make plots` from the run named
+on each plot, and the DVFS plot shows the step with the largest gap between lock voltages in
+each mode (model bench at tt on commit 3682674).
 
 `make crossings` runs each block's shortest bench at slow and cold, fast and hot at 0.665 V and
 with the resistors and capacitors against the transistors (doc/crossings.rst, rerun at d03269b,
@@ -104,11 +121,13 @@ f857d2e against the clean-clone CI run of f1f2704): all 175 rows are met, and po
 keeps the least margin, 0.982 mW against 1.0 mW. The flow bench takes the control logic through
 the stock asap7 OpenROAD flow and times it at the slow and fast corners with a 5 % derate.
 
-The run of 12df3b5 ended SIGNOFF PASS after 38 minutes on this machine, within the 45 minutes
-that CI aims at: 414 tests passed, all 76 rows are met at every corner, including the project's
-own rows beyond the specification, and all five planted faults are caught. The spec stage took
-1,462 s and the faults stage 746 s. The project's own open items, which are not rows, stand in
-`signoff/pending` (doc/datasheet.rst, Open items), and CI prints that list.
+The run of 23d4e33 took 59 minutes on this machine, more than the 45 minutes that CI aims at:
+498 tests passed, the spec stage met all 96 items at every corner in 2,150 s, including the
+project's own rows beyond the specification, and the faults stage caught five of the six planted
+faults in 1,065 s. The sixth, fault_filter, failed phase_margin at tt and ff_cold, but at ss_hot
+the model bench stopped without a figure, so signoff ended that run with SIGNOFF FAIL. That
+fault now stands in `signoff/pending` with its reason, beside the project's own open items
+(doc/datasheet.rst, Open items), and CI prints that list.
 
 ## Running
 
@@ -127,7 +146,7 @@ Python runs `make`, so an active virtual environment keeps them apart from the s
 Any bench runs alone with `make bench BENCH=ring CORNER=ss_hot`. The long sweeps outside CI
 have their own targets: `make crossings` (each block's shortest bench at the four crossings),
 `make wires` (every bench at doubled wire loads, against a clean-clone run's values.csv),
-`make flow` (tavlok_ctrl through OpenROAD, about 400 CPU seconds), and `make plots` and
+`make flow` (tavlok_ctrl through OpenROAD, about 1,100 CPU seconds), and `make plots` and
 `make results` (the datasheet's plots and its table of every row at each corner, from a signoff
 build folder named by `RUN_BUILD` and the run named by `RUN_NAME`).
 
