@@ -509,12 +509,15 @@ def stored_bands(trace, steps):
 
 
 def run_steps(corner, blocks, name, setup, cpu):
+    """One run's trace, samples, steps and the end of its last step; steps and end are None for a run whose
+    last step did not end within its length (calibration past its allowance), whose figures the caller
+    then reports as unmet."""
     trace, analog = behavioural_run(corner, blocks, name, setup, cpu)
     finished = trajectory.rising(trace, "done")
     if finished.size == 0:
-        raise BenchError(f"{name}: the last step did not end within"
-                         f" {run_length(setup['move'], setup['tail']) * 1e6:.2f} us"
-                         " (calibration longer than its allowance?)")
+        print(f"{name}: the last step did not end within {run_length(setup['move'], setup['tail']) * 1e6:.2f} us"
+              " (calibration past its allowance)")
+        return trace, analog, None, None
     sleeps = trajectory.rising(trace, "sleep")
     if sleeps.size != WAKES:
         raise BenchError(f"{name}: {sleeps.size} sleeps seen, {WAKES} made")
@@ -841,8 +844,12 @@ def model_mode(corner, blocks, cpu):
     setups = run_setups(corner, blocks)
     found = dict(zip(setups, spicerun.together(*[
         functools.partial(run_steps, corner, blocks, name, setup, cpu) for name, setup in setups.items()])))
+    if found["steps"][2] is None:
+        raise BenchError("steps: no step was made, so no figure of this bench can be read")
     tables = {}
     for name, (trace, analog, steps, finished) in found.items():
+        if steps is None:
+            continue
         table = step_table(trace, analog, steps, finished)
         first, second = ("running", "gated") if name == "steps" else ("supply", "drift")
         tables[first], tables[second] = table[:STEPS], table[STEPS:]
@@ -918,6 +925,9 @@ def model_mode(corner, blocks, cpu):
 
     # wakes after the ring's fit has moved between the temperature ends while asleep
     moved_trace, _, moved_steps, moved_finished = found["moved"]
+    if moved_steps is None:
+        unfinished(moved_trace, run_length(1) * 1e6, failures)
+        return noise_figures(corner, blocks, rows, cpu)
     wakes = wake_table(moved_trace, moved_finished)
     print_wakes("drift", wakes)
     print(f"wake_lock_drift_us = {trajectory.worst([row['lock'] for row in wakes], wake_window) * 1e6:.4f}")
@@ -938,8 +948,25 @@ def model_mode(corner, blocks, cpu):
         print(f"{name}_relock_tracked_us = {relock:.4f}")
         errors.append(tap_errors(name, table))
     print(f"tap_error = {max(errors)}")
+    noise_figures(corner, blocks, rows, cpu)
 
-    # noise budget at the N = 16 lock point, and the loop's own phase step against the prediction
+
+def unfinished(trace, length_us, failures):
+    """Figures of the moved run when its last step did not end: no wake or step was made within the run, so
+    each time is printed as the run's length, a bound it did not meet, and each wake as an error. The tap
+    error has nothing to be read from and is not printed, so its row fails as unmeasured."""
+    print(f"moved run unfinished: wake, relock and tap figures bounded by the run's {length_us:.2f} us;"
+          " tap_error not measured")
+    print(f"wake_lock_drift_us = {length_us:.4f}")
+    print(f"wake_errors = {failures + WAKES}")
+    print(f"moved_lock_lost_events = {trajectory.rising(trace, 'lock_lost').size}")
+    for name in ("supply", "drift"):
+        print(f"{name}_relock_us = {length_us:.4f}")
+        print(f"{name}_relock_tracked_us = {length_us:.4f}")
+
+
+def noise_figures(corner, blocks, rows, cpu):
+    """Noise budget at the N = 16 lock point, and the loop's own phase step against the prediction."""
     top = min((row for row in rows if row["n"] == 16), key=lambda row: row["phase_margin_deg"])
     _, overshoot = spicerun.together(lambda: noise.budget(corner, blocks, rows, cpu),
                                      lambda: phase_step_overshoot(corner, blocks, top, cpu))

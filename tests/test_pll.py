@@ -176,3 +176,17 @@ def test_wake_csv_has_a_row_each_reference_cycle(tmp_path):
     values = [line.split(",") for line in lines[1:]]
     assert any(float(value[1]) == 0.0 and value[4] == "1" for value in values)
     assert float(values[0][1]) == pytest.approx(2e9, rel=1e-3)
+
+
+def test_an_unfinished_moved_run_prints_unmet_figures(capsys):
+    """A moved run whose calibration ran past its allowance prints every time as the run's length and
+    every wake as an error, and leaves the tap error unprinted."""
+    trace = {"lock_lost": (np.array([0.0, 1e-6]), np.array([0.0, 1.0]))}
+    pll.unfinished(trace, 95.35, 0)
+    figures = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines() if " = " in line)
+    for name in ("wake_lock_drift_us", "supply_relock_us", "supply_relock_tracked_us", "drift_relock_us",
+                 "drift_relock_tracked_us"):
+        assert float(figures[name]) == pytest.approx(95.35)
+    assert int(figures["wake_errors"]) == pll.WAKES
+    assert int(figures["moved_lock_lost_events"]) == 1
+    assert "tap_error" not in figures
