@@ -1089,9 +1089,12 @@ fault_filter at ss_hot after the wakes
    ff_cold, so phase_margin fails there. At ss_hot the slower loop takes the moved run past its
    95.35 us, which is the calibration allowance of 7,200 cycles plus the moves, the steps and the
    five wakes, and the bench stops with an error, so signoff reads the row at ss_hot as having no
-   value and does not count the fault as caught (clean-clone CI run of 23d4e33). The bench should
-   report an unfinished run as failing figures rather than stop. Until it does, fault_filter stands
-   in signoff/pending.
+   value and does not count the fault as caught (clean-clone CI run of 23d4e33). Fix: a run whose
+   last step does not end now prints its figures as unmet instead of stopping the bench. Each wake
+   and relock time of the moved run reads as the run's length, each wake counts as an error, and
+   tap_error, with nothing to read it from, is not printed, so its row fails as unmeasured. The
+   patched copy's model bench at ss_hot (signoff sim at commit 5605a88 with the patch applied) now
+   ends normally and reads 11.8 to 12.2 degrees of phase margin, so phase_margin fails at every corner.
 
 Stacked rvt inverter chains
    The kit tables' stacked rvt chains found no dc operating point. Those runs start from zero and
