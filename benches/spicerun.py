@@ -1,18 +1,28 @@
 """Runs ngspice decks for the benches and reads back what they print."""
+import contextlib
+import fcntl
 import os
 import re
 import subprocess
 import sys
+import tempfile
 import threading
+import time
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
-# ngspice runs at once within one bench at one corner, each on one thread: signoff runs each
-# fault's benches one corner at a time, and the independent runs of the long benches fill the
-# cores that leaves
-WORKERS = 4
+# ngspice runs at once within one bench at one corner, each on one thread; the machine's slots below
+# share the cores among the benches
+WORKERS = os.cpu_count() or 1
 RUNNING = threading.BoundedSemaphore(WORKERS)
+# ngspice runs at once on the whole machine, across every bench and corner that signoff runs side by
+# side: one a core. signoff keeps eight benches going, and with the long benches' own runs that made
+# some twenty-five runs share eight cores, each slowed by the others' use of the caches. A run holds
+# one of these lock files while it runs; the kernel frees it when the holder ends, however it ends.
+CORES = os.cpu_count() or 1
+SLOT_FOLDER = Path(tempfile.gettempdir()) / f"tavlok-ngspice-slots-{os.getuid()}"
+SLOT_POLL = 0.05
 # at ss, 0 C, a pairing that no corner covers, the operating point of the bias and pump in the
 # pump's ripple deck and in the offset deck found none: its first iterations ran to NaN. 1 TOhm
 # from each node to ground draws at most 0.7 pA a node, eight decades under the pump's current,
@@ -99,6 +109,31 @@ def fatal_lines(text):
     return bad
 
 
+@contextlib.contextmanager
+def core_slot(folder=None, cores=None):
+    """Holds one of the machine's run slots, waiting for one to come free."""
+    folder = Path(folder or SLOT_FOLDER)
+    folder.mkdir(parents=True, exist_ok=True)
+    held = None
+    while held is None:
+        for index in range(cores or CORES):
+            handle = open(folder / f"slot{index}", "a")
+            try:
+                fcntl.flock(handle, fcntl.LOCK_EX | fcntl.LOCK_NB)
+            except BlockingIOError:
+                handle.close()
+                continue
+            held = handle
+            break
+        else:
+            time.sleep(SLOT_POLL)
+    try:
+        yield
+    finally:
+        fcntl.flock(held, fcntl.LOCK_UN)
+        held.close()
+
+
 def run(deck, folder, name, expect=(), osdi=(), timeout=1800):
     """Run one deck in batch mode and return (figures, output, cpu seconds).
 
@@ -113,7 +148,7 @@ def run(deck, folder, name, expect=(), osdi=(), timeout=1800):
     path.write_text("\n".join(lines) + "\n")
     stdout_path, stderr_path = folder / f"{name}.stdout", folder / f"{name}.stderr"
     killed = threading.Event()
-    with RUNNING, open(stdout_path, "w") as stdout, open(stderr_path, "w") as stderr:
+    with RUNNING, core_slot(), open(stdout_path, "w") as stdout, open(stderr_path, "w") as stderr:
         try:
             process = subprocess.Popen(["ngspice", "-b", path.name], cwd=folder, stdout=stdout, stderr=stderr)
         except FileNotFoundError as exc:

@@ -109,3 +109,27 @@ def test_run_counts_only_its_own_cpu(tmp_path):
     for found, _, seconds in runs:
         assert found["done"] == 1.0
         assert 0 <= seconds < 5
+
+
+def test_core_slots_hold_one_run_a_core_across_threads(tmp_path):
+    """With one slot, a second holder waits until the first lets go, and a slot whose holder ended is
+    free again."""
+    import threading
+    import time
+
+    order = []
+
+    def hold(name, seconds):
+        with spicerun.core_slot(tmp_path, cores=1):
+            order.append(f"{name} in")
+            time.sleep(seconds)
+            order.append(f"{name} out")
+
+    first = threading.Thread(target=hold, args=("first", 0.3))
+    first.start()
+    time.sleep(0.1)
+    hold("second", 0)
+    first.join()
+    assert order == ["first in", "first out", "second in", "second out"]
+    with spicerun.core_slot(tmp_path, cores=1):
+        pass
