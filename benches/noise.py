@@ -889,12 +889,14 @@ def write_csv(path, offsets, free_ring, sources):
     Path(path).write_text("\n".join(rows) + "\n")
 
 
-def budget(corner, blocks, rows, cpu):
-    """Phase noise at 4 GHz by source and the jitter figures, worst over the N = 16 lock points."""
+def budget(corner, blocks, rows, cpu, known=None):
+    """Phase noise at 4 GHz by source and the jitter figures, worst over the N = 16 lock points; known
+    holds budget_at results already made, by band."""
     top = [row for row in rows if row["n"] == DIVIDE]
     if not top:
         raise BenchError("no N = 16 lock point for the noise budget")
-    results = [budget_at(corner, blocks, row, cpu) for row in top]
+    known = known or {}
+    results = [known[row["band"]] if row.get("band") in known else budget_at(corner, blocks, row, cpu) for row in top]
     jitters = []
     for result in results:
         check_sources(result["sources"])

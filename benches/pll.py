@@ -38,7 +38,7 @@ RING_CYCLES = 4
 # the loop bench's settling runs, at the bands nearest these N's targets
 SETTLE_NS = (16, 8)
 # the gain runs of the bands in use, shared out over sessions that run together
-GAIN_SESSIONS = 4
+GAIN_SESSIONS = 8
 # band 15 at 0.35 V lies well inside these (4.2 to 7.2 GHz at the corners, clean-clone CI run of f1f2704)
 TOP_BAND = (2.4e9, 12e9)
 # the ring's bias takes nanoseconds to settle from the forced start, and reads about 1 % slow
@@ -842,8 +842,16 @@ def model_mode(corner, blocks, cpu):
     """The behavioural runs, printing each figure as soon as it is known."""
     window = (SPACING - 1) * TREF
     setups = run_setups(corner, blocks)
-    found = dict(zip(setups, spicerun.together(*[
-        functools.partial(run_steps, corner, blocks, name, setup, cpu) for name, setup in setups.items()])))
+    # the noise budget and phase step at the band nearest 4 GHz at 0.35 V, which calibration stores for
+    # N = 16 at every corner so far, go alongside the behavioural runs; a band stored otherwise gets its own
+    # runs once they end
+    early = [row for row in loop_figures(blocks, {code: {nearest_band(blocks["ring"]["middle"], n)}
+                                                  for code, n in CODES.items()}) if row["n"] == 16][0]
+    *runs, early_budget, early_overshoot = spicerun.together(
+        *[functools.partial(run_steps, corner, blocks, name, setup, cpu) for name, setup in setups.items()],
+        lambda: noise.budget_at(corner, blocks, early, cpu), lambda: phase_step_overshoot(corner, blocks, early, cpu))
+    found = dict(zip(setups, runs))
+    known = (early["band"], early_budget, early_overshoot)
     if found["steps"][2] is None:
         raise BenchError("steps: no step was made, so no figure of this bench can be read")
     tables = {}
@@ -927,7 +935,7 @@ def model_mode(corner, blocks, cpu):
     moved_trace, _, moved_steps, moved_finished = found["moved"]
     if moved_steps is None:
         unfinished(moved_trace, run_length(1) * 1e6, failures)
-        return noise_figures(corner, blocks, rows, cpu)
+        return noise_figures(corner, blocks, rows, cpu, known)
     wakes = wake_table(moved_trace, moved_finished)
     print_wakes("drift", wakes)
     print(f"wake_lock_drift_us = {trajectory.worst([row['lock'] for row in wakes], wake_window) * 1e6:.4f}")
@@ -948,7 +956,7 @@ def model_mode(corner, blocks, cpu):
         print(f"{name}_relock_tracked_us = {relock:.4f}")
         errors.append(tap_errors(name, table))
     print(f"tap_error = {max(errors)}")
-    noise_figures(corner, blocks, rows, cpu)
+    noise_figures(corner, blocks, rows, cpu, known)
 
 
 def unfinished(trace, length_us, failures):
@@ -965,11 +973,14 @@ def unfinished(trace, length_us, failures):
         print(f"{name}_relock_tracked_us = {length_us:.4f}")
 
 
-def noise_figures(corner, blocks, rows, cpu):
-    """Noise budget at the N = 16 lock point, and the loop's own phase step against the prediction."""
+def noise_figures(corner, blocks, rows, cpu, known):
+    """Noise budget at the N = 16 lock point, and the loop's own phase step against the prediction; known is
+    (band, budget_at result, phase-step overshoot) made ahead for one band."""
+    band, budget_found, overshoot_found = known
     top = min((row for row in rows if row["n"] == 16), key=lambda row: row["phase_margin_deg"])
-    _, overshoot = spicerun.together(lambda: noise.budget(corner, blocks, rows, cpu),
-                                     lambda: phase_step_overshoot(corner, blocks, top, cpu))
+    _, overshoot = spicerun.together(
+        lambda: noise.budget(corner, blocks, rows, cpu, {band: budget_found}),
+        lambda: overshoot_found if top["band"] == band else phase_step_overshoot(corner, blocks, top, cpu))
     print(f"predicted_overshoot_pct = {top['overshoot_pct']:.2f}")
     print(f"phase_step_overshoot_pct = {overshoot:.2f}")
 

@@ -273,62 +273,79 @@ def kick(time, value, current, start, period=PERIOD):
     return move, float(np.max(np.abs(charge))) * 1e15
 
 
-def main():
-    try:
-        corner = spicerun.Corner()
-        folder = corner.folder
-        cpu = 0.0
+def mismatch(corner):
+    """The 20 seeds' offsets at each level, and the runs' CPU seconds."""
+    def seed_run(seed):
+        deck = offset_deck(corner, seed)
+        expect = [name for name, _ in PROBES] + [f"offset{index}_mv" for index in range(len(LEVELS))]
+        return spicerun.run(deck, corner.folder / f"seed{seed}", "vcomp_offset", expect=expect + ["unresolved"])
 
-        def seed_run(seed):
-            deck = offset_deck(corner, seed)
-            expect = [name for name, _ in PROBES] + [f"offset{index}_mv" for index in range(len(LEVELS))]
-            return spicerun.run(deck, folder / f"seed{seed}", "vcomp_offset", expect=expect + ["unresolved"])
+    runs = spicerun.together(*[lambda seed=seed: seed_run(seed) for seed in SEEDS])
+    table, draws = [], []
+    for seed, (found, _, _) in zip(SEEDS, runs):
+        if found["unresolved"] != 0:
+            raise measure.MeasureError(f"seed {seed}: the latch did not resolve within 1 ns of an edge")
+        table.append(offsets(found))
+        draws.append(found)
+    own_draws(draws)
+    return table, sum(run[2] for run in runs)
 
-        def decision_run():
-            return spicerun.run(decision_deck(corner), folder, "vcomp_decisions")
 
-        def kick_run():
-            return spicerun.run(kick_deck(corner), folder, "vcomp_kick")
-
-        runs = spicerun.together(decision_run, kick_run, *[lambda seed=seed: seed_run(seed) for seed in SEEDS])
-        cpu = sum(run[2] for run in runs)
-
-        plan = decision_plan()
-        time, (out, supply, clk) = spicerun.read_table(folder / "decisions.txt", 3)
-        wrong, start = decisions(time, out, clk, corner.vdd, plan)
-        if start > 0.1 * corner.vdd:
-            raise measure.MeasureError(f"out starts at {start:.3f} V, not low, before the first edge")
-        power = power_uw(time, supply, clk, corner.vdd)
-
-        cases = kick_cases()
-        time, columns = spicerun.read_table(folder / "kick.txt", 2 * len(cases))
-        edge = HIGH + (KICK_EDGE - 1) * PERIOD - KICK_LEAD
-        kicks = [kick(time, columns[2 * index], columns[2 * index + 1], edge) for index in range(len(cases))]
-
-        table, draws = [], []
-        for seed, (found, _, _) in zip(SEEDS, runs[2:]):
-            if found["unresolved"] != 0:
-                raise measure.MeasureError(f"seed {seed}: the latch did not resolve within 1 ns of an edge")
-            table.append(offsets(found))
-            draws.append(found)
-        own_draws(draws)
-        result = offset_figures(table)
-    except (spicerun.BenchError, measure.MeasureError) as exc:
-        spicerun.fail(f"vcomp: {exc}")
-
+def print_mismatch(table):
     for seed, row in zip(SEEDS, table):
         print(f"seed {seed}: " + ", ".join(f"{value:+.4f} mV at {level} V" for level, value in zip(LEVELS, row)))
-    for (level, offset), (move, charge) in zip(cases, kicks):
-        print(f"kick at {level} V, inn {offset * 1e3:+.0f} mV: {move * 1e3:.3f} uV, {charge:.4f} fC")
+    result = offset_figures(table)
     for name in ("offset_3sigma_mv", "offset_worst_mv", "offset_mean_mv"):
         print(f"{name} = {result[name]:.4g}")
-    print(f"kickback_mv = {max(move for move, _ in kicks):.4g}")
-    print(f"kick_charge_fc = {max(charge for _, charge in kicks):.4g}")
-    print(f"decisions = {wrong}")
-    print(f"start_v = {start:.4g}")
-    print(f"power_uw = {power:.4g}")
+
+
+def nominal(corner):
+    """Decisions, supply power and kickback figures of the nominal comparator, and the runs' CPU seconds."""
+    folder = corner.folder
+    runs = spicerun.together(lambda: spicerun.run(decision_deck(corner), folder, "vcomp_decisions"),
+                             lambda: spicerun.run(kick_deck(corner), folder, "vcomp_kick"))
+    plan = decision_plan()
+    time, (out, supply, clk) = spicerun.read_table(folder / "decisions.txt", 3)
+    wrong, start = decisions(time, out, clk, corner.vdd, plan)
+    if start > 0.1 * corner.vdd:
+        raise measure.MeasureError(f"out starts at {start:.3f} V, not low, before the first edge")
+    power = power_uw(time, supply, clk, corner.vdd)
+
+    cases = kick_cases()
+    time, columns = spicerun.read_table(folder / "kick.txt", 2 * len(cases))
+    edge = HIGH + (KICK_EDGE - 1) * PERIOD - KICK_LEAD
+    kicks = [kick(time, columns[2 * index], columns[2 * index + 1], edge) for index in range(len(cases))]
+    return {"wrong": wrong, "start": start, "power": power, "cases": cases, "kicks": kicks}, sum(run[2] for run in runs)
+
+
+def print_nominal(found):
+    for (level, offset), (move, charge) in zip(found["cases"], found["kicks"]):
+        print(f"kick at {level} V, inn {offset * 1e3:+.0f} mV: {move * 1e3:.3f} uV, {charge:.4f} fC")
+    print(f"kickback_mv = {max(move for move, _ in found['kicks']):.4g}")
+    print(f"kick_charge_fc = {max(charge for _, charge in found['kicks']):.4g}")
+    print(f"decisions = {found['wrong']}")
+    print(f"start_v = {found['start']:.4g}")
+    print(f"power_uw = {found['power']:.4g}")
+
+
+def main(argv):
+    # the mismatch seeds are a bench of their own, since their row is read at the typical corner only
+    if argv not in ([], ["--mismatch"]):
+        spicerun.fail("usage: vcomp.py [--mismatch]")
+    try:
+        corner = spicerun.Corner()
+        if argv:
+            table, cpu = mismatch(corner)
+        else:
+            found, cpu = nominal(corner)
+    except (spicerun.BenchError, measure.MeasureError) as exc:
+        spicerun.fail(f"vcomp: {exc}")
+    if argv:
+        print_mismatch(table)
+    else:
+        print_nominal(found)
     print(f"cpu_s = {cpu:.1f}")
 
 
 if __name__ == "__main__":
-    main()
+    main(sys.argv[1:])

@@ -1266,9 +1266,8 @@ Open items
 Every row of the specification is met at every corner. Two items in ``signoff/pending`` are shown
 out of reach by analysis and three attempts recorded in the design notes, and one more is open
 until the ring's enable of the sleep work gives it a port. None is a row of the specification's
-own. The analog side of sleep is not built yet, the area estimate still prices the megohm
-resistors as metal, and the planted fault fault_filter is not counted as caught at ss_hot, where
-its slow loop stops the model bench without a figure. All three stand in the same list.
+own. The analog side of sleep is not built yet, and the area estimate still prices the megohm
+resistors as metal. Both stand in the same list.
 
 .. list-table::
    :header-rows: 1

@@ -1084,6 +1084,33 @@ Loop bench past its time-out in CI
    one after another. The three chains share no result, so they now run together, and the
    bench's time-out is 45 minutes.
 
+CI past 45 minutes
+   The clean-clone CI run of 23d4e33 took 59 minutes (spec 2,150 s, faults 1,065 s). signoff keeps
+   eight benches running, in the order in which their rows first appear, and the long benches
+   started four ngspice runs each, so some twenty-five runs shared the eight cores and each ran
+   slower for the others' use of the caches. Every ngspice run of the benches now holds one of
+   eight machine-wide slots (lock files that the kernel frees when the holder ends), and a bench may
+   use all eight when the others leave them free. The clean-clone CI run of 50530d0 then took 54.5
+   minutes (spec 2,046 s, faults 1,146 s). The spec stage was still bound by CPU, about 14,800
+   CPU seconds on eight cores, and the faults stage by fault_filter, whose three model runs signoff
+   makes one after another. So the work itself was cut:
+
+   * the comparator's 20 mismatch seeds run at tt only, as a bench of their own (vcomp_mismatch),
+     since their row is read at tt, which saves about 500 CPU seconds at ss_hot and ff_cold;
+   * the logic bench's rows are read at tt only, as its other rows are, since no corner bears on
+     RTL, which saves two runs of about 160 s;
+   * the divider-logic bench's row comes first among the project's rows, so its three runs of
+     about 11 minutes start early instead of last. Its time step is not what sets its cost: with 40
+     steps a ring cycle in place of 70 it took 716 CPU seconds at ff_cold against 724 (signoff sim
+     at 50530d0 with the change), and so does the divider bench, so both keep 70;
+   * the model bench starts the noise budget and phase step at the band nearest 4 GHz at 0.35 V
+     alongside the behavioural runs, since calibration stores that band for N = 16 at every corner,
+     and runs them again only for a band stored otherwise; this takes about 100 s off each model
+     run, and three times that off fault_filter;
+   * the model bench's gain runs are shared over eight sessions instead of four, which takes about
+     15 s off its block runs. The grouping moves the fitted gains in their seventh digit, and the
+     kickback sideband at tt from -64.4 to -63.9 dBc, whose largest harmonic changed.
+
 fault_filter at ss_hot after the wakes
    With C2 drawn equal to C1 the model bench reads 13.4 to 14.8 degrees of phase margin at tt and
    ff_cold, so phase_margin fails there. At ss_hot the slower loop takes the moved run past its

@@ -656,3 +656,24 @@ def test_budget_prints_the_supply_split_with_and_without_bank_switches(tmp_path,
     noise.budget(Corner(), {}, [{"n": 16}], None)
     out = capsys.readouterr().out
     assert "583.0 MHz/V from the held ring and none from the bank, whose switches are off;" in out
+
+
+def test_budget_takes_a_known_band_and_runs_the_others(tmp_path, monkeypatch):
+    """A band whose budget was made ahead is not run again; any other N = 16 band is."""
+    offsets = noise_budget.OFFSETS
+    partial = {name: np.full(offsets.size, 1e-12) for name in noise.SOURCES if name != "pfd"}
+    made = []
+
+    def budget_at(corner, blocks, row, cpu):
+        made.append(row["band"])
+        return {"sources": partial, "offsets": offsets, "f0": F0}
+
+    class Corner:
+        folder = tmp_path
+
+    monkeypatch.setattr(noise, "budget_at", budget_at)
+    known = {"sources": partial, "offsets": offsets, "f0": F0}
+    with pytest.raises(BenchError, match="lacks pfd"):
+        noise.budget(Corner(), {}, [{"n": 16, "band": 13}, {"n": 16, "band": 14}, {"n": 8, "band": 6}], None,
+                     {13: known})
+    assert made == [14]
