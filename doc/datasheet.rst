@@ -273,7 +273,7 @@ request made while asleep replaces it, and a request for a code that does not ex
 bad_request and leaves it as it was. The model bench wakes to each of the five N at every corner
 and locks within 0.904 us of the fall of sleep (0.940 us when the ring's fit has moved to the
 other temperature end during the sleep, with no tracking), against the project's 1.5 us (model
-bench at every corner, clean-clone CI run of commit 23d4e33). The model applies no leakage to the filter
+bench at every corner, clean-clone CI run of commit 4b88706). The model applies no leakage to the filter
 while asleep, so these figures hold for a sleep short enough that Vctrl stays within about a
 tap of its level. The analog blocks do not yet take asleep, so the ring, pump and ladder still
 draw current while asleep (Open items).
@@ -383,7 +383,7 @@ harmonics of ref/64 below -60 dBc at 4 GHz. code_edge is set when the running ta
 taps of either end of the ladder. Vctrl is then near the end of the band's reach, and the tile
 should be given a reset, whose calibration chooses the bands again, before a further drift.
 
-.. list-table:: DVFS figures, clean-clone CI run of commit 23d4e33
+.. list-table:: DVFS figures, clean-clone CI run of commit 4b88706
    :header-rows: 1
 
    * - Figure
@@ -436,7 +436,7 @@ should be given a reset, whose calibration chooses the bands again, before a fur
      - model bench
    * - Sideband at 4 GHz from the comparator's kickback (dBc)
      - [≤ -60]
-     - -64.4
+     - -63.9
      - -64.3
      - -64.8
      - model bench
@@ -520,7 +520,7 @@ Blocks
 Results
 -------
 
-The figures are from one run of ``.ci/run`` on a clean clone of commit 23d4e33, which runs
+The figures are from one run of ``.ci/run`` on a clean clone of commit 4b88706, which runs
 ``signoff run signoff/tavlok.toml`` at tt (0.70 V, 25 °C), ss_hot (0.665 V, 100 °C, resistors
 +20 %, capacitors +15 %) and ff_cold (0.735 V, 0 °C, resistors -20 %, capacitors -15 %). Every
 figure is from a schematic with estimated wire loads of 0.15 fF a net, and none is from an
@@ -647,7 +647,7 @@ predicted overshoot of a 100 ps phase step at N = 16 agrees with the behavioural
      - model bench
    * - Sideband from the comparator's kickback at 4 GHz (dBc)
      - [≤ -60]
-     - -64.4
+     - -63.9
      - -64.3
      - -64.8
      - model bench
@@ -830,7 +830,7 @@ predicted overshoot of a 100 ps phase step at N = 16 agrees with the behavioural
      - 2.38
      - 
      - 
-     - vcomp bench
+     - vcomp_mismatch bench
    * - Comparator kickback into vctrl (mV)
      - [≤ 0.1]
      - 0.0332
@@ -936,7 +936,7 @@ Power by block
 At 4 GHz and tt the loop draws 0.969 mW in the ten-cycle transistor run of the loop bench (loop
 bench at tt on commit fbd59d3), within the project's 1.0 mW row, and the control logic adds
 0.160 mW (flow bench on commit 85cbdbe), so the IP takes 1.129 mW against the specification's
-12 mW. The block figures below are from the clean-clone CI run of commit 23d4e33.
+12 mW. The block figures below are from the clean-clone CI run of commit 4b88706.
 Each analog figure below is from the block's own bench with the block on its own supply, which
 is why they add up to 0.956 mW and not to the loop's figure exactly.
 
@@ -950,27 +950,27 @@ is why they add up to 0.956 mW and not to the loop's figure exactly.
    * - tavlok_ring at the 4 GHz lock point
      - 564.2
      - 2500
-     - ring bench, clean-clone run of 23d4e33
+     - ring bench, clean-clone run of 4b88706
    * - tavlok_pump with its dummy buffer and replica amplifier, pulsing as in lock
      - 207.9
      - 300
-     - pump bench, clean-clone run of 23d4e33
+     - pump bench, clean-clone run of 4b88706
    * - tavlok_bias, core and vpre buffer
      - 110.2
      - 200
-     - bias bench, clean-clone run of 23d4e33
+     - bias bench, clean-clone run of 4b88706
    * - tavlok_buffer into 20 fF and the divider
      - 60.3
      - 1000
-     - buffer bench, clean-clone run of 23d4e33
+     - buffer bench, clean-clone run of 4b88706
    * - tavlok_div2 and tavlok_divp, N = 16
      - 8.5
      - 1000
-     - divider bench, clean-clone run of 23d4e33, 16.1 uW at 7.58 GHz scaled to 4 GHz
+     - divider bench, clean-clone run of 4b88706, 16.1 uW at 7.58 GHz scaled to 4 GHz
    * - tavlok_pfd in lock
      - 4.6
      - 100
-     - pfd bench, clean-clone run of 23d4e33
+     - pfd bench, clean-clone run of 4b88706
    * - tavlok_pll, all blocks
      - 969
      - 1000
@@ -1008,7 +1008,7 @@ reference. Each source is shaped by the sampled loop with the fitted block figur
 (pump current, R, C1, C2 and kvco). Jitter is the phase noise at 4 GHz integrated from 1 to
 125 MHz.
 
-.. list-table:: Random jitter by source, ps rms, 1 to 125 MHz at 4 GHz (model bench, clean-clone run of 23d4e33)
+.. list-table:: Random jitter by source, ps rms, 1 to 125 MHz at 4 GHz (model bench, clean-clone run of 4b88706)
    :header-rows: 1
 
    * - Source
@@ -1077,7 +1077,7 @@ the gates of those switches 20 mV either side give that share, flat over the ban
 1 - H carries the sum to the output. The gate filters of the ring's fixed source and cascodes
 cut the pushing above their 29 to 58 kHz corners.
 
-.. list-table:: Supply pushing at 4 GHz (model bench, clean-clone run of 12df3b5)
+.. list-table:: Supply pushing at 4 GHz (model bench, clean-clone run of 4b88706)
    :header-rows: 1
 
    * - Figure
@@ -1085,38 +1085,38 @@ cut the pushing above their 29 to 58 kHz corners.
      - ss_hot
      - ff_cold
    * - Pushing at 10 Hz, held ring (MHz/V)
-     - 646
+     - 645
      - 1128
-     - 403
+     - 404
    * - Bank switches that are on (MHz/V)
-     - -63 (bit 1)
+     - -66 (bit 1)
      - none on (band 15)
      - -45 (bits 0 and 2)
    * - Pushing at dc, the sum (MHz/V)
-     - 583
+     - 580
      - 1128
-     - 357
+     - 359
    * - Its gap to ring runs 5 mV either side of the supply (%, row supply_agreement, at most 20)
-     - 1.4
-     - 4.4
-     - 10.9
+     - 3.6
+     - 4.7
+     - 13.2
    * - Pushing at 1 and 10 MHz (MHz/V)
-     - 153, 153
+     - 150, 150
      - 290, 357
-     - 152, 151
+     - 153, 152
    * - Jitter from 1 mV rms of white supply noise, 1 to 125 MHz (ps)
      - 0.20
      - 0.46
      - 0.20
    * - Spur at 4 GHz from a 5 mV tone at its worst frequency (dBc)
-     - -31.2 at 5.6 MHz
+     - -31.4 at 5.6 MHz
      - -24.9 at 8.9 MHz
      - -31.5 at 6.3 MHz
 
 The tile's supply near the loop bandwidth must be held well under a millivolt for the clock to
 stay clean, because a 5 mV tone there makes a spur of -25 to -32 dBc. The remaining gap to the
-ring runs, up to 10.9 % at ff_cold, is not explained (design notes, "Supply pushing against the
-ring runs at ff_cold"), so the supply figures carry about 10 % of doubt.
+ring runs, up to 13.2 % at ff_cold, is not explained (design notes, "Supply pushing against the
+ring runs at ff_cold"), so the supply figures carry about 13 % of doubt.
 
 Model against the transistors
 -----------------------------
@@ -1125,7 +1125,7 @@ The loop bench runs the behavioural loop of ``model/loop.sp`` and the noise budg
 with the block figures that it measured at the corner, from the same 100 ps phase step at N = 16
 as its transistor settling run. The largest gap at any reference cycle is at most 2.27 % of the
 step for the model and 1.95 % for the budget's loop over the corners (rows model_agreement and
-budget_agreement, at most 20 %; clean-clone CI run of 23d4e33). The continuous loop with a lag of
+budget_agreement, at most 20 %; clean-clone CI run of 4b88706). The continuous loop with a lag of
 half a reference period misses by 24.4 to 26.5 %, so the budget shapes its sources with the
 sampled loop. The phase
 margin row keeps the lag, which reads about 6 degrees lower at the crossover.

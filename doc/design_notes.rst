@@ -1099,10 +1099,10 @@ CI past 45 minutes
      since their row is read at tt, which saves about 500 CPU seconds at ss_hot and ff_cold;
    * the logic bench's rows are read at tt only, as its other rows are, since no corner bears on
      RTL, which saves two runs of about 160 s;
-   * the divider-logic bench's row comes first among the project's rows, so its three runs of
-     about 11 minutes start early instead of last. Its time step is not what sets its cost: with 40
-     steps a ring cycle in place of 70 it took 716 CPU seconds at ff_cold against 724 (signoff sim
-     at 50530d0 with the change), and so does the divider bench, so both keep 70;
+   * the divider-logic bench's row comes first among the project's rows, so its three runs of 10
+     to 12 CPU minutes start early instead of last. Its step limit does not set its cost. With 40
+     steps a ring cycle in place of 70 it took 716 CPU seconds at ff_cold against 724, and the
+     divider bench 252 at tt against 275 (signoff sim at 50530d0 with the change), so both keep 70;
    * the model bench starts the noise budget and phase step at the band nearest 4 GHz at 0.35 V
      alongside the behavioural runs, since calibration stores that band for N = 16 at every corner,
      and runs them again only for a band stored otherwise; this takes about 100 s off each model
@@ -1110,6 +1110,18 @@ CI past 45 minutes
    * the model bench's gain runs are shared over eight sessions instead of four, which takes about
      15 s off its block runs. The grouping moves the fitted gains in their seventh digit, and the
      kickback sideband at tt from -64.4 to -63.9 dBc, whose largest harmonic changed.
+
+   The clean-clone CI run of 4b88706 still took 53.5 minutes (spec 2,083 s, faults 1,039 s), so
+   the 45 minutes are not met. The spec stage ran about 14,700 CPU seconds again. The cuts were
+   taken up by the loop bench, at 1,287 to 1,762 CPU seconds a corner against 1,010 at ss_hot on
+   a machine half loaded, since eight runs of its 796-transistor decks at once slow each other in
+   the shared cache. The order did not help either. The limits' own benches come first, and their
+   loop and model runs took up to eight slots each, so the ring runs waited 12 to 16 minutes and
+   the divider-logic runs, which wait for a free bench behind them, started 18 minutes in and
+   ended last. In the faults stage the first of fault_filter's model runs took 7.3 minutes beside
+   the other faults. What is left to try: a slot for a bench's first run ahead of another
+   bench's extra runs, fewer devices in the tap ladder, which every deck holding tavlok_bias
+   carries, and a shorter path to the first fb edge of the ten-cycle run.
 
 fault_filter at ss_hot after the wakes
    With C2 drawn equal to C1 the model bench reads 13.4 to 14.8 degrees of phase margin at tt and

@@ -31,7 +31,7 @@ a clock gate in the buffer's clk chain stops the tile clock from the request unt
 ## Results
 
 Every figure is from a schematic simulation with estimated wire loads (0.15 fF on each local
-net), made by one run of `.ci/run` on a clean clone of commit 23d4e33, which runs
+net), made by one run of `.ci/run` on a clean clone of commit 4b88706, which runs
 `signoff run signoff/tavlok.toml` at tt (0.70 V, 25 °C), ss_hot (0.665 V, 100 °C) and ff_cold
 (0.735 V, 0 °C). The loop bench closes the loop on transistors at N = 16 and N = 8. The model
 bench measures the blocks at the corner, fits the behavioural loop to them, and runs it around
@@ -56,7 +56,7 @@ is judged at tt only. Limits in brackets are the project's own rows beyond the s
 | Peak f over each reference cycle over the larger target, running steps | [≤ 1.01] | 1.00643 | 1.00523 | 1.00565 | model bench |
 | Relock from the tracked taps after drift and after a supply move (us) | [≤ 0.5] | 0.275, 0.263 | 0.323, 0.355 | 0.203, 0.199 | model bench |
 | Stored tap against the nearest tap after both moves (taps) | [≤ 1] | 1 | 1 | 1 | model bench |
-| Sideband from the comparator's kickback at 4 GHz (dBc) | [≤ -60] | -64.4 | -64.3 | -64.8 | model bench |
+| Sideband from the comparator's kickback at 4 GHz (dBc) | [≤ -60] | -63.9 | -64.3 | -64.8 | model bench |
 | Wake to lock, and after 0 to 100 C drift asleep (us) | [≤ 1.5] | 0.904, 0.940 | 0.876, 0.940 | 0.896, 0.912 | model bench |
 | Calibration misses | 0 | 0 | 0 | 0 | model bench |
 | Random jitter, 1 to 125 MHz, estimate (ps) | ≤ 5 at tt [≤ 2.0 at tt, ≤ 2.5] | 1.39 | 1.63 | 1.21 | model bench, noise budget |
@@ -86,7 +86,7 @@ is judged at tt only. Limits in brackets are the project's own rows beyond the s
 | Taps of vsel that miss their own tap | [0] | 0 | 0 | 0 | bias bench |
 | Bias settling after en (ns) | ≤ 256 | 66.6 | 110 | 41.7 | bias bench |
 | Bias power (mW) | ≤ 0.2 | 0.110 | 0.102 | 0.143 | bias bench |
-| Comparator offset, 3 x worst of 20 seeds (mV) | [≤ 3 at tt] | 2.38 |  |  | vcomp bench |
+| Comparator offset, 3 x worst of 20 seeds (mV) | [≤ 3 at tt] | 2.38 |  |  | vcomp_mismatch bench |
 | Comparator kickback into vctrl (mV) | [≤ 0.1] | 0.0332 | 0.0159 | 0.0661 | vcomp bench |
 | Preset error after 16 cycles, from 0.45 V (mV) | ≤ 5 | 0.195 | 1.76 | 0.0104 | filter bench |
 | Vctrl to vpre at release (mV) | ≤ 5 | 0.144 | 1.02 | 0.00100 | sequence bench |
@@ -100,8 +100,9 @@ is judged at tt only. Limits in brackets are the project's own rows beyond the s
 | Setup slack, slow and fast corners (ns) | ≥ 0 | 0.0845 |  |  | flow bench |
 | Hold slack, slow and fast corners (ns) | ≥ 0 | 0.0196 |  |  | flow bench |
 
-The loop bench took 1,379 to 1,727 CPU seconds a corner and the model bench 725 to 985 s in that
-run; both run their independent ngspice runs four at a time. Random jitter is an estimate from
+The loop bench took 1,287 to 1,762 CPU seconds a corner and the model bench 761 to 1,024 s in
+that run. Each ngspice run of the benches holds one of eight machine-wide slots, so benches side
+by side share the cores one run a core. Random jitter is an estimate from
 the ring's simulated impulse sensitivity and the devices' .noise spectra, because ngspice devices
 are silent in transient. It counts the PFD, the dividers and the reference (a floor of
 -150 dBc/Hz that the IP requires of its reference). The ring's supply pushing, from the held
@@ -110,7 +111,7 @@ supply noise from 1 to 125 MHz at tt (0.46 ps at ss_hot), and a 5 mV tone at 5.6
 -31.4 dBc spur at 4 GHz (-24.9 dBc at 8.9 MHz at ss_hot). The tuning curves, the lock transient
 and the phase noise by source at tt in `doc/plots/` are drawn by `make plots` from the run named
 on each plot, and the DVFS plot shows the step with the largest gap between lock voltages in
-each mode (model bench at tt on commit 3682674).
+each mode (model bench at tt in the same run).
 
 `make crossings` runs each block's shortest bench at slow and cold, fast and hot at 0.665 V and
 with the resistors and capacitors against the transistors (doc/crossings.rst, rerun at d03269b,
@@ -121,13 +122,13 @@ f857d2e against the clean-clone CI run of f1f2704): all 175 rows are met, and po
 keeps the least margin, 0.982 mW against 1.0 mW. The flow bench takes the control logic through
 the stock asap7 OpenROAD flow and times it at the slow and fast corners with a 5 % derate.
 
-The run of 23d4e33 took 59 minutes on this machine, more than the 45 minutes that CI aims at:
-498 tests passed, the spec stage met all 96 items at every corner in 2,150 s, including the
-project's own rows beyond the specification, and the faults stage caught five of the six planted
-faults in 1,065 s. The sixth, fault_filter, failed phase_margin at tt and ff_cold, but at ss_hot
-the model bench stopped without a figure, so signoff ended that run with SIGNOFF FAIL. That
-fault now stands in `signoff/pending` with its reason, beside the project's own open items
-(doc/datasheet.rst, Open items), and CI prints that list.
+The run of 4b88706 took 53.5 minutes on this machine, more than the 45 minutes that CI aims at:
+501 tests passed in 51 s, the spec stage met all 96 items at every corner in 2,083 s, including
+the project's own rows beyond the specification, and the faults stage caught all six planted
+faults in 1,039 s, so signoff ended with SIGNOFF PASS. The spec stage is bound by about 14,700
+CPU seconds of simulation, and the faults stage by fault_filter, whose three model runs signoff
+makes one after another (doc/design_notes.rst, "CI past 45 minutes"). `signoff/pending` lists
+the project's own open items (doc/datasheet.rst, Open items), and CI prints that list.
 
 ## Running
 
