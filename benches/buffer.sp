@@ -15,7 +15,7 @@ Rsn innb inn 2k
 Cwp inp 0 {wire_cap}
 Cwn inn 0 {wire_cap}
 
-Xbuf inp inn clk ckdiv gate_en gate_ck vdd vss tavlok_buffer
+Xbuf inp inn clk ckdiv gate_en gate_ck vss vdd vss tavlok_buffer
 Cclk clk 0 20f
 Vdiv vdiv 0 pwl(0 0 200p {vdd})
 Vrst rst_n 0 pwl(0 0 200p {vdd})
@@ -40,6 +40,13 @@ Crclk rclk 0 20f
 Xrdiv2 rckdiv rclk rst_n rhalf rhalfb vdiv vss tavlok_div2
 Crhalf rhalf 0 0.5f
 Crhalfb rhalfb 0 0.5f
+
+* asleep, on a supply of its own, with the ring stopped and the gate closed as the sleep sequence leaves them
+Vdsleep vdsleep 0 pwl(0 0 200p {vdd})
+Vsleep sleep 0 pwl(0 0 200p {vdd})
+Xsleep vss vss sclk sckdiv vss sgate_ck sleep vdsleep vss tavlok_buffer
+Csclk sclk 0 20f
+Csckdiv sckdiv 0 2f
 
 .subckt reference_buffer inp inn clk ckdiv vdd vss
 
@@ -84,12 +91,18 @@ Cwb2 b2 vss {wire_cap}
 .meas tran clk_rise_s trig v(clk) val={0.2*vdd} rise=1 td=8.04n targ v(clk) val={0.8*vdd} rise=1 td=8.04n
 .meas tran clk_drop_s trig v(clk) val={0.8*vdd} fall=1 td=8.17n targ v(clk) val={0.2*vdd} fall=1 td=8.17n
 .meas tran supply_a avg i(vdd) from=8n to=10n
+.meas tran sleep_supply_a avg i(vdsleep) from=8n to=10n
+.meas tran sleep_clk_v find v(sclk) at=10n
+.meas tran sleep_ckdiv_v find v(sckdiv) at=10n
 .meas tran div_delay_ps param='(div_fall_s+div_rise_s)/2*1e12'
 .meas tran clk_delay_ps param='clk_fall_s*1e12'
 .meas tran clk_edge_ps param='max(clk_rise_s,clk_drop_s)*1e12'
 .meas tran power_uw param='-supply_a*vdd*1e6'
 .meas tran gate_delay_ps param='((clk_fall_s+clk_up_s)-(ref_fall_s+ref_up_s))/2*1e12'
 .meas tran gate_en_pct param='gate_en_v/vdd*100'
+.meas tran sleep_power_uw param='-sleep_supply_a*vdd*1e6'
+.meas tran sleep_clk_pct param='sleep_clk_v/vdd*100'
+.meas tran sleep_ckdiv_pct param='sleep_ckdiv_v/vdd*100'
 
 * passive scales of the run, printed to show that a crossing's values reach the cells
 .meas tran res_scale_run param='res_scale'

@@ -152,7 +152,7 @@ def deck(corner, schedule, stop, step, name, dividers=True):
         lines.append(f"Xdrp{bit} 0 vdd psrc{bit} p{bit} INVx1_ASAP7_75t_R")
     lines += [
         "Xring vdd vdd vdd vdd vdd outp outn vdd 0 tavlok_ring",
-        "Xbuffer outp outn clk ckdiv vdd gate_ck vdd 0 tavlok_buffer",
+        "Xbuffer outp outn clk ckdiv vdd gate_ck 0 vdd 0 tavlok_buffer",
         "Cclk clk 0 20f",
     ]
     if dividers:

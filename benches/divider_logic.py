@@ -166,7 +166,7 @@ def deck(corner, step, stop):
         "Xdrrst 0 vdd rstsrc rst_n INVx1_ASAP7_75t_R",
         # band 15 with vctrl at vdd, the divider's worst case; the logic's band is only logged
         "Xring vdd vdd vdd vdd vdd outp outn vdd 0 tavlok_ring",
-        "Xbuffer outp outn clk ckdiv vdd gate_ck vdd 0 tavlok_buffer",
+        "Xbuffer outp outn clk ckdiv vdd gate_ck 0 vdd 0 tavlok_buffer",
         "Cclk clk 0 20f",
         "Xdiv2 ckdiv clk rst_n half halfb vdd 0 tavlok_div2",
         "Xdivp half p0 p1 p2 rst_n fb vdd 0 tavlok_divp",

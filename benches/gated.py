@@ -189,7 +189,7 @@ def deck(corner, points, old, new, step, stop):
     # transistors
     lines += [
         "Xring vctrl ring_band0 ring_band1 ring_band2 ring_band3 outp outn vdd 0 tavlok_ring",
-        "Xbuffer outp outn clk ckdiv gate_en gate_ck vdd 0 tavlok_buffer",
+        "Xbuffer outp outn clk ckdiv gate_en gate_ck 0 vdd 0 tavlok_buffer",
         "Xgate clk_en rst_n ckdiv gate_ck gate_en vdd 0 tavlok_clkgate",
         "Cclk clk 0 20f",
         # the divide-by-2's clock pin and wire, as in the ring bench

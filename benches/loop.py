@@ -136,7 +136,7 @@ def ten_deck(corner, band, vlock, delay, park_until, stop):
     code = bits(CODE, 3)
     sources = logic_sources(vdd, en=1, vsel0=1, vsel1=1, vsel2=1, vsel3=1, vsel4=0, hold=0, clk_en=1,
                             comp_clk=0, band0=band_levels[0], band1=band_levels[1], band2=band_levels[2],
-                            band3=band_levels[3], p0=code[0], p1=code[1], p2=code[2])
+                            band3=band_levels[3], p0=code[0], p1=code[1], p2=code[2], sleep=0)
     waves = " ".join(TEN_WAVES)
     return f"""* ten reference cycles on transistors
 {corner.preamble()}{TEN_SOLVER}
@@ -147,7 +147,7 @@ Vdd vdd 0 {vdd}
 Vpark park 0 pwl(0 {vdd} {park_until} {vdd} {park_until + 20e-12} 0)
 Vrst rst_n 0 pwl(0 0 {RELEASE} 0 {RELEASE + 20e-12} {vdd})
 Xpll ref clk fb vctrl en vsel0 vsel1 vsel2 vsel3 vsel4 hold park rst_n clk_en band0 band1 band2 band3 p0 p1 p2
-+ up_wide dn_wide comp_clk comp_out vdd 0
++ up_wide dn_wide comp_clk comp_out sleep vdd 0
 + tavlok_pll
 Cclk clk 0 20f
 .ic v(vctrl)={vlock} v(xpll.c1)={vlock} v(xpll.outp)=0 v(xpll.outn)={vdd}

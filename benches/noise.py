@@ -180,7 +180,7 @@ Vdd vdd 0 {vdd}
 Vbuf vbuf 0 {vdd}
 Vctrl vctrl 0 {vctrl:.6f}
 {sources}Xring vctrl band0 band1 band2 band3 outp outn vdd 0 tavlok_ring
-Xbuffer outp outn clk ckdiv vbuf gate_ck vbuf 0 tavlok_buffer
+Xbuffer outp outn clk ckdiv vbuf gate_ck 0 vbuf 0 tavlok_buffer
 Cclk clk 0 20f
 Cckdiv ckdiv 0 2f
 {kicks}.ic {ic}
@@ -570,7 +570,7 @@ def pfd_instances():
 
 
 def divider_instances():
-    return [("xbuffer", "tavlok_buffer", ["outp", "outn", "clk", "ckdiv", "vdd", "gate_ck", "vdd", "0"]),
+    return [("xbuffer", "tavlok_buffer", ["outp", "outn", "clk", "ckdiv", "vdd", "gate_ck", "0", "vdd", "0"]),
             ("xdiv2", "tavlok_div2", ["ckdiv", "clk", "rst_n", "half", "halfb", "vdd", "0"]),
             ("xdivp", "tavlok_divp", ["half", "p0", "p1", "p2", "rst_n", "fb", "vdd", "0"])]
 
@@ -591,7 +591,7 @@ Vdd vdd 0 {vdd}
 Vctrl vctrl 0 {vctrl:.6f}
 Vrst rst_n 0 {vdd}
 {bands}{codes}Xring vctrl band0 band1 band2 band3 outp outn vdd 0 tavlok_ring
-Xbuffer outp outn clk ckdiv vdd gate_ck vdd 0 tavlok_buffer
+Xbuffer outp outn clk ckdiv vdd gate_ck 0 vdd 0 tavlok_buffer
 Xdiv2 ckdiv clk rst_n half halfb vdd 0 tavlok_div2
 Xdivp half p0 p1 p2 rst_n fb vdd 0 tavlok_divp
 Cclk clk 0 20f

@@ -251,7 +251,7 @@ def deck(corner, initial, runs, divider=False, bias=""):
         lines.append(f"Cband{bit} band{bit} 0 100f")
     lines += [
         "Xring vctrl band0 band1 band2 band3 outp outn vdd 0 tavlok_ring",
-        "Xbuffer outp outn clk ckdiv vbuf gate_ck vbuf 0 tavlok_buffer",
+        "Xbuffer outp outn clk ckdiv vbuf gate_ck 0 vbuf 0 tavlok_buffer",
         "Cclk clk 0 20f",
     ]
     if divider:

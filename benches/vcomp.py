@@ -1,6 +1,6 @@
 #!/usr/bin/env python3
 """Comparator bench: input offset over 20 fixed seeds, wrong decisions at +-1 mV, kickback into a
-Vctrl node held by the loop filter, and supply power at ref/64."""
+Vctrl node held by the loop filter, supply power at ref/64, and supply power with en low."""
 import sys
 from pathlib import Path
 
@@ -97,7 +97,7 @@ Vdd vdd 0 {vdd}
 {clock(vdd, 0.5e-9)}
 Vp inp 0 {LEVELS[0]}
 Vn inn 0 {LEVELS[0]}
-Xdut clk inp inn out vdd 0 tavlok_vcomp mismatch={mismatch}
+Xdut clk inp inn out vdd vdd 0 tavlok_vcomp mismatch={mismatch}
 
 .control
 op
@@ -136,7 +136,7 @@ Vdd vdd 0 {vdd}
 {clock(vdd, HIGH)}
 Vp inp 0 pwl({" ".join(points_p)})
 Vn inn 0 pwl({" ".join(points_n)})
-Xdut clk inp inn out vdd 0 tavlok_vcomp
+Xdut clk inp inn out vdd vdd 0 tavlok_vcomp
 
 .control
 tran 0.2n {stop:.4e}
@@ -163,7 +163,7 @@ R{index} f{index} c{index} {{{FILTER_R:g}*res_scale}}
 C1_{index} c{index} 0 {{{FILTER_C1:g}*cap_scale}}
 Vs{index} f{index} p{index} 0
 Vn{index} n{index} 0 {level + offset:.6f}
-X{index} clk p{index} n{index} o{index} vdd 0 tavlok_vcomp""")
+X{index} clk p{index} n{index} o{index} vdd vdd 0 tavlok_vcomp""")
     stop = HIGH + KICK_EDGE * PERIOD + KICK_LEAD
     nodes = " ".join(f"v(f{index}) i(vs{index})" for index in range(len(kick_cases())))
     return f"""* comparator kickback into a held Vctrl
@@ -180,6 +180,43 @@ wrdata kick.txt {nodes}
 .endc
 .end
 """
+
+
+def off_deck(corner):
+    """The comparator's operating point with en low and clk held low, as the logic leaves them asleep."""
+    vdd = corner.vdd
+    return f"""* comparator with en low
+{corner.preamble()}
+Vdd vdd 0 {vdd}
+Vdrive vdrive 0 {vdd}
+Vclkb clkb 0 {vdd}
+{spicerun.driver("clk", "clkb")}Venb enb 0 {vdd}
+{spicerun.driver("en", "enb")}Vp inp 0 {LEVELS[1]}
+Vn inn 0 {LEVELS[1]}
+Xdut clk inp inn out en vdd 0 tavlok_vcomp
+
+.control
+op
+let off_supply_a = i(vdd)
+let off_out_v = v(out)
+echo "off_supply_a = $&off_supply_a"
+echo "off_out_v = $&off_out_v"
+.endc
+.end
+"""
+
+
+def off_state(found, vdd):
+    """Supply power in uW with en low, from the operating point's echoes; out must rest low."""
+    for key in ("off_supply_a", "off_out_v"):
+        if key not in found:
+            raise measure.MeasureError(f"no figure {key}")
+    power = -found["off_supply_a"] * vdd * 1e6
+    if not power >= 0:
+        raise measure.MeasureError(f"comparator draws {power:.3g} uW from a supply that it feeds")
+    if found["off_out_v"] > 0.1 * vdd:
+        raise measure.MeasureError(f"out rests at {found['off_out_v']:.3f} V with en low")
+    return power
 
 
 def offsets(found):
@@ -303,7 +340,9 @@ def nominal(corner):
     """Decisions, supply power and kickback figures of the nominal comparator, and the runs' CPU seconds."""
     folder = corner.folder
     runs = spicerun.together(lambda: spicerun.run(decision_deck(corner), folder, "vcomp_decisions"),
-                             lambda: spicerun.run(kick_deck(corner), folder, "vcomp_kick"))
+                             lambda: spicerun.run(kick_deck(corner), folder, "vcomp_kick"),
+                             lambda: spicerun.run(off_deck(corner), folder, "vcomp_off",
+                                                  expect=["off_supply_a", "off_out_v"]))
     plan = decision_plan()
     time, (out, supply, clk) = spicerun.read_table(folder / "decisions.txt", 3)
     wrong, start = decisions(time, out, clk, corner.vdd, plan)
@@ -315,7 +354,9 @@ def nominal(corner):
     time, columns = spicerun.read_table(folder / "kick.txt", 2 * len(cases))
     edge = HIGH + (KICK_EDGE - 1) * PERIOD - KICK_LEAD
     kicks = [kick(time, columns[2 * index], columns[2 * index + 1], edge) for index in range(len(cases))]
-    return {"wrong": wrong, "start": start, "power": power, "cases": cases, "kicks": kicks}, sum(run[2] for run in runs)
+    off = off_state(runs[2][0], corner.vdd)
+    return ({"wrong": wrong, "start": start, "power": power, "cases": cases, "kicks": kicks, "off": off,
+             "off_out": runs[2][0]["off_out_v"]}, sum(run[2] for run in runs))
 
 
 def print_nominal(found):
@@ -326,6 +367,8 @@ def print_nominal(found):
     print(f"decisions = {found['wrong']}")
     print(f"start_v = {found['start']:.4g}")
     print(f"power_uw = {found['power']:.4g}")
+    print(f"off_power_uw = {found['off']:.4g}")
+    print(f"off_out_v = {found['off_out']:.4g}")
 
 
 def main(argv):

@@ -1,5 +1,5 @@
 * tavlok_vcomp: clocked comparator of vctrl against vpre, two static preamplifiers, a StrongARM latch and an SR latch
-.subckt tavlok_vcomp clk inp inn out vdd vss mismatch=0
+.subckt tavlok_vcomp clk inp inn out en vdd vss mismatch=0
 
 * bias
 * Both mirrors run in weak inversion, so they take area for matching. Their ratio to the
@@ -8,7 +8,7 @@ Nbp1 bp bp bp1 vdd pmos_lvt nfin=250 delvtrand={mismatch*agauss(0, 25m/sqrt(250)
 Nbp2 bp1 bp bp2 vdd pmos_lvt nfin=250 delvtrand={mismatch*agauss(0, 25m/sqrt(250), 1)}
 Nbp3 bp2 bp bp3 vdd pmos_lvt nfin=250 delvtrand={mismatch*agauss(0, 25m/sqrt(250), 1)}
 Nbp4 bp3 bp vdd vdd pmos_lvt nfin=250 delvtrand={mismatch*agauss(0, 25m/sqrt(250), 1)}
-Rb bp bn {880k*res_scale}           $ about 0.5 uA; a resistor, so that the load drops follow its ratio to R1 and R2
+Rb bp bias_switch {880k*res_scale}  $ about 0.5 uA; a resistor, so that the load drops follow its ratio to R1 and R2
 Nbn1 bn bn bn1 vss nmos_lvt nfin=250 delvtrand={mismatch*agauss(0, 25m/sqrt(250), 1)}
 Nbn2 bn1 bn bn2 vss nmos_lvt nfin=250 delvtrand={mismatch*agauss(0, 25m/sqrt(250), 1)}
 Nbn3 bn2 bn bn3 vss nmos_lvt nfin=250 delvtrand={mismatch*agauss(0, 25m/sqrt(250), 1)}
@@ -94,6 +94,17 @@ Nqnn2 qn q vss vss nmos_lvt nfin=2 delvtrand={mismatch*agauss(0, 25m/sqrt(2), 1)
 Nop out qn vdd vdd pmos_lvt nfin=2 delvtrand={mismatch*agauss(0, 25m/sqrt(2), 1)}
 Non out qn vss vss nmos_lvt nfin=2 delvtrand={mismatch*agauss(0, 25m/sqrt(2), 1)}
 
+* enable
+* With en low, Rb is opened and both mirror gates go to their rails, so the reference and both
+* preamplifiers carry no current, and the flag is discharged, so out falls while clk is held low.
+* These devices come last so that the mismatch seeds give the devices above the same draws as before.
+Nenbp en_b en vdd vdd pmos_lvt nfin=1 delvtrand={mismatch*agauss(0, 25m/sqrt(1), 1)}
+Nenbn en_b en vss vss nmos_lvt nfin=1 delvtrand={mismatch*agauss(0, 25m/sqrt(1), 1)}
+Nbsw bias_switch en bn vss nmos_lvt nfin=4 delvtrand={mismatch*agauss(0, 25m/sqrt(4), 1)}  $ bn sits near 0.15 V, so 4 fins drop about 1 mV
+Nbpoff bp en vdd vdd pmos_sram nfin=1 delvtrand={mismatch*agauss(0, 25m/sqrt(1), 1)}  $ sram, so its leak is lost in the 0.5 uA reference
+Nbnoff bn en_b vss vss nmos_sram nfin=1 delvtrand={mismatch*agauss(0, 25m/sqrt(1), 1)}
+Narmoff armed en_b vss vss nmos_sram nfin=1 delvtrand={mismatch*agauss(0, 25m/sqrt(1), 1)}  $ sram, to leak far less than the keeper beside it
+
 * wiring
 Cw_clk clk vss {wire_cap}
 Cw_ck ck vss {wire_cap}
@@ -131,4 +142,6 @@ Cw_t13 t13 vss {wire_cap}
 Cw_t21 t21 vss {wire_cap}
 Cw_t22 t22 vss {wire_cap}
 Cw_t23 t23 vss {wire_cap}
+Cw_en_b en_b vss {wire_cap}
+Cw_bias_switch bias_switch vss {wire_cap}
 .ends tavlok_vcomp

@@ -127,6 +127,26 @@ def test_power_of_a_steady_current():
     assert vcomp.power_uw(time, supply, clk, VDD) == pytest.approx(3.5, rel=1e-6)
 
 
+def test_off_power_of_a_known_leak():
+    found = spicerun.figures("off_supply_a = -2e-07\noff_out_v = 0.001\n")
+    assert vcomp.off_state(found, VDD) == pytest.approx(0.14, rel=1e-9)
+
+
+def test_off_with_out_high_fails():
+    with pytest.raises(measure.MeasureError):
+        vcomp.off_state({"off_supply_a": -2e-7, "off_out_v": 0.69}, VDD)
+
+
+def test_off_supply_that_is_fed_fails():
+    with pytest.raises(measure.MeasureError):
+        vcomp.off_state({"off_supply_a": 2e-7, "off_out_v": 0.0}, VDD)
+
+
+def test_off_missing_figure_fails():
+    with pytest.raises(measure.MeasureError):
+        vcomp.off_state({"off_supply_a": -2e-7}, VDD)
+
+
 def test_kick_peak_and_charge():
     time = np.linspace(0, vcomp.PERIOD, 25601)
     start = 1e-9
