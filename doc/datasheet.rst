@@ -55,7 +55,7 @@ Ports
      - Loop filter node, for test
    * - en
      - in
-     - Bias enable
+     - Bias and comparator enable. The comparator's out rests low while en is low
    * - vsel0 to vsel4
      - in
      - Preset tap k from 0 to 31, vpre = vdd (0.2525 + 0.0065 k) / 0.7 (0.2525 to 0.454 V at
@@ -87,6 +87,10 @@ Ports
    * - comp_out
      - out
      - High when the C1 node was above vpre at the last rising edge of comp_clk
+   * - sleep
+     - in
+     - High asleep (the logic's asleep); the buffer's feedback resistors open and clk and ckdiv
+       rest low
    * - vdd, vss
      - supply
      - 0.7 V
@@ -275,8 +279,11 @@ and locks within 0.904 us of the fall of sleep (0.940 us when the ring's fit has
 other temperature end during the sleep, with no tracking), against the project's 1.5 us (model
 bench at every corner, clean-clone CI run of commit 4b88706). The model applies no leakage to the filter
 while asleep, so these figures hold for a sleep short enough that Vctrl stays within about a
-tap of its level. The analog blocks do not yet take asleep, so the ring, pump and ladder still
-draw current while asleep (Open items).
+tap of its level. Asleep, tavlok_buffer opens its feedback resistors and pulls its first stages
+to vdd, so clk and ckdiv rest low, and tavlok_vcomp is off with en. Their rows read 0.0045 uW
+asleep for the buffer and 0.074 uW with en low for the comparator at tt, and 0.066 and 0.723 uW
+at ss_hot (signoff sim of each bench, commit 6f2924d with the fault entry added). The ring does
+not take asleep yet, and no bench has measured the power of the whole loop asleep (Open items).
 
 .. list-table:: Sleep in other states
    :header-rows: 1
@@ -1164,8 +1171,8 @@ metal meander at 5.46 kOhm/um^2. A transistor takes its fingers of up to three f
 diffusion breaks, each gate pitch taking 54 by 135 nm, half of a 270 nm row, and the sum is divided by 0.7 for
 routing. C1 (25 pF) alone takes 1,839 um^2. As a thin-oxide device it would save no area under
 the same rule and would leak 44 to 126 nA at ff, 100 °C, so it stays a metal capacitor. The table
-is written by ``make area`` (benches/area.py) from the netlists of commit 85cbdbe, with
-tavlok_ctrl at its routed die from the flow bench on the same commit. It is an estimate from the
+is written by ``make area`` (benches/area.py) from the netlists of the commit that adds the buffer's
+sleep switches, with tavlok_ctrl at its routed die from the flow bench on commit 85cbdbe. It is an estimate from the
 schematics, and no layout exists.
 
 .. list-table:: Area estimate by cell (um^2)
@@ -1208,11 +1215,11 @@ schematics, and no layout exists.
      - 588.8
      - 1369.5
    * - tavlok_buffer
-     - 14
-     - 0.7
+     - 22
+     - 0.9
      - 0.9
      - 55.0
-     - 56.6
+     - 56.8
    * - tavlok_clkgate
      - 56
      - 1.7
@@ -1220,11 +1227,11 @@ schematics, and no layout exists.
      - 0
      - 1.7
    * - tavlok_vcomp
-     - 54
-     - 191.1
+     - 60
+     - 191.3
      - 164.1
      - 223.6
-     - 578.8
+     - 579.0
    * - tavlok_div2
      - 20
      - 0.6
@@ -1238,11 +1245,11 @@ schematics, and no layout exists.
      - 0
      - 4.9
    * - tavlok_pll
-     - 850
-     - 299.0
+     - 864
+     - 299.5
      - 3517.6
      - 882.2
-     - 4698.8
+     - 4699.3
    * - tavlok_ctrl
      -
      - 423.9
@@ -1251,10 +1258,10 @@ schematics, and no layout exists.
      - 784.0
    * - tavlok
      -
-     - 722.9
+     - 723.4
      - 3517.6
      - 882.2
-     - 5482.8
+     - 5483.3
 
 The ring's megohm resistors (Rstart, Rcas, Rcasf and Rfil, 589 um^2 as metal) and the buffer's
 150 kOhm feedback resistors, whose meanders would load a0 and b0 with about 12 fF, are still to
@@ -1266,7 +1273,7 @@ Open items
 Every row of the specification is met at every corner. Two items in ``signoff/pending`` are shown
 out of reach by analysis and three attempts recorded in the design notes, and one more is open
 until the ring's enable of the sleep work gives it a port. None is a row of the specification's
-own. The analog side of sleep is not built yet, and the area estimate still prices the megohm
+own. The ring's side of sleep and the sleep bench of tavlok_pll are not built yet, and the area estimate still prices the megohm
 resistors as metal. Both stand in the same list.
 
 .. list-table::

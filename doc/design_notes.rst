@@ -1937,6 +1937,32 @@ Latch open while gate_ck is high
    clk pulse. The first pulse after each opening read 198.6 ps at 2 GHz and 68.9 ps at 4 GHz, and
    the last pulse before the closing 98.3 ps, so gated_short_pulses read 2 on both runs.
 
+Sleep
+-----
+
+Asleep, tavlok_buffer opens Rfba and Rfbb through pass gates and pulls a0 and b0 to vdd through
+1-fin PMOS devices, so no inverter of either chain rests at its threshold and clk and ckdiv rest
+low. tavlok_vcomp takes en from the bias enable, which opens Rb, takes both mirror gates to their
+rails and discharges the flag, so out rests low. The buffer bench gave 0.0045 uW asleep at tt and
+0.066 uW at ss_hot, with gate_delay 2.92 and 3.51 ps, and the vcomp bench 0.074 uW with en low
+at tt and 0.723 uW at ss_hot (signoff sim of each bench at one corner, on 6f2924d with the
+fault entry added). The buffer's pass gates moved the ring bench's clk duty at tt from 50.38 to
+50.18 % (low) and from 50.74 to 50.52 % (high).
+
+Comparator preamplifiers switched off
+   With en low the comparator's two tail stacks still leak about 1 uA at ss_hot, which gives the
+   0.723 uW above. An nmos_lvt foot of 16 fins under R1a and R1b and a pmos_lvt head above R2a
+   and R2b took the off power at tt from 0.074 to 0.0155 uW, but the offset bisection of seed 20 at tt then
+   stopped with "timestep too small" 0.78 ns into one of its steps (vcomp_mismatch at tt on a copy
+   of 6f2924d with the switches). This is the stall of "Solver stalls at the clock edge" at a new
+   input, since the switches moved every seed's offset a little. The switches were left out, and
+   vcomp_off_power keeps 28 % margin at ss_hot without them.
+
+Rfba left connected asleep
+   This is the fault of fault_sleep, run at tt on a copy of 6f2924d with the patch applied. With
+   the pass gate in series with Rfba held on, Rfba carries current from a0, pulled to vdd, into
+   gate_ck, which rests low, and buffer_sleep_power read 2.94 uW against the 2 uW of the row.
+
 Capacitors and area
 -------------------
 
