@@ -1171,8 +1171,8 @@ metal meander at 5.46 kOhm/um^2. A transistor takes its fingers of up to three f
 diffusion breaks, each gate pitch taking 54 by 135 nm, half of a 270 nm row, and the sum is divided by 0.7 for
 routing. C1 (25 pF) alone takes 1,839 um^2. As a thin-oxide device it would save no area under
 the same rule and would leak 44 to 126 nA at ff, 100 °C, so it stays a metal capacitor. The table
-is written by ``make area`` (benches/area.py) from the netlists of the commit that adds the buffer's
-sleep switches, with tavlok_ctrl at its routed die from the flow bench on commit 85cbdbe. It is an estimate from the
+is written by ``make area`` (benches/area.py) from the netlists of commit c45013c, with tavlok_ctrl at its routed die
+from the flow bench on commit 85cbdbe. It is an estimate from the
 schematics, and no layout exists.
 
 .. list-table:: Area estimate by cell (um^2)
