@@ -1949,6 +1949,18 @@ at tt and 0.723 uW at ss_hot (signoff sim of each bench at one corner, on 6f2924
 fault entry added). The buffer's pass gates moved the ring bench's clk duty at tt from 50.38 to
 50.18 % (low) and from 50.74 to 50.52 % (high).
 
+Operating point of the sleep bench
+   The first sleep bench of tavlok_pll started asleep, with en and rst_n low from the operating
+   point, and at tt found none ("timestep too small" at the initial time point, at node ref and
+   then at a node of the PFD). With en low the lines of the bias, pump and ladder are held by
+   leakage alone, and with en high it converged. The bench now starts awake with the dividers and
+   the gate in reset, and sleep rises and en falls at 2 ns, as the logic sends them. At tt and
+   100 C the operating point still failed with the reference idling low, and at ff_cold with it
+   idling high, as it does at ff_cold for the whole loop (loop bench, ten-cycle run). The deck now
+   uses the ten-cycle run's reference and tolerances (abstol 10 pA, vntol 10 uV), which let it
+   converge at ff_cold in a hand run of the deck. As there, this is a tolerance chosen to pass,
+   not a mended cause.
+
 Comparator preamplifiers switched off
    With en low the comparator's two tail stacks still leak about 1 uA at ss_hot, which gives the
    0.723 uW above. An nmos_lvt foot of 16 fins under R1a and R1b and a pmos_lvt head above R2a
