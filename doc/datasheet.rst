@@ -285,7 +285,7 @@ asleep for the buffer and 0.074 uW with en low for the comparator at tt, and 0.0
 at ss_hot (signoff sim of each bench, commit 6f2924d with the fault entry added). The ring does
 not take asleep yet, so tavlok_pll still draws 567.6 uW asleep at tt, 465.6 uW at ss_hot, 742.4 uW
 at ff_cold and 897 uW at ff, 0.735 V, 100 C, nearly all of it the ring's, against the project's
-20 uW (sleep bench, signoff sim at each corner on commit SLEEPBENCH). clk gave no pulse asleep
+20 uW (sleep bench, signoff sim at each corner on commit b695587). clk gave no pulse asleep
 at any of them (Open items).
 
 .. list-table:: Sleep in other states
