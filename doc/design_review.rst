@@ -397,6 +397,20 @@ clean-clone CI run of 12df3b5 unless another run is named.
        ``gated_short_pulses``), buffer bench ``gate_delay`` and the ring bench's duty rows, the
        planted fault fault_clkgate (a latch transparent while the clock is high, caught by
        ``gated_short_pulses``), and the logic bench's reset and gated-step cases.
+   * - LR-4
+     - major
+     - Asleep with the ring stopped, the buffer's self-biased first stages would rest at their
+       thresholds, at least 50 uW against the 20 uW asleep, and the tap ladder would draw 7 to
+       10 uW.
+     - tavlok_buffer takes sleep. Pass gates open Rfba and Rfbb and 1-fin PMOS devices pull a0
+       and b0 to vdd, so clk and ckdiv rest low. The ladder has a footer on en, the comparator is
+       off with en, the dividers are held in reset and the gate closes first. The ring does not
+       take sleep yet, so the whole loop's power asleep is still open.
+     - Buffer bench ``buffer_sleep_power`` and comparator bench ``vcomp_off_power`` at every
+       corner, the planted fault fault_sleep (Rfba left connected asleep, caught by
+       ``buffer_sleep_power``), and the sleep bench of tavlok_pll on transistors at every corner
+       (``sleep_pulses``, met, and ``sleep_power`` with ``sleep_power_hot``, pending while the
+       ring does not sleep). Short pulses at wake have no transistor bench yet.
    * - LR-5
      - major
      - A 1:4 mirror with a stacked diode would leave 1.45 to 1.95 ps of bias jitter at 1.6 times
