@@ -1949,6 +1949,18 @@ at tt and 0.723 uW at ss_hot (signoff sim of each bench at one corner, on 6f2924
 fault entry added). The buffer's pass gates moved the ring bench's clk duty at tt from 50.38 to
 50.18 % (low) and from 50.74 to 50.52 % (high).
 
+Ring asleep
+   The first design of the ring's sleep switches opened vctrl's path to the V-to-I gates through
+   a pass gate and pulled those gates low, put pmos_lvt headers in series with the fixed share's
+   source (259 fins) and its mirror (16 fins), isolated Rfil and Rcasf from their capacitors
+   through stacked rvt pass gates that a delayed link signal closes on wake, and pulled outp and
+   outn low. Its ring bench at tt found no operating point ("singular matrix" at a node of the
+   main path, then "timestep too small" at band0), so it is not on the ring, and the ring runs
+   on asleep (ring bench at tt on a branch of 4b88706 with the design). Besides the failed
+   operating point, the 259-fin header takes headroom from the fixed source at 0.665 V, where
+   the ring's reach is read. The cause of the failure was still being traced when this note was
+   written.
+
 Operating point of the sleep bench
    The first sleep bench of tavlok_pll started asleep, with en and rst_n low from the operating
    point, and at tt found none ("timestep too small" at the initial time point, at node ref and
