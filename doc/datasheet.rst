@@ -1276,8 +1276,11 @@ Open items
 Every row of the specification is met at every corner. Two items in ``signoff/pending`` are shown
 out of reach by analysis and three attempts recorded in the design notes, and one more is open
 until the ring's enable of the sleep work gives it a port. None is a row of the specification's
-own. The ring's side of sleep and the sleep bench of tavlok_pll are not built yet, and the area estimate still prices the megohm
-resistors as metal. Both stand in the same list.
+own. The ring's side of sleep and the short pulses at wake are not built yet, so the power asleep is
+still the ring's, and the area estimate still prices the megohm
+resistors as metal. Both stand in the same list. The project's row tap_error reads 2 at ss_hot
+in the clean-clone CI run of 39cc19d, against its limit of 1, after the buffer took sleep (design
+notes, Tap error at ss_hot after the buffer's sleep switches).
 
 .. list-table::
    :header-rows: 1

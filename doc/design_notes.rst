@@ -1123,6 +1123,11 @@ CI past 45 minutes
    bench's extra runs, fewer devices in the tap ladder, which every deck holding tavlok_bias
    carries, and a shorter path to the first fb edge of the ten-cycle run.
 
+   The clean-clone CI run of 39cc19d, which adds the sleep bench and fault_sleep, took 45.6
+   minutes (spec 1,806 s, faults 867 s, from the start of .ci/run to its last line), with one
+   other ngspice run on the machine for most of it. No change to the order or the work was made
+   for it, so the 45 minutes are still not met, and the spread between runs is not known.
+
 fault_filter at ss_hot after the wakes
    With C2 drawn equal to C1 the model bench reads 13.4 to 14.8 degrees of phase margin at tt and
    ff_cold, so phase_margin fails there. At ss_hot the slower loop takes the moved run past its
@@ -1972,6 +1977,18 @@ Operating point of the sleep bench
    uses the ten-cycle run's reference and tolerances (abstol 10 pA, vntol 10 uV), which let it
    converge at ff_cold in a hand run of the deck. As there, this is a tolerance chosen to pass,
    not a mended cause.
+
+Tap error at ss_hot after the buffer's sleep switches
+   In the clean-clone CI run of 39cc19d tap_error read 2 at ss_hot, against 1 in the run of
+   4b88706 before the buffer took sleep. After the temperature move N = 10 loads tap 25 against a
+   lock voltage at tap 26.56 there, which rounds to 27. The other worst errors at ss_hot are -1
+   (N = 8, 12 and 14 after both moves, N = 10 after the supply move) and 0 (N = 16). The buffer's
+   pass gates and pull-ups add a little load on a0 and b0, which the ring sees through the
+   coupling capacitors, and the model bench's ring fits move with it, so the tracked tap of
+   N = 10 now lies 0.06 tap past the rounding point. The row is met at tt and ff_cold (1 at both)
+   and stays in the pending list with this figure. The tracking rule itself, with the running tap
+   kept on the highest tap below Vctrl and the other taps shifted by the ratio of (55 + tap),
+   leaves up to about 1.5 taps at ss_hot. A third attempt at the rule has not been made.
 
 Comparator preamplifiers switched off
    With en low the comparator's two tail stacks still leak about 1 uA at ss_hot, which gives the
