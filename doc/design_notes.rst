@@ -1963,8 +1963,7 @@ Ring asleep
    main path, then "timestep too small" at band0), so it is not on the ring, and the ring runs
    on asleep (ring bench at tt on a branch of 4b88706 with the design). Besides the failed
    operating point, the 259-fin header takes headroom from the fixed source at 0.665 V, where
-   the ring's reach is read. The cause of the failure was still being traced when this note was
-   written.
+   the ring's reach is read. The cause of the failure is not found yet.
 
 Operating point of the sleep bench
    The first sleep bench of tavlok_pll started asleep, with en and rst_n low from the operating
