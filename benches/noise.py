@@ -75,7 +75,7 @@ BANK_STEP = 20e-3
 PUMP_GROUPS = (
     ("up", r"nup\d+|nupo|nupd"),
     ("dn", r"ndn\d+|ndno|ndnd"),
-    ("replica", r"nr[pn]\d+|nr[pn][od]|nr[ab]\d*|nrla|nrlb|nrt"),
+    ("replica", r"nr[pn]\d+|nr[pn][od]|nr[ab]\d*|nrl[ab]\d*|nrt"),
     ("mirror", r"nref\d+|nmir\d+|nbn\d+"),
 )
 

@@ -148,16 +148,30 @@ Nrno rep vnh srn vss nmos_lvt nfin=32 delvtrand={mismatch*agauss(0, 25m/sqrt(32)
 Nrnd dummy vnl srn vss nmos_lvt nfin=32 delvtrand={mismatch*agauss(0, 25m/sqrt(32), 1)}
 
 * replica amplifier
-Nra1 ra rep ra1 vss nmos_slvt nfin=8 delvtrand={mismatch*agauss(0, 25m/sqrt(8), 1)}  $ input pair works down to v(c1) = 0.25 V, stacked 4 high to cut its offset by half
-Nra2 ra1 rep ra2 vss nmos_slvt nfin=8 delvtrand={mismatch*agauss(0, 25m/sqrt(8), 1)}
-Nra3 ra2 rep ra3 vss nmos_slvt nfin=8 delvtrand={mismatch*agauss(0, 25m/sqrt(8), 1)}
-Nra4 ra3 rep rt vss nmos_slvt nfin=8 delvtrand={mismatch*agauss(0, 25m/sqrt(8), 1)}
-Nrb1 vbp c1 rb1 vss nmos_slvt nfin=8 delvtrand={mismatch*agauss(0, 25m/sqrt(8), 1)}
-Nrb2 rb1 c1 rb2 vss nmos_slvt nfin=8 delvtrand={mismatch*agauss(0, 25m/sqrt(8), 1)}
-Nrb3 rb2 c1 rb3 vss nmos_slvt nfin=8 delvtrand={mismatch*agauss(0, 25m/sqrt(8), 1)}
-Nrb4 rb3 c1 rt vss nmos_slvt nfin=8 delvtrand={mismatch*agauss(0, 25m/sqrt(8), 1)}
-Nrla ra ra vdd vdd pmos_lvt nfin=2 delvtrand={mismatch*agauss(0, 25m/sqrt(2), 1)}
-Nrlb vbp ra vdd vdd pmos_lvt nfin=2 delvtrand={mismatch*agauss(0, 25m/sqrt(2), 1)}
+Nra1 ra rep ra1 vss nmos_slvt nfin=16 delvtrand={mismatch*agauss(0, 25m/sqrt(16), 1)}  $ input pair works down to v(c1) = 0.25 V; 8 x 16 fins keeps the W/L of 4 x 8 on four times the area
+Nra2 ra1 rep ra2 vss nmos_slvt nfin=16 delvtrand={mismatch*agauss(0, 25m/sqrt(16), 1)}
+Nra3 ra2 rep ra3 vss nmos_slvt nfin=16 delvtrand={mismatch*agauss(0, 25m/sqrt(16), 1)}
+Nra4 ra3 rep ra4 vss nmos_slvt nfin=16 delvtrand={mismatch*agauss(0, 25m/sqrt(16), 1)}
+Nra5 ra4 rep ra5 vss nmos_slvt nfin=16 delvtrand={mismatch*agauss(0, 25m/sqrt(16), 1)}
+Nra6 ra5 rep ra6 vss nmos_slvt nfin=16 delvtrand={mismatch*agauss(0, 25m/sqrt(16), 1)}
+Nra7 ra6 rep ra7 vss nmos_slvt nfin=16 delvtrand={mismatch*agauss(0, 25m/sqrt(16), 1)}
+Nra8 ra7 rep rt vss nmos_slvt nfin=16 delvtrand={mismatch*agauss(0, 25m/sqrt(16), 1)}
+Nrb1 vbp c1 rb1 vss nmos_slvt nfin=16 delvtrand={mismatch*agauss(0, 25m/sqrt(16), 1)}
+Nrb2 rb1 c1 rb2 vss nmos_slvt nfin=16 delvtrand={mismatch*agauss(0, 25m/sqrt(16), 1)}
+Nrb3 rb2 c1 rb3 vss nmos_slvt nfin=16 delvtrand={mismatch*agauss(0, 25m/sqrt(16), 1)}
+Nrb4 rb3 c1 rb4 vss nmos_slvt nfin=16 delvtrand={mismatch*agauss(0, 25m/sqrt(16), 1)}
+Nrb5 rb4 c1 rb5 vss nmos_slvt nfin=16 delvtrand={mismatch*agauss(0, 25m/sqrt(16), 1)}
+Nrb6 rb5 c1 rb6 vss nmos_slvt nfin=16 delvtrand={mismatch*agauss(0, 25m/sqrt(16), 1)}
+Nrb7 rb6 c1 rb7 vss nmos_slvt nfin=16 delvtrand={mismatch*agauss(0, 25m/sqrt(16), 1)}
+Nrb8 rb7 c1 rt vss nmos_slvt nfin=16 delvtrand={mismatch*agauss(0, 25m/sqrt(16), 1)}
+Nrla1 ra ra la1 vdd pmos_lvt nfin=8 delvtrand={mismatch*agauss(0, 25m/sqrt(8), 1)}  $ 4 x 8 fins at the W/L of one 2-fin device, so the loads' share of the offset falls fourfold
+Nrla2 la1 ra la2 vdd pmos_lvt nfin=8 delvtrand={mismatch*agauss(0, 25m/sqrt(8), 1)}
+Nrla3 la2 ra la3 vdd pmos_lvt nfin=8 delvtrand={mismatch*agauss(0, 25m/sqrt(8), 1)}
+Nrla4 la3 ra vdd vdd pmos_lvt nfin=8 delvtrand={mismatch*agauss(0, 25m/sqrt(8), 1)}
+Nrlb1 vbp ra lb1 vdd pmos_lvt nfin=8 delvtrand={mismatch*agauss(0, 25m/sqrt(8), 1)}
+Nrlb2 lb1 ra lb2 vdd pmos_lvt nfin=8 delvtrand={mismatch*agauss(0, 25m/sqrt(8), 1)}
+Nrlb3 lb2 ra lb3 vdd pmos_lvt nfin=8 delvtrand={mismatch*agauss(0, 25m/sqrt(8), 1)}
+Nrlb4 lb3 ra vdd vdd pmos_lvt nfin=8 delvtrand={mismatch*agauss(0, 25m/sqrt(8), 1)}
 Nrt rt vbn vss vss nmos_lvt nfin=1 delvtrand={mismatch*agauss(0, 25m/sqrt(1), 1)}
 Cm vbp rep {0.5p*cap_scale}              $ miller, splits the vbp and rep poles
 
@@ -229,9 +243,23 @@ Cw_rt rt vss {wire_cap}
 Cw_ra1 ra1 vss {wire_cap}
 Cw_ra2 ra2 vss {wire_cap}
 Cw_ra3 ra3 vss {wire_cap}
+Cw_ra4 ra4 vss {wire_cap}
+Cw_ra5 ra5 vss {wire_cap}
+Cw_ra6 ra6 vss {wire_cap}
+Cw_ra7 ra7 vss {wire_cap}
 Cw_rb1 rb1 vss {wire_cap}
 Cw_rb2 rb2 vss {wire_cap}
 Cw_rb3 rb3 vss {wire_cap}
+Cw_rb4 rb4 vss {wire_cap}
+Cw_rb5 rb5 vss {wire_cap}
+Cw_rb6 rb6 vss {wire_cap}
+Cw_rb7 rb7 vss {wire_cap}
+Cw_la1 la1 vss {wire_cap}
+Cw_la2 la2 vss {wire_cap}
+Cw_la3 la3 vss {wire_cap}
+Cw_lb1 lb1 vss {wire_cap}
+Cw_lb2 lb2 vss {wire_cap}
+Cw_lb3 lb3 vss {wire_cap}
 Cw_da da vss {wire_cap}
 Cw_db db vss {wire_cap}
 Cw_dt dt vss {wire_cap}

@@ -72,7 +72,8 @@ def test_every_bench_with_corners_is_planned():
     chosen, rows, left_out = wires.plan(wires.load_config())
     assert "logic" in left_out and "logic" not in chosen
     assert chosen["pfd"] == ["tt", "ss_hot", "ff_cold"]
-    assert chosen["pump_mismatch"] == ["tt"]
+    assert chosen["pump_mismatch"] == ["tt", "ss_hot", "ff_cold"]
+    assert chosen["vcomp_mismatch"] == ["tt"]
     assert wires.corner_load(wires.load_config()) == pytest.approx(0.15e-15)
 
 
