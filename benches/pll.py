@@ -264,7 +264,7 @@ def ripple_deck(corner, vctrl):
     stop = (RIPPLE_CYCLES + 0.5) * TREF
     clock = f"pulse(0 {vdd} {TREF / 2:.4e} 20p 20p {TREF / 2 - 20e-12:.4e} {TREF:.4e})"
     return f"""* pfd, pump and filter in lock, reference and feedback edges aligned
-{corner.preamble()}
+{corner.preamble()}{spicerun.SHUNT}
 Vdd vdd 0 {vdd}
 Vdrive vdrive 0 {vdd}
 Vrefin refin 0 {clock}

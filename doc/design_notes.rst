@@ -99,6 +99,34 @@ Mismatch run after the 32-tap ladder
    that commit reads 0.0102, 0.0737 and 0.0046 % mismatch at tt, ss_hot and ff_cold, and 0.817 %
    at ss_hot with R low.
 
+Replica amplifier offset at ss_hot
+   Once the mismatch run was held at every corner, it read 6.369 % at ss_hot against 5 % (seed 20
+   at 0.45 V, pump_mismatch bench at ss_hot on commit 7f68e30), with 2.692 % at tt and 1.755 % at
+   ff_cold. Near 0.45 V at ss_hot the UP stack keeps about 0.16 V from drain to source, too little
+   to stay saturated, so its current follows its drain voltage. The replica sets Vbp with its own
+   drain at rep, which the replica amplifier holds on c1 only to within its offset, and over the
+   20 seeds rep sat up to 26 mV off c1, mostly from the 2-fin loads. In seed 20 rep was 23 mV
+   above c1 and the mismatch rose from 2.2 % at 0.35 V to 6.4 % at 0.45 V. The input pair is now
+   8 x 16 slvt fins a side and each load 4 x 8 lvt fins, the W/L of the old devices on four and
+   sixteen times the area. Over the 20 seeds at ss_hot rep now stays within 9 mV of c1, and the
+   run reads 1.662 % (tt), 1.580 % (ss_hot) and 1.796 % (ff_cold) on commit cf0955d. A copy of
+   the bench's deck with the loads changed alone read 4.04 % at ss_hot. On seeds 21 to 100 of the
+   same deck no seed exceeds 5 % at any corner. The worst, seed 31, reads 4.49 % at ff_cold and is
+   flat over Vctrl, so it comes from the sources and not from the amplifier. The pump bench reads
+   0.00517, 0.02666 and 0.002101 % (tt, ss_hot, ff_cold) and 0.570 % at ss with R low, and the
+   offset bench 2.197, 2.864 and 1.919 ps (commit cf0955d).
+
+Ripple deck stalled at ff_cold with the new replica amplifier
+   With the larger replica amplifier the model and loop benches stopped at ff_cold, because their
+   ripple deck at 0.27 V ended with "timestep too small" at 0.36 ns on node ref (signoff sim of
+   both benches at ff_cold on commit cf0955d). The same deck with the old pump runs through, and
+   with ``set ngdebug`` both report a NaN on ref in the operating point's first iterations, the
+   solver fault of the note "Ten-cycle stall traced to a NaN". 1 TOhm from each node to ground
+   (rshunt), which the pump bench's own ripple deck already carries, lets the deck run through at
+   all three points, and so does a third of the time step. The deck now carries rshunt. At tt it
+   leaves the pulse widths and the charge per cycle unchanged to 0.001 ps and 0.0001 fC and moves
+   the ripple amplitude by at most 0.16 % (the tt decks of the same run, with and without it).
+
 Bias
 ----
 
