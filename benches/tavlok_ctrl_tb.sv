@@ -611,6 +611,40 @@ module tavlok_ctrl_tb;
     cycles(SettleCycles);
   endtask
 
+  // a running request accepted in the cycle in which a settled lock starts its tap read
+  task automatic request_on_read_start(input string name, input logic [2:0] code);
+    int  held, wrong, reads;
+    bit  seen, locked;
+    logic [9:0] stored;
+    seen = 1'b0;
+    for (int i = 0; i < LockCycles && !seen; i++) begin
+      @(negedge ref_clk);
+      seen = u_dut.u_seq.state_q == u_dut.u_seq.StSettle && u_dut.u_seq.timer_q == u_dut.u_seq.Settle - 1;
+    end
+    n_sel = code;
+    n_req = 1'b1;
+    @(negedge ref_clk);
+    n_req = 1'b0;
+    code_of(code, stored);
+    held = 0;
+    wrong = 0;
+    reads = 0;
+    for (int i = 0; i < Preset + Reload + 2; i++) begin
+      @(posedge ref_clk);
+      #0.001;
+      if (hold) begin
+        held++;
+        if (vsel != stored[8:4]) wrong++;
+        if (u_dut.u_tap_track.reading_q) reads++;
+      end
+    end
+    wait_lock(lock_events, LockCycles, locked);
+    check(name, seen && held >= Preset && wrong == 0 && reads == 0 && locked && p == code,
+          $sformatf("read start seen %0d, %0d cycles of hold, %0d of them with vsel off tap %0d and %0d with a read running, lock %0d",
+                    seen, held, wrong, stored[8:4], reads, locked));
+    cycles(SettleCycles);
+  endtask
+
   // a request for an N with no code, in one mode
   task automatic refused(input string name, input logic [2:0] code, input bit mode);
     real asked;
@@ -888,6 +922,10 @@ module tavlok_ctrl_tb;
     request_during_move("request_during_tracking_move", 3'd1);
     drift(1.0 / u_model.band_scale);
     cycles(SettleCycles);
+
+    // a running request on the cycle at which the lock's tap read would start
+    step_and_lock("read_start_setup_n12", 3'd2, locked);
+    request_on_read_start("request_on_read_start_n12_to_n16", 3'd4);
 
     // code_edge once Vctrl drifts within two taps of either end
     check("code_edge_low_in_range", !code_edge, $sformatf("running tap %0d", u_dut.running_tap));

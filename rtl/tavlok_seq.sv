@@ -508,8 +508,11 @@ module tavlok_seq #(
         pending_d     = 1'b1;
         pending_sel_d = request_sel;
       end else if (request_valid) begin
+        // a tap read that a settled lock starts in this cycle gives way to the step, since the
+        // read would otherwise run on through the preset and drive vsel with its probe taps
         accept_o      = 1'b1;
         abort_o       = 1'b1;
+        read_o        = 1'b0;
         bad_request_d = 1'b0;
         pending_d     = 1'b0;
         wake_valid_d  = 1'b1;
