@@ -489,10 +489,11 @@ Blocks
        reset width of 44 to 71 ps over the corners. Each wide flag samples its pulse, delayed
        by four inverters, as the pulse ends.
    * - tavlok_pump
-     - 173
+     - 193
      - Steering pump, UP source 228 slvt fins by 15 in series, DN source 125 lvt fins by 20,
        32-fin steering pairs driven over about 0.4 V between stacked rvt rail diodes, a replica
-       branch held at v(c1) for Vbp and a two-stage dummy buffer. Each pair turns its dummy
+       branch held at v(c1) for Vbp by an amplifier with 16-fin by 8 inputs and 8-fin by 4
+       loads, and a two-stage dummy buffer. Each pair turns its dummy
        switch off before its output switch on. Every device carries a mismatch draw behind
        ``mismatch=0``.
    * - tavlok_filter
@@ -534,7 +535,8 @@ The figures are from one run of ``.ci/run`` on a clean clone of commit 4b88706, 
 ``signoff run signoff/tavlok.toml`` at tt (0.70 V, 25 °C), ss_hot (0.665 V, 100 °C, resistors
 +20 %, capacitors +15 %) and ff_cold (0.735 V, 0 °C, resistors -20 %, capacitors -15 %). Every
 figure is from a schematic with estimated wire loads of 0.15 fF a net, and none is from an
-extracted layout. Limits in brackets are the project's own rows beyond the specification.
+extracted layout. Limits in brackets are the project's own rows beyond the specification. The
+pump's rows are from its benches on commit cf0955d, as their Run column says.
 
 The loop bench closes the loop on transistors at N = 16 and N = 8. Its settling runs use the
 transistor PFD, pump, filter and bias with the Verilog-A oscillator fitted to the ring at that
@@ -771,28 +773,28 @@ predicted overshoot of a 100 ps phase step at N = 16 agrees with the behavioural
      - gated bench
    * - UP/DN mismatch, 0.25 to 0.45 V (%)
      - ≤ 5
-     - 0.0102
-     - 0.0737
-     - 0.00458
-     - pump bench
+     - 0.00517
+     - 0.0267
+     - 0.00210
+     - pump bench, cf0955d
    * - UP/DN mismatch, worst of 20 seeds (%)
      - ≤ 5 [≤ 4.25]
-     - 2.69
-     - 
-     - 
-     - pump_mismatch bench
+     - 1.66
+     - 1.58
+     - 1.80
+     - pump_mismatch bench, cf0955d
    * - Pump over bias current
      - ≤ 8
      - 5.47
      - 5.28
      - 5.66
-     - pump bench
+     - pump bench, cf0955d
    * - Static phase offset, 0.25 to 0.45 V (ps)
      - ≤ 10
-     - 2.19
-     - 2.83
-     - 1.93
-     - offset bench
+     - 2.20
+     - 2.86
+     - 1.92
+     - offset bench, cf0955d
    * - PFD reset width (ps)
      - 40 to 80
      - 53.1 to 53.1
@@ -1161,7 +1163,10 @@ source, and the ratio is set by length. The UP source was widened from 130 to 18
 the replica amplifier keeps Vbp above its floor at ss with the resistors low, and the UP
 mirror reference kept its 130 fins. The UP, DN and replica stacks were then grown at the same
 W/L to about 1.57 times their area, so that the 20-seed mismatch run keeps its margin, with
-every bias voltage where it was. The preset switch needs complementary gate drive at
+every bias voltage where it was. Near 0.45 V at ss_hot the UP stack is close to triode and its
+current follows its drain, so the replica passes any offset of its amplifier on to the output as
+UP/DN mismatch. The amplifier's inputs and loads are therefore stacks on several times the area
+of a plain pair (16 fins by 8 and 8 fins by 4). The preset switch needs complementary gate drive at
 Vctrl near mid-rail, so the filter takes vdd as well as the planned ports.
 
 Area
@@ -1174,7 +1179,7 @@ metal meander at 5.46 kOhm/um^2. A transistor takes its fingers of up to three f
 diffusion breaks, each gate pitch taking 54 by 135 nm, half of a 270 nm row, and the sum is divided by 0.7 for
 routing. C1 (25 pF) alone takes 1,839 um^2. As a thin-oxide device it would save no area under
 the same rule and would leak 44 to 126 nA at ff, 100 °C, so it stays a metal capacitor. The table
-is written by ``make area`` (benches/area.py) from the netlists of commit c45013c, with tavlok_ctrl at its routed die
+is written by ``make area`` (benches/area.py) from the netlists of commit cf0955d, with tavlok_ctrl at its routed die
 from the flow bench on commit 85cbdbe. It is an estimate from the
 schematics, and no layout exists.
 
@@ -1194,11 +1199,11 @@ schematics, and no layout exists.
      - 0
      - 4.4
    * - tavlok_pump
-     - 179
-     - 66.8
+     - 193
+     - 68.0
      - 338.5
      - 0
-     - 405.2
+     - 406.5
    * - tavlok_filter
      - 6
      - 0.7
@@ -1248,11 +1253,11 @@ schematics, and no layout exists.
      - 0
      - 4.9
    * - tavlok_pll
-     - 864
-     - 299.5
+     - 878
+     - 300.8
      - 3517.6
      - 882.2
-     - 4699.3
+     - 4700.5
    * - tavlok_ctrl
      -
      - 423.9
@@ -1261,10 +1266,10 @@ schematics, and no layout exists.
      - 784.0
    * - tavlok
      -
-     - 723.4
+     - 724.7
      - 3517.6
      - 882.2
-     - 5483.3
+     - 5484.5
 
 The ring's megohm resistors (Rstart, Rcas, Rcasf and Rfil, 589 um^2 as metal) and the buffer's
 150 kOhm feedback resistors, whose meanders would load a0 and b0 with about 12 fF, are still to
@@ -1278,9 +1283,11 @@ out of reach by analysis and three attempts recorded in the design notes, and on
 until the ring's enable of the sleep work gives it a port. None is a row of the specification's
 own. The ring's side of sleep and the short pulses at wake are not built yet, so the power asleep is
 still the ring's, and the area estimate still prices the megohm
-resistors as metal. Both stand in the same list. The project's row tap_error reads 2 at ss_hot
-in the clean-clone CI run of 39cc19d, against its limit of 1, after the buffer took sleep (design
-notes, Tap error at ss_hot after the buffer's sleep switches).
+resistors as metal. Both stand in the same list. The project's row tap_error reads 3 at ss_hot
+against its limit of 1 (model bench at ss_hot on 2290b13). It read 2 in the clean-clone CI run
+of 39cc19d, after the buffer took sleep, and one tap more with the rebuilt replica amplifier
+(design notes, Tap error at ss_hot after the buffer's sleep switches, and Replica amplifier offset
+at ss_hot).
 
 .. list-table::
    :header-rows: 1

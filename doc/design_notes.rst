@@ -114,7 +114,14 @@ Replica amplifier offset at ss_hot
    same deck no seed exceeds 5 % at any corner. The worst, seed 31, reads 4.49 % at ff_cold and is
    flat over Vctrl, so it comes from the sources and not from the amplifier. The pump bench reads
    0.00517, 0.02666 and 0.002101 % (tt, ss_hot, ff_cold) and 0.570 % at ss with R low, and the
-   offset bench 2.197, 2.864 and 1.919 ps (commit cf0955d).
+   offset bench 2.197, 2.864 and 1.919 ps (commit cf0955d). At doubled wire loads (0.3 fF) the
+   mismatch run and the pump bench read the same mismatch, and the offset bench 1.872, 2.106 and
+   1.745 ps (signoff sim of the three benches at each corner with wire_cap at 0.3 fF, cf0955d).
+   tap_error, pending since the clean-clone CI run of 39cc19d, read 2 at ss_hot there and reads 3
+   now (model bench at ss_hot on 2290b13). After the temperature move N = 10 stores tap 24 where
+   it stored 25, against the same lock voltage at tap 26.56. Every other row of the model bench
+   holds there and at tt and ff_cold (model bench on 03682fc). Why the tracking lands one tap
+   lower has not been traced.
 
 Ripple deck stalled at ff_cold with the new replica amplifier
    With the larger replica amplifier the model and loop benches stopped at ff_cold, because their
@@ -123,7 +130,7 @@ Ripple deck stalled at ff_cold with the new replica amplifier
    with ``set ngdebug`` both report a NaN on ref in the operating point's first iterations, the
    solver fault of the note "Ten-cycle stall traced to a NaN". 1 TOhm from each node to ground
    (rshunt), which the pump bench's own ripple deck already carries, lets the deck run through at
-   all three points, and so does a third of the time step. The deck now carries rshunt. At tt it
+   all three points, as does a third of the time step at 0.27 V. The deck now carries rshunt. At tt it
    leaves the pulse widths and the charge per cycle unchanged to 0.001 ps and 0.0001 fC and moves
    the ripple amplitude by at most 0.16 % (the tt decks of the same run, with and without it).
 
@@ -842,6 +849,19 @@ Calibration length after a reset while asleep
    of b93e97c). The tap reads lock from the Vctrl that the previous case left in the loop model, so
    their lock times differ by a few cycles between runs. The check now holds the recalibration to
    the 7,000-cycle bound of calibration_length.
+
+Request on the cycle a tap read starts
+   With the new replica amplifier's fit, the model bench's drift run at ss_hot issued its N = 14 to
+   10 request exactly 128 cycles after lock, in the cycle in which StSettle raises read_o. The
+   step was accepted and abort raised, but read_o stayed high, so tavlok_tap_track started a
+   successive-approximation read that ran on through the preset and drove vsel with its probe
+   taps. N = 10 was preset at tap 16 for its stored 24, and the model bench read tap_error 11 and
+   drift_relock_tracked 0.527 us against 0.5 us (model bench at ss_hot on commit 03682fc). The
+   branch that accepts a request now clears read_o. The logic bench's case
+   request_on_read_start_n12_to_n16 makes a running request in that cycle and checks vsel and the
+   tracker through the hold. It failed before the change (vsel off its tap for all 17 cycles of
+   hold, with a read running, and comp_clk_with_hold_low failed with it) and passes after it
+   (logic bench in Icarus on the working tree of 03682fc and on 2290b13).
 
 Behavioural model
 -----------------

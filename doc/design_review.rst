@@ -363,6 +363,12 @@ clean-clone CI run of 12df3b5 unless another run is named.
        comparator's 100 MOhm keeper became an off transistor.
      - doc/tables/area.csv and the datasheet's area table, tests/test_area.py on small netlists
        and on the blocks themselves, and the design notes (Capacitors and area).
+   * - R5-6
+     - serious
+     - At ss_hot the 20-seed run read 6.37 %, as the replica amplifier's offset moved rep off c1
+       where the UP current follows its drain.
+     - Amplifier inputs 16 fins by 8, loads 8 fins by 4.
+     - ``pump_mismatch_run`` at every corner, ``pump_mismatch_run_hot``.
    * - LR-1
      - fatal
      - On an upward step whose new lock voltage lies 0.1 V below the old one, the new band would

@@ -37,6 +37,8 @@ net), made by one run of `.ci/run` on a clean clone of commit 4b88706, which run
 bench measures the blocks at the corner, fits the behavioural loop to them, and runs it around
 the control logic's own RTL through every calibration, DVFS step in both modes and wake. Power
 is judged at tt only. Limits in brackets are the project's own rows beyond the specification.
+The pump's rows are from its benches on commit cf0955d, whose replica amplifier holds the
+mismatch run at every corner, and their Run column says so.
 
 | Figure | Limit | tt | ss_hot | ff_cold | Run |
 |---|---|---|---|---|---|
@@ -75,10 +77,10 @@ is judged at tt only. Limits in brackets are the project's own rows beyond the s
 | clk edge, 20 to 80 % (ps) | ≤ 25 | 14.0 | 20.6 | 10.2 | buffer bench |
 | Delay added by the clock gate (ps) | [≤ 10] | 2.22 | 2.67 | 1.91 | buffer bench |
 | clk pulses in a gated step, and short pulses after lock | [0 and 0] | 0, 0 | 0, 0 | 0, 0 | gated bench |
-| UP/DN mismatch, 0.25 to 0.45 V (%) | ≤ 5 | 0.0102 | 0.0737 | 0.00458 | pump bench |
-| UP/DN mismatch, worst of 20 seeds (%) | ≤ 5 [≤ 4.25] | 2.69 |  |  | pump_mismatch bench |
-| Pump over bias current | ≤ 8 | 5.47 | 5.28 | 5.66 | pump bench |
-| Static phase offset, 0.25 to 0.45 V (ps) | ≤ 10 | 2.19 | 2.83 | 1.93 | offset bench |
+| UP/DN mismatch, 0.25 to 0.45 V (%) | ≤ 5 | 0.00517 | 0.0267 | 0.00210 | pump bench, cf0955d |
+| UP/DN mismatch, worst of 20 seeds (%) | ≤ 5 [≤ 4.25] | 1.66 | 1.58 | 1.80 | pump_mismatch bench, cf0955d |
+| Pump over bias current | ≤ 8 | 5.47 | 5.28 | 5.66 | pump bench, cf0955d |
+| Static phase offset, 0.25 to 0.45 V (ps) | ≤ 10 | 2.20 | 2.86 | 1.92 | offset bench, cf0955d |
 | PFD reset width (ps) | 40 to 80 | 53.1 to 53.1 | 70.8 to 70.8 | 43.6 to 43.6 | pfd bench |
 | vpre error sinking 50 uA (mV) | ≤ 5 | 1.14 | 1.59 | 0.948 | bias bench |
 | vpre error sourcing 50 uA (mV) | ≤ 5 | 0.816 | 1.21 | 0.654 | bias bench |
@@ -115,8 +117,8 @@ each mode (model bench at tt in the same run).
 
 `make crossings` runs each block's shortest bench at slow and cold, fast and hot at 0.665 V and
 with the resistors and capacitors against the transistors (doc/crossings.rst, rerun at d03269b,
-with the pump and offset benches at f343ad8). 139 of its 143 rows are met; the four misses are
-the ring's with R and C against the transistors, which stand in `signoff/pending` as
+with the pump, offset and sequence benches at 2290b13). 139 of its 143 rows are met. The four
+misses are the ring's with R and C against the transistors, which stand in `signoff/pending` as
 ring_passives. `make wires` runs every bench at doubled wire loads (doc/wire_margins.rst, at
 f857d2e against the clean-clone CI run of f1f2704): all 175 rows are met, and power_quiet at tt
 keeps the least margin, 0.982 mW against 1.0 mW. The flow bench takes the control logic through
