@@ -259,7 +259,7 @@ def filter_runs(corner, cpu):
 
 # pfd, pump and filter with aligned reference and feedback
 
-def ripple_deck(corner, vctrl):
+def ripple_deck(corner, vctrl, step=RIPPLE_STEP):
     vdd = corner.vdd
     stop = (RIPPLE_CYCLES + 0.5) * TREF
     clock = f"pulse(0 {vdd} {TREF / 2:.4e} 20p 20p {TREF / 2 - 20e-12:.4e} {TREF:.4e})"
@@ -282,7 +282,7 @@ Xpump up upb dn dnb out c1 ibias vdd 0 tavlok_pump
 Xfilter out c1 hold vpre vdd 0 tavlok_filter
 Xbias en vsel0 vsel1 vsel2 vsel3 vsel4 ibias vpre vdd 0 tavlok_bias
 .ic v(out)={vctrl} v(c1)={vctrl}
-.tran 2p {stop:.4e} 0 {RIPPLE_STEP:.3g}
+.tran 2p {stop:.4e} 0 {step:.3g}
 .control
 run
 wrdata ripple_{int(round(vctrl * 1000))}.txt v(out) v(c1) v(up) v(dn)
@@ -308,8 +308,17 @@ def ripple_runs(corner, cpu, c1, c2):
     vdd = corner.vdd
     names = [f"ripple_{int(round(vctrl * 1000))}" for vctrl in RIPPLE_POINTS]
 
+    # the deck rests until the first edge at 2 ns, and yet at ff_cold its step has collapsed on a
+    # NaN in that time, so a run that stalls is repeated at a third of the step
     def one(vctrl, name):
-        _, _, seconds = spicerun.run(ripple_deck(corner, vctrl), corner.folder, name, expect=("ripple_done",))
+        try:
+            _, _, seconds = spicerun.run(ripple_deck(corner, vctrl), corner.folder, name, expect=("ripple_done",))
+        except spicerun.BenchError:
+            log = corner.folder / f"{name}.log"
+            if not log.is_file() or "timestep too small" not in log.read_text().lower():
+                raise
+            _, _, seconds = spicerun.run(ripple_deck(corner, vctrl, RIPPLE_STEP / 3), corner.folder, name,
+                                         expect=("ripple_done",))
         cpu.add("ripple", seconds)
 
     spicerun.together(*[functools.partial(one, vctrl, name) for vctrl, name in zip(RIPPLE_POINTS, names)])

@@ -133,6 +133,14 @@ Ripple deck stalled at ff_cold with the new replica amplifier
    all three points, as does a third of the time step at 0.27 V. The deck now carries rshunt. At tt it
    leaves the pulse widths and the charge per cycle unchanged to 0.001 ps and 0.0001 fC and moves
    the ripple amplitude by at most 0.16 % (the tt decks of the same run, with and without it).
+   rshunt did not mend the cause. In the clean-clone CI run of 13174fe, fault_filter (C2 drawn
+   at 25 pF) was not caught, because its model bench stopped at ff_cold when the ripple deck at
+   0.43 V stalled at 0.43 ns with rshunt in place. Up to the stall every node probed in the pump
+   and PFD stayed within 0.1 mV of its operating point, so the NaN arose in a circuit at rest, 1.6 ns
+   before the first clock edge. The same deck runs through with gear, with a third of the step,
+   or with the old pump. Its source has not been found, as in the ten-cycle stall. The bench now
+   repeats a stalled ripple run at a third of the step, as the sequence, ring and divider benches
+   do.
 
 Bias
 ----
