@@ -365,8 +365,8 @@ clean-clone CI run of 12df3b5 unless another run is named.
        and on the blocks themselves, and the design notes (Capacitors and area).
    * - R5-6
      - serious
-     - At ss_hot the 20-seed run read 6.37 %, as the replica amplifier's offset moved rep off c1
-       where the UP current follows its drain.
+     - At ss_hot the 20-seed run read 6.37 % (7f68e30), as the replica amplifier's offset moved
+       rep off c1 where the UP current follows its drain.
      - Amplifier inputs 16 fins by 8, loads 8 fins by 4.
      - ``pump_mismatch_run`` at every corner, ``pump_mismatch_run_hot``.
    * - LR-1
