@@ -69,10 +69,10 @@ Nrp2 rp park vdd vdd pmos_lvt nfin=8
 Nrin rst rstb vss vss nmos_lvt nfin=12
 Nrip rst rstb vdd vdd pmos_lvt nfin=12
 
-* up_wide: up delayed past the reset width plus 100 ps, sampled as up falls
+* up_wide: up delayed by four inverters, sampled as up falls
 Nupw1n upw1 up vss vss nmos_lvt nfin=1
 Nupw1p upw1 up vdd vdd pmos_lvt nfin=1
-Cupw1 upw1 vss {1f*cap_scale}                       $ flag delay, about 160 ps in four stages
+Cupw1 upw1 vss {1f*cap_scale}                       $ lengthens the flag delay of the four stages
 Nupw2n upw2 upw1 vss vss nmos_lvt nfin=1
 Nupw2p upw2 upw1 vdd vdd pmos_lvt nfin=1
 Cupw2 upw2 vss {1f*cap_scale}
@@ -98,10 +98,10 @@ Nupf7p upfr up_wide vdd vdd pmos_lvt nfin=1
 Nupf8n upfs up upfr vss nmos_lvt nfin=1
 Nupf8p upfs upb upfr vdd pmos_lvt nfin=1
 
-* dn_wide: dn delayed past the reset width plus 100 ps, sampled as dn falls
+* dn_wide: dn delayed by four inverters, sampled as dn falls
 Ndnw1n dnw1 dn vss vss nmos_lvt nfin=1
 Ndnw1p dnw1 dn vdd vdd pmos_lvt nfin=1
-Cdnw1 dnw1 vss {1f*cap_scale}                       $ flag delay, about 160 ps in four stages
+Cdnw1 dnw1 vss {1f*cap_scale}                       $ lengthens the flag delay of the four stages
 Ndnw2n dnw2 dnw1 vss vss nmos_lvt nfin=1
 Ndnw2p dnw2 dnw1 vdd vdd pmos_lvt nfin=1
 Cdnw2 dnw2 vss {1f*cap_scale}

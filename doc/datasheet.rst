@@ -80,7 +80,7 @@ Ports
      - Divider code p = P - 4 (000 for P = 4, 100 for P = 8)
    * - up_wide, dn_wide
      - out
-     - Set when the last UP or DN pulse outlasted the reset by more than 100 ps
+     - Set when the last UP or DN pulse outlasted the delay of four inverters
    * - comp_clk
      - in
      - Comparator clock, ref/64 or slower
@@ -414,13 +414,14 @@ should be given a reset, whose calibration chooses the bands again, before a fur
      - 1.01364
      - 1.02293
      - model bench
-   * - Lock after n_req, running mode (us)
+   * - Lock after n_req, running mode (us) (model, with the wide flags set 100 ps past the
+       reset; the transistor PFD flags smaller errors, so lock can come later)
      - ≤ 1
      - 0.640
      - 0.612
      - 0.640
      - model bench
-   * - Lock after n_req, gated mode (us)
+   * - Lock after n_req, gated mode (us) (the same model; lock and clk_en can come later)
      - [≤ 1]
      - 0.640
      - 0.620
@@ -633,7 +634,9 @@ predicted overshoot of a 100 ps phase step at N = 16 agrees with the behavioural
      - 0.355
      - 0.199
      - model bench
-   * - Lock asserted after n_req, running and gated mode (us)
+   * - Lock asserted after n_req, running and gated mode (us) (model, with the wide flags set
+       100 ps past the reset; the transistor PFD flags smaller errors, so lock and, in gated
+       mode, clk_en can come later)
      - ≤ 1 [≤ 1]
      - 0.640, 0.640
      - 0.612, 0.620

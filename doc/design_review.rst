@@ -369,6 +369,12 @@ clean-clone CI run of 12df3b5 unless another run is named.
        rep off c1 where the UP current follows its drain.
      - Amplifier inputs 16 fins by 8, loads 8 fins by 4.
      - ``pump_mismatch_run`` at every corner, ``pump_mismatch_run_hot``.
+   * - R5-7
+     - minor
+     - The datasheet put the wide flags 100 ps past the reset and took lock after n_req from a
+       model flagging there; four inverters flag smaller errors.
+     - Port table says four inverters; lock rows name their model.
+     - Documents only.
    * - LR-1
      - fatal
      - On an upward step whose new lock voltage lies 0.1 V below the old one, the new band would

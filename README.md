@@ -54,7 +54,7 @@ mismatch run at every corner, and their Run column says so.
 | Relock, worst of 20 DVFS steps (us) | ≤ 1 | 0.235 | 0.255 | 0.187 | model bench |
 | Relock after 0 to 100 C drift (us) | ≤ 1 | 0.275 | 0.323 | 0.203 | model bench |
 | Relock from codes stored at the other supply end (us) | ≤ 1 | 0.263 | 0.355 | 0.199 | model bench |
-| Lock asserted after n_req, running and gated mode (us) | ≤ 1 [≤ 1] | 0.640, 0.640 | 0.612, 0.620 | 0.640, 0.640 | model bench |
+| Lock asserted after n_req, running and gated mode (us) (model, with the wide flags set 100 ps past the reset; the transistor PFD flags smaller errors, so lock and, in gated mode, clk_en can come later) | ≤ 1 [≤ 1] | 0.640, 0.640 | 0.612, 0.620 | 0.640, 0.640 | model bench |
 | Peak f over each reference cycle over the larger target, running steps | [≤ 1.01] | 1.00643 | 1.00523 | 1.00565 | model bench |
 | Relock from the tracked taps after drift and after a supply move (us) | [≤ 0.5] | 0.275, 0.263 | 0.323, 0.355 | 0.203, 0.199 | model bench |
 | Stored tap against the nearest tap after both moves (taps) | [≤ 1] | 1 | 1 | 1 | model bench |
