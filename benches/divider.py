@@ -187,12 +187,7 @@ def simulate(corner, schedule, stop, fastest, name, dividers=True):
     """One run; a run that stalls on a collapsed time step is repeated at a third of the step."""
     step = 1 / (70 * fastest)
     before = os.times()
-    try:
-        spicerun.run(deck(corner, schedule, stop, step, name, dividers), corner.folder, name)
-    except spicerun.BenchError as exc:
-        if "timestep too small" not in str(exc).lower():
-            raise
-        spicerun.run(deck(corner, schedule, stop, step / 3, name, dividers), corner.folder, name)
+    spicerun.run_finer(lambda size: deck(corner, schedule, stop, size, name, dividers), step, corner.folder, name)
     after = os.times()
     cpu = (after.children_user - before.children_user) + (after.children_system - before.children_system)
     time, values = spicerun.read_table(Path(corner.folder) / f"{name}.txt", 6 if dividers else 4)

@@ -334,13 +334,8 @@ def main():
     step = 1 / (POINTS * fastest)
     if step >= COSIM_DELAY:
         raise BenchError(f"time step {step * 1e12:.1f} ps is not shorter than the logic's output delay")
-    try:
-        spicerun.run(deck(corner, points, old, new, step, stop), folder, "gated", expect=("gated_done",))
-    except BenchError as exc:
-        # the kit's models now and then fail to converge when a step spans a buffer edge
-        if "timestep too small" not in str(exc).lower():
-            raise
-        spicerun.run(deck(corner, points, old, new, step / 3, stop), folder, "gated", expect=("gated_done",))
+    spicerun.run_finer(lambda size: deck(corner, points, old, new, size, stop), step, folder, "gated",
+                       expect=("gated_done",))
     cpu += cpu_of(before)
 
     pulse_list, marks, time, vctrl = read_run(corner, dry)

@@ -309,16 +309,10 @@ def ripple_runs(corner, cpu, c1, c2):
     names = [f"ripple_{int(round(vctrl * 1000))}" for vctrl in RIPPLE_POINTS]
 
     # the deck rests until the first edge at 2 ns, and yet at ff_cold its step has collapsed on a
-    # NaN in that time, so a run that stalls is repeated at a third of the step
+    # NaN in that time, so the runs go through run_finer
     def one(vctrl, name):
-        try:
-            _, _, seconds = spicerun.run(ripple_deck(corner, vctrl), corner.folder, name, expect=("ripple_done",))
-        except spicerun.BenchError:
-            log = corner.folder / f"{name}.log"
-            if not log.is_file() or "timestep too small" not in log.read_text().lower():
-                raise
-            _, _, seconds = spicerun.run(ripple_deck(corner, vctrl, RIPPLE_STEP / 3), corner.folder, name,
-                                         expect=("ripple_done",))
+        _, _, seconds = spicerun.run_finer(lambda size: ripple_deck(corner, vctrl, size), RIPPLE_STEP,
+                                           corner.folder, name, expect=("ripple_done",))
         cpu.add("ripple", seconds)
 
     spicerun.together(*[functools.partial(one, vctrl, name) for vctrl, name in zip(RIPPLE_POINTS, names)])

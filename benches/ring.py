@@ -293,25 +293,22 @@ def deck(corner, initial, runs, divider=False, bias=""):
 def simulate(corner, initial, runs, name, divider=False):
     """Run one session and return its CPU seconds.
 
-    When a session stops on a collapsed time step, its runs are repeated one by one, and a run
-    that stops again is repeated at a third of the step. The kit's models now and then fail to
-    converge when a step spans a whole buffer edge."""
+    When a session stops on a collapsed time step, its runs are repeated one by one, each through
+    spicerun.run_finer."""
     before = os.times()
     bias = bias_state(corner, runs[0][1], corner.vdd, f"{name}_bias") if divider else ""
     try:
         spicerun.run(deck(corner, initial, runs, divider, bias), corner.folder, name)
-    except spicerun.BenchError as exc:
-        if "timestep too small" not in str(exc).lower():
+    except spicerun.BenchError:
+        if not spicerun.stalled(corner.folder, name):
             raise
         for entry in runs:
             label, *_, step = entry[:6]
-            try:
-                spicerun.run(deck(corner, initial, [entry], divider, bias), corner.folder, f"{name}_{label}")
-            except spicerun.BenchError as again:
-                if "timestep too small" not in str(again).lower():
-                    raise
-                finer = entry[:5] + (step / 3,) + entry[6:]
-                spicerun.run(deck(corner, initial, [finer], divider, bias), corner.folder, f"{name}_{label}_fine")
+
+            def one(size, entry=entry):
+                return deck(corner, initial, [entry[:5] + (size,) + entry[6:]], divider, bias)
+
+            spicerun.run_finer(one, step, corner.folder, f"{name}_{label}")
     after = os.times()
     return (after.children_user - before.children_user) + (after.children_system - before.children_system)
 

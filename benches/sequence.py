@@ -106,15 +106,9 @@ def simulate(corner):
     """Run the deck and return its CPU seconds.
 
     At ss, 0 C the step once collapsed during the supply ramp, while a slightly different pump or
-    bias ran through, so a run that stalls is repeated at a third of the step."""
+    bias ran through, so the run goes through spicerun.run_finer."""
     before = os.times()
-    try:
-        spicerun.run(deck(corner), corner.folder, "sequence", expect=("sequence_done",))
-    except BenchError:
-        log = corner.folder / "sequence.log"
-        if not log.is_file() or "timestep too small" not in log.read_text().lower():
-            raise
-        spicerun.run(deck(corner, STEP / 3), corner.folder, "sequence", expect=("sequence_done",))
+    spicerun.run_finer(lambda size: deck(corner, size), STEP, corner.folder, "sequence", expect=("sequence_done",))
     after = os.times()
     return (after.children_user - before.children_user) + (after.children_system - before.children_system)
 

@@ -43,7 +43,11 @@ FATAL = [re.compile(pattern, re.IGNORECASE) for pattern in (
 
 
 class BenchError(RuntimeError):
-    """A run that could not give its figures."""
+    """A run that could not give its figures; cpu holds the ngspice seconds that it spent."""
+
+    def __init__(self, message, cpu=0.0):
+        super().__init__(message)
+        self.cpu = cpu
 
 
 def fail(message):
@@ -173,17 +177,37 @@ def run(deck, folder, name, expect=(), osdi=(), timeout=1800):
     output = text + "\n" + errors
     (folder / f"{name}.log").write_text(output)
     if killed.is_set():
-        raise BenchError(f"{name}: ngspice ran past {timeout} s")
+        raise BenchError(f"{name}: ngspice ran past {timeout} s", cpu)
     if process.returncode != 0:
-        raise BenchError(f"{name}: ngspice exited {process.returncode} (see {folder / name}.log)")
+        raise BenchError(f"{name}: ngspice exited {process.returncode} (see {folder / name}.log)", cpu)
     bad = fatal_lines(output)
     if bad:
-        raise BenchError(f"{name}: {bad[0]}")
+        raise BenchError(f"{name}: {bad[0]}", cpu)
     found = figures(text)
     missing = [key for key in expect if key.lower() not in found]
     if missing:
-        raise BenchError(f"{name}: no figure {', '.join(missing)} (run aborted?)")
+        raise BenchError(f"{name}: no figure {', '.join(missing)} (run aborted?)", cpu)
     return found, output, cpu
+
+
+def stalled(folder, name):
+    """Whether the last run of name in folder stopped on a collapsed time step."""
+    log = Path(folder) / f"{name}.log"
+    return log.is_file() and "timestep too small" in log.read_text(errors="replace").lower()
+
+
+def run_finer(deck_at, step, folder, name, expect=()):
+    """run() of the deck deck_at(step); a run that stalls on a collapsed time step is repeated once
+    at a third of the step. The kit's models now and then fail to converge when a step spans a
+    whole buffer edge. The cpu seconds returned are those of both runs."""
+    try:
+        return run(deck_at(step), folder, name, expect=expect)
+    except BenchError as error:
+        if not stalled(folder, name):
+            raise
+        spent = error.cpu
+    found, output, cpu = run(deck_at(step / 3), folder, name, expect=expect)
+    return found, output, spent + cpu
 
 
 def together(*calls):

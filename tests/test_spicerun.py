@@ -133,3 +133,33 @@ def test_core_slots_hold_one_run_a_core_across_threads(tmp_path):
     assert order == ["first in", "first out", "second in", "second out"]
     with spicerun.core_slot(tmp_path, cores=1):
         pass
+
+
+def test_run_finer_repeats_a_stall_at_a_third_of_the_step(tmp_path, monkeypatch):
+    steps = []
+
+    def fake_run(deck, folder, name, expect=()):
+        steps.append(deck)
+        if len(steps) == 1:
+            (folder / f"{name}.log").write_text("doAnalyses: TRAN:  Timestep too small; time = 1e-09\n")
+            raise spicerun.BenchError(f"{name}: ngspice exited 1", 2.0)
+        return {"done": 1.0}, "", 3.0
+
+    monkeypatch.setattr(spicerun, "run", fake_run)
+    found, _, seconds = spicerun.run_finer(lambda size: size, 3e-12, tmp_path, "deck", expect=("done",))
+    assert steps == [3e-12, 1e-12] and found == {"done": 1.0} and seconds == 5.0
+
+
+def test_run_finer_raises_any_other_failure(tmp_path, monkeypatch):
+    steps = []
+
+    def fake_run(deck, folder, name, expect=()):
+        steps.append(deck)
+        (folder / f"{name}.log").write_text("Error: unknown subckt\n")
+        raise spicerun.BenchError(f"{name}: ngspice exited 1")
+
+    monkeypatch.setattr(spicerun, "run", fake_run)
+    with pytest.raises(spicerun.BenchError, match="exited 1"):
+        spicerun.run_finer(lambda size: size, 3e-12, tmp_path, "deck")
+    assert steps == [3e-12]
+
